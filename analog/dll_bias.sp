@@ -1,0 +1,137 @@
+.subckt dll_bias en vctl ifast islow vmid vtail vcp vlo vhi vdd vss
+
+* ENABLE
+XIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic inverter, drives only switch gates
+XIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic inverter, drives only switch gates
+
+* AMPLIFIER BIAS
+* Resistor-fed so that the replica loop starts without a start-up circuit.
+XSB rbt enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ standby switch, drop small against the resistor
+XRB rbt nb vss rppd w=0.5u l=180u b=0 $ about 80 kohm for 10 uA into the diode
+XNB nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit geometry, mirrored 1:1 into the amplifier tail
+XNBD nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+
+* START-UP PULSE
+* kick is high for about 5 ns after en rises. It parks vtail and vbp at their working
+* levels, so the loops only trim a few millivolts instead of slewing the large gate loads.
+XKR en dly vss rppd w=0.5u l=77u b=0 $ about 40 kohm, with XKC sets the pulse width
+XKC dly vss cap_cmim w=10u l=10u $ 150 fF, pulse about 5 ns
+XKIP dlyb dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic inverter
+XKIN dlyb dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic inverter
+XKP1 kickb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND pull-up
+XKP2 kickb dlyb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND pull-up
+XKN1 kickb en kn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND series pull-down, twice the inverter width
+XKN2 kn dlyb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND series pull-down, twice the inverter width
+XKOP kick kickb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the gates of the start-up switches
+XKON kick kickb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the gates of the start-up switches
+
+* vtail: eight unit diodes fed with eight units of current while kick is high
+XKTS ktr kickb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ switch, small drop against the resistor
+XKTR ktr vtail vss rppd w=1u l=14u b=0 $ about 3.6 kohm over 0.73 V, 200 uA
+XKTD vtail vtail ktd vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=2.72p as=3.4p pd=21.36u ps=26.7u $ eight unit diodes, park vtail at the 25 uA unit level
+XKTN ktd kick vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ source switch, opens the diodes after the pulse
+
+* vbp: forty PMOS mirror fingers at 5 uA each while kick is high
+XKBN kbr kick vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ switch, small drop against the resistor
+XKBR vbp kbr vss rppd w=1u l=14u b=0 $ about 3.6 kohm, 200 uA from vbp near 0.7 V
+XKBD vbp vbp kbd vdd sg13_lv_pmos w=160u l=1u ng=40 ad=27.2p as=28.56p pd=174u ps=182.7u $ forty PMOS mirror fingers, park vbp at the 5 uA finger level
+XKBP kbd kickb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=37.36u ps=46.7u $ source switch, opens the diodes after the pulse
+
+* SWING REFERENCE AND WINDOW
+* One rppd string sets vref at vdd/3 below vdd (the CML swing), vmid at 0.32 vdd,
+* and the window ends. The vhii and vloi taps are placed where the pair, measured
+* through stage tail mirrors at typical, gives x = 0.9 and 0.1.
+XSD dtop enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ standby switch at the top, so every tap and the amplifier inputs sit at 0 V when off
+XD1 dtop vref vss rppd w=1u l=48u b=0 $ one third of the string less the amplifier offset, sets the swing to vdd/3
+XD2 vref vhii vss rppd w=1u l=31.4u b=0 $ puts vhii at 0.4575 vdd
+XD3 vhii vmid vss rppd w=1u l=20.6u b=0 $ puts vmid at 0.32 vdd, low in the supply for pair headroom
+XD4 vmid vloi vss rppd w=1u l=20.7u b=0 $ puts vloi at 0.182 vdd, 0.2 V at 1.14 V
+XD5 vloi vss vss rppd w=1u l=27.3u b=0 $ bottom of the string, about 38 kohm in all, low enough that the pair kicks on vmid die out within a few ns
+
+* SWING AMPLIFIER
+* A one-stage amplifier drives vtail directly, so the tail gates of the whole IP
+* form its dominant pole. The 1:4 mirror lets the output source 80 uA while vtail
+* charges after en.
+XOT ot nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u $ 20 uA tail, twice the bias diode
+XO1 om rep ot vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long for a high VGS, keeps the tail node low at 0.8 V input
+XO2 vtail vref ot vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ four fingers of XO1, matches the 1:4 mirror
+XO3 om om vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror input, long for output resistance
+XO4 vtail om vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ four fingers of XO3 for slew on the vtail load
+XPUA om en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-up
+XPDV vtail enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+
+* CML REPLICA
+* The load of one 25 uA unit is this resistor, 16 kohm typical. A gate of N units uses 1/N of it.
+XRL vdd rep vss rppd w=0.5u l=31.2u b=0 $ replica load, 0.4 V at 25 uA typical
+XMI rep vdd ta vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ switched-on CML input device, puts the tail unit at its working drain voltage
+XMU ta vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one tail unit on the distributed vtail
+
+* PMOS REFERENCE
+XMI2 vbp vdd tc vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=18.72u $ two replica input devices, so the unit drain voltage matches
+XMU2 tc vtail vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ two tail units, 50 uA for a fast PMOS reference node
+XPR vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ ten 5 uA PMOS fingers, the PMOS mirror unit
+XPU vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ standby pull-up, turns every PMOS source off
+
+* PUMP REFERENCE
+XPC vcp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ two fingers, 10 uA
+XMC vcp vcp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one unit at 10 uA
+XPDC vcp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+
+* STEERING PAIR
+XPT st vbs vdd vdd sg13_lv_pmos w=36u l=1u ng=9 ad=6.8p as=6.8p pd=43.4u ps=43.4u $ nine fingers of the PMOS mirror unit, so vbs sits near vbp and the sum loop only trims
+XRDF st sf vss rppd w=1u l=3.6u b=0 $ RD about 1 kohm, IB RD near 0.05 V keeps the tail node low
+XRDS st ss vss rppd w=1u l=3.6u b=0 $ RD, matched to the other side
+XPF ifast vctl sf sf sg13_lv_pmos w=40u l=0.5u ng=8 ad=13.6p as=13.6p pd=85.44u ps=85.44u $ wide for |VGS| near threshold, own well at the source
+XPS islow vmid ss ss sg13_lv_pmos w=40u l=0.5u ng=8 ad=13.6p as=13.6p pd=85.44u ps=85.44u $ wide for |VGS| near threshold, own well at the source
+XNF ifast ifast vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u $ two units, so one unit carries (1-x) 25 uA
+XNS islow islow vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u $ two units, so one unit carries x 25 uA
+XPDF ifast enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+XPDS islow enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+
+* SUM LOOP
+* A quarter-scale copy of the steering pair at x = 0.5 feeds one diode unit, and two units
+* mirrored from it under a replica load must drop the swing exactly as one vtail unit does.
+* IB then follows the stage tails' drain voltage at every corner. The loop stays off the
+* heavily loaded ifast and islow nodes, so it is fast and needs no compensation.
+XQT sq vbs vdd vdd sg13_lv_pmos w=9u l=1u ng=2 ad=1.53p as=3.06p pd=5.18u ps=10.36u $ a quarter of XPT's width, the current of one pair side at x = 0.5 into half its diodes
+XQR1 sq sq1 vss rppd w=1u l=3.6u b=0 $ twice RD in two matched segments, for half the current of a pair side
+XQR2 sq1 sr vss rppd w=1u l=3.6u b=0 $ second segment of the replica RD
+XQP vr vmid sr sr sg13_lv_pmos w=20u l=0.5u ng=4 ad=6.8p as=6.8p pd=42.72u ps=42.72u $ half of XPS at the same finger density, so sq sits at st
+XQD vr vr vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one unit diode, at the density of XNF and XNS at x = 0.5
+XQDD vr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+XRL2 vdd rsum vss rppd w=0.5u l=31.2u b=0 $ as XRL, one unit of load
+XMI3 rsum vdd tsum vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMI, puts the two units at a stage tail's drain voltage
+XMQ tsum vr vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ two units, one ifast plus one islow unit at x = 0.5
+XUT ut nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one bias unit, 10 uA tail for a loop well above the vtail loop
+XU1 vbs rsum ut vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ short and narrow, little gate load on rsum and rep
+XU2 um rep ut vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XU1. Compares with rep, not vref, so the two amplifiers' offsets do not add
+XU3 um um vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one PMOS mirror finger at 5 uA, so the balanced output sits near vbp
+XU4 vbs um vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches XU3
+XUP vbs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-up, turns the pair's tail off
+XKSN vbs kick vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ parks vbs at vbp during the pulse, small for little charge on release
+XKSP vbs kickb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement of XKSN, cancels part of its charge
+
+* LADDER DRIVERS
+* The DAC ladder draws about 14 uA from vhi into vlo, so each window end gets a
+* two-stage follower. The vhi output stage is biased above the ladder current.
+XLT blt vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ two fingers, 10 uA first stage
+XLA lom vlo blt blt sg13_lv_pmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ wide input pair, low VGS at 0.25 V input
+XLB lo1 vloi blt blt sg13_lv_pmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ wide input pair, low VGS at 0.25 V input
+XLM1 lom lom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load at 5 uA
+XLM2 lo1 lom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load at 5 uA
+XLO vlo lo1 vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ output sink, takes the ladder current
+XLP vlo vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one finger, 5 uA keeps the output stage on without a ladder
+XLC lo1 vlo cap_cmim w=10u l=10u $ Miller compensation
+XLD vlo enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+
+XHT bht vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ two fingers, 10 uA first stage
+XHA hom vhi bht bht sg13_lv_pmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ wide input pair, tail keeps headroom at 0.5 V input
+XHB ho1 vhii bht bht sg13_lv_pmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ wide input pair, tail keeps headroom at 0.5 V input
+XHM1 hom hom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load at 5 uA
+XHM2 ho1 hom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load at 5 uA
+XHO vhi ho1 vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ output sink for the source current not taken by the ladder
+XHP vhi vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=5.44p pd=18.72u ps=37.44u $ four fingers, 20 uA, above the ladder current
+XHC ho1 vhi cap_cmim w=10u l=10u $ Miller compensation
+XHD vhi enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+
+.ends

@@ -1,0 +1,266 @@
+charge pump testbench: UP and DN currents over the vctl window, zero-charge transient
+
+.param upl=0 dnl=0 enl=1 c0l=0 c1l=0 c2l=0 bstl=0 vic=0.4
+.param period=1.875n width=0.46n
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vsupb vddb 0 {vdd}
+
+* BIAS
+* dll_bias makes vcp and the window ends, on its own supply so that the pump power reads alone.
+xbias vddb vctl ifast islow vmid vtail vcp vlo vhi vddb vss dll_bias
+xladder vhi vlo vss rppd w=0.5u l=47u b=0
+clh vhi vss 0.2p
+cll vlo vss 0.2p
+cif ifast vss 0.2p
+cis islow vss 0.2p
+cvt vtail vss 0.4p
+cvcp vcp vss 50f
+
+* CONTROL INPUTS
+ven ens 0 {enl*vdd}
+ren ens en 1k
+vc0 c0s 0 {c0l*vdd}
+rc0 c0s icp0 1k
+vc1 c1s 0 {c1l*vdd}
+rc1 c1s icp1 1k
+vc2 c2s 0 {c2l*vdd}
+rc2 c2s icp2 1k
+vbst bsts 0 {bstl*vdd}
+rbst bsts boost 1k
+
+* UP AND DN
+* 40 ps edges, 0.5 ns wide at half swing, both from the same instant
+vup ups 0 pulse({upl*vdd} {vdd} 1n 40p 40p {width} {period})
+rup ups up 100
+cup up vss 5f
+vdn dns 0 pulse({dnl*vdd} {vdd} 1n 40p 40p {width} {period})
+rdn dns dn 100
+cdn dn vss 5f
+
+xdut up dn en icp0 icp1 icp2 boost vcp vctl vdd vss dll_cp
+
+* VCTL LOAD AND FORCING SOURCE
+* DAC follower and comparator inputs with the vctl wire, estimated
+cvctl vctl vss 60f
+vforce vfs 0 0.4
+rforce vfs vctl 1
+.ic v(vctl)={vic}
+
+.control
+set num_threads=1
+let ok = 1
+let mismatch = 0
+let mismatchwide = 0
+let boostratio = 2
+let enleak = 0
+let sweep = 0.2 + 0.02*vector(28)
+let iu = vector(28)
+let id = vector(28)
+let iupmid = vector(16)
+let iupwin = vector(48)
+let idnwin = vector(48)
+let vwin = vector(3)
+
+* WINDOW FROM THE BIAS
+op
+let vlo = v(vlo)
+let vmid = v(vmid)
+let vhi = v(vhi)
+set opplot = $curplot
+setplot const
+let vwin[0] = {$opplot}.vlo
+let vwin[1] = {$opplot}.vmid
+let vwin[2] = {$opplot}.vhi
+destroy $opplot
+let inwin = (sweep ge vwin[0] - 0.0101) * (sweep le vwin[2] + 0.0101)
+let iwin = floor((vwin - 0.2)/0.02 + 0.5)
+
+* DC SWEEPS, EVERY CODE AND BOOST
+foreach bst 0 1
+  foreach code 0 1 2 3 4 5 6 7
+    let b0 = $code - 2*floor($code/2)
+    let b1 = floor($code/2) - 2*floor($code/4)
+    let b2 = floor($code/4)
+    alterparam c0l = $&b0
+    alterparam c1l = $&b1
+    alterparam c2l = $&b2
+    alterparam bstl = $bst
+    alterparam upl = 1
+    alterparam dnl = 0
+    reset
+    dc vforce 0.2 0.74 0.02
+    let iraw = i(vforce)
+    set upplot = $curplot
+    alterparam upl = 0
+    alterparam dnl = 1
+    reset
+    dc vforce 0.2 0.74 0.02
+    let iraw = -i(vforce)
+    set dnplot = $curplot
+    setplot const
+    let iu = {$upplot}.iraw
+    let id = {$dnplot}.iraw
+    destroy $upplot $dnplot
+    if length(iu) <> 28 or length(id) <> 28
+      let ok = 0
+    end
+    let k = $code + 8*$bst
+    let iupmid[$&k] = iu[iwin[1]]
+    foreach j 0 1 2
+      let k3 = 3*k + $j
+      let iupwin[$&k3] = iu[iwin[$j]]
+      let idnwin[$&k3] = id[iwin[$j]]
+    end
+    let mm = 200*abs(iu - id)/(iu + id)
+    if vecmax(mm*inwin) > mismatch
+      let mismatch = vecmax(mm*inwin)
+    end
+    if vecmax(mm) > mismatchwide
+      let mismatchwide = vecmax(mm)
+    end
+  end
+end
+
+let boostdev = 0
+foreach code 0 1 2 3 4 5 6 7
+  let ratio = iupmid[$code + 8]/iupmid[$code]
+  if abs(ratio - 2) > boostdev
+    let boostdev = abs(ratio - 2)
+    let boostratio = ratio
+  end
+end
+
+* EN LOW, UP OR DN HELD
+alterparam c0l = 1
+alterparam c1l = 1
+alterparam c2l = 1
+alterparam bstl = 1
+alterparam enl = 0
+foreach side 0 1
+  alterparam upl = $side
+  alterparam dnl = 1 - $side
+  reset
+  dc vforce 0.2 0.75 0.05
+  let iraw = vecmax(abs(i(vforce)))
+  set dcplot = $curplot
+  setplot const
+  let iraw = {$dcplot}.iraw
+  destroy $dcplot
+  if iraw > enleak
+    let enleak = iraw
+  end
+end
+
+* IDLE SUPPLY POWER
+alterparam enl = 1
+alterparam upl = 0
+alterparam dnl = 0
+alterparam bstl = 0
+foreach code 0 7
+  let b = floor($code/4)
+  alterparam c0l = $&b
+  alterparam c1l = $&b
+  alterparam c2l = $&b
+  reset
+  alter vforce dc = 0.4
+  op
+  let praw = -i(vsup)*v(vdd)
+  set opplot = $curplot
+  setplot const
+  let pidle$code = {$opplot}.praw
+  destroy $opplot
+end
+
+* ZERO-CHARGE TRANSIENT
+* UP and DN pulse together, the forcing source is opened and vctl starts from .ic.
+* Samples fall just before the UP edge of cycles 2 and 22.
+let zc = 0
+let zcps = 0
+foreach run 0 1 2 3
+  let code = 7
+  let jw = $run - 1
+  if $run = 0
+    let code = 0
+    let jw = 1
+  end
+  let b = floor(code/4)
+  alterparam c0l = $&b
+  alterparam c1l = $&b
+  alterparam c2l = $&b
+  let vstart = vwin[jw]
+  alterparam vic = $&vstart
+  reset
+  alter rforce = 1e12
+  tran 5p 42.3n
+  meas tran vfirst find v(vctl) at=4.65n
+  meas tran vlast find v(vctl) at=42.15n
+  let dvraw = 1000*(vlast - vfirst)/20
+  set tranplot = $curplot
+  setplot const
+  let dv = 1e9
+  let dv = {$tranplot}.dvraw
+  if dv = 1e9
+    let ok = 0
+  else
+    if abs(dv) > abs(zc)
+      let zc = dv
+      let zcps = 1e12*2e-12*1e-3*dv/iupmid[code]
+    end
+  end
+  destroy $tranplot
+end
+
+* FIGURES
+if ok = 1
+  let x = mismatch
+  echo "cp.mismatch_pct = $&x"
+  let x = mismatchwide
+  echo "cp.mismatch_wide_pct = $&x"
+  let x = 1e6*iupmid[0]
+  echo "cp.iup_ua_code0 = $&x"
+  let x = 1e6*iupmid[7]
+  echo "cp.iup_ua_code7 = $&x"
+  let x = boostratio
+  echo "cp.boost_ratio = $&x"
+  let x = zc
+  echo "cp.zero_charge_mv = $&x"
+  let x = zcps
+  echo "cp.zero_charge_ps = $&x"
+  let x = 1e9*enleak
+  echo "cp.en_low_leak_na = $&x"
+  let x = 1e6*pidle0
+  echo "cp.idle_power_uw_code0 = $&x"
+  let x = 1e6*pidle7
+  echo "cp.idle_power_uw_code7 = $&x"
+  let x = vwin[0]
+  echo "cp.vlo_v = $&x"
+  let x = vwin[1]
+  echo "cp.vmid_v = $&x"
+  let x = vwin[2]
+  echo "cp.vhi_v = $&x"
+  foreach k 0 7 15
+    let x = 1e6*iupwin[3*$k]
+    echo "cp.iup_ua_vlo_k$k = $&x"
+    let x = 1e6*idnwin[3*$k]
+    echo "cp.idn_ua_vlo_k$k = $&x"
+    let x = 1e6*iupwin[3*$k+1]
+    echo "cp.iup_ua_vmid_k$k = $&x"
+    let x = 1e6*idnwin[3*$k+1]
+    echo "cp.idn_ua_vmid_k$k = $&x"
+    let x = 1e6*iupwin[3*$k+2]
+    echo "cp.iup_ua_vhi_k$k = $&x"
+    let x = 1e6*idnwin[3*$k+2]
+    echo "cp.idn_ua_vhi_k$k = $&x"
+  end
+  foreach k 1 2 3 4 5 6 8 9 10 11 12 13 14
+    let x = 1e6*iupmid[$k]
+    echo "cp.iup_ua_vmid_k$k = $&x"
+  end
+else
+  echo "cp.failed: a sweep or measurement is missing"
+end
+.endc
+.end

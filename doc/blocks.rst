@@ -1,0 +1,92 @@
+Block interfaces
+================
+
+Every analog block is one hand-written ngspice subcircuit in ``analog/``, named as its file.
+This page holds the electrical conventions that the blocks share, so that each can be
+designed and benched alone and still connect.
+
+Ports
+-----
+
+* The supplies come last on every subcircuit, as ``vdd vss``. Nothing inside a block uses
+  a global node.
+* Buses are separate ports, least significant bit first (``band0 band1 band2``).
+* Differential signals are ``NAME_p NAME_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - port order
+   * - dll_rx
+     - ck_p ck_n en vtail out_p out_n ref ref_n vdd vss
+   * - dll_stage
+     - in_p in_n ifast islow vtail band0 band1 band2 out_p out_n vdd vss
+   * - dll_line (parent)
+     - in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd vss
+   * - dll_bias
+     - en vctl ifast islow vmid vtail vcp vlo vhi vdd vss
+   * - dll_c2c
+     - in_p in_n vtail out vdd vss
+   * - dll_pfd
+     - ref_n ph4_p ph4_n en vtail up dn vdd vss
+   * - dll_guard
+     - ref ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n vtail guard0 guard1 guard2 vdd vss
+   * - dll_cp
+     - up dn en icp0 icp1 icp2 boost vcp vctl vdd vss
+   * - dll_dac
+     - code0 code1 code2 code3 code4 code5 en preset vlo vhi dac vctl vdd vss
+   * - dll_comp
+     - clk en dac vctl comp vdd vss
+   * - dll_div4
+     - ref en clk_ctrl vdd vss
+   * - dll_pi
+     - ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n code0 code1 code2 code3 code4 code5 code6 en vtail dqs_clk vdd vss
+   * - dll_top (parent)
+     - see its file
+
+Levels
+------
+
+* CMOS signals swing rail to rail.
+* CML signals have rppd loads to vdd and NMOS tails. The single-ended swing is 0.4 V, set
+  by the replica in dll_bias, so a CML high sits at vdd and a low at vdd - 0.4 V.
+* dll_c2c turns a CML pair into a CMOS edge. It is used wherever a CML phase must clock
+  logic (rx reference outputs, PFD, guard, interpolator output), so that the reference and
+  ph4 paths into the PFD see the same converter delay.
+
+Bias nets
+---------
+
+Bias is distributed as NMOS gate voltages. The unit mirror device is
+``sg13_lv_nmos w=2u l=0.5u``, and every tail or pump source is an integer number of
+repeated unit devices (fingers or repeated instances, never m= on a subcircuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - meaning
+   * - vtail
+     - a unit device carries 25 uA at typical, scaled by the replica so that the rppd load
+       of a CML gate drops 0.4 V
+   * - ifast, islow
+     - a unit device carries (1 - x) 25 uA and x 25 uA, where x is set by vctl against vmid
+   * - vcp
+     - a unit device carries 10 uA, a mirror of the same reference (pump current)
+   * - vmid
+     - the steering pair's fixed gate, the middle of the vctl window
+   * - vlo, vhi
+     - the vctl window ends (x = 0.1 and 0.9), for the DAC ladder
+
+The steering pair's vctl window lies low in the supply, so that the PMOS pair keeps
+headroom at the slow process and low supply when cold. The pump and the DAC follower
+must work with vctl from 0.2 to 0.75 V at 1.14 V.
+
+Timing targets
+--------------
+
+At 533 MHz typical, T/8 is 234 ps. Each stage delays d1 + x d2 + d3 with d1 + d3 at most
+90 ps (110 ps slow) and d2 from about 100 ps in band 0 to 420 ps in band 7 in binary
+cap_cmim steps. The line must reach 312 ps a stage at 400 MHz at the fast corner and
+208 ps at 600 MHz at the slow corner.

@@ -1,0 +1,142 @@
+Design failures
+===============
+
+Each note gives the symptom, the cause, the fix and the run that showed it. Runs are
+``signoff sim signoff/dll.toml BENCH --corner CORNER`` on schematics unless said
+otherwise. Figures are schematic figures.
+
+Bias (dll_bias)
+---------------
+
+* **Swing off by 30 mV.** Bench ``bias``, typical. The replica node sat 30 mV from its
+  reference because the amplifier's output device had only 0.11 V across it and little
+  gain. The amplifier was made to drive a PMOS gate at the level of its mirror, which left
+  0.4 mV. It was replaced in the second pass (below).
+* **Unit current 20.8 uA instead of 25 uA.** Bench ``bias``, typical. A hand estimate of
+  rppd missed the head resistance (the model gives 257 ohm/sq plus about 70 ohm a head).
+  The replica load was lengthened to 31.2 um (16 kohm a unit).
+* **Sum of the steered currents 11% high.** Bench ``bias``, typical. The stage tails sit
+  near 0.65 V of drain voltage while the ifast and islow diodes sit at 0.33 to 0.47 V, and
+  0.5 um devices follow their drain voltage strongly at low current. The steering pair's
+  tail was trimmed from 20 to 18 fingers and the bench loads were made CML-like stacks so
+  that their drain voltage is realistic.
+* **Window ends at x = 0.17 and 0.86.** Bench ``bias``, typical. Quarter-scale replicas of
+  the pair meant to make vlo and vhi ran in weak inversion and missed. They were replaced
+  by taps of the reference string, which track the supply but not the pair (x at vlo runs
+  from 0.05 to 0.18 over the corners, still open).
+* **Replica loop ringing at fast.** Bench ``bias``, fast. The loop oscillated by about
+  40 mV on vtail. A 340 fF compensation capacitor stopped it, but the amplifier output then
+  slewed from vdd through it, so the bias took 64 to 68 ns to settle and had not settled
+  after 80 ns at slow. In the second pass the amplifier drives vtail directly, so the
+  distributed tail gates are the dominant pole, the PMOS reference runs at 50 uA with half
+  the fingers, and a 5 ns start-up pulse holds vtail and vbp near their working levels.
+  Settling became 39 ns typical, 45 ns slow and 30 ns fast. The budget of 20 ns is not met
+  yet: when the pulse ends, vtail dips by 30 to 45 mV and recovers in about 15 ns.
+* **Standby leakage of tens of uA.** Bench ``bias``, typical, second pass. With en low,
+  vtail sat at 0.15 V because current ran from the amplifier's pull-up through both inputs
+  into the vtail pull-down. The string's standby switch was moved to the top so that every
+  tap is at 0 V when off.
+* **Start-up pulse too strong.** Bench ``bias``, typical, second pass. vtail reached
+  0.63 V and the unit 60 uA during the pulse because its feed resistor was 730 ohm instead
+  of 3.6 kohm. Corrected.
+* **Sum error 14.5% at slow, -40 C, 1.14 V.** Bench ``bias`` at slow with
+  ``--at temp=-40,vdd=1.14``. The pair keeps 0.09 V of saturation margin, so this is not
+  the headroom fault of the review. The error is about -10% across the whole window,
+  because the pair's tail relies on the stage tails' higher drain voltage to make up two
+  units, which holds at typical but not cold. In the third pass a quarter-scale copy of the
+  pair held at x = 0.5 feeds a one-unit replica stack, and an amplifier sets the pair's
+  tail so that the copy's sum equals one vtail unit. The error became 2.7% there and 2.5
+  to 3.1% at the other corners and crossings.
+* **Sum loop ringing at about 50 MHz.** Bench ``bias``, typical, third pass. Closed
+  directly through one ifast and one islow unit, the loop had the heavily loaded ifast
+  and islow nets inside it. The quarter-scale copy keeps the loop off those nets.
+* **Sum loop left 5.5% against vref.** Bench ``bias``, typical, third pass. The vtail
+  amplifier holds the replica 15 mV below vref, so the sum loop compares with the replica
+  node instead.
+* **Settling still 38 to 46 ns.** Bench ``bias``, all corners, third pass. The steering
+  pair's source node rises by about 0.9 V late in the start-up pulse and couples into vmid
+  (+0.19 V) and through the string into vref (+60 mV), which cuts vtail to about 14 uA
+  until about 30 ns. A pulse boosting the pair's current did not help and was removed.
+  Followers on vmid and vref are the next step (15 to 25 uA). The 20 ns budget of the
+  architecture is not met, and the bias power at fast is 0.43 mW against 0.4 mW.
+
+Receiver and divider (dll_rx, dll_div4)
+---------------------------------------
+
+* **Input pair out of headroom at a 0.6 V common mode.** Device check for ``rx``, all
+  corners. An NMOS pair at 50 uA needs 0.53 V of VGS and leaves its tail at 0.07 V, and a
+  PMOS pair with its well at the source puts its source at 1.11 V. The clock is AC coupled
+  (486 fF into 39 kohm, 19 ns) onto an NMOS pair biased at 3/4 vdd. The coupling sets a
+  wake time of several time constants that the relock budget must carry.
+* **Receiver swing 357 to 414 mV.** Bench ``rx``, slow and fast. The 2 kohm loads of
+  w = 1 um do not scale with the replica's 16 kohm unit of w = 0.5 um, whose heads weigh
+  differently, so the swing follows the corner by a few percent. Open: align the load
+  geometry of the stages and receiver with the replica.
+
+Line (dll_stage, dll_line)
+--------------------------
+
+* **d1 + d3 of 111 ps.** Bench ``stage``, typical. The output node was too heavily loaded
+  for a 200 uA interpolator. The interpolator tails went to 10 + 10 units on 1.6 kohm, and
+  d1 + d3 became 91 ps (105 ps slow).
+* **Slow pair did not steer fully.** Bench ``stage``, typical. An 8/1.5 um pair did not
+  switch on a 0.4 V swing. It became 12/1 um, the same area (sigma Vos 1.6 mV).
+* **Band 7 never crossed at x = 1.** Bench ``stage``, typical. A slow gate at 100 uA on
+  4 kohm left too little band ratio against the slow pair's fixed gate capacitance. It
+  went back to 200 uA on 2 kohm.
+* **Band 7 at x = 0.9 missed its edge.** Bench ``line``, typical. The slow node swung only
+  about 63%. The LSB capacitor went from 5.2 to 4.5 um square.
+* **Line power 3.2 mW against a 2.9 mW share.** Bench ``stage``, typical (0.79 mW a stage).
+  The interpolator current that brought d1 + d3 under 90 ps costs it.
+* **Bands nest instead of stepping.** Bench ``line``, every corner. Every band starts near
+  the same delay at x = 0.1 (band order even flips by up to 7% there, through the slow
+  pair's Cgd), so the overlap figure is about 100%. The range rows hold, and band 0 alone
+  reaches T/2 at 533 MHz at x = 0.7.
+* **Only the slow pair meets sigma Vos 1.6 mV.** The fast-gate, slow-gate and fast
+  interpolator pairs are 4/0.2 um (sigma Vos about 6 mV, about 0.8 ps each at their fast
+  edges), because 1.6 mV pairs would add about 50 fF to every phase and nearly double
+  d1 + d3. The spacing bench with mismatch must settle this.
+
+Converters, phase detector and guard (dll_c2c, dll_pfd, dll_guard)
+------------------------------------------------------------------
+
+* **Slow converter.** Bench ``c2c``, typical. A symmetric push-pull converter took 207 to
+  310 ps, and a larger mirror was slower. A mirror-load converter with two kit inverters
+  gives 161/171 ps (rise/fall) at 66 uW.
+* **Reset 578 ps at slow.** Bench ``pfd``, slow. dn to RESET_B took 167 ps and RESET_B to
+  Q 422 ps. Flip-flops of double drive and a double-drive a21oi gave 519 ps.
+* **PFD sense inverted at integration.** First loop runs at typical. The PFD was built
+  with up set by ref_n (the usual sense), while the pump raises vctl on up and a higher
+  vctl lengthens the line, so the loop pushed away from lock. The flip-flop clocks were
+  exchanged so that an early ph4 sets up, and the bench ``pfd`` checks the sense.
+* **Offset from the ref_n wire.** Bench ``pfd``. Each femtofarad on ref_n moves the
+  zero-charge point by about 4 ps, so the wire from the receiver to the PFD must be
+  matched by the same load on the PFD's internal ph4 node.
+
+DAC and comparator (dll_dac, dll_comp)
+--------------------------------------
+
+* **Wide single fingers carried a fifth of their current.** Hand deck, typical. Fingers of
+  24 to 40 um ran the follower tail at 19 uA instead of 100 uA. Wide devices are split
+  into fingers of 10 um or less.
+* **Follower offset of 11 to 16 mV.** Bench ``dac``, typical. Gain was only about 35 and
+  the mirrors ran at unequal drain voltages. Wide-swing cascodes on all four mirrors gave
+  1.5 mV or less.
+* **Follower settles in 17 ns (26 ns slow, 13 ns fast) against 10 ns.** Bench ``dac``.
+  When the tail turns on, the input pair kicks the selected tap from 0.55 to 0.77 V. The
+  tap sits behind about 10 kohm and recovers with about 3 ns, and the follower chases the
+  kick. Raising the bias to 50 uA and taking the cascode gate from the reference string
+  brought it from 28 to 17 ns. Open: keep the reference and cascode biases on while en is
+  high, or cancel the kick.
+* **Comparator decided wrongly at -5 mV, 0.25 V common mode.** Bench ``comp``, typical.
+  The latch kick reached the soft tap through the preamplifier. Smaller latch inputs, a
+  preamplifier gain of about 6 and cascodes fixed it, and brought kickback onto vctl from
+  0.47 mV to 0.06 mV.
+
+Closed loop
+-----------
+
+* **Loop run far over its CPU budget.** A first 10 ns of the transistor loop at typical
+  with a 2 ps print step took 250 s of CPU (1023 time points for 2 ns, about 12 ms a
+  Newton iteration for about 1,000 PSP devices). Raising the step to 10 ps gave 109 time
+  points a nanosecond and 5.4 s of CPU a nanosecond, so about 25 minutes for 150 cycles.

@@ -1,0 +1,52 @@
+# DDR3 strobe-timing DLL
+
+A multiphase delay-locked loop for the read and write strobe timing of a DDR3 PHY, on IHP SG13G2
+with sg13_lv devices at 1.2 V ±5% and -40 to 125 °C. The command clock (400 to 600 MHz) passes a
+differential receiver into a line of four McNeill interpolating stages, and a phase-frequency
+detector and charge pump move one control voltage until the line delays exactly half a period.
+True and complement stage outputs give eight phases at 45°, and a CML phase interpolator places
+the DQS clock in 128 steps over the period. Every analog block is a hand-written ngspice
+subcircuit in `analog/`. The control logic, the real-number model and the drawn line are not
+built yet.
+
+```
+ck_p/n -> [dll_rx] --CML--> [stage1]->[stage2]->[stage3]->[stage4] --ph4--> [dll_pfd]<-ref_n
+             |                 |ph1      |ph2      |ph3          |             |up/dn
+             |                 +---------+---------+----> [dll_guard]      [dll_cp]--vctl--+
+             +--CMOS ref--> [dll_div4] --clk_ctrl--> (logic)  <--comp-- [dll_dac + dll_comp]
+          [dll_bias: replica bias + PMOS steering pair] --ifast/islow/vtail--> stages
+          eight phases --> [dll_pi + CMOS buffer] --> dqs_clk
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures come from the schematic with estimated wire loads (no layout exists yet). The run is the
+bench of `signoff/dll.toml` at the corner named. What is not met or not built is listed in
+`signoff/pending`, which every sign-off run prints.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make loop` | the main job: the closed loop on transistors at 533 MHz, typical corner, printing lock, phase error, power and CPU time |
+| `make test` | the tests: the measurement scripts' own cases, then `signoff run signoff/dll.toml` whole (this is what `.ci/run` calls) |
+| `make bench BENCH=line CORNER=slow` | one block bench at one corner while designing |
+| `make loop-behavioural` | a bench-only behavioural loop used to set the loop arithmetic; it never enters the IP |
+
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands on the pending list. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
+GNU make and Python 3 with pytest (Debian's `python3-pytest`, which `.ci/run` installs).
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `analog/` | one subcircuit a block, `dll_line` and `dll_top` as parents |
+| `benches/` | one ngspice deck a bench, and the loop's measurement script |
+| `benches/dev/` | the behavioural loop (development aid only) |
+| `signoff/` | `dll.limits.toml` (the specification's rows, a locked copy), `dll.toml` (cells and benches), `pending` |
+| `doc/` | block interfaces, design review, design failures, the logic's rules |
+| `tests/` | tests of the measurement scripts, with their cases in `tests/cases/` |
