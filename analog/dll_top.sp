@@ -32,7 +32,9 @@ Xpi ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n pi0 pi1 pi2 pi3 pi4 pi5 pi6
 * Estimated for a block about 150 um across, until the parent is drawn.
 XCw_vctl vctl vss cap_cmim w=4u l=4u $ 24 fF, vctl across the block
 XCw_ref ref vss cap_cmim w=3u l=3u $ 14 fF, ref to guard and divider
-XCw_ref_n ref_n vss cap_cmim w=3u l=3u $ 14 fF, ref_n to the PFD, matched by its own dummy
+* The receiver's reference converters sit beside the PFD, because every femtofarad on
+* ref_n that the PFD's own ph4 node does not carry moves the lock point by about 4 ps.
+XCw_ref_n ref_n vss cap_cmim w=1.2u l=1.2u $ 2 fF, short ref_n route into the PFD
 XCw_line_p line_p vss cap_cmim w=2u l=2u $ 6 fF, receiver to first stage
 XCw_line_n line_n vss cap_cmim w=2u l=2u $ 6 fF, receiver to first stage
 XCw_up up vss cap_cmim w=2u l=2u $ 6 fF, PFD to pump

@@ -175,19 +175,19 @@ if (x_at_vlo lt 0) or (x_at_vmid lt 0) or (x_at_vhi lt 0) or (x_mlo lt 0) or (x_
   echo "error: x not measured at a window point"
 end
 
-echo "bias.x_at_vlo = $&x_at_vlo"
-echo "bias.x_at_vmid = $&x_at_vmid"
-echo "bias.x_at_vhi = $&x_at_vhi"
-echo "bias.sum_error_pct = $&sum_error_pct"
-echo "bias.dx_dvctl_per_v = $&dx_dvctl_per_v"
-echo "bias.vlo_v = $&vlo_v"
-echo "bias.vmid_v = $&vmid_v"
-echo "bias.vhi_v = $&vhi_v"
-echo "bias.unit_ua = $&unit_ua"
-echo "bias.power_mw = $&power_mw"
-echo "bias.settle_ns = $settle"
-echo "bias.overshoot_pct = $overshoot"
-echo "bias.standby_ua = $standby"
+echo "x_at_vlo = $&x_at_vlo"
+echo "x_at_vmid = $&x_at_vmid"
+echo "x_at_vhi = $&x_at_vhi"
+echo "sum_error_pct = $&sum_error_pct"
+echo "dx_dvctl_per_v = $&dx_dvctl_per_v"
+echo "vlo_v = $&vlo_v"
+echo "vmid_v = $&vmid_v"
+echo "vhi_v = $&vhi_v"
+echo "unit_ua = $&unit_ua"
+echo "power_mw = $&power_mw"
+echo "settle_ns = $settle"
+echo "overshoot_pct = $overshoot"
+echo "standby_ua = $standby"
 .endc
 
 .end

@@ -44,9 +44,9 @@ if tr > 0 & tf > 0 & pw > 0
   let trps = tr*1e12
   let tfps = tf*1e12
   let pwuw = pw*1e6
-  echo c2c.delay_rise_ps = $&trps
-  echo c2c.delay_fall_ps = $&tfps
-  echo c2c.power_uw = $&pwuw
+  echo delay_rise_ps = $&trps
+  echo delay_fall_ps = $&tfps
+  echo power_uw = $&pwuw
 else
   echo c2c bench: measurement missing
 end

@@ -56,7 +56,7 @@ let h = v(vdd)[0]/2
 let ok = (c1 gt h) * (c2 lt h) * (c3 gt h) * (c4 lt h) * (c5 gt h) * (c6 lt h)
 set ok = "$&ok"
 setplot const
-echo "comp.decision_ok = $ok"
+echo "decision_ok = $ok"
 
 * OFFSET BY A SLOW RAMP AT 0.4 V
 * vctl ramps 0.39 to 0.41 V and back, 0.25 mV a clock cycle. The first 30 ns after each
@@ -81,8 +81,8 @@ if iup < length(time) & idn < length(time)
   set off = "$&off"
   set hyst = "$&hyst"
   setplot const
-  echo "comp.offset_mv = $off"
-  echo "comp.hysteresis_mv = $hyst"
+  echo "offset_mv = $off"
+  echo "hysteresis_mv = $hyst"
 end
 
 * KICKBACK AND POWER
@@ -100,7 +100,7 @@ let pw = abs(iavg)*v(vdd)[0]*1e6
 set kick = "$&kick"
 set pw = "$&pw"
 setplot const
-echo "comp.kickback_mv = $kick"
-echo "comp.power_uw = $pw"
+echo "kickback_mv = $kick"
+echo "power_uw = $pw"
 .endc
 .end

@@ -1,7 +1,7 @@
-charge pump testbench: UP and DN currents over the vctl window, zero-charge transient
+charge pump testbench: UP and DN currents over the vctl window, zero-charge and net-charge transients
 
 .param upl=0 dnl=0 enl=1 c0l=0 c1l=0 c2l=0 bstl=0 vic=0.4
-.param period=1.875n width=0.46n
+.param period=1.875n width=0.46n wup={width} wdn={width}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -32,12 +32,14 @@ vbst bsts 0 {bstl*vdd}
 rbst bsts boost 1k
 
 * UP AND DN
-* 40 ps edges, 0.5 ns wide at half swing, both from the same instant
-vup ups 0 pulse({upl*vdd} {vdd} 1n 40p 40p {width} {period})
-rup ups up 100
+* Inverted pulses with 40 ps edges into kit inverters, as from the PFD, both from the same instant
+vup ups 0 pulse({(1-upl)*vdd} 0 1n 40p 40p {wup-40p} {period})
+rup ups upb 100
+xiup up upb vdd vss sg13g2_inv_2
 cup up vss 5f
-vdn dns 0 pulse({dnl*vdd} {vdd} 1n 40p 40p {width} {period})
-rdn dns dn 100
+vdn dns 0 pulse({(1-dnl)*vdd} 0 1n 40p 40p {wdn-40p} {period})
+rdn dns dnb 100
+xidn dn dnb vdd vss sg13g2_inv_2
 cdn dn vss 5f
 
 xdut up dn en icp0 icp1 icp2 boost vcp vctl vdd vss dll_cp
@@ -45,7 +47,7 @@ xdut up dn en icp0 icp1 icp2 boost vcp vctl vdd vss dll_cp
 * VCTL LOAD AND FORCING SOURCE
 * DAC follower and comparator inputs with the vctl wire, estimated
 cvctl vctl vss 60f
-vforce vfs 0 0.4
+vforce vfs 0 0.4 ac 1
 rforce vfs vctl 1
 .ic v(vctl)={vic}
 
@@ -213,34 +215,117 @@ foreach run 0 1 2 3
   destroy $tranplot
 end
 
+* NET-CHARGE TRANSIENT
+* As in the loop during acquisition: UP 520 ps and DN 377 ps wide, rising together, at code 0 with
+* vctl floating on the pump's own capacitor. The last run swaps the widths to check the sign.
+* The vctl capacitance comes from an AC run at the start voltage, so the gain compares charge
+* with charge and the cap_cmim corner drops out. Samples fall 100 ps before the edges of cycles
+* 3, 10 and 11, and ripple is the excursion within cycle 10 beyond its net step.
+alterparam c0l = 0
+alterparam c1l = 0
+alterparam c2l = 0
+alterparam bstl = 0
+alterparam upl = 0
+alterparam dnl = 0
+let gain = 1
+let ripple = 0
+let cvctl = 0
+foreach run 0 1 2 3
+  let jw = $run
+  let wu = 0.52e-9
+  let wd = 0.377e-9
+  if $run = 3
+    let jw = 1
+    let wu = 0.377e-9
+    let wd = 0.52e-9
+  end
+  let vstart = vwin[jw]
+  alterparam vic = $&vstart
+  alterparam wup = $&wu
+  alterparam wdn = $&wd
+  reset
+  alter rforce = 1
+  alter vforce dc = $&vstart
+  ac lin 1 100meg 100meg
+  let craw = -imag(i(vforce))/(2*pi*100e6)
+  set acplot = $curplot
+  setplot const
+  let cnow = 0
+  let cnow = {$acplot}.craw
+  destroy $acplot
+  if cnow = 0
+    let ok = 0
+  end
+  if cnow > cvctl
+    let cvctl = cnow
+  end
+  reset
+  alter rforce = 1e12
+  tran 5p 19.8n
+  let half = v(vdd)[0]/2
+  meas tran wupm trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+  meas tran wdnm trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+  meas tran v3 find v(vctl) at=4.65n
+  meas tran v10 find v(vctl) at=17.775n
+  meas tran v11 find v(vctl) at=19.65n
+  meas tran vmax max v(vctl) from=17.775n to=19.65n
+  meas tran vmin min v(vctl) from=17.775n to=19.65n
+  let qraw = iupwin[3*0 + jw]*wupm - idnwin[3*0 + jw]*wdnm
+  let graw = cnow*(v11 - v3)/(8*qraw)
+  let rraw = 1000*(vmax - vmin - abs(v11 - v10))
+  set tranplot = $curplot
+  setplot const
+  let g = 1e9
+  let r = 1e9
+  let g = {$tranplot}.graw
+  let r = {$tranplot}.rraw
+  destroy $tranplot
+  if g = 1e9 or r = 1e9
+    let ok = 0
+  else
+    if abs(g - 1) > abs(gain - 1)
+      let gain = g
+    end
+    if r > ripple
+      let ripple = r
+    end
+  end
+end
+
 * FIGURES
 if ok = 1
   let x = mismatch
-  echo "cp.mismatch_pct = $&x"
+  echo "mismatch_pct = $&x"
   let x = mismatchwide
-  echo "cp.mismatch_wide_pct = $&x"
+  echo "mismatch_wide_pct = $&x"
   let x = 1e6*iupmid[0]
-  echo "cp.iup_ua_code0 = $&x"
+  echo "iup_ua_code0 = $&x"
   let x = 1e6*iupmid[7]
-  echo "cp.iup_ua_code7 = $&x"
+  echo "iup_ua_code7 = $&x"
   let x = boostratio
-  echo "cp.boost_ratio = $&x"
+  echo "boost_ratio = $&x"
   let x = zc
-  echo "cp.zero_charge_mv = $&x"
+  echo "zero_charge_mv = $&x"
   let x = zcps
-  echo "cp.zero_charge_ps = $&x"
+  echo "zero_charge_ps = $&x"
+  let x = gain
+  echo "charge_gain = $&x"
+  let x = ripple
+  echo "ripple_mv = $&x"
+  let x = 1e12*cvctl
+  echo "vctl_cap_pf = $&x"
   let x = 1e9*enleak
-  echo "cp.en_low_leak_na = $&x"
+  echo "en_low_leak_na = $&x"
   let x = 1e6*pidle0
-  echo "cp.idle_power_uw_code0 = $&x"
+  echo "idle_power_uw_code0 = $&x"
   let x = 1e6*pidle7
-  echo "cp.idle_power_uw_code7 = $&x"
+  echo "idle_power_uw_code7 = $&x"
   let x = vwin[0]
-  echo "cp.vlo_v = $&x"
+  echo "vlo_v = $&x"
   let x = vwin[1]
-  echo "cp.vmid_v = $&x"
+  echo "vmid_v = $&x"
   let x = vwin[2]
-  echo "cp.vhi_v = $&x"
+  echo "vhi_v = $&x"
   foreach k 0 7 15
     let x = 1e6*iupwin[3*$k]
     echo "cp.iup_ua_vlo_k$k = $&x"

@@ -42,7 +42,114 @@ Cdac dac vss 20f
 * Leakage runs hold vctl through a small Rforce. Other runs leave it at 1 Tohm.
 Vforce vf 0 dc 0.5
 Rforce vf vctl 1e12
-.ic v(vctl)={vinit*vdd}
+
+* WAKE FROM STANDBY
+* A second DAC on its own supply, with dll_bias driving the window ends, vctl held at 0 V
+* and one enable net for both blocks. Only the wake run raises wake, so the other runs
+* see this circuit in standby.
+.param wake=0
+Vwdd wvdd 0 {vdd}
+Vwen wen_src 0 pulse(0 {wake*vdd} 2n 40p 40p 1u 2u)
+Rwen wen_src wen 100
+Vwpre wpre_src 0 dc {vdd}
+Rwpre wpre_src wpre 1k
+Vwlow wlow 0 dc 0
+Rw0 wlow wcode0 1k
+Rw1 wlow wcode1 1k
+Rw2 wlow wcode2 1k
+Rw3 wlow wcode3 1k
+Rw4 wlow wcode4 1k
+Rw5 wvdd wcode5 1k
+Xwbias wen wvctl wfast wslow wvmid wtail wcp wvlo wvhi wvdd vss dll_bias
+Xwdac wcode0 wcode1 wcode2 wcode3 wcode4 wcode5 wen wpre wvlo wvhi wdac wvctl wvdd vss dll_dac
+XWCloop wvctl vss cap_cmim w=36.5u l=36.5u
+Cwvctl wvctl vss 100f
+Cwdac wdac vss 20f
+
+* Stage, pump and interpolator tails on the bias outputs, as in the bias testbench.
+VWat wvdd wat 0
+XWRT1 wat wt1 0 rppd w=2u l=31.2u b=0
+XWIT1 wt1 wvdd wt1x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT1 wt1x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRT2 wvdd wt2 0 rppd w=2u l=31.2u b=0
+XWIT2 wt2 wvdd wt2x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT2 wt2x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRT3 wvdd wt3 0 rppd w=2u l=31.2u b=0
+XWIT3 wt3 wvdd wt3x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT3 wt3x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRT4 wvdd wt4 0 rppd w=2u l=31.2u b=0
+XWIT4 wt4 wvdd wt4x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT4 wt4x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRT5 wvdd wt5 0 rppd w=2u l=31.2u b=0
+XWIT5 wt5 wvdd wt5x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT5 wt5x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRT6 wvdd wt6 0 rppd w=2u l=31.2u b=0
+XWIT6 wt6 wvdd wt6x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT6 wt6x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRT7 wvdd wt7 0 rppd w=2u l=31.2u b=0
+XWIT7 wt7 wvdd wt7x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT7 wt7x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRT8 wvdd wt8 0 rppd w=2u l=31.2u b=0
+XWIT8 wt8 wvdd wt8x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMT8 wt8x wtail 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+VWaf wvdd waf 0
+XWRF1 waf wf1 0 rppd w=2u l=31.2u b=0
+XWIF1 wf1 wvdd wf1x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMF1 wf1x wfast 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRF2 wvdd wf2 0 rppd w=2u l=31.2u b=0
+XWIF2 wf2 wvdd wf2x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMF2 wf2x wfast 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRF3 wvdd wf3 0 rppd w=2u l=31.2u b=0
+XWIF3 wf3 wvdd wf3x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMF3 wf3x wfast 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRF4 wvdd wf4 0 rppd w=2u l=31.2u b=0
+XWIF4 wf4 wvdd wf4x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMF4 wf4x wfast 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+VWas wvdd was 0
+XWRS1 was ws1 0 rppd w=2u l=31.2u b=0
+XWIS1 ws1 wvdd ws1x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMS1 ws1x wslow 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRS2 wvdd ws2 0 rppd w=2u l=31.2u b=0
+XWIS2 ws2 wvdd ws2x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMS2 ws2x wslow 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRS3 wvdd ws3 0 rppd w=2u l=31.2u b=0
+XWIS3 ws3 wvdd ws3x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMS3 ws3x wslow 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRS4 wvdd ws4 0 rppd w=2u l=31.2u b=0
+XWIS4 ws4 wvdd ws4x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMS4 ws4x wslow 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+VWap wvdd wap 0
+XWRP1 wap wp1 0 rppd w=2u l=31.2u b=0
+XWIP1 wp1 wvdd wp1x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMP1 wp1x wcp 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRP2 wvdd wp2 0 rppd w=2u l=31.2u b=0
+XWIP2 wp2 wvdd wp2x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMP2 wp2x wcp 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRP3 wvdd wp3 0 rppd w=2u l=31.2u b=0
+XWIP3 wp3 wvdd wp3x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMP3 wp3x wcp 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRP4 wvdd wp4 0 rppd w=2u l=31.2u b=0
+XWIP4 wp4 wvdd wp4x 0 sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XWMP4 wp4x wcp 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XWRV1 wvdd wv1 0 rppd w=16u l=31.2u b=0
+XWIV1 wv1 wvdd wv1x 0 sg13_lv_nmos w=128u l=0.13u ng=32 ad=43.52p as=43.52p pd=277.76u ps=277.76u
+XWMV1 wv1x wtail 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.76u ps=149.76u
+XWRV2 wvdd wv2 0 rppd w=16u l=31.2u b=0
+XWIV2 wv2 wvdd wv2x 0 sg13_lv_nmos w=128u l=0.13u ng=32 ad=43.52p as=43.52p pd=277.76u ps=277.76u
+XWMV2 wv2x wtail 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.76u ps=149.76u
+XWRV3 wvdd wv3 0 rppd w=16u l=31.2u b=0
+XWIV3 wv3 wvdd wv3x 0 sg13_lv_nmos w=128u l=0.13u ng=32 ad=43.52p as=43.52p pd=277.76u ps=277.76u
+XWMV3 wv3x wtail 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.76u ps=149.76u
+XWRV4 wvdd wv4 0 rppd w=16u l=31.2u b=0
+XWIV4 wv4 wvdd wv4x 0 sg13_lv_nmos w=128u l=0.13u ng=32 ad=43.52p as=43.52p pd=277.76u ps=277.76u
+XWMV4 wv4x wtail 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.76u ps=149.76u
+XWRV5 wvdd wv5 0 rppd w=16u l=31.2u b=0
+XWIV5 wv5 wvdd wv5x 0 sg13_lv_nmos w=128u l=0.13u ng=32 ad=43.52p as=43.52p pd=277.76u ps=277.76u
+XWMV5 wv5x wfast 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.76u ps=149.76u
+XWRV6 wvdd wv6 0 rppd w=16u l=31.2u b=0
+XWIV6 wv6 wvdd wv6x 0 sg13_lv_nmos w=128u l=0.13u ng=32 ad=43.52p as=43.52p pd=277.76u ps=277.76u
+XWMV6 wv6x wslow 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.76u ps=149.76u
+.ic v(vctl)={vinit*vdd} v(wvctl)=0
 
 .control
 set num_threads=1
@@ -95,10 +202,10 @@ while k < 64
   let k = k + 1
 end
 let lsb_mv = lsb*1000
-echo "dac.lsb_mv = $&lsb_mv"
-echo "dac.monotonic = $&mono"
-echo "dac.dnl_lsb = $&dnl"
-echo "dac.inl_lsb = $&inl"
+echo "lsb_mv = $&lsb_mv"
+echo "monotonic = $&mono"
+echo "dnl_lsb = $&dnl"
+echo "inl_lsb = $&inl"
 
 * STANDBY AND LEAKAGE
 alter rforce = 1
@@ -112,13 +219,13 @@ foreach vf 0.2 0.5 0.75
   let leak = max(leak, $il)
 end
 let leak_na = leak*1e9
-echo "dac.leak_na = $&leak_na"
+echo "leak_na = $&leak_na"
 alter ven dc = 0
 op
 let ib = abs(i(vdd))*1e9
 set ib = "$&ib"
 setplot const
-echo "dac.standby_na = $ib"
+echo "standby_na = $ib"
 alter ven dc = $&vsup
 alter rforce = 1e12
 
@@ -135,8 +242,15 @@ let off = (v(vctl)[n] - tgt)*1000
 let bad = abs(v(vctl) - tgt) gt const.lsb
 let idx = vector(length(time))
 let t = (time[vecmax(bad*idx)] - 2.02e-9)*1e9
+* A failed meas keeps the old value. The supply current is negative, so a positive
+* start value marks a failure.
+let ipre = 1
 meas tran ipre avg i(vdd) from=25n to=30n
-let ipre = abs(ipre)*1e6
+if ipre < 0
+  let ipre = abs(ipre)*1e6
+else
+  let ipre = -1
+end
 set off = "$&off"
 set t = "$&t"
 set ipre = "$&ipre"
@@ -179,13 +293,39 @@ let off32 = $off
 
 let offset = max(abs(off0), max(abs(off32), abs(off63)))
 let settle = max(settle_up, settle_down)
-echo "dac.offset_code0_mv = $&off0"
-echo "dac.offset_code32_mv = $&off32"
-echo "dac.offset_code63_mv = $&off63"
-echo "dac.offset_mv = $&offset"
-echo "dac.settle_up_ns = $&settle_up"
-echo "dac.settle_down_ns = $&settle_down"
-echo "dac.settle_ns = $&settle"
-echo "dac.preset_ua = $&ipre_ua"
+echo "offset_code0_mv = $&off0"
+echo "offset_code32_mv = $&off32"
+echo "offset_code63_mv = $&off63"
+echo "offset_mv = $&offset"
+echo "settle_up_ns = $&settle_up"
+echo "settle_down_ns = $&settle_down"
+echo "settle_ns = $&settle"
+echo "preset_ua = $&ipre_ua"
+if ipre_ua < 0
+  echo "preset current not measured"
+end
+
+* WAKE WITH THE BIAS, CODE 32
+alterparam vinit=0.33
+alterparam wake=1
+reset
+tran 10p 100n
+let n = length(time) - 1
+let tgt = v(wdac)[n]
+let wlsb = (v(wvhi)[n] - v(wvlo)[n])/63
+let bad = abs(v(wvctl) - tgt) gt wlsb
+let idx = vector(length(time))
+let last = vecmax(bad*idx)
+let t = (time[last] - 2.02e-9)*1e9
+set last = "$&last"
+set n = "$&n"
+set t = "$&t"
+setplot const
+if $last < $n
+  let wake_settle = $t
+  echo "wake_settle_ns = $&wake_settle"
+else
+  echo "wake: vctl not within 1 LSB of the tap by 100 ns"
+end
 .endc
 .end

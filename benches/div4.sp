@@ -128,11 +128,11 @@ if ok > 0
     let start = 0
   end
 
-  echo div4.ratio = $&ratio
-  echo div4.duty_pct = $&duty
-  echo div4.power_uw = $&pw
-  echo div4.start_ok = $&start
-  echo div4.standby_na = $standby
+  echo ratio = $&ratio
+  echo duty_pct = $&duty
+  echo power_uw = $&pw
+  echo start_ok = $&start
+  echo standby_na = $standby
 else
   echo div4 bench: measurement missing
 end

@@ -86,8 +86,8 @@ end
 let c = $correct
 let f = $false
 if c >= 0 & f >= 0
-  echo guard.correct_lock_pattern = $correct
-  echo guard.false_lock_pattern = $false
+  echo correct_lock_pattern = $correct
+  echo false_lock_pattern = $false
 else
   echo guard bench: measurement missing
 end

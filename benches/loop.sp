@@ -94,8 +94,8 @@ Cdqs_load dqs_clk 0 30f
 
 .control
 set num_threads=1
-tran 10p 225n
-rusage totaltime
+tran 10p 180n
+rusage time
 set wr_singlescale
 set wr_vecnames
 let line_in = v(xdll.line_p) - v(xdll.line_n)

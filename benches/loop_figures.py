@@ -115,7 +115,8 @@ def measure(table):
         value_at(time, table[name], when) < vdd / 2
         for when in sampled for name in ("guard0", "guard1", "guard2"))
 
-    # power over a whole number of periods at the end
+    # power over a whole number of periods at the end; isupply is the current of a 0 V source
+    # in series with the IP's supply, positive into the IP
     stop = time[-1]
     start = stop - WINDOW_CYCLES * period
     energy = 0.0
@@ -123,7 +124,7 @@ def measure(table):
         if time[k - 1] >= start:
             current = 0.5 * (table["isupply"][k] + table["isupply"][k - 1])
             voltage = 0.5 * (table["supply"][k] + table["supply"][k - 1])
-            energy += -current * voltage * (time[k] - time[k - 1])
+            energy += current * voltage * (time[k] - time[k - 1])
     power = energy / (stop - start)
 
     locked = settled and spread <= BAND_PS * 1e-12 and pattern_ok

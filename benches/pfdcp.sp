@@ -1,8 +1,10 @@
 PFD and charge pump testbench: overlap, zero-charge offset and release pairing
 
-.param per=1.876n err=0 ten=0.3n t0=0.3n vic=0.4 rvc=1
+.param per=1.876n t0=0.3n vic=0.4
+.param ea=-20p eb=0 ec=20p tab=1u tbc=1u
+.param te0=0.3n tf0=1u te1=1.1u tf1=1.2u te2=1.3u tf2=1.4u te3=1.5u
 .param chi={vdd} clo={vdd-0.4}
-.param c0l=1 c1l=1 c2l=1
+.param c0l=1 c1l=1 c2l=1 bstl=0
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -25,18 +27,29 @@ crn refc_n vss 5f
 xrx refc_p refc_n vtail ref_n vdd vss dll_c2c
 cref ref_n vss 2f
 
-* PH4 AT THE CML LEVEL, ERR LATER THAN THE REFERENCE
-vpp spp 0 pulse({clo} {chi} {t0+err} 40p 40p {per/2-40p} {per})
-vpn spn 0 pulse({chi} {clo} {t0+err} 40p 40p {per/2-40p} {per})
+* PH4 AT THE CML LEVEL
+* Three copies of ph4 at errors ea, eb and ec (positive is later than the reference). The selector
+* moves from one to the next at tab and tbc, a quarter period after an edge, where all three are high.
+vpa spa 0 pulse({clo} {chi} {t0+ea} 40p 40p {per/2-40p} {per})
+vna sna 0 pulse({chi} {clo} {t0+ea} 40p 40p {per/2-40p} {per})
+vpb spb 0 pulse({clo} {chi} {t0+eb} 40p 40p {per/2-40p} {per})
+vnb snb 0 pulse({chi} {clo} {t0+eb} 40p 40p {per/2-40p} {per})
+vpc spc 0 pulse({clo} {chi} {t0+ec} 40p 40p {per/2-40p} {per})
+vnc snc 0 pulse({chi} {clo} {t0+ec} 40p 40p {per/2-40p} {per})
+bpp spp 0 v = time < tab ? v(spa) : (time < tbc ? v(spb) : v(spc))
+bpn spn 0 v = time < tab ? v(sna) : (time < tbc ? v(snb) : v(snc))
 rpp spp ph4_p 1.6k
 rpn spn ph4_n 1.6k
 cpp ph4_p vss 5f
 cpn ph4_n vss 5f
 
-* ENABLE AND PUMP CODE
-ven sen 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
+* PFD ENABLE, UP TO FOUR RELEASES
+ven sen 0 pwl(0 0 {te0} 0 {te0+50p} {vdd} {tf0} {vdd} {tf0+50p} 0 {te1} 0 {te1+50p} {vdd} {tf1} {vdd}
++ {tf1+50p} 0 {te2} 0 {te2+50p} {vdd} {tf2} {vdd} {tf2+50p} 0 {te3} 0 {te3+50p} {vdd})
 ren sen en 1k
 cen en vss 5f
+
+* PUMP ENABLE AND CODE
 vcen scen 0 {vdd}
 rcen scen cpen 1k
 vc0 c0s 0 {c0l*vdd}
@@ -45,134 +58,241 @@ vc1 c1s 0 {c1l*vdd}
 rc1 c1s icp1 1k
 vc2 c2s 0 {c2l*vdd}
 rc2 c2s icp2 1k
-rbst boost vss 1k
+vbst bsts 0 {bstl*vdd}
+rbst bsts boost 1k
 
+* DEVICES UNDER TEST
 xpfd ref_n ph4_p ph4_n en vtail up dn vdd vss dll_pfd
 cup up vss 5f
 cdn dn vss 5f
 xcp up dn cpen icp0 icp1 icp2 boost vcp vctl vdd vss dll_cp
 
-* VCTL LOAD AND FORCING SOURCE
-* rvc is 1 ohm for the charge measurement and opened for the release runs
+* VCTL
+* vctl floats on the pump's own capacitor. The 1 Gohm path only sets the DC level, far too weak to
+* hold vctl within a run.
 cvctl vctl vss 60f
-vforce vfs 0 0.4
-rforce vfs vctl {rvc}
+vforce vfs 0 {vic}
+rforce vfs vctl 1g
 .ic v(vctl)={vic}
+
+* PUMP CYCLE MARKER
+* Rises with whichever of UP and DN comes first. vctl is sampled there, before the cycle's steering
+* switches move and after the previous cycle has settled, so differences cover whole cycles.
+bany any 0 v = max(v(up), v(dn))
 
 .control
 set num_threads=1
-let ok = 1
-let vwin = vector(3)
-let offset = 0
-let overlap = 0
-let wrong = 0
+set complete = 1
 
+* WINDOW FROM THE BIAS
 op
-let vlo = v(vlo)
-let vmid = v(vmid)
-let vhi = v(vhi)
-set opplot = $curplot
-setplot const
-let vwin[0] = {$opplot}.vlo
-let vwin[1] = {$opplot}.vmid
-let vwin[2] = {$opplot}.vhi
-destroy $opplot
+let lo = v(vlo)
+let mid = v(vmid)
+let hi = v(vhi)
+set vlo = $&lo
+set vmid = $&mid
+set vhi = $&hi
+echo "pfdcp window (V): vlo $vlo, vmid $vmid, vhi $vhi"
 
-* OVERLAP AND ZERO-CHARGE OFFSET
-* vctl is held by the source, whose charge over cycles 4 to 9 gives the net pump charge per cycle.
-* Two phase errors 20 ps apart give the slope and the zero crossing.
-alterparam per=1.876n
-alterparam ten=0.3n
-foreach j 0 1 2
-  let q = vector(2)
-  foreach e 0 1
-    let errv = -10e-12 + 20e-12*$e
-    alterparam err = $&errv
-    reset
-    let vf = vwin[$j]
-    alter vforce dc = $&vf
-    tran 5p 17.5n
-    let half = 0.5*v(vdd)[0]
-    meas tran qnet integ i(vforce) from=7.804n to=17.184n
-    meas tran ur when v(up)=$&half rise=5
-    meas tran uf when v(up)=$&half fall=5
-    meas tran dr when v(dn)=$&half rise=5
-    meas tran df when v(dn)=$&half fall=5
-    let ovr = (uf - ur) * 1e12
-    if df - dr < uf - ur
-      let ovr = (df - dr) * 1e12
-    end
-    let qraw = -qnet/5
-    set tranplot = $curplot
-    setplot const
-    let qv = 1e9
-    let ov = 1e9
-    let qv = {$tranplot}.qraw
-    let ov = {$tranplot}.ovr
-    destroy $tranplot
-    if qv = 1e9 or ov = 1e9
-      let ok = 0
-    else
-      let q[$e] = qv
-      if abs(ov) > overlap
-        let overlap = abs(ov)
+* ZERO-CHARGE OFFSET AND OVERLAP AT 533 MHZ
+* Released at the first ref_n fall, pump cycle k follows reference edge k. Cycles 1 and 2 settle,
+* then ph4 sits at -20 ps for cycles 3 to 5, 0 ps for 6 to 8 and +20 ps for 9 to 11.
+alterparam per = 1.876n
+alterparam tab = 10.149n
+alterparam tbc = 15.777n
+set overlap = 0
+set good0 = 0
+set good1 = 0
+set good2 = 0
+foreach point 0 1 2
+  set vstart = $vlo
+  if $point = 1
+    set vstart = $vmid
+  end
+  if $point = 2
+    set vstart = $vhi
+  end
+  alterparam vic = $vstart
+  reset
+  tran 5p 23.75n 0 10p
+  let half = 0.5*v(vdd)[0]
+
+  let p1 = -1
+  meas tran p1 when v(any)=$&half rise=1
+  let s3 = -1
+  let s6 = -1
+  let s9 = -1
+  let s12 = -1
+  meas tran s3 find v(vctl) when v(any)=$&half rise=3
+  meas tran s6 find v(vctl) when v(any)=$&half rise=6
+  meas tran s9 find v(vctl) when v(any)=$&half rise=9
+  meas tran s12 find v(vctl) when v(any)=$&half rise=12
+
+  let width = 0
+  let widths = 0
+  foreach k 6 7 8
+    let ur = -1
+    let uf = -1
+    let dr = -1
+    let df = -1
+    meas tran ur when v(up)=$&half rise=$k
+    meas tran uf when v(up)=$&half fall=$k
+    meas tran dr when v(dn)=$&half rise=$k
+    meas tran df when v(dn)=$&half fall=$k
+    if ur > 0 & uf > 0 & dr > 0 & df > 0
+      let start = ur
+      if dr > ur
+        let start = dr
       end
+      let stop = uf
+      if df < uf
+        let stop = df
+      end
+      let width = width + stop - start
+      let widths = widths + 1
     end
   end
-  let slope = (q[1] - q[0])/20
-  let zero = -10 - q[0]/slope
-  echo "pfdcp charge per cycle at vctl index $j: $&q (C), zero at $&zero ps"
-  if abs(zero) > abs(offset)
-    let offset = zero
+
+  if p1 > 1.238e-9 & p1 < 3.114e-9 & s3 > 0 & s6 > 0 & s9 > 0 & s12 > 0 & widths = 3
+    let early = 1e6*(s6 - s3)/3
+    let zero = 1e6*(s9 - s6)/3
+    let late = 1e6*(s12 - s9)/3
+    let slope = (late - early)/40
+    let ovl = 1e12*width/3
+    echo "pfdcp at vctl $vstart V: change per cycle (uV) $&early at -20 ps, $&zero at 0 ps, $&late at +20 ps; overlap $&ovl ps"
+    if ovl > $overlap
+      set overlap = $&ovl
+    end
+    if slope < 0
+      let cross = (early + zero + late)/(-3*slope)
+      set offset$point = $&cross
+      set good$point = 1
+    else
+      echo "pfdcp at vctl $vstart V: vctl does not fall as ph4 moves later, no offset"
+    end
+  else
+    echo "pfdcp at vctl $vstart V: PFD not released on time or a pump cycle missing"
+    set complete = 0
   end
 end
 
 * RELEASE SWEEP
-* en rises at eight points over one reference period, ph4 150 ps early and late. The first ten
-* cycles after release must move vctl towards the lock, down when ph4 is late.
-alterparam rvc = 1e12
-alterparam vic = 0.4
-alterparam c0l = 0
-alterparam c1l = 0
-alterparam c2l = 0
+* The internal step is capped at 10 ps. Against a 4 ps cap the vctl moves agree within 0.5 %
+* at 2.4 times less CPU, and the 4 ps sweep alone would take about 25 minutes at slow.
+* One run for each rate and sign. en rises four times, at 0, 0.75, 0.25 and 0.5 of a period after
+* a reference edge, and falls again after the fourth pump cycle. vctl starts at vmid and the pump
+* runs at code 7 with boost, as after a wake.
+alterparam tab = 1u
+alterparam tbc = 1u
+alterparam vic = $vmid
+alterparam bstl = 1
+set cases = 0
+set wrong = 0
 foreach p 2.5n 1.876n 1.667n
-  alterparam per = $p
-  foreach f 0 1 2 3 4 5 6 7
-    foreach e -150p 150p
-      let period = $p
-      let tenv = 0.3n + (2 + $f/8)*period
-      let tstop = tenv + 11.5*period
-      alterparam err = $e
-      alterparam ten = $&tenv
-      reset
-      tran 20p $&tstop
-      meas tran vstart find v(vctl) at=$&tenv
-      meas tran vend find v(vctl) at=$&tstop
-      let moveraw = (vend - vstart)*1000
-      set tranplot = $curplot
-      setplot const
-      let move = 1e9
-      let move = {$tranplot}.moveraw
-      destroy $tranplot
-      if move = 1e9
-        let ok = 0
-      else
-        let lag = $e
-        echo "pfdcp release period $p phase $f/8 error $e: vctl moved $&move mV"
-        if lag*move > 0
-          let wrong = wrong + 1
+  foreach e -150p 150p
+    let period = $p
+    let rise0 = 0.3e-9
+    let fall0 = 0.3e-9 + 4.45*period
+    let rise1 = 0.3e-9 + 4.75*period
+    let fall1 = 0.3e-9 + 9.45*period
+    let rise2 = 0.3e-9 + 10.25*period
+    let fall2 = 0.3e-9 + 14.45*period
+    let rise3 = 0.3e-9 + 15.5*period
+    let tend = 0.3e-9 + 20.45*period
+    alterparam per = $p
+    alterparam ea = $e
+    alterparam te0 = $&rise0
+    alterparam tf0 = $&fall0
+    alterparam te1 = $&rise1
+    alterparam tf1 = $&fall1
+    alterparam te2 = $&rise2
+    alterparam tf2 = $&fall2
+    alterparam te3 = $&rise3
+    reset
+    tran 4p $&tend 0 10p
+    let half = 0.5*v(vdd)[0]
+    let period = $p
+    let lag = $e
+    foreach j 0 1 2 3
+      let from = 0.3e-9 + 4.75*period
+      let until = 0.3e-9 + 9.45*period
+      if $j = 0
+        let from = 0.3e-9
+        let until = 0.3e-9 + 4.45*period
+      end
+      if $j = 2
+        let from = 0.3e-9 + 10.25*period
+        let until = 0.3e-9 + 14.45*period
+      end
+      if $j = 3
+        let from = 0.3e-9 + 15.5*period
+        let until = 0.3e-9 + 20.45*period
+      end
+      let v1 = -1
+      let v2 = -1
+      let v3 = -1
+      let v4 = -1
+      let t4 = -1
+      let ur = -1
+      let dr = -1
+      meas tran v1 find v(vctl) when v(any)=$&half td=$&from rise=1
+      meas tran v2 find v(vctl) when v(any)=$&half td=$&from rise=2
+      meas tran v3 find v(vctl) when v(any)=$&half td=$&from rise=3
+      meas tran v4 find v(vctl) when v(any)=$&half td=$&from rise=4
+      meas tran t4 when v(any)=$&half td=$&from rise=4
+      meas tran ur when v(up)=$&half td=$&from rise=1
+      meas tran dr when v(dn)=$&half td=$&from rise=1
+      let bad = 1
+      if v1 > 0 & v2 > 0 & v3 > 0 & v4 > 0 & t4 > 0 & t4 < until & ur > 0 & dr > 0
+        let m1 = 1e6*(v2 - v1)
+        let m2 = 1e6*(v3 - v2)
+        let m3 = 1e6*(v4 - v3)
+        let lead = 1e12*(dr - ur)
+        let bad = 0
+        if lag < 0 & (m1 <= 0 or m2 <= 0 or m3 <= 0)
+          let bad = 1
         end
+        if lag > 0 & (m1 >= 0 or m2 >= 0 or m3 >= 0)
+          let bad = 1
+        end
+        echo "pfdcp release period $p error $e event $j: UP leads DN by $&lead ps, vctl moves (uV) $&m1 $&m2 $&m3"
+      else
+        echo "pfdcp release period $p error $e event $j: fewer than four pump cycles before en fell"
+      end
+      let count = $cases + 1
+      set cases = $&count
+      if bad = 1
+        let count = $wrong + 1
+        set wrong = $&count
       end
     end
   end
 end
 
-if ok = 1
-  echo "pfdcp.offset_ps = $&offset"
-  echo "pfdcp.overlap_ps = $&overlap"
-  echo "pfdcp.release_wrong_sign = $&wrong"
-else
-  echo "pfdcp.failed: a measurement is missing"
+* FIGURES
+if $complete = 1
+  echo "overlap_ps = $overlap"
 end
+if $good0 = 1 & $good1 = 1 & $good2 = 1
+  let worst = $offset0
+  if abs($offset1) > abs(worst)
+    let worst = $offset1
+  end
+  if abs($offset2) > abs(worst)
+    let worst = $offset2
+  end
+  echo "offset_ps = $&worst"
+end
+if $good0 = 1
+  echo "offset_vlo_ps = $offset0"
+end
+if $good1 = 1
+  echo "offset_vmid_ps = $offset1"
+end
+if $good2 = 1
+  echo "offset_vhi_ps = $offset2"
+end
+echo "release_wrong_sign = $wrong"
+echo "release_cases = $cases"
 .endc
 .end

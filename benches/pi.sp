@@ -90,7 +90,25 @@ let tp0 = 0.22e-9 + 5*per
 let tp1 = tp0 + per
 meas tran ipow avg i(Vdut) from=$&tp0 to=$&tp1
 
-if ok > 0 & ipow < 0
+* OUTPUT POLE
+* Three samples 0.25 ns apart on the summing node after a code 0 edge give its time constant
+* without knowing where the node would settle.
+let sumd = v(xdut.sum_p) - v(xdut.sum_n)
+let ta = 0.2e-9 + 5*per + 0.1e-9
+let tb = ta + 0.25e-9
+let tc = tb + 0.25e-9
+let sa = 0
+let sb = 0
+let sc = 0
+meas tran sa find sumd at=$&ta
+meas tran sb find sumd at=$&tb
+meas tran sc find sumd at=$&tc
+let tau = 0
+if (sb - sa)*(sc - sb) > 0
+  let tau = 0.25e-9/ln((sb - sa)/(sc - sb))
+end
+
+if ok > 0 & ipow < 0 & tau > 0
   let step01 = (delay[1] - delay[0])*1e12
   if step01 < -500
     let step01 = step01 + per*1e12
@@ -98,7 +116,9 @@ if ok > 0 & ipow < 0
   let d0 = delay[0]*1e12
   let pmw = -ipow*v(vddut)[0]*1e3
   echo step_ps_code0_1 = $&step01
+  let taups = tau*1e12
   echo power_mw = $&pmw
+  echo tau_out_ps = $&taups
   echo delay_code0_ps = $&d0
   let i = 0
   while i < 7

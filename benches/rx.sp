@@ -91,12 +91,12 @@ if ok > 0
   let cnps = (trefnr - toutf)*1e12
   let duty = 100*(treff - trefr)/1.876n
   let pw = -iavg*v(vddut)[0]*1e3
-  echo rx.swing_mv = $&swing
-  echo rx.delay_ps = $&delay
-  echo rx.ref_n_delay_ps = $&dnps
-  echo rx.out_to_ref_n_ps = $&cnps
-  echo rx.duty_pct = $&duty
-  echo rx.power_mw = $&pw
+  echo swing_mv = $&swing
+  echo delay_ps = $&delay
+  echo ref_n_delay_ps = $&dnps
+  echo out_to_ref_n_ps = $&cnps
+  echo duty_pct = $&duty
+  echo power_mw = $&pw
 else
   echo rx bench: measurement missing
 end
@@ -105,6 +105,6 @@ end
 alter Ven dc=0
 op
 let isb = -i(Vdut)*1e6
-echo rx.standby_ua = $&isb
+echo standby_ua = $&isb
 .endc
 .end

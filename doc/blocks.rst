@@ -43,7 +43,8 @@ Ports
    * - dll_pi
      - ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n code0 code1 code2 code3 code4 code5 code6 en vtail dqs_clk vdd vss
    * - dll_top (parent)
-     - see its file
+     - ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en dac0 .. dac5 dac_en
+       preset pi0 .. pi6 comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
 
 Levels
 ------
@@ -80,8 +81,24 @@ repeated unit devices (fingers or repeated instances, never m= on a subcircuit).
      - the vctl window ends (x = 0.1 and 0.9), for the DAC ladder
 
 The steering pair's vctl window lies low in the supply, so that the PMOS pair keeps
-headroom at the slow process and low supply when cold. The pump and the DAC follower
-must work with vctl from 0.2 to 0.75 V at 1.14 V.
+headroom at the slow process and low supply when cold. vmid, vlo and vhi are taps of one
+rppd string (0.32, 0.182 and 0.4575 of vdd), which gives 0.221 to 0.552 V at typical. The
+pump and the DAC follower work with vctl from 0.2 to 0.75 V at 1.14 V.
+
+Loop sense
+----------
+
+A higher vctl gives a larger x and a longer line. dll_pfd sets up when ph4 rises before
+ref_n (the line is short), and dll_cp raises vctl while up is high.
+
+Enables
+-------
+
+* bias_en wakes the bias, receiver, divider, interpolator and the pump's amplifiers.
+* cp_en releases the PFD, through its own flip-flop on the falling edge of ref_n, half a
+  period after a ref_n edge, so that a ph4 up to 150 ps early or late pairs with its own
+  ref_n edge. The pump moves no charge while the PFD is held in reset.
+* dac_en enables the DAC and comparator, and preset lets the follower drive vctl.
 
 Timing targets
 --------------

@@ -133,6 +133,78 @@ DAC and comparator (dll_dac, dll_comp)
   preamplifier gain of about 6 and cascodes fixed it, and brought kickback onto vctl from
   0.47 mV to 0.06 mV.
 
+Pump (dll_cp)
+-------------
+
+* **vctl fell 5 mV a cycle.** Bench ``cp``, typical. The dummy node sat 20 mV low because a
+  one-stage follower could not absorb the idle UP and DN difference. A two-stage follower
+  with a 20 uA output stage holds it.
+* **Mismatch 4.2% at vhi.** Bench ``cp``, typical. Shared switches dropped 130 mV that the
+  replica did not see. Every current group now has its own switches built from the
+  replica's switch finger (0.6%, then 0.14% with the loop below).
+* **vctl stepped by up to 9 mV a cycle.** Bench ``cp``, typical. One switch gate lagged the
+  other by an inverter, so both switches were partly off together. A matched complement path
+  and make-before-break drive (about 100 ps of overlap) fixed it.
+* **Mismatch 2.2% at vlo.** Bench ``cp``, typical. The PMOS-input loop amplifier could not
+  lift the source gate to 0.68 V. The loop drives the sink gates instead.
+* **Zero-charge error of 9 ps at typical and 18 ps at fast.** Bench ``cp``, with UP and DN
+  pulsed together for 0.5 ns. The switches' charge cancellation moves with vctl. The share
+  in the static phase error budget is 3 ps. Open.
+* **Pump power 176 uW at code 0 against a 150 uW share.** Bench ``cp``, typical. The
+  steering keeps the sources on all the time. Open.
+* **Pump table and line gain disagree.** Bench ``line`` and bench ``cp``, typical. The
+  line's gain runs from 1.8 ns/V (band 0) to 4.2 ns/V (band 7) over the window, so a
+  per-cycle gain of 0.094 needs 103 uA in band 0 falling to 45 uA in band 7. The pump gives
+  68.5 to 228 uA (6 + 2 code units of 11.4 uA), so bands 3 to 7 run above the gain target
+  even at code 0 (0.144 in band 7). The loop run uses band 2 at code 0 (0.093). The table
+  must be turned round or scaled before the bandwidth rows are judged.
+* **Mixed loop sense in the first loop run.** Loop at typical, first 60 ns. With the pump
+  enabled by cp_en, its dummy-branch amplifier started at 0 V, and at the first pulse the
+  switches shared vctl's charge with the dummy node, pulling vctl from 0.355 to 0.21 V in
+  one cycle. The pump now runs with bias_en, so its dummy node sits at vctl before the PFD
+  is released.
+
+* **The pump moves 10 to 30% of its charge in the loop.** Loop at typical, then bench
+  ``cp`` with vctl floating and bench ``pfdcp`` at slow. The PFD gives up 520 ps and dn
+  377 ps wide (143 ps net), which should move vctl by 4.9 mV, but vctl moves 0.15 to
+  0.2 mV a cycle and the loop's per-cycle gain is about 0.006 instead of 0.094. During the
+  one-sided part of the pulse the idle sink still pulls its current from the dummy node,
+  whose follower has a 20 uA class-A output and a 4 to 7 ns time constant, so dum falls by
+  about 10 mV. The make-before-break overlap is about 240 ps (not 100 ps), and through it
+  vctl equalises with the lagging dum at every trailing edge. The switches of disabled
+  groups toggle too and carry most of that path. With an ideal follower the pump delivers
+  0.87 of its charge. Within the cycle vctl swings by about 10 mV, which moves the line
+  delay by some 27 ps. The earlier cp bench missed all of this because it forced vctl from
+  a source and pulsed up and dn equally. It now has a floating-vctl case (charge_gain,
+  ripple_mv).
+* **vctl carries 2.45 to 2.48 pF, not 2 pF.** Bench ``cp`` (AC at each window point). The
+  amplifier inputs and switches add about 0.33 pF to the 2 pF capacitor, and the bias and
+  bench loads the rest, so the per-cycle gain is about 14% under plan whatever the pump
+  does.
+
+Interpolator (dll_pi)
+---------------------
+
+* **Steps bow inside each octant when the real line drives it.** Bench ``interp``, DNL
+  0.76 LSB typical, 2.57 LSB and non-monotonic slow, 0.53 LSB fast. With ideal 40 ps bench
+  phases the same interpolator gives 0.11 LSB. At full weight (400 uA) a 4 um pair does not
+  switch fully on the line's slow edges and its phase lands late, while a low-weight pair
+  switches hard, so the effective phase moves with weight. A copy with 12 um pairs cut the
+  in-octant steps at typical from 10.9 to 20.8 ps down to 14.7 to 19.6 ps.
+* **Second pass: core current cut to 50 uA.** Bench ``interp`` (run from copies of the
+  generated decks). With the 16 steps at about 2.9 uA each the pairs switch harder on the
+  line's edges, and DNL became 0.56 LSB typical, 0.73 slow and 0.47 fast, monotonic at every
+  corner. Wider pairs broke the bench's vctl search at slow, and a CML buffer per phase
+  gave about 0.54 whatever its current, because its own edge is as slow as the line's.
+  The worst steps now sit just after the ph4 to ph1_n octant boundary (codes 49 to 51 and
+  113 to 115 at slow), which points at the line's phase spacing there. Open.
+* **Code changes take about 3 ns to settle.** Bench ``interp``, typical. A bank with zero
+  weight and the newly selected pair's tail float, and a single 25 uA step recharges them.
+  The bench allows two periods per code. A trim-code change in use needs the same time.
+  Keepers of 50 to 80 nA on each bank now hold the idle bank. A first keeper of 10 um
+  length drew 8 to 10% of a step and enlarged the boundary steps, so it was lengthened to
+  40 um.
+
 Closed loop
 -----------
 

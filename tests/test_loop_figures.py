@@ -52,7 +52,7 @@ def synthesise(case, folder):
         ref = vdd / 2 + vdd / 2 * math.sin(phase)
         rows.append(" ".join(f"{value:.9e}" for value in (
             t, line_in, ph4, ref, guard_level(0, t), guard_level(1, t), guard_level(2, t),
-            vdd, -supply)))
+            vdd, supply)))
     (folder / "loop.txt").write_text("\n".join(rows) + "\n")
     (folder / "run.log").write_text(LOG)
 
