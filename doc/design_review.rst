@@ -24,16 +24,17 @@ Findings
        stalls near x = 0.55, band 0 stops short of 208 ps and the slow corner never locks.
      - high
      - PMOS rppd-degenerated pair into NMOS diodes, window low in the supply (see R2).
-     - bench ``bias`` (x against vctl, typical and slow) and bench ``cp`` (UP and DN
-       current at vlo, vmid and vhi).
+     - bench ``bias`` (x against vctl at every corner, row bias_steering_sum) and bench
+       ``cp`` (UP and DN current at vlo, vmid and vhi, row pump_match).
    * - 2
      - Released by cp_en about 0.5 ns after ref, the PFD pairs ref_n of one cycle with
        ph4 of the next, pumps down every cycle and sticks at vlo with a correct guard.
      - high
      - PFD held in reset during every preset and released by a kit flip-flop on ref_n
        (moved by R3).
-     - bench ``pfdcp`` (release swept over a period at 400, 533 and 600 MHz, both signs
-       of error) and the loop run.
+     - bench ``pfd`` (rows pfd_release_early and pfd_release_late) and bench ``pfdcp``
+       (release swept over a period at 400, 533 and 600 MHz, both signs of error, row
+       pump_release).
    * - 3
      - A settled noiseless loop never toggles a lag flip-flop, so a dither-based lock
        flag never rises.
@@ -51,7 +52,8 @@ Findings
      - At fast, -40 C, 400 MHz, band 7 needs x at the cal_fail threshold.
      - high
      - Bands widened to about 100 to 420 ps, band step at x = 0.8.
-     - bench ``line`` prints the x at which band 7 reaches 400 MHz (run at fast).
+     - bench ``line`` prints the x at which band 7 reaches 400 MHz (row line_band7_margin,
+       0.66 at fast).
    * - 6
      - Small slow-gate pairs put the summed offset of the line on the complement phases.
      - high
@@ -61,14 +63,15 @@ Findings
      - Relock needs 68 cycles even with an ideal preset.
      - high
      - Wake-only unity-gain follower, PFD released by its flip-flop, doubled pump.
-     - bench ``dac`` (follower settling from a rail, wake with the bias at slow);
-       open: model relock.
+     - bench ``dac`` (row dac_settling, and the wake with the bias at slow, 57 ns against
+       30 ns, open); open: model relock.
    * - 8
      - Kit flip-flops make the PFD reset about 0.5 ns, so 3% pump mismatch gives 15 ps.
      - high
      - Reset budgeted at 0.55 ns, amplifier-equalised pump matched within 1%.
-     - bench ``pfdcp`` at slow (overlap width, zero-charge offset at vlo, vmid, vhi) and
-       bench ``cp`` (mismatch over window and codes).
+     - bench ``pfd`` (row pfd_reset_width, 519 ps at slow), bench ``pfdcp`` (zero-charge
+       offset at vlo, vmid and vhi, row pump_offset, open) and bench ``cp`` (row
+       pump_match).
    * - 9
      - An interpolator output pole like a stage node gives steps of 4 to 71 ps.
      - medium
@@ -104,14 +107,18 @@ Second reading
      - With vctl at 0.75 V and vmid 0.55 V the PMOS steering pair has no headroom at
        1.14 V, slow and cold, and I_fast + I_slow no longer equals IB.
      - high
-     - Window moved low in the supply and the pair made wide, so that it keeps headroom.
-     - bench ``bias`` run at slow, -40 C.
+     - Window moved low in the supply (0.22 to 0.55 V at typical), and a replica loop sets
+       the pair's tail so that the steered sum equals one tail unit whatever the drain
+       voltages (2.7% at slow, -40 C, 1.14 V, from 14.5%).
+     - bench ``bias`` at every corner, -40 and 125 C, 1.14 V (row bias_steering_sum).
    * - R3
      - On wake with a line 130 ps long, a release about 100 ps after ref_n misses the
        late ph4 of the same cycle, and the PFD drives vctl to the rail.
      - high
-     - PFD released well after the ref_n edge, beyond any late ph4.
-     - bench ``pfd`` (first pulse sign for 150 ps early and late) and bench ``pfdcp``.
+     - PFD released on the falling edge of ref_n, half a period after the ref_n edge, so
+       that a ph4 up to 150 ps early or late pairs with its own ref_n edge.
+     - bench ``pfd`` (rows pfd_release_early and pfd_release_late) and bench ``pfdcp``
+       (row pump_release). The loop run starts from an early ph4 only so far.
    * - R4
      - Normal drift after lock moves the tracked code beyond plus or minus 3 LSB while the
        phase error stays small, and loss of lock is reported.

@@ -177,6 +177,16 @@ Pump (dll_cp)
   delay by some 27 ps. The earlier cp bench missed all of this because it forced vctl from
   a source and pulsed up and dn equally. It now has a floating-vctl case (charge_gain,
   ripple_mv).
+* **Pump fix, first pass.** Short deck with vctl floating, typical, code 0, up 520 ps and
+  dn 377 ps. Charge gain went from 0.18 (and -0.24 with dn wider) to 1.12 (-0.89) in three
+  steps: only the enabled groups' switches toggle (0.58), the dummy follower's output stage
+  carries 280 uA with a 2 pF dummy capacitor (0.93), and the switch delay chain was cut from
+  four stages to two, which brought the trailing overlap from about 240 ps to 70 to 93 ps
+  (1.12). A first, larger follower output device put about 4 pF on the amplifier's inner
+  node and made the gain worse (0.52). Still open: a net upward charge of about 0.46 mV a
+  cycle at code 0 (0.9 mV at code 3) that grows with the pump current, dum lagging vctl by
+  5 to 15 mV during a ramp, follower drive for codes 4 to 7 and boost, and about 265 uA more
+  supply current.
 * **vctl carries 2.45 to 2.48 pF, not 2 pF.** Bench ``cp`` (AC at each window point). The
   amplifier inputs and switches add about 0.33 pF to the 2 pF capacitor, and the bias and
   bench loads the rest, so the per-cycle gain is about 14% under plan whatever the pump
@@ -208,7 +218,34 @@ Interpolator (dll_pi)
 Closed loop
 -----------
 
-* **Loop run far over its CPU budget.** A first 10 ns of the transistor loop at typical
-  with a 2 ps print step took 250 s of CPU (1023 time points for 2 ns, about 12 ms a
-  Newton iteration for about 1,000 PSP devices). Raising the step to 10 ps gave 109 time
-  points a nanosecond and 5.4 s of CPU a nanosecond, so about 25 minutes for 150 cycles.
+* **Loop run over its CPU budget.** A first 10 ns of the transistor loop at typical with a
+  2 ps print step took 250 s of CPU (1023 time points for 2 ns, about 12 ms a Newton
+  iteration for about 1,000 PSP devices). With a 10 ps step the run takes about 8 s of CPU
+  a nanosecond on the loaded machine, so 120 cycles (225 ns) took about 30 minutes against
+  the 20-minute budget. The run was cut to 96 cycles (180 ns), which is enough once the
+  loop has its design gain (0.094 a cycle settles 150 ps to under 2 ps in 45 cycles, then
+  32 cycles of window). If it stays over 20 minutes a corner, the two-run form of the
+  specification (settling on the model, ten cycles on transistors started in lock) takes
+  its place once the model exists.
+* **Start transient from the receiver's coupling.** Loop at typical, first 60 ns. The bench
+  clock started at one rail of its pulse, so the operating point charged the receiver's
+  coupling capacitors with 0.4 V of differential offset, which decayed with 19 ns and moved
+  the receiver's duty cycle, and with it ref_n, by about 100 ps. The bench clock now starts
+  at its mean, as a running clock would leave it.
+* **ref_n wire against the PFD's own ph4 node.** Loop at typical. With a 14 fF wire estimate
+  on ref_n the PFD's lock point sat about 35 ps from the line's half period (the PFD bench
+  gives about 4 ps a femtofarad). The receiver's converters are placed beside the PFD and
+  the wire estimate is 2 fF. A reference converter inside the PFD, fed from the receiver's
+  CML output, would match the two paths by construction and is the better fix.
+* **Loop did not settle with the first pump.** Loop at typical, 120 cycles, band 2, pump
+  code 0, DAC code 28. The phase error fell from 163 ps to 49 ps, with vctl rising about
+  0.3 mV a cycle, because of the pump's charge loss above. With the pump's first fix the
+  loop settles in about 27 cycles and locks at every corner (``signoff run``, 96 cycles).
+* **Lock point away from half a period.** Loop, ``signoff run``: ph4 settles 51 ps early at
+  typical, 111 ps at slow and 27 ps at fast, against 30 ps. Suspects are the two converter
+  paths into the PFD (the receiver's ref_n converter is driven by the receiver's CML gate,
+  the PFD's by the last stage, with different edges and loads, more so at slow), the
+  receiver's duty cycle (49.4% at typical) and the pump's net upward charge (0.46 mV a cycle
+  at code 0, about 16 ps). Open.
+* **Loop CPU time 24 to 27 minutes a corner.** ``signoff run``: 1619 s typical, 1450 s slow,
+  1559 s fast for 96 cycles, after the pump's fix added about 300 devices.

@@ -27,19 +27,26 @@ ck_p/n -> [dll_rx] --CML--> [stage1]->[stage2]->[stage3]->[stage4] --ph4--> [dll
 | band_overlap | at least 10% | 100.2 | 98.5 | 100.3 | bench `line` | schematic | met |
 | interp_monotonic | 1 | 1 | 1 | 1 | bench `interp` | schematic | met |
 | interp_dnl | at most 0.5 LSB | 0.56 | 0.73 | 0.47 | bench `interp` | schematic | not met |
-| lock_typical | 1 | LOOP_LOCKED | | | bench `loop` | schematic | not met |
-| static_phase_error | at most 30 ps | LOOP_ERROR | not settled | not settled | bench `loop` | schematic | not met |
-| power (analog only, logic not built) | at most 8 mW | LOOP_POWER | | | bench `loop` | schematic | not judged |
+| lock_typical | 1 | 1 | | | bench `loop` | schematic | met |
+| lock_corners | 1 | 1 | 1 | 1 | bench `loop` | schematic | met |
+| static_phase_error | at most 30 ps | 51.1 | 110.9 | 27.1 | bench `loop` | schematic | not met |
+| power (analog only, logic not built) | at most 8 mW | 6.97 | | | bench `loop` | schematic | not judged |
 | phase_spacing, bandwidth, relock, random_jitter, model_agreement, logic, flow | | | | | | | not built |
 
 The figures are from `signoff run signoff/dll.toml`, each at the corner of its column, except
 the interpolator rows, which come from the same decks run by hand after its second pass.
 The project's own rows (bias headroom, PFD sense and release, pump matching and charge,
 guard patterns, divider, comparator, DAC and bias settling) are printed by the same run.
-The loop run starts from held band 2, pump code 0 and DAC code 28, 150 ps short of half a
-period. It does not lock yet, because the pump delivers only 10 to 30% of its charge when
-vctl floats (see doc/failures.rst), so the loop gain is about a fifteenth of its design
-value. The loop run's CPU time is LOOP_CPU s on one core for 96 reference cycles.
+The loop run starts from held band 2, pump code 0 and DAC code 28, with ph4 about 165 ps
+early, and runs 96 reference cycles. It settles in about 27 cycles at typical and locks at
+every corner, but 51 ps (typical) and 111 ps (slow) away from half a period, so the static
+phase error is not met yet. Its CPU time on one core is 1619 s at typical, 1450 s at slow
+and 1559 s at fast, over the 20-minute aim (see doc/failures.rst).
+
+![line range](doc/line_bands.png) ![lock at typical](doc/lock_typical.png)
+
+The two plots are drawn by `scripts/plots.py` from the run folders of a whole sign-off run
+(schematic figures).
 
 Figures come from the schematic with estimated wire loads (no layout exists yet). The run is the
 bench of `signoff/dll.toml` at the corner named. What is not met or not built is listed in
