@@ -187,6 +187,12 @@ Pump (dll_cp)
   cycle at code 0 (0.9 mV at code 3) that grows with the pump current, dum lagging vctl by
   5 to 15 mV during a ramp, follower drive for codes 4 to 7 and boost, and about 265 uA more
   supply current.
+* **Zero-charge point 47 to 60 ps from zero error.** Bench ``pfdcp`` after the pump's first
+  fix, all corners. The release sweep moves vctl the right way in all 24 cases at every
+  corner, but the PFD and pump move no net charge only at 47 to 60 ps of phase error, far
+  beyond the 5.5 ps share. The pump's net upward charge grows with its current, and the
+  bench runs at code 7. The bench now takes about 25 minutes a corner with the larger pump.
+  Open.
 * **vctl carries 2.45 to 2.48 pF, not 2 pF.** Bench ``cp`` (AC at each window point). The
   amplifier inputs and switches add about 0.33 pF to the 2 pF capacitor, and the bias and
   bench loads the rest, so the per-cycle gain is about 14% under plan whatever the pump
