@@ -33,8 +33,7 @@ ck_p/n -> [dll_rx] --CML--> [stage1]->[stage2]->[stage3]->[stage4] --ph4--> [dll
 | power (analog only, logic not built) | at most 8 mW | 6.97 | | | bench `loop` | schematic | not judged |
 | phase_spacing, bandwidth, relock, random_jitter, model_agreement, logic, flow | | | | | | | not built |
 
-The figures are from `signoff run signoff/dll.toml`, each at the corner of its column, except
-the interpolator rows, which come from the same decks run by hand after its second pass.
+The figures are from `signoff run signoff/dll.toml`, each at the corner of its column.
 The project's own rows (bias headroom, PFD sense and release, pump matching and charge,
 guard patterns, divider, comparator, DAC and bias settling) are printed by the same run.
 The loop run starts from held band 2, pump code 0 and DAC code 28, with ph4 about 165 ps
