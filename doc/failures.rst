@@ -128,6 +128,14 @@ DAC and comparator (dll_dac, dll_comp)
   kick. Raising the bias to 50 uA and taking the cascode gate from the reference string
   brought it from 28 to 17 ns. Open: keep the reference and cascode biases on while en is
   high, or cancel the kick.
+* **Follower fixes that did not reach 10 ns.** Bench ``dac`` and hand decks, second pass.
+  The selected tap sits behind 20 kohm (code 32) to 28 kohm (code 63), not 10 kohm, because
+  the tree's transmission gates are weak near 0.55 V, and it stays kicked by 40 to 70 mV
+  for the whole slew. The cascoded output mirrors fall into triode at slew current, so the
+  slew is about 0.1 V/ns. A smaller input pair gave 13.9 ns typical and 18.5 ns slow but
+  about twice the offset sigma. Keeping a 20 uA bias on while en is high gave 13.9 and
+  19.5 ns. None was kept. The wake case with the bias (finding 7) takes 40.5 ns typical,
+  57.3 ns slow and 29.6 ns fast against 30 ns.
 * **Comparator decided wrongly at -5 mV, 0.25 V common mode.** Bench ``comp``, typical.
   The latch kick reached the soft tap through the preamplifier. Smaller latch inputs, a
   preamplifier gain of about 6 and cascodes fixed it, and brought kickback onto vctl from
