@@ -1,12 +1,14 @@
 CONFIG := signoff/dll.toml
 CORNER ?= typical
 BENCH ?= line
+PYTHON ?= python3
+VENV := build/venv
 
-.PHONY: all loop bench test unit signoff loop-behavioural clean
+.PHONY: all loop bench model logic test unit signoff loop-behavioural clean
 
 all: test
 
-# closed loop on transistors at 533 MHz, typical corner
+# closed loop on transistors with the logic in it, 533 MHz, typical corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
@@ -14,9 +16,26 @@ loop:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# model fitted to this corner's block benches, run around the logic
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# self-checking logic bench and reset test in Icarus
+logic:
+	$(PYTHON) benches/logic/run.py
+
 # measurement scripts against their own cases
+# pytest comes from the interpreter when it has it, otherwise from a private venv
 unit:
-	python3 -m pytest -q tests
+	@if $(PYTHON) -c 'import pytest' 2>/dev/null; then \
+		$(PYTHON) -m pytest -q tests; \
+	else \
+		$(MAKE) --no-print-directory $(VENV)/bin/pytest && $(VENV)/bin/python -m pytest -q tests; \
+	fi
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
 
 # the whole sign-off run, last line SIGNOFF PASS, OPEN or FAIL
 signoff:

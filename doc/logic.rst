@@ -1,59 +1,330 @@
 Control logic
 =============
 
-The logic is not built yet. This note holds the rules that it must follow, including
-those added by the design review, so that the RTL and its bench start from them. It runs
-on clk_ctrl, a quarter of the reference, and talks to the analog blocks through the
-ports of ``dll_top``.
+The control logic is synthesisable SystemVerilog in three files: ``dll_ctrl`` (sequencer,
+band search, comparator tracking, lock detection, standby), ``dll_regs`` (register block)
+and ``dll_logic`` (top, with the synchronisers). It runs on clk_ctrl, a quarter of the
+reference, and talks to the analog blocks through the ports of ``dll_top``. The
+asynchronous inputs comp, guard[2:0] and standby each pass a two-flop synchroniser, and
+the deassertion of rst_n passes its own two flops.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - port
+     - dir
+     - use
+   * - clk
+     - in
+     - clk_ctrl from the divider, stopped while bias_en is low
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - standby
+     - in
+     - standby pin, asynchronous
+   * - addr[1:0], wdata[7:0], we
+     - in
+     - register port, written on clk
+   * - rdata[7:0]
+     - out
+     - register read data, combinational from addr
+   * - comp
+     - in
+     - comparator, high when vctl is above the DAC tap
+   * - guard[2:0]
+     - in
+     - ph1 to ph3 sampled on the rising reference edge
+   * - band[2:0]
+     - out
+     - line band
+   * - icp[2:0]
+     - out
+     - pump current code, from the table entry of the current band
+   * - boost
+     - out
+     - pump doubled after a wake
+   * - dac_code[5:0]
+     - out
+     - tracked code; 0 is vlo (shortest delay), 63 is vhi
+   * - dac_en, bias_en
+     - out
+     - DAC and bias enables, both low only in standby
+   * - preset
+     - out
+     - follower drives vctl to the DAC tap while high
+   * - cp_en
+     - out
+     - releases the PFD (through its own flip-flop on ref_n) and the pump
+   * - pi_code[6:0]
+     - out
+     - interpolator trim code from the register block
+   * - locked, cal_fail
+     - out
+     - lock flag and calibration failure flag
+
+Reset puts every output at a known level: band 0, code 0, preset, dac_en and bias_en
+high, cp_en, boost, locked and cal_fail low, and every register at its reset value. This
+is the start of the search, so the loop begins at the shortest delay as soon as reset is
+released.
+
+Registers
+---------
+
+Four addresses hold the trim code, a status byte, an index and a data window. The index
+selects the item that the data window reads and writes. Unused bits read 0 and ignore
+writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 50 12
+
+   * - addr
+     - name
+     - access
+     - bits
+     - reset
+   * - 0
+     - TRIM
+     - RW
+     - [6:0] pi_code
+     - 0
+   * - 1
+     - STATUS
+     - RO
+     - [7] locked, [6] cal_fail, [5] searching, [2:0] band
+     - 0x20
+   * - 2
+     - INDEX
+     - RW
+     - [3:0] item shown at address 3
+     - 0
+   * - 3
+     - DATA
+     - by item
+     - the item selected by INDEX (table below)
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 48 12
+
+   * - index
+     - item
+     - access
+     - bits
+     - reset
+   * - 0
+     - CODE
+     - RO
+     - [5:0] tracked code (dac_code)
+     - 0
+   * - 1
+     - PRELOAD_CODE
+     - RW
+     - [5:0] DAC code for the next wake
+     - 0
+   * - 2
+     - PRELOAD_BAND
+     - RW
+     - [7] armed, [2:0] band for the next wake. The armed bit clears when a wake takes
+       the preload.
+     - 0
+   * - 3
+     - THRESHOLD
+     - RW
+     - [5:0] search threshold code
+     - 44
+   * - 4
+     - CONTROL
+     - RW
+     - [0] boost disable
+     - 0
+   * - 5 to 7
+     - none
+     - RO
+     - read 0
+     - 0
+   * - 8 to 15
+     - ICP0 to ICP7
+     - RW
+     - [2:0] pump code for band (index - 8)
+     - 7, 6, 5, 4, 3, 2, 1, 0
+
+The pump table and the search threshold reset to values taken from the line gain
+(placeholders until the line's measured gain per band is in). They are localparams in one
+place at the top of ``dll_regs``. A threshold of 44 is x of about 0.7.
 
 Start-up and band search
 ------------------------
 
-* The search begins at the shortest delay: band 0, vctl preset to vlo by the DAC
-  follower, the PFD held in reset. Every preset releases the PFD through its own flip-flop
-  on ref_n, well after the ref_n edge (see ``dll_pfd``).
-* Between band checks the comparator tracks vctl with the DAC, one LSB a controller
-  cycle, so the logic always holds a code for vctl.
-* During the search only, a tracked code above the search threshold steps the band up
-  with a new preset to vlo. The search threshold lies below x = 0.8 by the drift margin,
-  so that a band found at any temperature and supply keeps room up to x = 0.9 for drift
-  over the whole temperature and supply range while locked.
-* Once locked, the band never changes. A code at the top of the range (63, comp still
-  high) is loss of lock, not a band step.
-* In band 7 a code above x = 0.9 during the search sets cal_fail.
+* The search begins at the shortest delay: band 0, code 0 with preset high so that the
+  follower drives vctl to vlo, and cp_en low so that the PFD is held in reset. Preset
+  falls after the follower has settled, and cp_en rises one cycle later. The PFD then
+  releases through its own flip-flop on ref_n.
+* From cp_en onwards the tracker steps the code by one LSB toward vctl every fourth
+  clk_ctrl cycle. The comparator answers for a code four cycles after it is set (DAC,
+  comparator clock and two synchroniser flops), so a faster step would overshoot and
+  leave the code swinging by several LSB. The code therefore settles to a one-LSB dither
+  around vctl.
+* During the search only, a tracked code above the search threshold steps the band up,
+  with a new preset to code 0. The threshold lies below x = 0.8 by the drift margin, so
+  that a band found at any temperature and supply keeps room up to x = 0.9 for drift over
+  the whole temperature and supply range while locked.
+* Once the search has ended in lock, the band never changes.
+* In band 7 a code above 57 (x of about 0.9) during the search sets cal_fail. The loop keeps
+  running, the code is still tracked for read-back, and cal_fail holds until reset, also
+  through standby.
 
 Lock and loss of lock
 ---------------------
 
 * In correct lock the rising reference edge samples ph1 to ph3 low (guard 000). A line
-  locked to 3T/2 gives 010. A wrong pattern in two successive checks restarts the search.
-* Lock is declared when the guard pattern is right and the tracked code stays within
-  plus or minus 1 LSB over four 16-cycle windows. Lock never relies on dither.
-* A code at either end of the range is out of range: comp still high at code 63, or
-  still low at code 0, blocks lock. During the search it restarts the search (code 0, for
-  example when ph4 edges stop reaching the PFD) or steps the band (code 63), and in band 7
-  it sets cal_fail.
-* After lock the reference code follows slow drift of the tracked code (one LSB at a time,
-  no faster than the drift of temperature and supply can move it). Loss of lock is
-  declared only on a fast code change (more than 3 LSB within one 16-cycle window), a
-  code at either end of the range, or a guard failure.
+  locked to 3T/2 gives 010. A wrong pattern in two successive clk_ctrl cycles restarts the
+  search.
+* Lock is declared when the tracked code has stayed within plus or minus 1 LSB of one
+  reference code over four 16-cycle windows with a correct guard pattern throughout. Lock
+  never relies on dither, so a settled noiseless loop locks.
+* A code at either end of the range is out of range: comp still high at code 63, or still
+  low at code 0, for eight tracker answers in a row. It blocks lock. During the search a
+  code held at 63 steps the band (sets cal_fail in band 7), and a code held at 0 (for
+  example when ph4 edges stop reaching the PFD) restarts the search. After lock either end
+  restarts the search.
+* After lock the reference code follows slow drift, one LSB at the end of any window in
+  which the code lies two or more LSB from it. Loss of lock is declared when the code
+  moves more than 3 LSB from the reference (a fast change), on a code out of range or on
+  a guard failure. After a fast change the logic looks for lock again in the same band.
 
 Standby and wake
 ----------------
 
-* On standby the logic saves band and tracked code and drops bias_en. The codes stay on
-  the DAC and band inputs while everything but the logic is off.
-* On wake bias_en rises with the pin, the follower presets vctl once the bias has
-  settled, preset is released after its synchroniser, the PFD after its own flip-flop,
-  and the pump runs doubled (boost) for 32 cycles.
+clk_ctrl comes from the divider, which stops while bias_en is low, so the logic has no
+clock in standby. Entry and exit are therefore split between the clock and the pin.
 
-Cases the logic bench must hold
--------------------------------
+* On the synchronised standby the logic drops cp_en, boost and locked, raises preset and
+  sets its own asleep flag. bias_en and dac_en are the complement of (asleep and the
+  standby pin), so they fall at once and the clock stops. Band and code stay on their
+  outputs.
+* bias_en and dac_en rise with the standby pin itself, without a clock. Preset is already
+  high, so the follower drives vctl to the saved code as soon as the bias is up.
+* An armed preload replaces the saved band and code while asleep (whenever a clock runs)
+  or at the latest on the first clock edge. It also ends the search, so the wake holds its
+  band. The armed bit clears when the preload is taken.
+* The restarted clock carries the pin through the synchroniser, and the wake counts run
+  from there. The counts are localparams at the top of ``dll_ctrl``.
 
-* Static phase offsets of -30, 0 and +30 ps on the noiseless model: locked rises and holds.
-* A drift ramp over the whole temperature and supply range while locked: no band step, no
-  loss of lock, phase error within limits.
-* A line that cannot reach T/2 (code stuck at 63) and lost ph4 edges (code stuck at 0):
-  no lock, cal_fail or a restart.
-* Comparator offset of +10 mV.
-* A calibration that cannot succeed.
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 22
+
+   * - wake step
+     - clk_ctrl edge
+     - reference cycles after the first edge
+   * - an armed preload is taken
+     - 1
+     - 0
+   * - the standby synchroniser lets go
+     - 2
+     - 4
+   * - the sequencer leaves standby
+     - 3
+     - 8
+   * - preset falls
+     - 5
+     - 16
+   * - cp_en and boost rise (the PFD releases on the next ref_n edge)
+     - 6
+     - 20
+   * - boost falls, unless disabled by register
+     - 14
+     - 52
+
+The bias and follower get five clk_ctrl cycles from the first edge, 33 ns at 600 MHz, on
+top of the time the receiver and divider need to restart the clock. Both start with the
+pin. The loop then runs with doubled gain for 32 reference cycles, within the 64-cycle
+relock budget of the architecture (section Sequences). The locked flag rises only after
+the usual four windows, so relock is judged on the phase error, not on this flag.
+
+The start after reset waits 5 cycles for the bias and follower, and a band step waits 2
+cycles for the follower. A preset always ends one cycle before cp_en rises.
+
+Testbench
+---------
+
+The logic testbench (``benches/logic/logic_tb.sv``) runs in Icarus around the real-number
+model of the loop (``dll_model``), which instantiates ``dll_logic``. Each case is one
+simulation and checks its own results. It runs on three typed-in parameter sets: a typical
+line at 533 MHz that ends its search in band 1, a fast line at 400 MHz that climbs to band
+6 or 7, and a slow line at 600 MHz that holds band 0. The sets also give the drift range
+of the line delay, the preload for the harmonic start and the scale of a line too short for
+half a period. The drift range, 0.92 to 1.08 of the nominal delay, is wider than the spread
+of the longest line delay over the three corners of the line bench (f_min from 273.9 to
+296.6 MHz, schematic), which includes process as well as temperature and supply. A watchdog ends a case after 1 ms of
+simulated time as a failed check.
+
+The reset test (``benches/logic/reset_tb.sv``) drives X on standby, comp and guard, asserts
+rst_n first with no clock and then with the clock running, releases it, and counts every
+output bit that is X or Z at any sample (34 bits).
+
+``python3 benches/logic/run.py`` compiles both with ``iverilog -g2012``, runs every case on
+every set, and prints ``failures`` (failed checks) and ``reset_unknown_outputs``. It exits
+non-zero and prints no figure when a compilation or a run fails, or a summary is missing or
+garbled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - case
+     - what is checked
+     - covers
+   * - offset_m30, offset_0, offset_p30
+     - static phase offset of -30, 0 and +30 ps on the noiseless loop: locked rises and
+       holds for 1500 cycles, error within 5 ps of the model's null point, no cal_fail
+     - finding 3
+   * - harmonic
+     - wake into band 7 at 3T/2 by preload: guard reads 010, the search restarts from
+       band 0, lock follows at T/2, never at 3T/2
+     - false lock
+   * - drift
+     - line delay ramped to 1.08, down to 0.92 and back while locked: locked holds, the
+       band never changes, error within 20 ps
+     - R1, R4
+   * - short_line
+     - line at about 0.8 of half a period in band 7 at full scale: cal_fail rises, band 7,
+       code held at 63, never locked, cal_fail still set after standby and wake
+     - R5
+   * - ph4_lost, ph4_lost_locked
+     - no ph4 edges from the start: code stays at 0, never locked, the search restarts.
+       ph4 lost while locked: locked falls
+     - R5
+   * - comp_p10, comp_m10
+     - comparator offset of +10 and -10 mV: locked rises and holds, error within 5 ps
+     - comparator offset
+   * - standby, standby_no_boost
+     - bias_en, dac_en and cp_en low and the clock stopped in standby, codes held,
+       bias_en up with the pin, preset falls on edge 5, cp_en on edge 6, boost for 8 cycles
+       (none when disabled), relock within 20 ps in at most 64 reference cycles, locked
+       again
+     - finding 7
+   * - registers
+     - trim writes while locked (read-back and pi_code, lock and band held), status and
+       code read-back, reset values of the threshold, control, preload and pump table,
+       writes of the table and threshold
+     - register map
+
+Results
+-------
+
+Every case passes on all three sets (237 checks, ``failures = 0``), and the reset test
+leaves no output unknown (``reset_unknown_outputs = 0``). These are model figures with
+typed-in parameters, not fitted to a corner. Relock after standby took 31 reference cycles
+(typical set), 29 (fast set) and 33 (slow set) to come within 20 ps and stay there for 32
+cycles. The whole run takes about 23 s of CPU.
+
+The deliberate test bug ``logic_guard_pattern`` (the guard check flags only 111) fails the
+harmonic case on every set (9 failed checks).

@@ -1,0 +1,557 @@
+// Self-checking logic testbench around the loop model, one case a run.
+`timescale 1ps/1fs
+module logic_tb;
+  import dll_model_pkg::*;
+
+  // MODEL PINS
+  real        fref_mhz;
+  real        phase_offset_ps;
+  real        delay_scale;
+  real        comp_offset_mv;
+  logic       ph4_lost;
+  logic       rst_n;
+  logic       standby;
+  logic [1:0] addr;
+  logic [7:0] wdata;
+  logic       we;
+  logic [7:0] rdata;
+  logic       clk_ctrl;
+  logic [2:0] band;
+  logic [5:0] dac_code;
+  logic [2:0] icp;
+  logic       boost;
+  logic       locked;
+  logic       cal_fail;
+  real        phase_error_ps;
+  real        vctl_v;
+
+  dll_model dut (
+    .fref_mhz, .phase_offset_ps, .delay_scale, .comp_offset_mv, .ph4_lost,
+    .rst_n, .standby, .addr, .wdata, .we, .rdata,
+    .clk_ctrl, .band, .dac_code, .icp, .boost, .locked, .cal_fail,
+    .phase_error_ps, .vctl_v
+  );
+
+  // REGISTER MAP
+  localparam logic [1:0] A_TRIM   = 2'd0;
+  localparam logic [1:0] A_STATUS = 2'd1;
+  localparam logic [1:0] A_INDEX  = 2'd2;
+  localparam logic [1:0] A_DATA   = 2'd3;
+  localparam logic [7:0] I_CODE         = 8'd0;
+  localparam logic [7:0] I_PRELOAD_CODE = 8'd1;
+  localparam logic [7:0] I_PRELOAD_BAND = 8'd2;
+  localparam logic [7:0] I_THRESHOLD    = 8'd3;
+  localparam logic [7:0] I_CONTROL      = 8'd4;
+  localparam logic [7:0] I_ICP0         = 8'd8;
+
+  // LIMITS
+  localparam int  LOCK_TIMEOUT  = 6000;    // clk_ctrl cycles from reset to locked
+  localparam int  HOLD_CYCLES   = 1500;    // clk_ctrl cycles that locked must hold
+  localparam real SETTLED_PS    = 5.0;     // static error against the model's null point
+  localparam real DRIFT_PS      = 20.0;    // error allowed during the drift ramp
+  localparam real RELOCK_PS     = 20.0;
+  localparam int  RELOCK_CYCLES = 64;      // reference cycles, from the specification
+  localparam int  RELOCK_HOLD   = 32;      // reference cycles the error must stay within
+
+  integer failures = 0;
+  integer checks = 0;
+  real    period_ps;
+  real    null_ps;                         // phase error where the model's PFD moves no charge
+  string  case_name;
+
+  // CHECKS
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (ok) $display("check %s PASS %s", name, detail);
+    else begin
+      failures++;
+      $display("check %s FAIL %s", name, detail);
+    end
+  endtask
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // REGISTER ACCESS ON CLK_CTRL
+  task automatic write_register(input logic [1:0] where, input logic [7:0] value);
+    @(negedge clk_ctrl);
+    addr = where;
+    wdata = value;
+    we = 1'b1;
+    @(negedge clk_ctrl);
+    we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [1:0] where, output logic [7:0] value);
+    @(negedge clk_ctrl);
+    addr = where;
+    #1;
+    value = rdata;
+  endtask
+
+  task automatic write_item(input logic [7:0] index, input logic [7:0] value);
+    write_register(A_INDEX, index);
+    write_register(A_DATA, value);
+  endtask
+
+  task automatic read_item(input logic [7:0] index, output logic [7:0] value);
+    write_register(A_INDEX, index);
+    read_register(A_DATA, value);
+  endtask
+
+  // SEQUENCES
+  // rst_n goes high before it falls so that the model sees a real edge at the start.
+  task automatic reset_dut();
+    rst_n = 1'b1;
+    standby = 1'b1;
+    #1000;
+    rst_n = 1'b0;
+    #1000;
+    standby = 1'b0;
+    #10000;
+    rst_n = 1'b1;
+  endtask
+
+  task automatic wait_cycles(input int cycles);
+    repeat (cycles) @(posedge clk_ctrl);
+  endtask
+
+  task automatic wait_lock(input int timeout, output int cycles);
+    cycles = 0;
+    while (!locked && cycles < timeout) begin
+      @(posedge clk_ctrl);
+      cycles++;
+    end
+  endtask
+
+  // Counts falls of locked and band changes over a stretch of clk_ctrl cycles
+  task automatic watch_hold(input int cycles, output int lock_drops, output int band_steps,
+                            output real worst_ps);
+    logic [2:0] start_band;
+    start_band = band;
+    lock_drops = 0;
+    band_steps = 0;
+    worst_ps = 0.0;
+    repeat (cycles) begin
+      @(posedge clk_ctrl);
+      if (!locked) lock_drops++;
+      if (band != start_band) band_steps++;
+      if (magnitude(phase_error_ps - null_ps) > worst_ps)
+        worst_ps = magnitude(phase_error_ps - null_ps);
+    end
+  endtask
+
+  task automatic lock_from_reset(input string name, output bit ok);
+    int cycles;
+    reset_dut();
+    wait_lock(LOCK_TIMEOUT, cycles);
+    ok = locked;
+    check({name, "_locks"}, ok, $sformatf("locked after %0d clk_ctrl cycles, band %0d code %0d",
+                                          cycles, band, dac_code));
+  endtask
+
+  // CASES
+  task automatic case_offset(input real offset_ps);
+    bit ok;
+    int drops, steps;
+    real worst;
+    phase_offset_ps = offset_ps;
+    null_ps = param("pfd_offset_ps") - offset_ps;
+    lock_from_reset("offset", ok);
+    watch_hold(HOLD_CYCLES, drops, steps, worst);
+    check("offset_holds", drops == 0 && steps == 0,
+          $sformatf("%0d cycles unlocked, %0d with another band", drops, steps));
+    check("offset_settles", worst <= SETTLED_PS,
+          $sformatf("worst error %.2f ps from the null point %.1f ps", worst, null_ps));
+    check("offset_no_cal_fail", !cal_fail, "");
+  endtask
+
+  task automatic case_harmonic();
+    int cycles, guard_010, locked_in_harmonic;
+    int harmonic_band, harmonic_code;
+    bit restarted, released;
+    harmonic_band = $rtoi(param("bench_harmonic_band"));
+    harmonic_code = $rtoi(param("bench_harmonic_code"));
+    delay_scale = param("bench_harmonic_scale");
+    reset_dut();
+    wait_cycles(20);
+
+    // Preload a band and code near 3T/2, then wake into it
+    write_item(I_PRELOAD_CODE, 8'(harmonic_code));
+    write_item(I_PRELOAD_BAND, 8'h80 | 8'(harmonic_band));
+    standby = 1'b1;
+    #500000;
+    standby = 1'b0;
+
+    // The pump is released into 3T/2, and the guard must send the search back to vlo
+    guard_010 = 0;
+    locked_in_harmonic = 0;
+    released = 0;
+    restarted = 0;
+    cycles = 0;
+    while (!(restarted && locked) && cycles < 2 * LOCK_TIMEOUT) begin
+      @(posedge clk_ctrl);
+      #1;
+      cycles++;
+      if (dut.guard == 3'b010) guard_010++;
+      if (locked && magnitude(phase_error_ps - period_ps) < period_ps / 4.0)
+        locked_in_harmonic++;
+      if (dut.cp_en) released = 1;
+      if (released && dut.preset && !restarted) begin
+        restarted = (band == 3'd0);
+        cycles = 0;
+      end
+    end
+    check("harmonic_guard_010", guard_010 > 0,
+          $sformatf("guard read 010 on %0d clk_ctrl edges after the wake", guard_010));
+    check("harmonic_restarts", restarted, "search restarted from band 0");
+    check("harmonic_relocks", locked, $sformatf("locked %0d clk_ctrl cycles after the restart, band %0d",
+                                                cycles, band));
+    check("harmonic_never_locked_there", locked_in_harmonic == 0,
+          $sformatf("%0d clk_ctrl edges locked at 3T/2", locked_in_harmonic));
+    wait_cycles(200);
+    check("harmonic_correct_lock", magnitude(phase_error_ps - null_ps) <= SETTLED_PS,
+          $sformatf("error %.2f ps", phase_error_ps));
+  endtask
+
+  task automatic case_drift();
+    bit ok;
+    int drops, steps, total_drops, total_steps;
+    real worst, total_worst, low, high, target;
+    low = param("bench_drift_low");
+    high = param("bench_drift_high");
+    lock_from_reset("drift", ok);
+    wait_cycles(100);
+    total_drops = 0;
+    total_steps = 0;
+    total_worst = 0.0;
+
+    // Up to the high end, down to the low end, back to nominal, 200 cycles a step
+    for (int leg = 0; leg < 3; leg++) begin
+      target = (leg == 0) ? high : (leg == 1) ? low : 1.0;
+      for (int step = 0; step < 40; step++) begin
+        delay_scale = delay_scale + (target - delay_scale) / (40 - step);
+        watch_hold(200, drops, steps, worst);
+        total_drops += drops;
+        total_steps += steps;
+        if (worst > total_worst) total_worst = worst;
+      end
+    end
+    check("drift_holds_lock", total_drops == 0,
+          $sformatf("%0d clk_ctrl cycles unlocked over %.2f to %.2f", total_drops, low, high));
+    check("drift_holds_band", total_steps == 0,
+          $sformatf("%0d clk_ctrl cycles in another band", total_steps));
+    check("drift_error", total_worst <= DRIFT_PS,
+          $sformatf("worst error %.2f ps", total_worst));
+  endtask
+
+  task automatic case_short_line();
+    int cycles, lock_seen;
+    delay_scale = param("bench_short_scale");
+    reset_dut();
+    cycles = 0;
+    lock_seen = 0;
+    while (!cal_fail && cycles < 4 * LOCK_TIMEOUT) begin
+      @(posedge clk_ctrl);
+      cycles++;
+      if (locked) lock_seen++;
+    end
+    check("short_cal_fail", cal_fail, $sformatf("cal_fail after %0d clk_ctrl cycles, band %0d code %0d",
+                                                cycles, band, dac_code));
+    check("short_band_7", band == 3'd7, $sformatf("band %0d", band));
+    repeat (1000) begin
+      @(posedge clk_ctrl);
+      if (locked) lock_seen++;
+    end
+    check("short_never_locked", lock_seen == 0, $sformatf("%0d cycles locked", lock_seen));
+    check("short_code_at_top", dac_code == 6'd63 && cal_fail,
+          $sformatf("code %0d, cal_fail %0b", dac_code, cal_fail));
+
+    // cal_fail holds through standby
+    standby = 1'b1;
+    #500000;
+    standby = 1'b0;
+    repeat (1000) begin
+      @(posedge clk_ctrl);
+      if (locked) lock_seen++;
+    end
+    check("short_cal_fail_after_wake", cal_fail && lock_seen == 0,
+          $sformatf("cal_fail %0b, %0d cycles locked", cal_fail, lock_seen));
+  endtask
+
+  task automatic case_ph4_lost();
+    int lock_seen, restarts, top_code;
+    ph4_lost = 1'b1;
+    reset_dut();
+    lock_seen = 0;
+    restarts = 0;
+    top_code = 0;
+    fork
+      begin : count_restarts
+        forever begin
+          @(posedge dut.cp_en);
+          restarts++;
+        end
+      end
+      begin
+        repeat (3000) begin
+          @(posedge clk_ctrl);
+          if (locked) lock_seen++;
+          if (dac_code > top_code) top_code = dac_code;
+        end
+        disable count_restarts;
+      end
+    join
+    check("ph4_lost_never_locked", lock_seen == 0, $sformatf("%0d cycles locked", lock_seen));
+    check("ph4_lost_code_at_0", top_code <= 1, $sformatf("highest code %0d", top_code));
+    check("ph4_lost_restarts", restarts >= 2, $sformatf("%0d releases of the pump", restarts));
+  endtask
+
+  task automatic case_ph4_lost_locked();
+    bit ok;
+    int cycles;
+    lock_from_reset("ph4_lost_locked", ok);
+    wait_cycles(100);
+    ph4_lost = 1'b1;
+    cycles = 0;
+    while (locked && cycles < 1000) begin
+      @(posedge clk_ctrl);
+      cycles++;
+    end
+    check("ph4_lost_locked_drops", !locked, $sformatf("locked fell %0d clk_ctrl cycles after ph4 stopped",
+                                                      cycles));
+  endtask
+
+  task automatic case_comp_offset(input real offset_mv);
+    bit ok;
+    int drops, steps;
+    real worst;
+    comp_offset_mv = offset_mv;
+    lock_from_reset("comp_offset", ok);
+    watch_hold(HOLD_CYCLES, drops, steps, worst);
+    check("comp_offset_holds", drops == 0 && steps == 0,
+          $sformatf("%0d cycles unlocked, %0d with another band", drops, steps));
+    check("comp_offset_settles", worst <= SETTLED_PS, $sformatf("worst error %.2f ps", worst));
+  endtask
+
+  task automatic case_standby(input bit boost_off);
+    bit ok;
+    int edges, preset_edge, cp_edge, boost_edges, cycles, settled_edges, relock;
+    logic [2:0] saved_band;
+    logic [5:0] saved_code;
+    realtime wake_time, last_outside;
+    int clock_edges_asleep;
+
+    if (boost_off) begin
+      reset_dut();
+      wait_cycles(20);
+      write_item(I_CONTROL, 8'h01);
+      wait_lock(LOCK_TIMEOUT, cycles);
+      ok = locked;
+      check("standby_locks", ok, $sformatf("locked after %0d clk_ctrl cycles", cycles));
+    end else begin
+      lock_from_reset("standby", ok);
+    end
+    wait_cycles(100);
+    saved_band = band;
+    saved_code = dac_code;
+
+    // Entry
+    standby = 1'b1;
+    #200000;
+    check("standby_bias_off", !dut.bias_en && !dut.dac_en && !dut.cp_en && dut.preset && !locked,
+          $sformatf("bias_en %0b dac_en %0b cp_en %0b preset %0b locked %0b",
+                    dut.bias_en, dut.dac_en, dut.cp_en, dut.preset, locked));
+    clock_edges_asleep = 0;
+    fork
+      begin : count_asleep
+        forever begin
+          @(posedge clk_ctrl);
+          clock_edges_asleep++;
+        end
+      end
+      #1000000 disable count_asleep;
+    join
+    check("standby_clock_stopped", clock_edges_asleep == 0,
+          $sformatf("%0d clk_ctrl edges in 1 us of standby", clock_edges_asleep));
+    check("standby_codes_held", band == saved_band && dac_code == saved_code,
+          $sformatf("band %0d code %0d, saved %0d and %0d", band, dac_code, saved_band, saved_code));
+
+    // Wake: bias_en follows the pin without a clock
+    standby = 1'b0;
+    wake_time = $realtime;
+    #1;
+    check("wake_bias_async", dut.bias_en && dut.dac_en, $sformatf("bias_en %0b", dut.bias_en));
+
+    edges = 0;
+    preset_edge = 0;
+    cp_edge = 0;
+    boost_edges = 0;
+    settled_edges = 0;
+    relock = -1;
+    last_outside = wake_time;
+    fork
+      begin : sequence_watch
+        forever begin
+          @(posedge clk_ctrl);
+          #1;
+          edges++;
+          if (!dut.preset && preset_edge == 0) preset_edge = edges;
+          if (dut.cp_en && cp_edge == 0) cp_edge = edges;
+          if (boost) boost_edges++;
+        end
+      end
+      begin : relock_watch
+        forever begin
+          @(negedge dut.ref_clk);
+          #1;
+          if (magnitude(phase_error_ps - null_ps) > RELOCK_PS || !dut.cp_en) begin
+            settled_edges = 0;
+            last_outside = $realtime;
+          end else begin
+            settled_edges++;
+          end
+          if (settled_edges >= RELOCK_HOLD && relock < 0)
+            relock = $rtoi((last_outside - wake_time) / period_ps + 0.999);
+        end
+      end
+      begin
+        wait_lock(LOCK_TIMEOUT, cycles);
+        wait_cycles(20);
+        disable sequence_watch;
+        disable relock_watch;
+      end
+    join
+    check("wake_codes_restored", band == saved_band,
+          $sformatf("band %0d against %0d", band, saved_band));
+    check("wake_preset_edge", preset_edge == 5, $sformatf("preset fell on clk_ctrl edge %0d", preset_edge));
+    check("wake_cp_en_edge", cp_edge == 6, $sformatf("cp_en rose on clk_ctrl edge %0d", cp_edge));
+    if (boost_off)
+      check("wake_boost_disabled", boost_edges == 0, $sformatf("boost high on %0d edges", boost_edges));
+    else
+      check("wake_boost_cycles", boost_edges == 8, $sformatf("boost high on %0d edges", boost_edges));
+    check("wake_relocks", locked, $sformatf("locked %0d clk_ctrl cycles after the wake", cycles));
+    if (!boost_off)
+      check("wake_relock_cycles", relock >= 0 && relock <= RELOCK_CYCLES,
+            $sformatf("within %.0f ps after %0d reference cycles", RELOCK_PS, relock));
+  endtask
+
+  task automatic case_registers();
+    bit ok;
+    logic [7:0] value;
+    logic [2:0] start_band;
+    logic [7:0] trims [4];
+    int unlocked;
+
+    trims[0] = 8'h55;
+    trims[1] = 8'h7f;
+    trims[2] = 8'h00;
+    trims[3] = 8'h2a;
+    lock_from_reset("registers", ok);
+    wait_cycles(50);
+    start_band = band;
+    unlocked = 0;
+
+    // Trim writes while locked
+    fork
+      begin : hold_watch
+        forever begin
+          @(posedge clk_ctrl);
+          if (!locked || band != start_band) unlocked++;
+        end
+      end
+      begin
+        foreach (trims[i]) begin
+          write_register(A_TRIM, trims[i]);
+          read_register(A_TRIM, value);
+          check("registers_trim", value == trims[i] && dut.pi_code == trims[i][6:0],
+                $sformatf("wrote %02h, read %02h, pi_code %02h", trims[i], value, dut.pi_code));
+          wait_cycles(40);
+        end
+        disable hold_watch;
+      end
+    join
+    check("registers_lock_held", unlocked == 0,
+          $sformatf("%0d clk_ctrl cycles unlocked or in another band", unlocked));
+
+    // Read-back of status and tracked code
+    read_register(A_STATUS, value);
+    check("registers_status", value == {locked, cal_fail, 1'b0, 2'b00, band},
+          $sformatf("status %02h", value));
+    write_register(A_INDEX, I_CODE);
+    read_register(A_DATA, value);
+    check("registers_code", value[5:0] == dac_code && value[7:6] == 2'b00,
+          $sformatf("read %0d, dac_code %0d", value, dac_code));
+
+    // Reset values and writes of the window items
+    read_item(I_THRESHOLD, value);
+    check("registers_threshold_reset", value == 8'd44, $sformatf("read %0d", value));
+    for (int b = 0; b < 8; b++) begin
+      read_item(I_ICP0 + 8'(b), value);
+      check("registers_icp_reset", value == 8'(7 - b), $sformatf("band %0d reads %0d", b, value));
+    end
+    write_item(I_ICP0 + 8'(start_band), 8'd2);
+    #1;
+    check("registers_icp_write", icp == 3'd2, $sformatf("icp %0d after writing 2", icp));
+    write_item(I_ICP0 + 8'(start_band), 8'(7 - start_band));
+    write_item(I_THRESHOLD, 8'd50);
+    read_item(I_THRESHOLD, value);
+    check("registers_threshold_write", value == 8'd50, $sformatf("read %0d", value));
+    read_item(I_CONTROL, value);
+    check("registers_control_reset", value == 8'd0, $sformatf("read %0d", value));
+    read_item(I_PRELOAD_BAND, value);
+    check("registers_preload_reset", value == 8'd0, $sformatf("read %02h", value));
+  endtask
+
+  // WATCHDOG
+  // A case that waits on a clock that never comes ends here as a failed check.
+  localparam realtime CASE_LIMIT_PS = 1.0e9;
+
+  initial begin
+    #(CASE_LIMIT_PS);
+    check("watchdog", 1'b0, "case still running after 1 ms of simulated time");
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // RUN ONE CASE
+  initial begin
+    fref_mhz = param("bench_fref_mhz");
+    period_ps = 1e6 / fref_mhz;
+    phase_offset_ps = 0.0;
+    delay_scale = 1.0;
+    comp_offset_mv = 0.0;
+    ph4_lost = 1'b0;
+    rst_n = 1'b1;
+    standby = 1'b1;
+    addr = 2'd0;
+    wdata = 8'd0;
+    we = 1'b0;
+    null_ps = param("pfd_offset_ps");
+
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "logic_tb: no +case=NAME given");
+
+    // Icarus compares strings in a case statement wrongly, hence the chain
+    if (case_name == "offset_m30")            case_offset(-30.0);
+    else if (case_name == "offset_0")         case_offset(0.0);
+    else if (case_name == "offset_p30")       case_offset(30.0);
+    else if (case_name == "harmonic")         case_harmonic();
+    else if (case_name == "drift")            case_drift();
+    else if (case_name == "short_line")       case_short_line();
+    else if (case_name == "ph4_lost")         case_ph4_lost();
+    else if (case_name == "ph4_lost_locked")  case_ph4_lost_locked();
+    else if (case_name == "comp_p10")         case_comp_offset(10.0);
+    else if (case_name == "comp_m10")         case_comp_offset(-10.0);
+    else if (case_name == "standby")          case_standby(1'b0);
+    else if (case_name == "standby_no_boost") case_standby(1'b1);
+    else if (case_name == "registers")        case_registers();
+    else $fatal(1, "logic_tb: unknown case %s", case_name);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule
