@@ -12,30 +12,47 @@ XNB nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XNBD nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
 
 * START-UP PULSE
-* kick is high for about 5 ns after en rises. It parks vtail and vbp at their working
-* levels, so the loops only trim a few millivolts instead of slewing the large gate loads.
+* kick is high for about 5 ns after en rises. It parks vtail, vbp and the swing amplifier's
+* mirror node om at their working levels, so the loops only trim a few millivolts instead
+* of slewing the large gate loads. Each park is released by NMOS switches whose sources sit
+* on the parked node and share the kick gate, so its feed and its diodes open together.
 XKR en dly vss rppd w=0.5u l=77u b=0 $ about 40 kohm, with XKC sets the pulse width
 XKC dly vss cap_cmim w=10u l=10u $ 150 fF, pulse about 5 ns
 XKIP dlyb dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic inverter
 XKIN dlyb dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic inverter
-XKP1 kickb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND pull-up
-XKP2 kickb dlyb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND pull-up
-XKN1 kickb en kn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND series pull-down, twice the inverter width
-XKN2 kn dlyb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND series pull-down, twice the inverter width
-XKOP kick kickb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the gates of the start-up switches
-XKON kick kickb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the gates of the start-up switches
+XKP1 kickb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NAND pull-up
+XKP2 kickb dlyb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NAND pull-up
+XKN1 kickb en kn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NAND series pull-down
+XKN2 kn dlyb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NAND series pull-down
+XKOP kick kickb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ sharp edges on the start-up switch gates, so both branches of each park open together
+XKON kick kickb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ NMOS half of the driver
 
 * vtail: eight unit diodes fed with eight units of current while kick is high
-XKTS ktr kickb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ switch, small drop against the resistor
-XKTR ktr vtail vss rppd w=1u l=14u b=0 $ about 3.6 kohm over 0.73 V, 200 uA
-XKTD vtail vtail ktd vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=2.72p as=3.4p pd=21.36u ps=26.7u $ eight unit diodes, park vtail at the 25 uA unit level
-XKTN ktd kick vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ source switch, opens the diodes after the pulse
+XKTS ktr kick vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ feed switch with its source on vtail, opens with the diode switch
+XKTR vdd ktr vss rppd w=1u l=14u b=0 $ about 3.6 kohm over 0.73 V, 200 uA
+XKTD ktd vtail vss vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=2.72p as=3.4p pd=21.36u ps=26.7u $ eight unit devices, diodes through XKTN, park vtail at the 25 uA unit level
+XKTN ktd kick vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drain switch, its source on vtail as XKTS
+XKTU ktd kickb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the diode drains at vss outside the pulse, so no node floats in standby
 
 * vbp: forty PMOS mirror fingers at 5 uA each while kick is high
-XKBN kbr kick vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ switch, small drop against the resistor
-XKBR vbp kbr vss rppd w=1u l=14u b=0 $ about 3.6 kohm, 200 uA from vbp near 0.7 V
-XKBD vbp vbp kbd vdd sg13_lv_pmos w=160u l=1u ng=40 ad=27.2p as=28.56p pd=174u ps=182.7u $ forty PMOS mirror fingers, park vbp at the 5 uA finger level
-XKBP kbd kickb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=37.36u ps=46.7u $ source switch, opens the diodes after the pulse
+XKBN vbp kick kbr vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ feed switch at vbp, opens with XKBP
+XKBR kbr vss vss rppd w=1u l=14u b=0 $ about 3.6 kohm, 200 uA from vbp near 0.7 V
+XKBD kbd vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=40 ad=27.2p as=28.56p pd=174u ps=182.7u $ forty PMOS mirror fingers, diodes through XKBP, park vbp at the 5 uA finger level
+XKBP kbd kick vbp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ drain switch, its source on vbp as XKBN
+XKBU kbd kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the diode drains at vdd outside the pulse
+
+* vref, vhii, vmid and vloi: a copy of the string at an eighth of its resistance while kick
+* is high, so that the pair and driver sources, which rise late in the pulse, cannot pull the taps
+XKDS kdtop kickb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ feeds the copy only during the pulse
+XKD1 kdtop kref vss rppd w=8u l=48u b=0 $ as XD1 at eight times the width
+XKD2 kref khii vss rppd w=8u l=31.4u b=0 $ as XD2
+XKD3 khii kmid vss rppd w=8u l=20.6u b=0 $ as XD3
+XKD4 kmid kloi vss rppd w=8u l=20.7u b=0 $ as XD4
+XKD5 kloi vss vss rppd w=8u l=27.3u b=0 $ as XD5
+XKRP vref kickb kref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vref to the copy
+XKHP vhii kickb khii vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vhii to the copy
+XKMN vmid kick kmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vmid to the copy
+XKLN vloi kick kloi vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vloi to the copy
 
 * SWING REFERENCE AND WINDOW
 * One rppd string sets vref at vdd/3 below vdd (the CML swing), vmid at 0.32 vdd,
@@ -53,12 +70,14 @@ XD5 vloi vss vss rppd w=1u l=27.3u b=0 $ bottom of the string, about 38 kohm in 
 * form its dominant pole. The 1:4 mirror lets the output source 80 uA while vtail
 * charges after en.
 XOT ot nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u $ 20 uA tail, twice the bias diode
-XO1 om rep ot vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long for a high VGS, keeps the tail node low at 0.8 V input
-XO2 vtail vref ot vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ four fingers of XO1, matches the 1:4 mirror
-XO3 om om vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror input, long for output resistance
-XO4 vtail om vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ four fingers of XO3 for slew on the vtail load
+XO1 om rep ot vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 um keeps the replica node pole well above the vtail pole
+XO2 vtail vref ot vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ four fingers of XO1, matches the 1:4 mirror
+XO3 om om vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ the PMOS unit's current density, so om sits at vbp in balance, short for a fast om node
+XO4 vtail om vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=4 ad=4.352p as=4.352p pd=28.32u ps=28.32u $ four fingers of XO3
 XPUA om en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-up
 XPDV vtail enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
+XKOM om kick vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ parks om at vbp during the pulse
+XKOMP om kickb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement of XKOM, cancels part of its charge
 
 * CML REPLICA
 * The load of one 25 uA unit is this resistor, 16 kohm typical. A gate of N units uses 1/N of it.
@@ -130,7 +149,7 @@ XHB ho1 vhii bht bht sg13_lv_pmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=34.72u 
 XHM1 hom hom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load at 5 uA
 XHM2 ho1 hom vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load at 5 uA
 XHO vhi ho1 vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ output sink for the source current not taken by the ladder
-XHP vhi vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=5.44p pd=18.72u ps=37.44u $ four fingers, 20 uA, above the ladder current
+XHP vhi vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=37.36u ps=46.7u $ eight fingers, 40 uA, so 26 uA beyond the ladder current charges vhi after en
 XHC ho1 vhi cap_cmim w=10u l=10u $ Miller compensation
 XHD vhi enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
 

@@ -1,7 +1,11 @@
-.subckt dll_pfd ref_n ph4_p ph4_n en vtail up dn vdd vss
+.subckt dll_pfd in_p in_n ph4_p ph4_n en vtail up dn vdd vss
 
-* PH4 CONVERTER
-Xconv ph4_p ph4_n vtail ph4 vdd vss dll_c2c $ same converter as the receiver's ref_n path, so both edges carry equal delay
+* CONVERTERS
+* The reference is the line's own input pair, taken through a twin of the ph4 converter
+* with its inputs swapped, so ref_n rises with the falling edge of the line input. Both
+* paths carry the same converter, the same load and no wire of their own.
+Xconv ph4_p ph4_n vtail ph4 vdd vss dll_c2c $ ph4 path
+Xconvref in_n in_p vtail ref_n vdd vss dll_c2c $ twin of Xconv, inputs swapped
 
 * PHASE DETECTOR
 * An early ph4 means a short line, so ph4 sets up, which raises vctl and the delay.

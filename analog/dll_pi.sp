@@ -26,147 +26,32 @@ XA3 pick3 en osel1_b code5 vdd vss sg13g2_and3_1 $ selects phase 3 (ph4_p)
 XA5 pick5 en code6 osel0_b vdd vss sg13g2_and3_1 $ selects phase 5 (ph2_n)
 XA7 pick7 en code6 code5 vdd vss sg13g2_and3_1 $ selects phase 7 (ph4_n)
 
+* TAIL REFERENCE
+* The steps are long devices, which would not track the short vtail diode over the corners.
+* One vtail unit is therefore copied into a diode of eight step units, and the steps mirror that.
+XMR1 ref vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one vtail unit, 25 uA
+XMR2 ref ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ diode, long for matching with XMR3
+XMR3 unit ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ 1:1 copy of the 25 uA
+XMR4 unit unit vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ eight step units, so one unit carries 3.125 uA
+
 * TAIL STEPS
-* Each unit is eight unit mirror devices in series, about 3 uA on eight times the unit area.
-* At 50 uA the input pairs switch fully on the line's slow edges at every weight, so the
-* phase that a pair adds does not move with its weight (at 400 uA it did, by up to 1.5 LSB).
-XMU0a step0 vtail mid0_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU0b mid0_0 vtail mid0_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU0c mid0_1 vtail mid0_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU0d mid0_2 vtail mid0_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU0e mid0_3 vtail mid0_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU0f mid0_4 vtail mid0_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU0g mid0_5 vtail mid0_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU0h mid0_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU1a step1 vtail mid1_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU1b mid1_0 vtail mid1_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU1c mid1_1 vtail mid1_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU1d mid1_2 vtail mid1_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU1e mid1_3 vtail mid1_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU1f mid1_4 vtail mid1_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU1g mid1_5 vtail mid1_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU1h mid1_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU2a step1 vtail mid2_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU2b mid2_0 vtail mid2_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU2c mid2_1 vtail mid2_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU2d mid2_2 vtail mid2_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU2e mid2_3 vtail mid2_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU2f mid2_4 vtail mid2_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU2g mid2_5 vtail mid2_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU2h mid2_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU3a step2 vtail mid3_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU3b mid3_0 vtail mid3_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU3c mid3_1 vtail mid3_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU3d mid3_2 vtail mid3_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU3e mid3_3 vtail mid3_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU3f mid3_4 vtail mid3_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU3g mid3_5 vtail mid3_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU3h mid3_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU4a step2 vtail mid4_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU4b mid4_0 vtail mid4_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU4c mid4_1 vtail mid4_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU4d mid4_2 vtail mid4_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU4e mid4_3 vtail mid4_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU4f mid4_4 vtail mid4_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU4g mid4_5 vtail mid4_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU4h mid4_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU5a step2 vtail mid5_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU5b mid5_0 vtail mid5_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU5c mid5_1 vtail mid5_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU5d mid5_2 vtail mid5_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU5e mid5_3 vtail mid5_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU5f mid5_4 vtail mid5_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU5g mid5_5 vtail mid5_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU5h mid5_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU6a step2 vtail mid6_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU6b mid6_0 vtail mid6_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU6c mid6_1 vtail mid6_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU6d mid6_2 vtail mid6_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU6e mid6_3 vtail mid6_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU6f mid6_4 vtail mid6_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU6g mid6_5 vtail mid6_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU6h mid6_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU7a step3 vtail mid7_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU7b mid7_0 vtail mid7_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU7c mid7_1 vtail mid7_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU7d mid7_2 vtail mid7_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU7e mid7_3 vtail mid7_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU7f mid7_4 vtail mid7_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU7g mid7_5 vtail mid7_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU7h mid7_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU8a step3 vtail mid8_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU8b mid8_0 vtail mid8_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU8c mid8_1 vtail mid8_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU8d mid8_2 vtail mid8_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU8e mid8_3 vtail mid8_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU8f mid8_4 vtail mid8_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU8g mid8_5 vtail mid8_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU8h mid8_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU9a step3 vtail mid9_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU9b mid9_0 vtail mid9_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU9c mid9_1 vtail mid9_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU9d mid9_2 vtail mid9_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU9e mid9_3 vtail mid9_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU9f mid9_4 vtail mid9_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU9g mid9_5 vtail mid9_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU9h mid9_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU10a step3 vtail mid10_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU10b mid10_0 vtail mid10_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU10c mid10_1 vtail mid10_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU10d mid10_2 vtail mid10_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU10e mid10_3 vtail mid10_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU10f mid10_4 vtail mid10_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU10g mid10_5 vtail mid10_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU10h mid10_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU11a step3 vtail mid11_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU11b mid11_0 vtail mid11_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU11c mid11_1 vtail mid11_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU11d mid11_2 vtail mid11_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU11e mid11_3 vtail mid11_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU11f mid11_4 vtail mid11_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU11g mid11_5 vtail mid11_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU11h mid11_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU12a step3 vtail mid12_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU12b mid12_0 vtail mid12_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU12c mid12_1 vtail mid12_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU12d mid12_2 vtail mid12_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU12e mid12_3 vtail mid12_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU12f mid12_4 vtail mid12_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU12g mid12_5 vtail mid12_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU12h mid12_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU13a step3 vtail mid13_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU13b mid13_0 vtail mid13_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU13c mid13_1 vtail mid13_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU13d mid13_2 vtail mid13_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU13e mid13_3 vtail mid13_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU13f mid13_4 vtail mid13_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU13g mid13_5 vtail mid13_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU13h mid13_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU14a step3 vtail mid14_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU14b mid14_0 vtail mid14_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU14c mid14_1 vtail mid14_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU14d mid14_2 vtail mid14_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU14e mid14_3 vtail mid14_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU14f mid14_4 vtail mid14_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU14g mid14_5 vtail mid14_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU14h mid14_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
-XMU15a step4 vtail mid15_0 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, top of the stack
-XMU15b mid15_0 vtail mid15_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU15c mid15_1 vtail mid15_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU15d mid15_2 vtail mid15_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU15e mid15_3 vtail mid15_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU15f mid15_4 vtail mid15_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU15g mid15_5 vtail mid15_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device in the stack
-XMU15h mid15_6 vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit mirror device, bottom of the stack
+* Binary-weighted, 3.125 uA a unit. At 50 uA in all the input pairs switch fully on the
+* line's slow edges at every weight, so the phase that a pair adds does not move with its
+* weight (at 400 uA it did, by up to 1.5 LSB).
+XMU0 step0 unit vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one unit, 8 um2 keeps the unit sigma under 3%
+XMU1 step1 unit vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ two units
+XMU2 step2 unit vss vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ four units
+XMU3 step3 unit vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ eight units
+XMU4 step4 unit vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one unit, the extra step of the odd bank
 
 * BANK STEERING
-XMO0 step0 odd0 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its stack, which sets the 3.125 uA step
+XMO0 step0 odd0 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its mirror device, which sets the 3.125 uA step
 XMV0 step0 even0 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
-XMO1 step1 odd1 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its stack, which sets the 6.25 uA step
+XMO1 step1 odd1 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its mirror device, which sets the 6.25 uA step
 XMV1 step1 even1 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
-XMO2 step2 odd2 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its stack, which sets the 12.5 uA step
+XMO2 step2 odd2 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its mirror device, which sets the 12.5 uA step
 XMV2 step2 even2 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
-XMO3 step3 odd3 bank_odd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode on its stack, which sets the 25 uA step
+XMO3 step3 odd3 bank_odd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode on its mirror device, which sets the 25 uA step
 XMV3 step3 even3 bank_even vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twin of the odd-bank switch
 XMO4 step4 code4 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ extra step, as the bit 0 switch
 XMV4 step4 even4 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
@@ -178,14 +63,14 @@ XKO bank_odd vtail vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p p
 XKE bank_even vtail vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ twin of XKO
 
 * PHASE SELECT
-XMS0 tail0 pick0 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
-XMS1 tail1 pick1 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
-XMS2 tail2 pick2 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
-XMS3 tail3 pick3 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
-XMS4 tail4 pick4 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
-XMS5 tail5 pick5 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
-XMS6 tail6 pick6 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
-XMS7 tail7 pick7 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded stacks
+XMS0 tail0 pick0 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
+XMS1 tail1 pick1 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
+XMS2 tail2 pick2 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
+XMS3 tail3 pick3 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
+XMS4 tail4 pick4 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
+XMS5 tail5 pick5 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
+XMS6 tail6 pick6 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
+XMS7 tail7 pick7 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ carries all 16 steps, 50 uA, above cascoded mirrors
 
 * INPUT PAIRS
 XMP0a sum_n ph1_p tail0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ switches 50 uA within a small part of the 0.4 V swing
@@ -208,7 +93,7 @@ XMP7b sum_p ph4_p tail7 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=
 * SUMMING LOAD
 XRLP vdd sum_p vss rppd w=1u l=31.2u b=0 $ 8 kOhm drops about 0.4 V at 16 steps
 XRLN vdd sum_n vss rppd w=1u l=31.2u b=0 $ twin of XRLP
-XCS sum_p sum_n cap_cmim w=3.8u l=3.8u $ across the pair, so it counts twice: tau 0.53 ns with the loads and drains
+XCS sum_p sum_n cap_cmim w=2.7u l=2.7u $ across the pair, so it counts twice. A faster pole than the first 3.8 um square offsets part of the large steps at the ends of each octant
 
 * CONVERTER AND BUFFER
 XMB1 conv_bias en vtail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ passes the tail bias while enabled

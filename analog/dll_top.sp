@@ -3,7 +3,18 @@
 + comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
 
 * RECEIVER AND LINE
-Xrx ck_p ck_n bias_en vtail line_p line_n ref ref_n vdd vss dll_rx
+Xrx ck_p ck_n bias_en vtail rx_p rx_n ref vdd vss dll_rx
+
+* REFERENCE STAGE
+* A stage like the line's own sits between the receiver and the line, so that the PFD's
+* reference converter sees a stage's edge, as the ph4 converter does. The twin converters
+* fed from the receiver's fast edges (about 6 V/ns against 1.4 V/ns at ph4) put the lock
+* point about 60 ps early at typical, because a converter's delay grows as its input slows.
+Xstage0 rx_p rx_n ifast islow vtail band0 band1 band2 line_p line_n vdd vss dll_stage
+* line_p and line_n carry no interpolator, where every phase carries two of its input gates.
+* They carry the guard's converter instead, so the dummy is one converter input short.
+XMLP vss line_p vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u $ two interpolator input gates less one converter input
+XMLN vss line_n vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u $ twin of XMLP
 Xline line_p line_n ifast islow vtail band0 band1 band2
 + ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd vss dll_line
 
@@ -11,8 +22,12 @@ Xline line_p line_n ifast islow vtail band0 band1 band2
 Xbias bias_en vctl ifast islow vmid vtail vcp vlo vhi vdd vss dll_bias
 
 * PHASE DETECTOR, GUARD AND PUMP
-Xpfd ref_n ph4_p ph4_n cp_en vtail up dn vdd vss dll_pfd
-Xguard ref ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n vtail guard0 guard1 guard2 vdd vss dll_guard
+* The PFD takes its reference from the line's own input pair.
+Xpfd line_p line_n ph4_p ph4_n cp_en vtail up dn vdd vss dll_pfd
+* The guard samples on the line input's own rising edge, because the reference stage
+* delays the line by an eighth of a period against the receiver's ref.
+Xrefline line_p line_n vtail ref_line vdd vss dll_c2c
+Xguard ref_line ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n vtail guard0 guard1 guard2 vdd vss dll_guard
 * The pump amplifier runs with the bias, so the dummy branch already sits at vctl
 * when the PFD is released. No charge moves while the PFD is held in reset.
 Xcp up dn bias_en icp0 icp1 icp2 boost vcp vctl vdd vss dll_cp
@@ -31,12 +46,12 @@ Xpi ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n pi0 pi1 pi2 pi3 pi4 pi5 pi6
 * WIRE LOADS
 * Estimated for a block about 150 um across, until the parent is drawn.
 XCw_vctl vctl vss cap_cmim w=4u l=4u $ 24 fF, vctl across the block
-XCw_ref ref vss cap_cmim w=3u l=3u $ 14 fF, ref to guard and divider
-* The receiver's reference converters sit beside the PFD, because every femtofarad on
-* ref_n that the PFD's own ph4 node does not carry moves the lock point by about 4 ps.
-XCw_ref_n ref_n vss cap_cmim w=1.2u l=1.2u $ 2 fF, short ref_n route into the PFD
-XCw_line_p line_p vss cap_cmim w=2u l=2u $ 6 fF, receiver to first stage
-XCw_line_n line_n vss cap_cmim w=2u l=2u $ 6 fF, receiver to first stage
+XCw_ref ref vss cap_cmim w=2u l=2u $ 6 fF, ref to the divider
+XCw_ref_line ref_line vss cap_cmim w=2u l=2u $ 6 fF, line input converter to the guard
+XCw_rx_p rx_p vss cap_cmim w=2u l=2u $ 6 fF, receiver to the reference stage
+XCw_rx_n rx_n vss cap_cmim w=2u l=2u $ 6 fF, receiver to the reference stage
+XCw_line_p line_p vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, reference stage to the first stage and the PFD, as on every phase
+XCw_line_n line_n vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, reference stage to the first stage and the PFD, as on every phase
 XCw_up up vss cap_cmim w=2u l=2u $ 6 fF, PFD to pump
 XCw_dn dn vss cap_cmim w=2u l=2u $ 6 fF, PFD to pump
 XCw_clk clk_ctrl vss cap_cmim w=4u l=4u $ 24 fF, divider to the logic's clock tree

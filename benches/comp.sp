@@ -54,9 +54,33 @@ meas tran c5 find v(comp) at=149n
 meas tran c6 find v(comp) at=179n
 let h = v(vdd)[0]/2
 let ok = (c1 gt h) * (c2 lt h) * (c3 gt h) * (c4 lt h) * (c5 gt h) * (c6 lt h)
+
+* Decision time: from the first clk rising edge after vctl steps from 5 mV above the tap
+* to 5 mV below it to comp crossing mid-rail, worst of the three common modes. The other
+* two changes also step the common mode, which the preamplifier takes a cycle to follow.
+let tdec = -1
+let nchange = 0
+foreach tc 30.2n 90.2n 150.2n
+  let tk = -1
+  let tq = -1
+  meas tran tk when v(clk)=$&h rise=1 td=$tc
+  meas tran tq when v(comp)=$&h cross=1 td=$tc
+  if tk > 0 & tq > tk
+    let tdec = max(tdec, tq - tk)
+    let nchange = nchange + 1
+  end
+end
+let tdec_ps = tdec*1e12
 set ok = "$&ok"
+set tdec_ps = "$&tdec_ps"
+set nchange = "$&nchange"
 setplot const
 echo "decision_ok = $ok"
+if $nchange = 3
+  echo "decision_ps = $tdec_ps"
+else
+  echo "decision time: only $nchange of 3 output changes measured"
+end
 
 * OFFSET BY A SLOW RAMP AT 0.4 V
 * vctl ramps 0.39 to 0.41 V and back, 0.25 mV a clock cycle. The first 30 ns after each

@@ -1,4 +1,4 @@
-charge pump testbench: UP and DN currents over the vctl window, zero-charge and net-charge transients
+charge pump testbench: UP and DN currents over the vctl window, zero-charge offset and net-charge transients
 
 .param upl=0 dnl=0 enl=1 c0l=0 c1l=0 c2l=0 bstl=0 vic=0.4
 .param period=1.875n width=0.46n wup={width} wdn={width}
@@ -176,43 +176,58 @@ foreach code 0 7
   destroy $opplot
 end
 
-* ZERO-CHARGE TRANSIENT
-* UP and DN pulse together, the forcing source is opened and vctl starts from .ic.
-* Samples fall just before the UP edge of cycles 2 and 22.
-let zc = 0
-let zcps = 0
-foreach run 0 1 2 3
-  let code = 7
-  let jw = $run - 1
-  if $run = 0
+* ZERO-CHARGE OFFSET
+* UP and DN pulse together with equal widths while vctl is held by the forcing source, at codes
+* 0 and 7 and at vlo, vmid and vhi. The charge into vctl over cycles 3 and 4 gives the UP minus DN
+* width that moves no charge, -Q/Iup, because a wider UP adds Iup per unit width. One more run at
+* vmid and code 0 widens UP by 20 ps to check that slope.
+let offset = 0
+let offsetmax = 0
+let qzero = vector(6)
+let offsets = vector(6)
+let slope = 0
+foreach run 0 1 2 3 4 5 6
+  let code = 7*floor($run/3)
+  let jw = $run - 3*floor($run/3)
+  let wu = 0.46e-9
+  if $run = 6
     let code = 0
     let jw = 1
+    let wu = 0.48e-9
   end
   let b = floor(code/4)
   alterparam c0l = $&b
   alterparam c1l = $&b
   alterparam c2l = $&b
+  alterparam wup = $&wu
+  alterparam wdn = 0.46e-9
   let vstart = vwin[jw]
   alterparam vic = $&vstart
   reset
-  alter rforce = 1e12
-  tran 5p 42.3n
-  meas tran vfirst find v(vctl) at=4.65n
-  meas tran vlast find v(vctl) at=42.15n
-  let dvraw = 1000*(vlast - vfirst)/20
+  alter rforce = 1
+  alter vforce dc = $&vstart
+  tran 5p 8.6n
+  meas tran qraw integ i(vforce) from=4.825n to=8.575n
   set tranplot = $curplot
   setplot const
-  let dv = 1e9
-  let dv = {$tranplot}.dvraw
-  if dv = 1e9
+  let q = 1e9
+  let q = {$tranplot}.qraw/2
+  destroy $tranplot
+  if q = 1e9
     let ok = 0
   else
-    if abs(dv) > abs(zc)
-      let zc = dv
-      let zcps = 1e12*2e-12*1e-3*dv/iupmid[code]
+    let iup = iupwin[3*code + jw]
+    if $run lt 6
+      let qzero[$run] = q
+      let offsets[$run] = -q/iup
+      if abs(offsets[$run]) > offsetmax
+        let offsetmax = abs(offsets[$run])
+        let offset = offsets[$run]
+      end
+    else
+      let slope = (q - qzero[1])/(iup*20e-12)
     end
   end
-  destroy $tranplot
 end
 
 * NET-CHARGE TRANSIENT
@@ -228,6 +243,7 @@ alterparam bstl = 0
 alterparam upl = 0
 alterparam dnl = 0
 let gain = 1
+let gains = vector(4)
 let ripple = 0
 let cvctl = 0
 foreach run 0 1 2 3
@@ -283,6 +299,7 @@ foreach run 0 1 2 3
   if g = 1e9 or r = 1e9
     let ok = 0
   else
+    let gains[$run] = g
     if abs(g - 1) > abs(gain - 1)
       let gain = g
     end
@@ -304,12 +321,44 @@ if ok = 1
   echo "iup_ua_code7 = $&x"
   let x = boostratio
   echo "boost_ratio = $&x"
-  let x = zc
-  echo "zero_charge_mv = $&x"
-  let x = zcps
-  echo "zero_charge_ps = $&x"
+  let x = 1e12*offset
+  echo "offset_ps = $&x"
+  let x = 1e12*offsets[0]
+  echo "offset_ps_vlo_k0 = $&x"
+  let x = 1e15*qzero[0]
+  echo "zero_charge_fc_vlo_k0 = $&x"
+  let x = 1e12*offsets[1]
+  echo "offset_ps_vmid_k0 = $&x"
+  let x = 1e15*qzero[1]
+  echo "zero_charge_fc_vmid_k0 = $&x"
+  let x = 1e12*offsets[2]
+  echo "offset_ps_vhi_k0 = $&x"
+  let x = 1e15*qzero[2]
+  echo "zero_charge_fc_vhi_k0 = $&x"
+  let x = 1e12*offsets[3]
+  echo "offset_ps_vlo_k7 = $&x"
+  let x = 1e15*qzero[3]
+  echo "zero_charge_fc_vlo_k7 = $&x"
+  let x = 1e12*offsets[4]
+  echo "offset_ps_vmid_k7 = $&x"
+  let x = 1e15*qzero[4]
+  echo "zero_charge_fc_vmid_k7 = $&x"
+  let x = 1e12*offsets[5]
+  echo "offset_ps_vhi_k7 = $&x"
+  let x = 1e15*qzero[5]
+  echo "zero_charge_fc_vhi_k7 = $&x"
+  let x = slope
+  echo "offset_slope_ratio = $&x"
   let x = gain
   echo "charge_gain = $&x"
+  let x = gains[0]
+  echo "charge_gain_vlo = $&x"
+  let x = gains[1]
+  echo "charge_gain_vmid = $&x"
+  let x = gains[2]
+  echo "charge_gain_vhi = $&x"
+  let x = gains[3]
+  echo "charge_gain_vmid_dn_wider = $&x"
   let x = ripple
   echo "ripple_mv = $&x"
   let x = 1e12*cvctl

@@ -44,8 +44,8 @@ Vforce vf 0 dc 0.5
 Rforce vf vctl 1e12
 
 * WAKE FROM STANDBY
-* A second DAC on its own supply, with dll_bias driving the window ends, vctl held at 0 V
-* and one enable net for both blocks. Only the wake run raises wake, so the other runs
+* A second DAC on its own supply, with dll_bias driving the window ends, vctl starting at
+* a rail and one enable net for both blocks. Only the wake run raises wake, so the other runs
 * see this circuit in standby.
 .param wake=0
 Vwdd wvdd 0 {vdd}
@@ -149,7 +149,8 @@ XWMV5 wv5x wfast 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.
 XWRV6 wvdd wv6 0 rppd w=16u l=31.2u b=0
 XWIV6 wv6 wvdd wv6x 0 sg13_lv_nmos w=128u l=0.13u ng=32 ad=43.52p as=43.52p pd=277.76u ps=277.76u
 XWMV6 wv6x wslow 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.76u ps=149.76u
-.ic v(vctl)={vinit*vdd} v(wvctl)=0
+.param wvinit=0
+.ic v(vctl)={vinit*vdd} v(wvctl)={wvinit*vdd}
 
 .control
 set num_threads=1
@@ -158,11 +159,16 @@ option reltol=1e-4
 op
 let vs = v(vdd)
 set vsup = "$&vs"
+* The amplifier idles at an eighth of its tail while en is high and preset is low.
+let iidle = abs(i(vdd))*1e6
+set iidle = "$&iidle"
 setplot const
 let vsup = $vsup
 
 * TAPS THROUGH THE TREE
-* Preset is low at the operating point, so the follower is off here.
+* en is low here, so the follower is off and each operating point sees only the ladder
+* and tree. With the idle amplifier running, many points needed gmin stepping.
+alter ven dc = 0
 let taps = vector(64)
 let k = 0
 while k < 64
@@ -206,6 +212,7 @@ echo "lsb_mv = $&lsb_mv"
 echo "monotonic = $&mono"
 echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
+alter ven dc = $&vsup
 
 * STANDBY AND LEAKAGE
 alter rforce = 1
@@ -301,29 +308,44 @@ echo "settle_up_ns = $&settle_up"
 echo "settle_down_ns = $&settle_down"
 echo "settle_ns = $&settle"
 echo "preset_ua = $&ipre_ua"
+echo "idle_ua = $iidle"
 if ipre_ua < 0
   echo "preset current not measured"
 end
 
-* WAKE WITH THE BIAS, CODE 32
-alterparam vinit=0.33
-alterparam wake=1
-reset
-tran 10p 100n
-let n = length(time) - 1
-let tgt = v(wdac)[n]
-let wlsb = (v(wvhi)[n] - v(wvlo)[n])/63
-let bad = abs(v(wvctl) - tgt) gt wlsb
-let idx = vector(length(time))
-let last = vecmax(bad*idx)
-let t = (time[last] - 2.02e-9)*1e9
-set last = "$&last"
-set n = "$&n"
-set t = "$&t"
-setplot const
-if $last < $n
-  let wake_settle = $t
-  echo "wake_settle_ns = $&wake_settle"
+* WAKE WITH THE BIAS, CODE 32, FROM EACH RAIL
+let wake_lo = -1
+let wake_hi = -1
+foreach start 0 1
+  alterparam vinit=0.33
+  alterparam wake=1
+  alterparam wvinit=$start
+  reset
+  tran 10p 100n
+  let n = length(time) - 1
+  let tgt = v(wdac)[n]
+  let wlsb = (v(wvhi)[n] - v(wvlo)[n])/63
+  let bad = abs(v(wvctl) - tgt) gt wlsb
+  let idx = vector(length(time))
+  let last = vecmax(bad*idx)
+  let t = (time[last] - 2.02e-9)*1e9
+* A run that never comes within 1 LSB, or is still outside at the end, leaves -1.
+  if last >= n
+    let t = -1
+  end
+  set t = "$&t"
+  setplot const
+  if $start = 0
+    let wake_lo = $t
+  else
+    let wake_hi = $t
+  end
+end
+if wake_lo > 0 & wake_hi > 0
+  let wake = max(wake_lo, wake_hi)
+  echo "wake_from_0_ns = $&wake_lo"
+  echo "wake_from_vdd_ns = $&wake_hi"
+  echo "wake_ns = $&wake"
 else
   echo "wake: vctl not within 1 LSB of the tap by 100 ns"
 end

@@ -128,6 +128,26 @@ if ok > 0
     let start = 0
   end
 
+* Wake: from en crossing mid-rail to the first rising edge that opens a period of four
+* reference periods.
+  let tfirst = -1
+  if d3 <= 0.02
+    let tfirst = e3
+  end
+  if d2 <= 0.02
+    let tfirst = e2
+  end
+  if d1 <= 0.02
+    let tfirst = e1
+  end
+  let start_ns = (tfirst - tenx - 25e-12)*1e9
+  if tfirst < 0
+    let start = 0
+    echo "div4 bench: no correct period within three edges of en"
+  else
+    echo start_ns = $&start_ns
+  end
+
   echo ratio = $&ratio
   echo duty_pct = $&duty
   echo power_uw = $&pw

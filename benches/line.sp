@@ -60,17 +60,20 @@ rl4n vdd l4_n 1k
 set num_threads=1
 
 * Results live in the constant plot so that every analysis sees them.
-* The window points are vlo, halfway to vmid, vmid, halfway to vhi and vhi.
-* Delay points 0 to 15 are band b at vlo and vhi (index 2 b + j), and points
-* 16 to 18 are band 7 at the three inner window points.
-let npoint = 19
-let bs = vector(19)
-let wp = vector(19)
-let dl = vector(19)
+* The window points are vlo, halfway to vmid, vmid, halfway to vhi, vhi, and
+* vmid less and plus 25 mV for the gain. Delay points 0 to 15 are band b at vlo
+* and vhi (index 2 b + j), points 16 to 18 are band 7 at the three inner window
+* points, and points 19 to 34 are band b on either side of vmid (index 19 + 2 b + j).
+let npoint = 35
+let bs = vector(35)
+let wp = vector(35)
+let dl = vector(35)
 let k = 0
 while k lt 16
   let bs[k] = floor(k / 2)
   let wp[k] = 4 * (k % 2)
+  let bs[19 + k] = floor(k / 2)
+  let wp[19 + k] = 5 + (k % 2)
   let k = k + 1
 end
 let bs[16] = 7
@@ -79,9 +82,10 @@ let bs[18] = 7
 let wp[16] = 1
 let wp[17] = 2
 let wp[18] = 3
-let vw = vector(5)
-let xw = vector(5)
+let vw = vector(7)
+let xw = vector(7)
 let vsup = 0
+let dv = 0.025
 
 * WINDOW
 op
@@ -91,13 +95,15 @@ let vw[2] = v(vmid)
 let vw[4] = v(vhi)
 let vw[1] = (vw[0] + vw[2]) / 2
 let vw[3] = (vw[2] + vw[4]) / 2
+let vw[5] = vw[2] - dv
+let vw[6] = vw[2] + dv
 destroy
 
 * x AT THE WINDOW POINTS
 * Taken from the fast and slow tail devices of stage 1, so x includes the
 * mirror error at the real tail drain voltage.
 let k = 0
-while k lt 5
+while k lt 7
   let vk = vw[k]
   alter vctl_s dc = $&vk
   op
@@ -204,6 +210,16 @@ if ok
     let dhigh = dl[2 * b + 1]
     echo band{$&b}_lo_ps = $&dlow
     echo band{$&b}_hi_ps = $&dhigh
+    let b = b + 1
+  end
+
+  * Line gain and dx/dvctl by a central difference at vmid, for the pump table
+  let dxdv = (xw[6] - xw[5]) / (2 * dv)
+  echo dx_dvctl_per_v = $&dxdv
+  let b = 0
+  while b lt 8
+    let gain = (dl[20 + 2 * b] - dl[19 + 2 * b]) / (2 * dv) * 1e-3
+    echo band{$&b}_gain_ns_per_v = $&gain
     let b = b + 1
   end
 end

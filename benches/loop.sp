@@ -1,10 +1,12 @@
-Closed DLL loop on transistors at 533 MHz from held codes with a phase error
-.include analog/dll_line.sp
-.include analog/dll_top.sp
+Closed DLL loop on transistors at 533 MHz, woken by the control logic from a preloaded code
+.include $header
+.include $netlist
+.include $kit_cells
+.include $root/analog/dll_line.sp
+.include $root/analog/dll_top.sp
 
 .param fref=533.333e6 period={1/fref} edge=60p
-.param release=4n
-.param band=2 icp=0 dac_code=28
+.param duty=$duty
 
 * SUPPLIES
 * The IP's supply runs through Vsupply so that its current is measured apart from the bench's drivers.
@@ -13,69 +15,62 @@ Vsupply vdd_bench vdd 0
 Vss vss 0 0
 
 * CLOCK
-* Differential command clock, 0.4 V single-ended swing about 0.6 V, through 50 ohm. Each
-* waveform starts at its mean, so the receiver's coupling capacitors start charged as
-* they would be under a running clock.
-.param h={edge/2}
-Vck_p ck_p_src 0 pwl(0 0.6 {h} 0.8 {period/2-h} 0.8 {period/2+h} 0.4 {period-h} 0.4 {period} 0.6) r=0
-Vck_n ck_n_src 0 pwl(0 0.6 {h} 0.4 {period/2-h} 0.4 {period/2+h} 0.8 {period-h} 0.8 {period} 0.6) r=0
+* Differential command clock, 0.4 V single-ended swing about 0.6 V, through 50 ohm, high
+* for duty times the period. Each waveform starts at its mean, so the receiver's coupling
+* capacitors start charged as they would be under a running clock.
+.param h={edge/2} high={duty*period}
+Vck_p ck_p_src 0 pwl(0 0.6 {h} 0.8 {high-h} 0.8 {high+h} 0.4 {period-h} 0.4 {period} 0.6) r=0
+Vck_n ck_n_src 0 pwl(0 0.6 {h} 0.4 {high-h} 0.4 {high+h} 0.8 {period-h} 0.8 {period} 0.6) r=0
 Rck_p ck_p_src ck_p 50
 Rck_n ck_n_src ck_n 50
 Cck_p ck_p 0 100f
 Cck_n ck_n 0 100f
 
-* HELD CODES
-* The logic is not there yet, so the bench holds band, pump and DAC codes as CMOS levels through 1 kohm.
-.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
-.param i0={icp-2*floor(icp/2)} i1={floor(icp/2)-2*floor(icp/4)} i2={floor(icp/4)}
-.param c0={dac_code-2*floor(dac_code/2)} c1={floor(dac_code/2)-2*floor(dac_code/4)}
-.param c2={floor(dac_code/4)-2*floor(dac_code/8)} c3={floor(dac_code/8)-2*floor(dac_code/16)}
-.param c4={floor(dac_code/16)-2*floor(dac_code/32)} c5={floor(dac_code/32)}
-Vband0 band0_src 0 {b0*vdd}
-Vband1 band1_src 0 {b1*vdd}
-Vband2 band2_src 0 {b2*vdd}
-Vicp0 icp0_src 0 {i0*vdd}
-Vicp1 icp1_src 0 {i1*vdd}
-Vicp2 icp2_src 0 {i2*vdd}
-Vdac0 dac0_src 0 {c0*vdd}
-Vdac1 dac1_src 0 {c1*vdd}
-Vdac2 dac2_src 0 {c2*vdd}
-Vdac3 dac3_src 0 {c3*vdd}
-Vdac4 dac4_src 0 {c4*vdd}
-Vdac5 dac5_src 0 {c5*vdd}
+* CONTROL LOGIC
+* The RTL runs in Icarus inside d_cosim. Its inputs are sensed at half the supply and its
+* outputs reach the IP through a 1 kohm resistor each, a stand-in for the standard-cell
+* drivers of the synthesised logic. The first node of each vector is its most significant bit.
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=50p t_fall=50p
+.model logic d_cosim simulation="ivlng" sim_args=["$logic"] delay=50p
+Asense [clk_ctrl comp guard2 guard1 guard0] [d_clk d_comp d_g2 d_g1 d_g0] logic_in
+Alogic [d_clk d_comp d_g2 d_g1 d_g0]
++ [d_band2 d_band1 d_band0 d_icp2 d_icp1 d_icp0 d_boost
++ d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_dac_en d_preset d_cp_en d_bias_en
++ d_pi6 d_pi5 d_pi4 d_pi3 d_pi2 d_pi1 d_pi0 d_locked d_cal_fail] logic
+Adrive [d_band2 d_band1 d_band0 d_icp2 d_icp1 d_icp0 d_boost
++ d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_dac_en d_preset d_cp_en d_bias_en
++ d_pi6 d_pi5 d_pi4 d_pi3 d_pi2 d_pi1 d_pi0 d_locked d_cal_fail]
++ [band2_src band1_src band0_src icp2_src icp1_src icp0_src boost_src
++ dac5_src dac4_src dac3_src dac2_src dac1_src dac0_src dac_en_src preset_src cp_en_src bias_en_src
++ pi6_src pi5_src pi4_src pi3_src pi2_src pi1_src pi0_src locked cal_fail] logic_out
 Rband0 band0_src band0 1k
 Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 Ricp0 icp0_src icp0 1k
 Ricp1 icp1_src icp1 1k
 Ricp2 icp2_src icp2 1k
+Rboost boost_src boost 1k
 Rdac0 dac0_src dac0 1k
 Rdac1 dac1_src dac1 1k
 Rdac2 dac2_src dac2 1k
 Rdac3 dac3_src dac3 1k
 Rdac4 dac4_src dac4 1k
 Rdac5 dac5_src dac5 1k
-Vpi pi_src 0 0
-Rpi0 pi_src pi0 1k
-Rpi1 pi_src pi1 1k
-Rpi2 pi_src pi2 1k
-Rpi3 pi_src pi3 1k
-Rpi4 pi_src pi4 1k
-Rpi5 pi_src pi5 1k
-Rpi6 pi_src pi6 1k
-Vboost boost_src 0 0
-Rboost boost_src boost 1k
-
-* SEQUENCE
-* The run starts in the operating point with the bias on and the follower presetting vctl, as after
-* a settled wake. Then preset falls and the pump is enabled.
-Ven en_src 0 {vdd}
-Ren en_src bias_en 1k
-Rdac_en en_src dac_en 1k
-Vpreset preset_src 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+Rdac_en dac_en_src dac_en 1k
 Rpreset preset_src preset 1k
-Vcp_en cp_en_src 0 pwl(0 0 {release+500p} 0 {release+600p} {vdd})
 Rcp_en cp_en_src cp_en 1k
+Rbias_en bias_en_src bias_en 1k
+Rpi0 pi0_src pi0 1k
+Rpi1 pi1_src pi1 1k
+Rpi2 pi2_src pi2 1k
+Rpi3 pi3_src pi3 1k
+Rpi4 pi4_src pi4 1k
+Rpi5 pi5_src pi5 1k
+Rpi6 pi6_src pi6 1k
+Rlocked locked 0 1meg
+Rcal_fail cal_fail 0 1meg
 
 * DLL
 Xdll ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en
@@ -83,6 +78,7 @@ Xdll ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en
 + comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss dll_top
 
 * OUTPUT LOADS
+* The logic's inputs and clock tree, and the strobe's first buffer.
 Xcomp_load comp comp_q vdd vss sg13g2_inv_1
 Xg0_load guard0 g0_q vdd vss sg13g2_inv_1
 Xg1_load guard1 g1_q vdd vss sg13g2_inv_1
@@ -94,7 +90,7 @@ Cdqs_load dqs_clk 0 30f
 
 .control
 set num_threads=1
-tran 10p 180n
+tran $step $stop
 rusage time
 set wr_singlescale
 set wr_vecnames
@@ -106,8 +102,11 @@ let guard1 = v(guard1)
 let guard2 = v(guard2)
 let supply = v(vdd)
 let isupply = i(vsupply)
+let cp_en = v(cp_en)
+let bias_en = v(bias_en)
+let preset = v(preset)
+let boost = v(boost)
 let vctl = v(xdll.vctl)
-wrdata loop.txt line_in ph4 ref guard0 guard1 guard2 supply isupply
-wrdata loop_vctl.txt vctl
+wrdata loop.txt line_in ph4 ref guard0 guard1 guard2 supply isupply cp_en bias_en preset boost vctl
 .endc
 .end

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Lock, phase error, power and CPU time of the transistor loop run."""
+"""Lock, phase error, power and step response of the transistor loop run, and its comparison with the model."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -9,12 +10,18 @@ import sys
 
 WINDOW_CYCLES = 32       # settled window at the end of the run
 BAND_PS = 5.0            # every error in the window within this of the window's mean
-COLUMNS = ("time", "line_in", "ph4", "ref", "guard0", "guard1", "guard2", "supply", "isupply")
+SETTLED_FRACTION = 0.05  # a normalised response has settled once it stays within this of zero
+MIN_STEP_PS = 20.0       # a smaller initial step is too close to the settled offset to normalise
+COLUMNS = ("time", "line_in", "ph4", "ref", "guard0", "guard1", "guard2", "supply", "isupply", "cp_en")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_DEVICES = ("cap_cmim", "rppd", "rhigh", "rsil", "sg13_")
 
 
 class MeasureError(Exception):
     pass
 
+
+# WAVEFORMS
 
 def read_table(path):
     if not os.path.isfile(path):
@@ -67,28 +74,32 @@ def value_at(time, signal, when):
 
 
 def phase_errors(line_edges, ph4_edges, period):
-    """Error of each ph4 edge against its own line input edge plus half a period."""
+    """Error of each ph4 edge against its own line input edge plus half a period, within half a period."""
     errors = []
     for edge in ph4_edges:
-        earlier = [start for start in line_edges if period / 4 < edge - start <= 3 * period / 4]
+        earlier = [start for start in line_edges if 0 < edge - start <= period]
         if len(earlier) != 1:
             continue
         errors.append((earlier[0], edge - earlier[0] - period / 2))
     return errors
 
 
-def cpu_seconds(log_path):
-    if not os.path.isfile(log_path):
-        raise MeasureError(f"{log_path}: missing")
-    found = None
-    with open(log_path, errors="replace") as handle:
-        for line in handle:
-            match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", line)
-            if match:
-                found = float(match.group(1))
-    if found is None:
-        raise MeasureError(f"{log_path}: no analysis time")
-    return found
+def release_time(table):
+    """First rise of cp_en through half the supply: the PFD's release."""
+    vdd = sum(table["supply"]) / len(table["supply"])
+    edges = rising_crossings(table["time"], table["cp_en"], vdd / 2)
+    if not edges:
+        raise MeasureError("cp_en never rose, so the pump was never enabled")
+    return edges[0]
+
+
+def step_response(errors, release, period):
+    """Error in ps of each reference cycle from the release on, with no cycle missing."""
+    after = [(start, error) for start, error in errors if start > release]
+    for (first, _), (second, _) in zip(after, after[1:]):
+        if abs(second - first - period) > period / 4:
+            raise MeasureError(f"a ph4 edge is missing between {first * 1e9:.3f} ns and {second * 1e9:.3f} ns")
+    return [error * 1e12 for _, error in after]
 
 
 def measure(table):
@@ -100,18 +111,20 @@ def measure(table):
     spacing = sorted(b - a for a, b in zip(line_edges, line_edges[1:]))
     period = spacing[len(spacing) // 2]
 
-    errors = phase_errors(line_edges, ph4_edges, period)
-    window = errors[-WINDOW_CYCLES:]
-    settled = len(window) == WINDOW_CYCLES and window[0][0] > line_edges[4]
-    mean = sum(error for _, error in window) / len(window) if window else float("nan")
-    spread = max(abs(error - mean) for _, error in window) if window else float("inf")
+    release = release_time(table)
+    response = step_response(phase_errors(line_edges, ph4_edges, period), release, period)
+    if len(response) < WINDOW_CYCLES + 8:
+        raise MeasureError(f"only {len(response)} cycles after the release at {release * 1e9:.3f} ns")
+    window = response[-WINDOW_CYCLES:]
+    mean = sum(window) / len(window)
+    spread = max(abs(error - mean) for error in window)
 
     # guard flip-flops hold their sample for a cycle: read them half a period after each ref edge
     vdd = sum(table["supply"]) / len(time)
     ref_edges = rising_crossings(time, table["ref"], vdd / 2)
     sampled = [edge + period / 2 for edge in ref_edges if edge + period / 2 < time[-1]]
     sampled = sampled[-WINDOW_CYCLES:]
-    pattern_ok = len(sampled) == WINDOW_CYCLES and all(
+    pattern_ok = len(sampled) == WINDOW_CYCLES and sampled[0] > release and all(
         value_at(time, table[name], when) < vdd / 2
         for when in sampled for name in ("guard0", "guard1", "guard2"))
 
@@ -127,16 +140,203 @@ def measure(table):
             energy += current * voltage * (time[k] - time[k - 1])
     power = energy / (stop - start)
 
-    locked = settled and spread <= BAND_PS * 1e-12 and pattern_ok
+    locked = spread <= BAND_PS and pattern_ok
     return {
         "locked": 1 if locked else 0,
-        "phase_error_ps": abs(mean) * 1e12,
-        "phase_error_signed_ps": mean * 1e12,
-        "phase_spread_ps": spread * 1e12,
+        "phase_error_ps": abs(mean),
+        "phase_error_signed_ps": mean,
+        "phase_spread_ps": spread,
         "guard_ok": 1 if pattern_ok else 0,
         "period_ps": period * 1e12,
+        "release_ns": release * 1e9,
         "analog_power_mw": power * 1e3,
+        "response": response,
     }
+
+
+# STEP RESPONSE AGAINST THE MODEL
+
+def settled_value(response):
+    """Mean of the last window, which must show no trend left from the step."""
+    if len(response) < WINDOW_CYCLES + 8:
+        raise MeasureError(f"a response of {len(response)} cycles has no settled window")
+    for value in response:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise MeasureError(f"a response holds {value!r}, not a finite number")
+    window = response[-WINDOW_CYCLES:]
+    half = WINDOW_CYCLES // 2
+    trend = sum(window[half:]) / half - sum(window[:half]) / half
+    step = response[0] - sum(window) / len(window)
+    if abs(trend) > max(BAND_PS, SETTLED_FRACTION * abs(step)):
+        raise MeasureError(f"a response still moves {trend:.1f} ps across its last {WINDOW_CYCLES} cycles")
+    return sum(window) / len(window)
+
+
+def normalised(response):
+    """1 at the first cycle, 0 when settled."""
+    settled = settled_value(response)
+    step = response[0] - settled
+    if abs(step) < MIN_STEP_PS:
+        raise MeasureError(f"the step of {step:.1f} ps is too small to normalise")
+    return [(value - settled) / step for value in response]
+
+
+def settling_cycle(response):
+    """First cycle from which the response stays within its settled band."""
+    settled = settled_value(response)
+    band = max(BAND_PS, SETTLED_FRACTION * abs(response[0] - settled))
+    for k in range(len(response) - 1, -1, -1):
+        if abs(response[k] - settled) > band:
+            return k + 1
+    return 0
+
+
+def _fit_at(response, ratio):
+    """Least squares of a + b * ratio**k for one ratio: (a, b, residual)."""
+    basis = [ratio ** k for k in range(len(response))]
+    count = len(response)
+    sum_x, sum_xx = sum(basis), sum(x * x for x in basis)
+    sum_y, sum_xy = sum(response), sum(x * y for x, y in zip(basis, response))
+    determinant = count * sum_xx - sum_x * sum_x
+    if abs(determinant) < 1e-12:
+        return None
+    b = (count * sum_xy - sum_x * sum_y) / determinant
+    a = (sum_y - b * sum_x) / count
+    residual = sum((a + b * x - y) ** 2 for x, y in zip(basis, response))
+    return a, b, residual
+
+
+def fit_gain(response):
+    """Per-cycle gain g of response[k] = settled + step * (1 - g)**k, by least squares."""
+    settled_value(response)
+    candidates = [(k / 1000, _fit_at(response, k / 1000)) for k in range(-900, 1000, 5)]
+    candidates = [(ratio, fit) for ratio, fit in candidates if fit]
+    ratio = min(candidates, key=lambda item: item[1][2])[0]
+    low, high = max(-0.9, ratio - 0.005), min(0.9995, ratio + 0.005)
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if _fit_at(response, left)[2] < _fit_at(response, right)[2]:
+            high = right
+        else:
+            low = left
+    ratio = (low + high) / 2
+    settled, step, _ = _fit_at(response, ratio)
+    if abs(step) < MIN_STEP_PS:
+        raise MeasureError(f"the fitted step of {step:.1f} ps is too small for a gain")
+    return 1 - ratio
+
+
+def compare(transistors, model):
+    """Largest normalised difference up to the later settling, gain error and both offsets.
+
+    A response that keeps moving beyond its settled band (a disturbance) is compared up to its
+    settled window."""
+    shape_t, shape_m = normalised(transistors), normalised(model)
+    last = min(max(settling_cycle(transistors), settling_cycle(model)),
+               min(len(shape_t), len(shape_m)) - WINDOW_CYCLES - 1)
+    difference = max(abs(a - b) for a, b in zip(shape_t[:last + 1], shape_m[:last + 1]))
+    gain_t, gain_m = fit_gain(transistors), fit_gain(model)
+    if gain_t <= 0:
+        raise MeasureError(f"the transistors' fitted gain {gain_t:.4f} is not positive")
+    return {
+        "model_error_pct": 100 * difference,
+        "model_gain_error_pct": 100 * abs(gain_m - gain_t) / gain_t,
+        "settled_offset_ps": settled_value(transistors),
+        "model_settled_offset_ps": settled_value(model),
+        "gain_per_cycle": gain_t,
+        "model_gain_per_cycle": gain_m,
+        "compared_cycles": last + 1,
+    }
+
+
+# NETLIST
+
+def subcircuits(text):
+    """{name: [instance lines]} of every .subckt, with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip() if " $" in raw or raw.startswith("$") else raw.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            found[current].append(words)
+    return found
+
+
+def _target(words):
+    """Subcircuit or model that an X or M line instantiates."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower() if names else ""
+
+
+def count_mos(texts, top):
+    """MOS devices in top with every subcircuit expanded."""
+    library = {}
+    for text in texts:
+        library.update(subcircuits(text))
+    if top.lower() not in library:
+        raise MeasureError(f"no subcircuit {top}")
+    memo = {}
+
+    def count(name, path):
+        if name in path:
+            raise MeasureError(f"{name} instantiates itself")
+        if name not in memo:
+            total = 0
+            for words in library[name]:
+                kind, target = words[0][0].lower(), _target(words)
+                if target in MOS_MODELS and kind in "xm":
+                    total += 1
+                elif kind == "x" and not target.startswith(KIT_DEVICES):
+                    if target not in library:
+                        raise MeasureError(f"{name} uses {target}, which no netlist defines")
+                    total += count(target, path | {name})
+            memo[name] = total
+        return memo[name]
+
+    return count(top.lower(), frozenset())
+
+
+# LOGS
+
+def cpu_seconds(log_path):
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: missing")
+    found = None
+    with open(log_path, errors="replace") as handle:
+        for line in handle:
+            match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", line)
+            if match:
+                found = float(match.group(1))
+    if found is None:
+        raise MeasureError(f"{log_path}: no analysis time")
+    return found
+
+
+def read_model(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    try:
+        with open(path) as handle:
+            response = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not isinstance(response, list):
+        raise MeasureError(f"{path}: not a list of phase errors")
+    settled_value(response)
+    return [float(value) for value in response]
 
 
 def main(argv=None):
@@ -144,10 +344,14 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--data", default="loop.txt")
     parser.add_argument("--log", default="run.log")
+    parser.add_argument("--model", help="the model's response, a JSON list in ps, in the same folder")
     options = parser.parse_args(argv)
     try:
         figures = measure(read_table(os.path.join(options.dir, options.data)))
-        figures["cpu_time_s"] = cpu_seconds(os.path.join(options.dir, options.log))
+        response = figures.pop("response")
+        figures["analysis_time_s"] = cpu_seconds(os.path.join(options.dir, options.log))
+        if options.model:
+            figures |= compare(response, read_model(os.path.join(options.dir, options.model)))
     except MeasureError as error:
         print(f"loop_figures: {error}", file=sys.stderr)
         return 1

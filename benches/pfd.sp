@@ -13,15 +13,14 @@ Ibias vdd vtail 25u
 XMB vtail vtail 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit diode sets vtail
 Cbias vtail 0 1p
 
-* REFERENCE THROUGH THE RECEIVER CONVERTER
+* LINE INPUT AT THE CML LEVEL
+* line_n rises at t0, the falling edge of the line input that the PFD takes as its reference.
 Vrp srp 0 PULSE({vlo} {vhi} {t0} 40p 40p {per/2-40p} {per})
 Vrn srn 0 PULSE({vhi} {vlo} {t0} 40p 40p {per/2-40p} {per})
-Rrp srp refc_p 1.6k
-Rrn srn refc_n 1.6k
-Crp refc_p 0 5f
-Crn refc_n 0 5f
-Xrx refc_p refc_n vtail ref_n vdd 0 dll_c2c
-Cref ref_n 0 2f
+Rrp srp line_n 1.6k
+Rrn srn line_p 1.6k
+Crp line_n 0 5f
+Crn line_p 0 5f
 
 * PH4 AT THE CML LEVEL
 Vpp spp 0 PULSE({vlo} {vhi} {t0+err} 40p 40p {per/2-40p} {per})
@@ -37,7 +36,7 @@ Ren sen en 1k
 Cen en 0 5f
 
 * DEVICE UNDER TEST
-Xdut ref_n ph4_p ph4_n en vtail up dn vdd 0 dll_pfd
+Xdut line_p line_n ph4_p ph4_n en vtail up dn vdd 0 dll_pfd
 
 * PUMP SWITCH LOADS
 Cup up 0 5f

@@ -17,15 +17,14 @@ cif ifast vss 0.2p
 cis islow vss 0.2p
 cvt vtail vss 0.4p
 
-* REFERENCE THROUGH THE RECEIVER CONVERTER
+* LINE INPUT AT THE CML LEVEL
+* line_n rises at t0, the falling edge of the line input that the PFD takes as its reference.
 vrp srp 0 pulse({clo} {chi} {t0} 40p 40p {per/2-40p} {per})
 vrn srn 0 pulse({chi} {clo} {t0} 40p 40p {per/2-40p} {per})
-rrp srp refc_p 1.6k
-rrn srn refc_n 1.6k
-crp refc_p vss 5f
-crn refc_n vss 5f
-xrx refc_p refc_n vtail ref_n vdd vss dll_c2c
-cref ref_n vss 2f
+rrp srp line_n 1.6k
+rrn srn line_p 1.6k
+crp line_n vss 5f
+crn line_p vss 5f
 
 * PH4 AT THE CML LEVEL
 * Three copies of ph4 at errors ea, eb and ec (positive is later than the reference). The selector
@@ -62,7 +61,7 @@ vbst bsts 0 {bstl*vdd}
 rbst bsts boost 1k
 
 * DEVICES UNDER TEST
-xpfd ref_n ph4_p ph4_n en vtail up dn vdd vss dll_pfd
+xpfd line_p line_n ph4_p ph4_n en vtail up dn vdd vss dll_pfd
 cup up vss 5f
 cdn dn vss 5f
 xcp up dn cpen icp0 icp1 icp2 boost vcp vctl vdd vss dll_cp
@@ -114,7 +113,7 @@ foreach point 0 1 2
   end
   alterparam vic = $vstart
   reset
-  tran 5p 23.75n 0 10p
+  tran 5p 23.75n 0 20p
   let half = 0.5*v(vdd)[0]
 
   let p1 = -1
@@ -177,9 +176,10 @@ foreach point 0 1 2
 end
 
 * RELEASE SWEEP
-* The internal step is capped at 10 ps. Against a 4 ps cap the vctl moves agree within 0.5 %
-* at 2.4 times less CPU, and the 4 ps sweep alone would take about 25 minutes at slow.
-* One run for each rate and sign. en rises four times, at 0, 0.75, 0.25 and 0.5 of a period after
+* Only the sign of each vctl move counts here, so the internal step is capped at a fiftieth
+* of the period.
+* One run for each rate and sign, with all three ph4 copies at the same error, so that their
+* edges add no time points of their own. en rises four times, at 0, 0.75, 0.25 and 0.5 of a period after
 * a reference edge, and falls again after the fourth pump cycle. vctl starts at vmid and the pump
 * runs at code 7 with boost, as after a wake.
 alterparam tab = 1u
@@ -201,6 +201,8 @@ foreach p 2.5n 1.876n 1.667n
     let tend = 0.3e-9 + 20.45*period
     alterparam per = $p
     alterparam ea = $e
+    alterparam eb = $e
+    alterparam ec = $e
     alterparam te0 = $&rise0
     alterparam tf0 = $&fall0
     alterparam te1 = $&rise1
@@ -208,8 +210,10 @@ foreach p 2.5n 1.876n 1.667n
     alterparam te2 = $&rise2
     alterparam tf2 = $&fall2
     alterparam te3 = $&rise3
+    let step = period/100
+    let most = period/50
     reset
-    tran 4p $&tend 0 10p
+    tran $&step $&tend 0 $&most
     let half = 0.5*v(vdd)[0]
     let period = $p
     let lag = $e

@@ -19,7 +19,7 @@ Ports
    * - block
      - port order
    * - dll_rx
-     - ck_p ck_n en vtail out_p out_n ref ref_n vdd vss
+     - ck_p ck_n en vtail out_p out_n ref vdd vss
    * - dll_stage
      - in_p in_n ifast islow vtail band0 band1 band2 out_p out_n vdd vss
    * - dll_line (parent)
@@ -29,7 +29,7 @@ Ports
    * - dll_c2c
      - in_p in_n vtail out vdd vss
    * - dll_pfd
-     - ref_n ph4_p ph4_n en vtail up dn vdd vss
+     - in_p in_n ph4_p ph4_n en vtail up dn vdd vss
    * - dll_guard
      - ref ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n vtail guard0 guard1 guard2 vdd vss
    * - dll_cp
@@ -53,8 +53,16 @@ Levels
 * CML signals have rppd loads to vdd and NMOS tails. The single-ended swing is 0.4 V, set
   by the replica in dll_bias, so a CML high sits at vdd and a low at vdd - 0.4 V.
 * dll_c2c turns a CML pair into a CMOS edge. It is used wherever a CML phase must clock
-  logic (rx reference outputs, PFD, guard, interpolator output), so that the reference and
-  ph4 paths into the PFD see the same converter delay.
+  logic (receiver, PFD, guard, interpolator output). The PFD holds two of them as twins,
+  one on ph4 and one on the line's input pair (line_p and line_n, its in_p and in_n), so
+  that both paths into the PFD carry the same converter and load.
+* A converter's delay grows as its input edge slows, so the twins also need equal input
+  edges. The receiver's output edges are about four times sharper than a stage's (6 against
+  1.4 V/ns at typical), which put the two paths about 60 ps apart. dll_top therefore places a
+  reference stage (a copy of dll_stage on the same bias and band) between the receiver and
+  the line, so that line_p and line_n carry a stage's edge. The guard takes its sampling
+  edge from a converter on line_p and line_n for the same reason, and the divider keeps the
+  receiver's ref.
 
 Bias nets
 ---------
@@ -89,7 +97,8 @@ Loop sense
 ----------
 
 A higher vctl gives a larger x and a longer line. dll_pfd sets up when ph4 rises before
-ref_n (the line is short), and dll_cp raises vctl while up is high.
+the falling edge of the line input (the line is short), and dll_cp raises vctl while up is
+high. The PFD's internal reference ref_n rises with that falling edge.
 
 Enables
 -------
@@ -107,3 +116,39 @@ At 533 MHz typical, T/8 is 234 ps. Each stage delays d1 + x d2 + d3 with d1 + d3
 90 ps (110 ps slow) and d2 from about 100 ps in band 0 to 420 ps in band 7 in binary
 cap_cmim steps. The line must reach 312 ps a stage at 400 MHz at the fast corner and
 208 ps at 600 MHz at the slow corner.
+
+Receiver duty cycle
+-------------------
+
+The PFD takes the falling edge of the line input as its reference, so the line locks to
+the input's high time. dll_rx therefore holds its output at 50% duty.
+Its input gate has deliberately slow edges, and an offset current into its loads moves
+both crossings. Twin converters turn the corrected edges into rail-to-rail complements,
+which drive the output gate through an inverter each, so that its two sides overlap at
+every edge and its levels stay symmetric. The output pair is averaged (about 0.1 us
+differential), amplified by two resistor-loaded stages and fed back as that offset
+current. The CMOS reference ref is taken from the converter in phase with ck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench ``rx``, 533 MHz)
+     - typical
+     - slow
+     - fast
+   * - output duty for 47, 50 and 53% input (%)
+     - 49.92, 50.03, 50.14
+     - 49.82, 50.00, 50.18
+     - 50.04, 50.08, 50.15
+   * - wake, en to duty within 0.5% of settled (ns)
+     - 10.3
+     - 21.7
+     - 12.1
+   * - power (mW)
+     - 0.56
+     - 0.45
+     - 0.72
+
+The bias is held on in these figures, so the receiver's wake follows the bias's own
+settling after bias_en. The supported input duty range is 47 to 53%, benched at 533 MHz.
+Wider ranges have not been simulated.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who
 worked concrete cases through it by hand. A second reading of the plan added five cases
-(R1 to R5 below). Each finding is kept here with its failing case, the fix and the test
+(R1 to R5 below), a reading of the work after the first loop five more (11 to 15), and the
+review of the first loop one (16). Each finding is kept here with its failing case, the fix and the test
 or run that covers it. A run named here is a bench of ``signoff/dll.toml``; "open" means
 the part that will cover it is not built yet and stands in ``signoff/pending``.
 
@@ -40,31 +41,35 @@ Findings
        flag never rises.
      - high
      - Lock from the guard pattern and the comparator-tracked code.
-     - open: the logic bench on the noiseless model with static offsets of -30, 0 and
-       +30 ps.
+     - bench ``logic`` (row logic_bench), cases with static offsets of -30, 0 and +30 ps
+       on the noiseless model: lock rises and holds in all three parameter sets.
    * - 4
      - Band 0 at 600 MHz, slow corner, gives 3.8 MHz of bandwidth (2.5 MHz with the
        pair's 1/gm).
      - high
      - Per-band pump current table, model from the measured dx/dvctl.
-     - open: model bandwidth at every corner and rate.
+     - bench ``model`` at every corner (rows bandwidth_min and bandwidth_max), each rate
+       at the band and code where the logic's own search locks, printing band, code and
+       the fitted per-cycle gain.
    * - 5
      - At fast, -40 C, 400 MHz, band 7 needs x at the cal_fail threshold.
      - high
      - Bands widened to about 100 to 420 ps, band step at x = 0.8.
      - bench ``line`` prints the x at which band 7 reaches 400 MHz (row line_band7_margin,
-       0.66 at fast).
+       0.66 at fast), and the logic bench runs a +10 mV comparator offset.
    * - 6
      - Small slow-gate pairs put the summed offset of the line on the complement phases.
      - high
      - Stage input pairs sized for sigma Vos at most 1.6 mV.
-     - open: the spacing bench with ten fixed-seed samples.
+     - bench ``spacing``, all eight crossings, ten fixed-seed mismatch samples (row
+       phase_spacing, open in ``signoff/pending``).
    * - 7
      - Relock needs 68 cycles even with an ideal preset.
      - high
      - Wake-only unity-gain follower, PFD released by its flip-flop, doubled pump.
-     - bench ``dac`` (row dac_settling, and the wake with the bias at slow, 57 ns against
-       30 ns, open); open: model relock.
+     - bench ``dac`` (rows dac_settling and bias_settling, both open), bench ``model``
+       (row relock from a stated worst start at every corner and rate, open at slow), and
+       the logic bench's standby and wake case.
    * - 8
      - Kit flip-flops make the PFD reset about 0.5 ns, so 3% pump mismatch gives 15 ps.
      - high
@@ -102,7 +107,8 @@ Second reading
      - high
      - Bands step only during the search, with a search threshold low enough to leave
        room up to x = 0.9 for temperature and supply drift.
-     - open: the logic, and a model case drifting over both ranges while locked.
+     - bench ``logic``, a drift ramp over the whole temperature and supply range while
+       locked: no band step and no loss of lock.
    * - R2
      - With vctl at 0.75 V and vmid 0.55 V the PMOS steering pair has no headroom at
        1.14 V, slow and cold, and I_fast + I_slow no longer equals IB.
@@ -125,11 +131,124 @@ Second reading
      - high
      - The lock reference code follows slow drift. Loss is declared only on a fast code
        change, a code at the end of its range or a guard failure.
-     - open: the logic bench with a drift ramp.
+     - bench ``logic``, the same drift ramp, and the lock reference following it.
    * - R5
      - A control voltage stuck at code 63 or code 0 with a guard reading 000 is reported
        as lock.
      - high
      - comp still high at code 63, or still low at code 0, is out of range. Lock is
        blocked and the search restarts or cal_fail is set.
-     - open: the logic bench with the line too slow and with ph4 lost.
+     - bench ``logic``, a line that cannot reach half a period (cal_fail, code 63) and
+       lost ph4 edges (code 0, no lock), and bench ``model`` (row model_logic_failures, a
+       calibration that cannot succeed with each corner's fit).
+
+After the first loop
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 11
+     - A loop run started as after a wake runs with the doubled pump, so the compared step
+       never shows the normal gain. A response normalised by its step hides a gain 50% high
+       under 16%.
+     - high
+     - The loop bench writes the boost-disable bit and a preload of band and code through
+       the register port, and compares at normal gain. The fitted per-cycle gains are
+       compared as a second figure, and both settled offsets are printed.
+     - bench ``loop`` at every corner (rows model_agreement and model_gain, open), with a
+       test case of a 50% gain error whose normalised difference is 15.2%.
+   * - 12
+     - With a 47 to 60 ps lock offset, "within 20 ps" of half a period is never reached,
+       and from a noiseless preset it is reached at once.
+     - high
+     - Relock is counted against the phase held before standby, from a stated worst start
+       of both signs (130 ps of drift, comparator and follower offsets, one LSB), with the
+       receiver's recovery and the divider's restart in the model's wake.
+     - bench ``model`` at every corner and rate (row relock: 49 typical, 65 slow, 41 fast,
+       open at slow).
+   * - 13
+     - A logic bench with no corners cannot use each corner's fit.
+     - high
+     - Cold start, a calibration that cannot succeed and wake run in the model bench with
+       the corner's fit. The corner-free logic bench uses three typed-in parameter sets.
+     - bench ``model`` (row model_logic_failures) and bench ``logic`` (row logic_bench).
+   * - 14
+     - The drawn line moves what the logic was tuned to.
+     - medium
+     - The pump table and the search threshold are registers whose reset values come from
+       the measured gain.
+     - register map in the logic note; every bench reruns on the extracted line once it
+       is drawn.
+   * - 15
+     - CPU time piles up in the loop bench.
+     - medium
+     - Fitting decks under a minute each, the pump cut from 571 to 75 MOS devices, the DAC
+       from 277 to 185, the interpolator from 167 to 48, and a 25 ps step in the loop.
+     - each bench's CPU time at every corner is recorded with the landing. The loop run is
+       still over its 10 minutes a corner (open).
+   * - 16
+     - The lock point and the complement phases follow the command clock's duty cycle,
+       84 ps for a 45/55 clock at typical.
+     - high
+     - A duty-cycle corrector in the receiver holds the line input at 50% for 47 to 53%
+       at its input.
+     - bench ``rx`` at every corner (row rx_duty: within 0.18% of 50%), bench ``loop`` at
+       47 and 53% (row duty_phase_error, open) and bench ``spacing`` at 47 and 53% (row
+       duty_spacing, open).
+
+Repairs after the first loop
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - repair
+     - change
+     - row or run
+   * - PFD paths
+     - The reference converter moved into the PFD as a twin of the ph4 converter, fed from
+       the line's input pair. The twins still differed by about 60 ps because the
+       receiver's edges are about four times sharper than a stage's, so a reference stage
+       now sits between the receiver and the line.
+     - bench ``pfdcp`` (row pump_offset, open), bench ``loop`` (row static_phase_error,
+       open)
+   * - Pump charge
+     - Pump rebuilt with sized devices, the code setting the current into the source diode,
+       and a common-phase switch driver. The net upward charge fell from 4 to 5 fC to 0.1 to
+       1.4 fC a cycle.
+     - bench ``cp`` (rows pump_match, pump_ripple and pump_charge_gain, the last open at slow
+       and fast)
+   * - Loop CPU time
+     - Device counts cut (pump, DAC, interpolator) and a 25 ps step, with the lock point
+       compared against a 10 ps step (-52.57 against -52.81 ps).
+     - bench ``loop`` prints its CPU time and device count
+   * - Pump table
+     - Turned round from the measured line gain and pump current: codes 5, 2, 1, 1, 1, 0, 0,
+       0 for bands 0 to 7.
+     - bench ``model`` (rows bandwidth_min and bandwidth_max)
+   * - Wake time
+     - Bias start-up and DAC tree reworked.
+     - bench ``bias`` and bench ``dac`` (rows bias_settling and dac_settling, open), bench
+       ``model`` (row relock, open at slow)
+   * - Interpolator DNL
+     - Binary-weighted tails and a smaller summing capacitor, the line driven through the
+       real receiver in the bench.
+     - bench ``interp`` (row interp_dnl, open at typical)
+   * - Set-up
+     - ``make test`` installs pytest in a private virtual environment when the interpreter
+       lacks it.
+     - the README's two commands in a fresh shell
+   * - Interpolator code ramp
+     - The code ramp is made by PULSE sources from parameters in the deck.
+     - bench ``interp``
+   * - Duty cycle
+     - Duty-cycle corrector in the receiver (finding 16).
+     - bench ``rx`` (row rx_duty)

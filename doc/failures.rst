@@ -3,7 +3,9 @@ Design failures
 
 Each note gives the symptom, the cause, the fix and the run that showed it. Runs are
 ``signoff sim signoff/dll.toml BENCH --corner CORNER`` on schematics unless said
-otherwise. Figures are schematic figures.
+otherwise. Figures are schematic figures. The notes are kept in the order they were met,
+so a later section supersedes the figures of an earlier one (the sections after "Closed
+loop" come from the repairs after the first loop).
 
 Bias (dll_bias)
 ---------------
@@ -263,3 +265,638 @@ Closed loop
   at code 0, about 16 ps). Open.
 * **Loop CPU time 24 to 27 minutes a corner.** ``signoff run``: 1619 s typical, 1450 s slow,
   1559 s fast for 96 cycles, after the pump's fix added about 300 devices.
+
+Pump redesign (dll_cp)
+----------------------
+
+The pump was rebuilt with sized devices and now has 75 MOS devices instead of 571. The code
+sets the current into the source diode (a two-unit base and groups of half, one and two units,
+each with a source switch of its own width), and boost turns off half of the diode, so the
+output devices never switch. One source, one sink, a replica pair at a third of the output,
+eight switch devices and two identical gate drivers remain. All figures here are schematic
+figures.
+
+* **Switch gates crossing at mid-supply broke the current path.** Hand deck, typical, code 7,
+  equal UP and DN pulses. With one true and one complement phase from an inverter and a pass
+  gate 40 ps apart, the NMOS halves of the transmission gates broke before they made. The
+  source node rose 200 mV and the sink node fell 200 mV at each edge, and vctl stepped
+  4.4 mV a cycle. Skewed drivers for each of the four gates (make before break for both
+  halves) cut this to 1.9 mV, but left a net upward charge of 4 to 5 fC a cycle at every code.
+* **The net upward charge came from gate kicks into the switch nodes.** Hand deck with vctl
+  held, 460 ps pulses, typical. The charge hardly changed with the code (4.0 fC at code 0,
+  4.4 fC at code 7) and halved with half-width switches. UP alone delivered 1.7 fC more than
+  its current times its width and DN alone 2.9 fC less, because the fast gate edges kicked
+  the switch nodes while only some of the switches were on. Dummy devices on vctl or on the
+  source node, wider PMOS halves and a current-free dummy branch moved it by at most 2 fC and
+  never flat over the window. The fix drives all four gates of a side from one true and one
+  complement phase, with a cross-coupled pair that pulls the two to one crossing, 0.05 pF on
+  each switch node, and a pass gate of 0.64 um that sets the complement's delay. Bench
+  ``cp``: 0.1 to 0.5 fC at code 0 and 0.2 to 1.4 fC at code 7 over the window, all corners.
+* **Dummy follower and matching loop offsets.** Operating point, typical. dum sat 2.4 mV and
+  the replica node 4.4 mV below vctl, because the amplifier loads ran at 0.49 V against output
+  devices at 0.31 to 0.39 V. Resized loads bring both under 0.5 mV over the window.
+* **Slow matching loop (charge gain up to 1.4 with vctl floating).** Hand deck, typical,
+  UP 520 ps and DN 377 ps, vctl floating. vctl steps grew from 3.1 to 4.9 mV over ten cycles
+  and the sink gate drifted 12 mV, because the replica node had to be dragged along a vctl
+  ramp through a 0.7 pF Miller capacitor by an unbalanced replica. A 0.35 pF Miller capacitor,
+  a smaller amplifier pair and a replica at a third of the output (not a sixth) settle the
+  steps in about five cycles. Two other cures failed: a resistor from the replica node to vctl
+  leaked 0.8 uA into vctl (gain 0.73), and one to dum gave 1.7 to 3.5% mismatch from the
+  amplifier offsets and from dum collapsing when the boosted sink idles into it.
+* **Mismatch 1.0 to 1.9% at slow.** Bench ``cp``, slow, boosted code 7 at vlo. The 48 um sink
+  left saturation at 0.21 V. A 96 um sink gives 0.67%.
+* **Charge gain 0.87 at slow and 1.07 at fast.** Bench ``cp``: 0.958 to 1.033 typical, 0.873
+  to 0.966 slow, 1.000 to 1.069 fast. The follower's lag during a ramp shares charge between
+  dum and vctl at each edge, and a faster follower (0.2 pF Miller capacitor) lifts every
+  figure by about 5%, which passes slow (0.92 to 1.02) but fails typical (up to 1.07). Open.
+* **Pump zero-charge offset of 7 to 9 ps.** Bench ``cp``, new ``offset_ps``. The worst sits
+  at vmid and code 7 at every corner (-9.2 ps typical, -9.4 ps slow, -7.4 ps fast), where a
+  residual 1.1 to 1.4 fC remains. At vlo and vhi it is 5 ps or less except 7.5 ps at slow vhi,
+  code 0. Bench ``pfdcp`` with this pump, at vlo, vmid and vhi: 3.1, 9.6 and 2.0 ps
+  (typical), 6.4, 11.5 and -0.7 ps (slow), 2.3, 6.5 and 4.5 ps (fast), against 47 to 60 ps
+  with the earlier pump, with no release case of 24 wrong at any corner and about 3 minutes
+  of CPU a corner. Open at vmid.
+* **One band table cannot hold the per-cycle gain at every corner.** Bench ``line`` at each
+  corner (mean slope over the window) with the pump currents and vctl capacitance of bench
+  ``cp``. The pump reference gives 0.82 times its typical current at slow and 1.29 times at
+  fast, and with the capacitor's corners the gain at one code moves by 1.86 between slow and
+  fast, against the 2.0 that the 0.063 to 0.126 range allows. With the table below, bands 4,
+  6 and 7 reach 0.131, 0.127 and 0.136 at fast, and no linear 3-bit map does better than
+  0.067 to 0.132. Open.
+
+Pump current and loop gain
+--------------------------
+
+UP current at vmid in uA (bench ``cp``). Boost gives 1.88 to 1.90 times these.
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+corner      0      1      2      3      4      5      6      7
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+typical     58.2   70.8   85.1   97.3   111.2  122.9  136.4  147.8
+slow        47.6   57.8   69.7   79.5   90.9   100.4  111.6  120.8
+fast        75.1   91.7   109.7  125.7  143.0  158.5  175.3  190.3
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+
+Line gain in ns/V (bench ``line``, mean slope from vlo to vhi) and vctl capacitance of 2.31 pF
+(typical), 2.51 pF (slow) and 2.08 pF (fast):
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+corner      0      1      2      3      4      5      6      7
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+typical     1.83   2.27   2.71   3.08   3.42   3.71   3.97   4.20
+slow        1.90   2.32   2.70   3.01   3.26   3.47   3.66   3.83
+fast        1.58   1.95   2.32   2.66   2.98   3.26   3.53   3.76
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+
+Band table and the resulting per-cycle gain:
+
+======  ====  =======  =====  =====
+band    code  typical  slow   fast
+======  ====  =======  =====  =====
+0       5     0.097    0.076  0.120
+1       3     0.096    0.074  0.118
+2       2     0.100    0.075  0.122
+3       1     0.094    0.069  0.117
+4       1     0.105    0.075  0.131
+5       0     0.093    0.066  0.118
+6       0     0.100    0.069  0.127
+7       0     0.106    0.072  0.136
+======  ====  =======  =====  =====
+
+Receiver duty cycle, PFD paths and pump offset (dll_rx, dll_pfd, dll_top)
+-------------------------------------------------------------------------
+
+Figures are schematic figures from ``signoff sim`` runs, or from hand decks built from the
+deck a run wrote, where said.
+
+* **Duty corrector with too little gain.** Bench ``rx``, typical, first pass. The output
+  pair was averaged (100 kohm and 0.49 pF) and fed back through one resistor-loaded stage
+  into an offset pair on the slow input gate. A 53% input gave 50.66% and a 47% input
+  49.10%. The amplifier's inputs sat at 1.02 V, 0.11 V above its drains, so its pair ran
+  near triode and gave a gain of about 4. A second stage brought the amplifier to about 16.
+* **Offset leaking into the output levels.** Hand deck from bench ``rx``, typical, 53%
+  input. With the larger gain the output still sat at 50.65%, while the averaged output
+  read nearly zero. The correction moves the high levels of the input gate's two sides
+  apart by its offset, and the output gate's tail node follows whichever gate is high, so
+  the two output low levels differed by 7 to 9 mV. The average, and equally a pair of twin
+  CMOS converters used as the sense (50.58% and 49.41%), then report a balanced duty that
+  is not there. An ideal output tail in the hand deck gave 50.35%, which confirmed the
+  cause. A wider output pair and a longer tail device did not help. Fix: twin converters
+  now drive the output gate rail to rail, so its on side always sees vdd, and the output
+  levels match within 2 mV. Bench ``rx``, typical: 49.92% and 50.14% for 47% and 53%.
+* **Slow wake at slow.** Bench ``rx``, slow. With 0.97 pF across the averaging pair the
+  corrector took 46 ns from en to a duty within 0.5% of its settled value (21 ns typical
+  and fast). Halving the capacitor gave 27 ns at slow with the duty still within 0.04%.
+* **Output tail starved at every edge.** Hand deck from bench ``rx``, typical. The
+  converters rise about 67 ps later than they fall, so both gates of the output pair were
+  low together at each edge, its tail node collapsed and tgate dipped by 30 mV. The output
+  gate is now driven through an inverter from each converter, so its gates overlap high
+  instead. tgate and vtail then move by 10 mV at the clock rate. The rail-to-rail gates
+  kick out_p and out_n up to about 65 mV above vdd through the pair's gate-drain
+  capacitance (80 mV with double-drive inverters).
+* **Zero-charge point still 24 to 36 ps from zero error.** Bench ``pfdcp``, typical, with
+  the PFD's reference converter now a twin of its ph4 converter on the line input, and the
+  first pump (571 devices) at code 7. Change per cycle at vmid is 2328, 1567 and
+  629 uV for ph4 20 ps early, on time and 20 ps late, so the zero point is 35.5 ps (23.8 ps
+  at vlo, 32.5 ps at vhi). The PFD's own up and dn widths at zero error differ by under
+  1 ps (bench ``pfd``, typical).
+* **Pump offset with ideal pulses.** Hand deck from bench ``pfdcp``, typical, vmid, code 7,
+  with the PFD replaced by pulse sources of 387 ps (30 ps edges through 200 ohm). vctl
+  moves -274, 1041 and 2366 uV a cycle for up 20 ps shorter, equal and 20 ps longer, so
+  the pump alone moves no net charge only when up is 15.8 ps shorter than dn.
+  Driven by the PFD in the same deck at zero error, up is 386.7 ps and dn 387.7 ps wide,
+  with rise times of 56.1 and 56.7 ps and fall times of 48.4 and 47.5 ps, so the PFD's
+  own share is about 1 ps and the pump holds the offset. Slower pulse edges (70 ps) moved
+  the pump's figure by 3%.
+* **pump_offset depends on the order of the errors.** Bench ``pfdcp``, typical. vctl's
+  change per cycle at zero error reads 1567 uV after three cycles at -20 ps but 1041 uV
+  with equal pulses from the start, most likely because the pump's dummy follower still
+  lags the ramp of the earlier cycles. With two cycles at each error instead of three the figure fell
+  from 35.5 to 29.5 ps. The bench keeps three cycles, so that its figure compares with
+  earlier runs.
+* **pfdcp took about 25 minutes a corner.** The release sweep ran with a 10 ps step cap
+  and three ph4 copies at different errors, whose edges each added time points. Only the
+  sign of the release moves counts, so the sweep now caps the step at a fiftieth of the
+  period and sets all three copies to the same error (18% fewer time points). The offset
+  part keeps its 20 ps cap, which is seldom reached. KLU and a looser reltol changed the
+  CPU time by under 6%, because the PSP devices' evaluation dominates. With the first pump
+  the bench took 489 s of CPU at typical and 625 s at slow, on a machine loaded with other
+  runs. With the second pump (75 devices) it takes 187 s typical, 152 s slow and 198 s fast.
+* **pump_offset with the second pump.** Bench ``pfdcp`` with the pump of 75 devices: the
+  zero point is 3.1, 9.6 and 2.0 ps at vlo, vmid and vhi at typical, 6.4, 11.5 and -0.7 ps
+  at slow and 2.3, 6.5 and 4.5 ps at fast, against 5.5 ps. Hand decks from those runs at
+  vmid: with ideal equal pulses the pump moves no net charge when up is 4.5 ps (typical),
+  5.7 ps (slow) and 4.6 ps (fast) shorter than dn, so the pump holds the offset, and the
+  order of the errors in the bench adds the rest. Driven by the PFD, up is 1.0 ps
+  (typical), 1.3 ps (slow) and 0.5 ps (fast) narrower than dn. At slow its rise takes
+  126 ps against dn's 120 ps. UP and DN drive different input pins of the PFD's own nand2 and a21oi,
+  which is the likely cause (not yet simulated on its own). Open: balance those pins, for
+  example with a second nand2 and a21oi with the inputs exchanged.
+* **Overlap above 550 ps with the pump's load.** Bench ``pfdcp``, slow, second pump: up and
+  dn overlap for 580.7 ps at zero error, while bench ``pfd`` with its lighter bench loads
+  gives 523.4 ps. The pump's input stage loads the flip-flops more than the bench's
+  inverter. Open: buffer up and dn between the flip-flops and the pump, so that the reset
+  loop sees only the PFD's own gates.
+
+DAC, follower and bias wake (dll_dac, dll_bias, dll_comp)
+---------------------------------------------------------
+
+The DAC tree and the preset follower were rebuilt, and the bias start-up pulse was reworked
+for the wake. The DAC now has 185 MOS devices instead of 277 (205 with the kit cells, from
+295): 158 in the tree, 27 in the follower. The bias grew from 73 to 82 MOS devices and the
+comparator is unchanged at 19. All figures here are schematic figures. Hand decks are copies
+of the bench transients run on a scratch copy of the block.
+
+* **Tree too large for the loop run.** The full transmission-gate tree held 252 of the
+  DAC's 277 devices. Over most of the window the PMOS halves do little: with the slow process at
+  1.14 V and 27 C a 2 um PMOS with its well at vdd passes 0.4 V through more than 5 Mohm
+  while a 1 um NMOS gives 4 kohm, and even at 0.55 V the PMOS (57 kohm) is weaker than the
+  NMOS (27 kohm). The tree is now a
+  binary tree of 4 um NMOS switches, with an 8 um PMOS only on the 32 branches that can carry
+  taps 48 to 63. Hand deck, code 63 from 0 V: 8.05 ns typical and 7.75 ns slow, against
+  8.10 and 7.78 ns with a full tree of the same widths. An NMOS-only tree (126 devices) gave 11.1 ns at
+  slow, so the top PMOS branches were kept. The selected tap now sits behind 1.5, 9.1 and
+  5.6 kohm at codes 0, 32 and 63 (typical, window ends held by sources), against 7.3, 20.4
+  and 29.2 kohm with the old tree, and 2.3 to 11.4 kohm at slow.
+* **Follower idle for 2.5 ns after preset and tap kicked to 0.73 V.** Hand deck, typical,
+  code 63 from 0 V, 16.9 ns. The whole amplifier started from off at preset, so its mirror
+  gates had to charge before vctl moved, and the input pair's source node, which carries the
+  pair's well, jumped and kicked the tap behind its 20 to 28 kohm. The reference, the
+  cascode gates and an eighth of the tail (25 uA) now run whenever en is high, so the
+  amplifier already follows the tap when preset rises, and preset adds a switched 200 uA
+  tail with mirrors scaled to match. Idle supply current is 180 uA at typical (bench
+  ``dac``, figure idle_ua), and 650 uA during preset.
+* **dac_settling still missed at slow.** Hand decks, code 0 from vdd at slow: the output
+  NMOS cascode leaves its mirror device about 0.1 V at slew current, so the first 0.3 V of
+  the fall runs at 0.1 V/ns, and the end undershoots by about 3 LSB while the PMOS mirror
+  gate recovers. Attempts:
+
+  ==============================================  ============  =========================
+  change                                          slow, fall    note
+  ==============================================  ============  =========================
+  idle amplifier, tail doubled, new tree          11.2 ns       kept
+  NMOS cascode twice as wide                      not settled   rings, offset -8 mV, out
+  NMOS mirror and cascode 1.5 times as wide       not settled   offset -54 mV, out
+  0.5 pF on each cascode gate (vcn, vcp)          10.9 ns       kept
+  ==============================================  ============  =========================
+
+* **Bias settling.** Bench ``bias`` transient in hand decks (settling in ns from en):
+
+  ================================================  =======  =====  =====  ====
+  change (on top of the kept rows above it)         typical  slow   fast   kept
+  ================================================  =======  =====  =====  ====
+  starting point (third pass)                       38.5     46.0   32.7
+  ifast and islow parked by diodes                  38.7                   no
+  st fed from vdd during the pulse                  40.0                   no
+  reference string at twice the current             37.3                   no
+  om parked at vbp during the pulse                 31.0                   yes
+  om mirror at the PMOS unit's density              32.3                   yes
+  parks released by NMOS switches on the node       33.7                   yes
+  vmid follower (30 uA)                             37.9                   no
+  string copy at an eighth of the resistance        33.0                   yes
+  pulse of 7 to 10 ns                               28-38                  no
+  om mirror length 0.5 um                           23.9     36.3   25.0   yes
+  4 um switches on the vtail park                   23.6     37.0   20.1   yes
+  swing amplifier inputs 1 um long instead of 4 um  21.4     28.7   23.0   yes
+  vhi driver sourcing 40 uA (for the DAC wake)      24.9     29.9   22.6   yes
+  ================================================  =======  =====  =====  ====
+
+  The swing amplifier's om node was the slowest pole of the vtail loop: it sat near vdd
+  during the pulse and took about 10 ns to reach its working level, so every park was
+  released into a loop that could not hold it. The vtail and vbp parks also dipped at
+  release because the feed switch and the diode switch were of opposite types and opened
+  one gate delay apart. What remains is the steering pair: its source node only rises
+  after vbp is parked, late in the pulse, so ifast and islow come up 8 to 10 ns after en
+  and the rise still kicks vmid and vref after release.
+* **DAC wake held back by vhi.** Hand deck, bench ``dac`` wake, typical. With the bias at
+  the third pass the new DAC woke in 54.8 ns: the vhi driver sourced 20 uA, of which the
+  ladder took 14 uA, so vhi rose at about 12 mV/ns. Forty uA brought the wake to 33.7 ns.
+* **Tap sweep needed gmin stepping.** Bench ``dac``, typical. With the idle amplifier
+  running, about one operating point in seven needed gmin stepping and one fell back to a
+  transient operating point, and the bench ran past 18 minutes of CPU. The tap sweep now
+  runs with en low, and the start-up diodes' drains in dll_bias are held at a rail outside
+  the pulse, so no node floats in standby. A single DC sweep of a bench code source did not
+  finish in 10 minutes, so the 64 operating points stay.
+* **Final figures.** ``signoff sim`` of benches ``bias``, ``dac``, ``comp`` and ``div4`` with
+  the blocks as they now stand:
+
+  ========================  =======  =====  =====
+  figure                    typical  slow   fast
+  ========================  =======  =====  =====
+  bias.settle_ns            24.9     29.9   22.5
+  bias.sum_error_pct        2.77     2.69   3.22
+  dac.settle_ns             8.1      11.0   7.5
+  dac.offset_mv             1.7      3.4    2.0
+  dac.wake_ns               33.1     55.2   26.8
+  dac.idle_ua               180      146    230
+  comp.offset_mv            -0.19    -0.17  -0.20
+  comp.decision_ps          654      957    446
+  div4.start_ns             1.26     1.39   1.17
+  ========================  =======  =====  =====
+
+  bias.sum_error_pct is the worst of -40 and 125 C at 1.14 V. bias_settling is still missed
+  at every corner and dac_settling at slow, where the fall from vdd takes 11.0 ns. The bias
+  draws 0.47 mW at fast against its 0.4 mW share, 0.04 mW more than before because of the
+  vhi driver and the faster amplifier.
+
+Delay line and interpolator (dll_stage, dll_line, dll_pi)
+---------------------------------------------------------
+
+All figures are schematic figures. Runs are ``signoff sim`` of the named bench at the named
+corner, from scratch copies of the blocks until they went into the design.
+
+Device count
+~~~~~~~~~~~~
+
+The interpolator's 16 tail units were each eight unit mirror devices in series. They became
+five binary-weighted devices of 4 um length (one, two, four, eight and one units) mirrored
+from a local diode of eight units, which copies one vtail unit through a PMOS mirror. A long
+device alone did not track the short vtail diode: at 0.3 V of drain it gave 5.8 uA typical,
+5.1 uA slow and 6.3 uA fast against 2.8 uA for the stack. With the local diode a unit carries
+3.26 uA at typical.
+
+==========  ==============  ======
+block       MOS before      after
+==========  ==============  ======
+dll_pi      167             48
+dll_stage   18              18
+dll_line    75 (4 stages)   75
+==========  ==============  ======
+
+Bench ``pi``, typical: step from code 0 to 1 16.4 ps before and 16.6 ps after, output pole
+537 and 541 ps, power 0.167 and 0.237 mW (the local reference draws 26 uA). Bench
+``interp`` with the ramp source of the time: DNL 0.559 LSB typical and 0.696 slow, against
+0.56 and 0.73 before, monotonic at both.
+
+Phase spacing
+~~~~~~~~~~~~~
+
+* **Octants on either side of ph4 short.** Bench ``spacing``, typical, no mismatch, the
+  receiver before its duty corrector. The line set to T/2 in band 1 (x = 0.67) gave stage
+  delays of 227, 238, 238 and 236 ps, so ph1 to ph3 sat 7, 4 and 1 ps early and ph1_n 9 ps
+  early (largest error 8.9 ps). We take the fast first stage to come from the receiver's
+  output edge, which is sharper than a stage output's (its 12/1 um slow-path pair spreads
+  the edge). The ph4 dummy input leaves stage 4 about 2 ps faster than stages 2 and 3.
+* **Matching load on the line input.** Same run with 10 fF and 20 fF of cap_cmim on each
+  line input: stage 1 came within 7.2 and 5.1 ps of stage 2, largest error 6.5 and 4.9 ps.
+  At slow in band 2 the octant after ph4 was 30 ps narrow in bench ``interp``, so the
+  load needed grows with x and band and no fixed capacitor matches at every corner. Not
+  kept.
+* **Complement phases follow the receiver's duty corrector.** Bench ``spacing``, typical,
+  10 fixed-seed mismatch samples, with the receiver that now holds a duty corrector. ph1_n
+  to ph4_n came 20 to 170 ps early against k T/8 (largest error 52 to 170 ps a sample),
+  and moved by up to 32 ps between ph1_n and ph4_n within one cycle. ph1 to ph3 stayed
+  within 14 ps (sample 2: -11.2, -14.0 and -4.3 ps), and x at the setting ran from 0.645
+  to 0.675, so mismatch does move the figures. Each run of the bench starts from the
+  operating point, where the corrector's averaging node sits far from its running value,
+  and the corrector is still slewing during the bench's 9 ns runs. Open: the corrector
+  needs a start near its settled state, or the bench a settling run, which would cost
+  several minutes of CPU a sample. Without mismatch the complement phases came 116 to 119
+  ps early with a 47% clock and 64 to 69 ps early with a 53% clock, while ph1 to ph3 stayed
+  within 8 ps.
+
+Interpolator DNL
+~~~~~~~~~~~~~~~~
+
+Every octant has small steps just after a pure phase (codes 16k + 1 to 16k + 3) and large
+ones just before the next (16k + 14 and 16k + 15), and the octants after ph4 and ph4_n are
+the narrowest. Attempts at interp_dnl, bench ``interp``:
+
+==  ==========================================================  =========  =========  ======
+#   change                                                      typical    slow       CPU s
+==  ==========================================================  =========  =========  ======
+0   before this work (pulse source at the line input)           0.56       0.73
+1   binary tail devices, code ramp from parameters              0.559      0.696      366
+2   line driven through the receiver, as in the loop            0.595      0.635      481
+3   as 2, three periods a code instead of two                   0.606                 685
+4   as 2, summing capacitor 2.7 um square instead of 3.8 um     0.571      0.491      516
+5   as 4, a whole fifth stage on ph4 instead of the dummy       0.575      0.491      614
+6   as 4, receiver with its duty corrector, codes 64 periods    0.516      0.471      717
+    after the alignment edge
+==  ==========================================================  =========  =========  ======
+
+The CPU column is the typical run. Attempt 6 gave 0.471 LSB at slow (655 s) and 0.395 at
+fast (821 s), monotonic at both.
+
+* Attempt 2: with the pulse source the octant from ph4 to ph1_n was 39 ps narrow at slow,
+  with the receiver 30 ps. The boundary steps (49 to 51, 113 to 115) stayed the smallest.
+* Attempt 3 moved no step by more than 1 ps, so the bow is static and not a settling
+  effect of the two-period bench.
+* Attempt 4 moves the output pole from 541 to 402 ps (bench ``pi``, typical). It lets the
+  output pole's own bow (large steps early in an octant) offset part of the pairs' bow
+  (large steps late in an octant). Kept.
+* Attempt 5 moved no step at slow by more than 0.1 ps, so the ph4 dummy is not what narrows
+  the octant after ph4. Not kept, because it costs 0.79 mW.
+* Attempt 6: the worst step is the last one before ph1 (code 127, 22.2 ps), and the octant
+  from ph4_n to ph1 is 15 ps narrow against 6 ps for the one from ph4 to ph1_n, so the
+  receiver's output duty and the first stage's speed both reach the DNL.
+* **Search run too short at slow.** Bench ``interp``, slow, attempt 6. The receiver with its
+  corrector delays the line input by about 0.67 ns more, and at vhi the falling ph4 edge
+  fell after the end of the 8.6 ns search run, so a measure failed and the secant step
+  divided by zero. The search runs are now 9.6 ns long.
+
+Control logic (dll_logic)
+-------------------------
+
+All figures here come from the logic testbench on the real-number model with typed-in
+parameter sets (model figures, not transistor figures).
+
+* **Tracker stepping every clk_ctrl cycle never locks.** Logic testbench, hand run on a
+  scratch copy with one tracker step a cycle, all three parameter sets. The comparator
+  answers for a code four cycles after it is set (its own clock edge and the two
+  synchroniser flops), so the code overshot and swung by more than the ±1 LSB that lock
+  allows. Locked never rose in every case that needs lock (68 failed checks). Fix: the
+  tracker steps once every four cycles and settles to a one-LSB dither, so every case
+  passes (0 failed checks).
+* **Model bias missed an enable that was high from time zero.** Logic testbench, first
+  hand run. With rst_n low and standby low from time zero, bias_en was high before the
+  model's bias process started waiting for a change, so the bias never became ready, vctl
+  stayed at 0 V and the search restarted forever. The logic was not at fault. Fix in the
+  testbench: standby is held high and rst_n is driven high and then low, so that bias_en
+  rises as reset takes effect, as it does on silicon after power-up.
+* **Icarus compares strings in a case statement wrongly.** Logic testbench, first hand
+  run. Every case name selected the same branch, and one case ran under every name. Fix:
+  an if-else chain of string comparisons selects the case, and an unknown name stops the
+  run with an error.
+* **A wait on an edge that never comes hung the testbench.** Logic testbench with the
+  guard check disabled on a scratch copy. The run did not finish within 10 minutes. The
+  harmonic case waited without a bound for the preset edge of a restart that this copy
+  never makes, while the model's clocks kept simulated time running. A second attempt
+  stalled in the fast set's offset_m30 case for 12 minutes of CPU while the model files
+  were being changed, and was stopped; we could not reproduce it. Fix: every wait now counts
+  clk_ctrl cycles, and a watchdog ends a case after 1 ms of simulated time as a failed
+  check. The same copy then finished in about 30 s with the harmonic case failing.
+
+Loop model (model bench)
+------------------------
+
+* Bandwidth above 12 MHz (model bench, typical and fast). With the logic's first pump
+  table (codes 7 and 6 in bands 0 and 1) and the first pump, the fitted per-cycle gain
+  was 0.15 to 0.16 at typical (up to 15.7 MHz at 600 MHz) and up to 0.23 at fast (23.9
+  MHz), while slow gave 8.3 to 10.6 MHz (model figures). With the revised pump and the
+  lower reset table, typical gives 6.65 to 10.15 MHz, slow 4.89 to 6.56 MHz and fast
+  10.48 to 13.15 MHz, so bandwidth_max still misses at fast (band 1 at 600 MHz, code 3).
+  Cause: the pump's gain a code is 2.1 times larger at fast than at slow (0.034 against
+  0.016 mV a ps of net UP at code 0, from 75 against 48 uA and a charge per pulse that is
+  closer to the ideal at fast), while the line's gain changes by only 1.2. Not fixed here:
+  the pump reference must track the corner less, or the table must hold codes that fit
+  both slow at 400 MHz (4.89 MHz now) and fast at 600 MHz.
+* Relock above 64 cycles at the slow corner (model bench, slow).
+  First attempt, receiver model without edges until its duty had settled within 5 ps
+  (64 ns): 76 cycles at 600 MHz. The transistor receiver gives edges about 2 ns after
+  bias_en, so the receiver model now gives edges from the first one and adds the
+  measured high-time error of each cycle at the phase detector (typical went from 64 to
+  50 cycles on the same fit). With the revised pump, receiver and pump table: 65 cycles
+  at 600 MHz, the line moved early, against 64. The bias wakes in 68 ns (41 cycles at
+  600 MHz), the phase detector is released as the bias settles, and the loop then takes
+  24 cycles from 185 ps early at a gain of 0.066 with boost for part of that time. A trial
+  in the model with the logic's wake wait raised from 2 to 8 control cycles gave 66, so a
+  longer wait does not help. Not fixed here: the bias wake (budget 20 ns), or more boost.
+* Bias wake much longer than its 20 ns budget (model bench wake deck, every corner). The
+  tail currents stay outside 1% of their final value for 50 ns (fast) to 68 ns (slow)
+  after bias_en, averaged over a control clock. The follower settles within one LSB from
+  ground in 26 to 42 ns. Both enter the relock figure as measured.
+* Pump code steps settle slowly (model bench pump deck, fast). A transient stepping the
+  code every 10 or 25 ns read currents still moving by 2 to 3% at the end of a step, and a
+  boost ratio of 1.38 that is 2.0 at its operating point. The deck now takes one
+  operating point a code.
+
+Closed loop with the logic
+--------------------------
+
+The loop run now wakes the IP through the control logic (RTL in Icarus, inside the
+transistor deck through d_cosim). The bench preloads band 2 and DAC code 28 with the wake's
+boost disabled, then releases standby. All figures below are schematic figures, bench
+loop, run by the bench's own script with the blocks in analog/ at the time. CPU times
+are the ngspice process's user and system time (loop.cpu_s) where given, otherwise
+ngspice's own analysis time, which runs 10% to 15% above it on this machine.
+
+* **Loop CPU time still over 10 minutes a corner.** Loop, typical, 25 ps step: 1639 s
+  of analysis time for 221 ns (7 ns of preload, 42 ns of wake, 92 cycles after the pump's
+  release). dll_top holds 1,705 MOS devices counted from the run's netlist with every
+  kit cell expanded (pump 571, interpolator 331, DAC 295, PFD 138, guard 126). The run
+  took 15,131 time points, about 131 a cycle in lock against 75 from the step alone, so
+  most points come from edges (the bench clock's corners alone are four breakpoints a
+  cycle), and the time a point varied from 68 ms to 108 ms with the load on the machine. A 35 ps step (53 steps a cycle) saved only 8% of the points
+  (13,918, 1585 s) and moved the lock point by 1.1 ps, so the step stays at 25 ps. The
+  10 ps run took 1915 s for 24,178 points. With the new pump in (dll_top down to 1,043
+  MOS devices, pump 75) the typical run took 894 s of CPU (loop.cpu_s) for 13,954
+  points. The old pump's runs took 1452 s (typical) and 1785 s (fast) of CPU. The rest
+  has to come from a shorter wake and fewer devices. Open.
+* **Lock point against the time step.** Loop, typical, same blocks and logic: settled
+  offset -52.81 ps with a 10 ps step, -52.57 ps with 25 ps and -51.68 ps with 35 ps,
+  analog power 7.373, 7.375 and 7.373 mW. Cycle by cycle the step responses differ from
+  the 10 ps one by at most 1.1 ps (25 ps) and 1.7 ps (35 ps).
+* **Wrong-way excursion at the pump's release.** Loop, typical. With ph4 142 ps early at
+  the release (cp_en at 49.4 ns), ph4 went on to 516 ps early over 8 cycles while vctl
+  fell from 377 mV to 205 mV in about 4 ns, far faster than the pump moves it in
+  normal operation. The loop then slewed back at 20 to 25 ps a cycle and settled about
+  50 cycles after the release. The first comparisons after the release pump the wrong
+  way with pulses of nearly a period, which points at the PFD's release on ref_n or at
+  the wake's bias still settling (42 ns from standby to the release against a measured
+  bias settling of 38 to 46 ns). Open.
+* **Comparator kick on vctl breaks the lock window.** Loop, typical. vctl jumps by
+  2 to 4 mV on every clk_ctrl edge and returns within about 0.5 ns, and where the tracked
+  code dithers the net charge moves ph4 by up to 10 ps (cycles 64 and 81 after the
+  release). The spread over the last 32 cycles is 10.2 ps against the lock rule of 5 ps,
+  so the run counts as not locked although the guard pattern is right throughout. With
+  the new PFD and receiver the kicks reach 25 ps at typical (spread 25.1 ps) and 10.7 ps
+  at fast. With the new pump the kicks come exactly every 16 reference cycles, which is
+  the tracker's step (every fourth clk_ctrl cycle), and move ph4 by up to 25 ps (spread
+  24.7 ps at typical). Open.
+* **Lock point still away from half a period.** Loop, typical: settled offset -52.6 ps
+  (ph4 early) against 30 ps, about the 51 ps of the held-code bench. Loop, slow (35 ps
+  step, same blocks): about -113 ps. With the PFD's own reference converter and the
+  receiver's duty-cycle corrector in (old pump): -54.2 ps at typical and -24.0 ps at
+  fast. With the new pump (pump code 2 from the logic's table): -61.5 ps at typical.
+  Open.
+* **Slow corner not settled at the end of the run.** Loop, slow, 35 ps step. ph4 started
+  21 ps late, went the wrong way to 381 ps early, and was still drifting by 10 ps across
+  the last 32 cycles (from -104 ps to -120 ps), so the step response has no settled
+  value and the run prints no figure. 1380 s of analysis time. Open.
+* **Model and transistors disagree on the step.** Loop, typical, 25 ps step, compared
+  with the model's step response from the same band, code and pump setting (band 2,
+  code 28, pump code 5, boost disabled), with the model's parameters fitted at typical
+  to the blocks of the time. The model settles from -128 ps to +20.5 ps with a gain of
+  0.172 a cycle. The transistors settle to -52.6 ps, and after the wrong-way excursion
+  above a first-order fit gives 0.037 a cycle. The largest normalised difference is
+  495% and the gain error 362%, against 20% each. The excursion at the release and the
+  recovery at a nearly constant 20 to 25 ps a cycle are not in the model. With the new
+  pump (pump code 2) the excursion is smaller (from -103 ps to -309 ps) and the loop
+  settles in about 30 cycles. The model, fitted at typical to the blocks then in
+  analog/, settles from -123 ps to +8.1 ps at 0.085 a cycle: 546% largest normalised
+  difference (the transistors' step is only 41 ps, so the excursion counts six times
+  over) and 67% gain error. Open.
+* **Duty cycle of the command clock.** Loop, typical, new pump, 25 ps step: settled
+  offset -63.1 ps with a 47% clock against -61.5 ps at 50%, so the receiver's corrector
+  holds the lock point within 2 ps there. With a 53% clock, on a later receiver and DAC
+  and pump code 1 from the logic's table, -60.3 ps. The row still fails on the lock
+  point itself (63 ps and 60 ps against 30 ps). 819 s and 749 s of CPU. Open.
+
+Line front end in the spacing and interpolator benches (spacing, interp)
+------------------------------------------------------------------------
+
+All figures are schematic figures from ``signoff sim`` runs of the named bench, or from hand
+decks built from the deck a run wrote, where said. The benches now drive the line as the
+parent does: receiver, reference stage, then the line, with the PFD's and the guard's
+converters, the dummy gates and 3.4 fF of wire on the line input and 6 fF on the receiver's
+output. The eight phases are timed against the line input.
+
+* **Seeding the duty corrector's averaging pair does not settle the receiver.** Bench
+  ``spacing``, typical, no mismatch, 47% and 53% clock. One 36 ns settling run from the
+  operating point gave the averaging pair's mean over its last two cycles (differential
+  -1.14 and +1.14 mV, changing by under 0.01 mV over the last 6 ns), and every search run
+  then started from it by ``.ic``. The rising phases came within 1.1 ps of k T/8, but the
+  line input's high time was still 89 ps (47%) and 80 ps (53%) short of T/2, so ph1_n to
+  ph4_n sat 82 to 101 ps early (largest error 101.4 and 90.1 ps). CPU time 8.5 min for the
+  two runs, five search runs each.
+* **Cause: the corrector's forward path, not its average, holds the slow state.** Hand decks
+  from that run, 53% clock, band 1, vctl 0.440 V, one 36 ns run each. From the operating
+  point and from the seeded pair alike, the line input's high time was 61 ps short at 5 ns,
+  22 ps at 9 ns, 8 ps at 11 ns, within 5 ps of T/2 from 13 ns on and 2.5 ps long from
+  27 ns on, while the pair's differential wandered between -0.5 and 2.6 mV. Seeding the
+  pair therefore buys nothing. vtail and vcm stayed within 2 mV over the run. Which node
+  holds the slow state is not yet found.
+* **Fix: one long timed run after the search.** The search runs still last 4.5 periods and
+  time only the line input and ph4 rising, which the corrector hardly moves. The final
+  setting is then run once more with 16 more periods (about 36 ns) ahead of the timed
+  cycle, and that run gives every figure. The bench prints input_high_drift_ps, the change
+  of the line input's high time over the last three periods, to show that the corrector
+  has settled.
+* **ph4 moves while the corrector settles.** Bench ``spacing``, typical, no mismatch, with
+  the long run added. The search left ph4 within 0.1 ps of T/2 in its short runs, but in
+  the long run ph4 came 6.4 ps (47%) and 3.9 ps (53%) early, so ph4 itself set the largest
+  error (6.7 and 3.9 ps). Every phase met 15 ps, and the line input's high time was 2.0 ps
+  short and 2.5 ps long, with 0.08 and 0.03 ps of drift over the last three periods. CPU
+  time 9.7 min for the two runs. Fix: one more long run at a secant step with the search's
+  last slope when ph4 is more than 0.5 ps from T/2.
+* **Spacing with the second long run.** Bench ``spacing``, typical, no mismatch: ph4 within
+  0.014 ps of T/2, largest error 1.30 ps (47%) and 5.02 ps (53%), line input high time
+  2.0 ps short and 2.5 ps long. CPU time 13.5 min for the two runs, five search runs and
+  two long runs each. The complement phases now follow the line input's high time, and
+  the rising phases stay within 1.3 ps.
+
+  ============  =======  =======  =======  =======  =======  =======  =======  =======
+  clock duty    ph1      ph2      ph3      ph4      ph1_n    ph2_n    ph3_n    ph4_n
+  ============  =======  =======  =======  =======  =======  =======  =======  =======
+  47%           1.30     1.21     0.82     0.01     -1.20    -1.12    -0.65    -0.28
+  53%           1.29     1.20     0.89     0.01     3.51     3.78     4.37     5.02
+  ============  =======  =======  =======  =======  =======  =======  =======  =======
+
+  Errors in ps against k T/8.
+* **Slow corner.** Bench ``spacing``, slow, no mismatch, 53% clock: band 0, x = 0.598, one
+  long run was enough (ph4 0.04 ps early), largest error 7.43 ps (ph4_n), line input high
+  time 4.1 ps long with 0.41 ps of drift over the last three periods. With a 47% clock the
+  largest error was 4.77 ps (ph1_n), ph4 0.16 ps early after the second long run, and the
+  high time still drifted by 1.9 ps over the last three periods. CPU time 8.7 min for both.
+* **Fast corner.** Bench ``spacing``, fast, no mismatch, 50% clock: band 2, x = 0.692, largest
+  error 2.97 ps (ph4_n), ph4 0.13 ps late, high time 1.2 ps long. CPU time 9.2 min with six
+  search runs and two long runs, on a loaded machine.
+* **Mismatch misses phase_spacing.** Bench ``spacing``, typical, 50% clock, fixed-seed
+  mismatch samples 1 to 3: largest error 40.0, 36.6 and 37.7 ps against 15 ps, with ph4
+  within 0.04 ps of T/2 and the corrector settled (under 0.15 ps of drift). Without
+  mismatch the same run gives 2.36 ps. The rising phases stay within 7.6 ps, but the line
+  input's high time is 20.1, 11.3 and 3.6 ps short, and the line's own stages take up to
+  19.9, 25.3 and 34.1 ps more off the complement phases (errors with the input's share
+  removed), so ph3_n and ph4_n sit 32 to 40 ps early. CPU time 28.5 min for the three
+  samples and the run without mismatch. The receiver and
+  the stages' pair offsets each move the rise and fall crossings apart, and nothing in the
+  loop corrects the duty after the receiver. The fix lies in the blocks, not the bench.
+
+  ========  =======  =======  =======  =======  =======  =======  =======  =======
+  sample    ph1      ph2      ph3      ph4      ph1_n    ph2_n    ph3_n    ph4_n
+  ========  =======  =======  =======  =======  =======  =======  =======  =======
+  1         -7.57    -7.42    2.52     -0.03    -18.83   -19.07   -37.76   -39.98
+  2         5.33     3.52     6.43     0.03     -20.79   -26.78   -36.59   -34.20
+  3         1.56     6.27     1.71     0.00     -11.31   -27.36   -31.99   -37.73
+  ========  =======  =======  =======  =======  =======  =======  =======  =======
+
+  Errors in ps against k T/8.
+
+Interpolator
+~~~~~~~~~~~~
+
+* **DNL with the reference stage.** Bench ``interp``, typical: DNL 0.529 LSB, monotonic,
+  steps from 10.5 to 22.4 ps, line set to 938.1 ps at vctl 0.418 V, CPU time 875 s. Every
+  octant now lies within 3.1 ps of T/8 (ph4 to ph1_n 0.0 ps, ph4_n to ph1 -1.5 ps), against
+  6 and 15 ps narrow with the receiver driving the line directly. The worst step is still
+  the last before ph1 (code 127, 22.4 ps), and codes 63, 95 and 111 follow within 1.3 ps,
+  so what remains is the bow inside every octant (small steps after a pure phase, large
+  ones before the next), which belongs to the interpolator, not to the front end.
+  interp_dnl stays missed. The runs need no settling change, because the codes start 64
+  periods after the alignment edge and the search times both edges of ph4.
+
+Integration of the loop
+-----------------------
+
+* **Twin PFD converters 60 ps apart.** Loop, typical (run of the loop bench with the logic,
+  25 ps step): ph4 settled 61.5 ps early with the PFD's reference converter fed from the
+  receiver. The receiver's output edges reach 5.8 V/ns at the crossing against 1.4 V/ns at
+  ph4, and a hand deck of two dll_c2c at typical gave 137 ps of delay for a 6 V/ns input
+  edge against 215 ps for a 1.5 V/ns edge. A reference stage (a copy of dll_stage on the
+  same bias and band) now drives line_p and line_n, and the guard samples on a converter
+  of the line input, because the extra stage moved ph3 onto the receiver's ref edge and
+  the logic restarted the search. The loop then settled 6.9 ps from half a period at
+  typical (4.0 ps at 47% and 9.0 ps at 53% duty), at 7.86 mW of analog power and 692 s of
+  CPU time.
+* **Tracker steps kick the line.** Loop, typical, the run above: every 16 reference cycles,
+  when the logic moves the DAC code, ph4 jumps by 10 to 20 ps and recovers within about
+  ten cycles, so the last 32 cycles spread by 19.8 ps against the lock window of 5 ps and
+  the run counts as not locked. Hand deck at typical with dll_bias, dll_dac and dll_comp,
+  vctl floating on 2.4 pF and the code toggled every 30 ns: a 31 to 32 step drives the tap
+  from 0.34 to 0.53 V, vhi from 0.33 to 0.70 V, vlo from -0.03 to 0.37 V and vmid by
+  -45 and +27 mV about its 0.388 V, while vctl moves by 1 mV (0.4 mV without the
+  comparator). A 28 to 29 step, which toggles only code0, still moves vmid by -25 and
+  +15 mV, because code0 drives the 32 leaf switches that touch the ladder. Open. The
+  next step is to put the least significant bit at the root of the tree (leaf level on the
+  most significant bit, taps wired in bit-reversed order), so that a dithering tracker
+  toggles two switches away from the ladder, and to take vmid's string out of reach of
+  the vlo and vhi drivers.
+* **Wrong-way excursion after the release.** Loop, typical, same runs: after cp_en rises
+  with ph4 about 80 ps early, vctl falls by some 80 mV over five cycles and ph4 reaches
+  about 350 ps early before the loop turns and slews back. The PFD and pump benches pass
+  their release rows, so the cause lies in the wake state that only the loop has. Open.
+* **Pump table against bandwidth_max at fast.** Bench ``model``, fast: with codes 5, 3,
+  2, 1, 1, 0, 0, 0 the search locks in band 2 at 533 MHz and band 1 at 600 MHz, giving
+  12.01 and 13.15 MHz. Codes 5, 2, 1, 1, 1, 0, 0, 0 give 9.92 and 11.36 MHz there, and
+  typical and slow stay within the rows (6.65 to 10.15 MHz and 4.89 to 6.56 MHz).

@@ -153,11 +153,12 @@ writes.
      - ICP0 to ICP7
      - RW
      - [2:0] pump code for band (index - 8)
-     - 7, 6, 5, 4, 3, 2, 1, 0
+     - 5, 2, 1, 1, 1, 0, 0, 0
 
-The pump table and the search threshold reset to values taken from the line gain
-(placeholders until the line's measured gain per band is in). They are localparams in one
-place at the top of ``dll_regs``. A threshold of 44 is x of about 0.7.
+The pump table and the search threshold reset to values taken from the line gain. The
+table holds the per-cycle gain near 0.094 at typical with the line's measured gain per
+band and the pump's current per code (schematic, benches ``line`` and ``cp``). They are
+localparams in one place at the top of ``dll_regs``. A threshold of 44 is x of about 0.7.
 
 Start-up and band search
 ------------------------

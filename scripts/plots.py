@@ -41,19 +41,19 @@ def line_bands(runs, out):
 
 def lock_transient(runs, out):
     folder = runs / "loop" / "typical"
-    table = loop_figures.read_table(folder / "loop.txt")
-    time = table["time"]
-    line_edges = loop_figures.rising_crossings(time, table["line_in"], 0.0)
-    ph4_edges = loop_figures.rising_crossings(time, table["ph4"], 0.0)
-    spacing = sorted(b - a for a, b in zip(line_edges, line_edges[1:]))
-    period = spacing[len(spacing) // 2]
-    errors = loop_figures.phase_errors(line_edges, ph4_edges, period)
+    figures = loop_figures.measure(loop_figures.read_table(folder / "loop.txt"))
+    response = figures["response"]
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    axes.plot([start * 1e9 for start, _ in errors], [error * 1e12 for _, error in errors], ".-", ms=3)
+    axes.plot(range(len(response)), response, ".-", ms=3, label="transistors")
+    model = folder / "model_response.json"
+    if model.is_file():
+        predicted = loop_figures.read_model(model)
+        axes.plot(range(len(predicted)), predicted, "-", lw=1, color="C1", label="model")
+        axes.legend(fontsize=7)
     axes.axhline(0, color="0.6", lw=0.8)
-    axes.set_xlabel("time (ns)")
+    axes.set_xlabel("reference cycles from the pump's release")
     axes.set_ylabel("ph4 error against T/2 (ps)")
-    axes.set_title("Lock at 533 MHz, typical (schematic, bench loop)", fontsize=9)
+    axes.set_title("Lock at 533 MHz, typical, woken by the logic (schematic, bench loop)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "lock_typical.png")
 

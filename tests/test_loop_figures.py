@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop_figures  # noqa: E402
 
 CASES = sorted((ROOT / "tests" / "cases" / "loop").glob("*.json"))
+STEP_CASES = sorted((ROOT / "tests" / "cases" / "loop" / "step").glob("*.json"))
 PERIOD = 1875e-12
 STEP = 10e-12
 LOG = "Total analysis time (seconds) = 123.5\n"
@@ -25,6 +26,7 @@ def synthesise(case, folder):
     tau = case.get("tau_cycles", 8) * PERIOD
     spike = case.get("spike")
     guard = case.get("guard_high")
+    release = case.get("release_ns", 1.0) * 1e-9
 
     def error(t):
         value = offset + (start - offset) * math.exp(-t / tau)
@@ -52,13 +54,20 @@ def synthesise(case, folder):
         ref = vdd / 2 + vdd / 2 * math.sin(phase)
         rows.append(" ".join(f"{value:.9e}" for value in (
             t, line_in, ph4, ref, guard_level(0, t), guard_level(1, t), guard_level(2, t),
-            vdd, supply)))
+            vdd, supply, vdd if t >= release else 0.0)))
     (folder / "loop.txt").write_text("\n".join(rows) + "\n")
     (folder / "run.log").write_text(LOG)
 
 
-def run(folder, capsys):
-    status = loop_figures.main(["--dir", str(folder)])
+def response(spec):
+    """Per-cycle error of a first-order loop, with an optional alternating ripple."""
+    ripple = spec.get("ripple_ps", 0.0)
+    return [spec["offset_ps"] + (spec["start_ps"] - spec["offset_ps"]) * (1 - spec["gain"]) ** k
+            + ripple * (-1) ** k for k in range(spec["cycles"])]
+
+
+def run(folder, capsys, *extra):
+    status = loop_figures.main(["--dir", str(folder), *extra])
     printed = capsys.readouterr().out
     figures = {}
     for line in printed.splitlines():
@@ -78,7 +87,7 @@ def test_known_answer(path, tmp_path, capsys):
             assert figures[name] == expected, name
         else:
             assert figures[name] == pytest.approx(expected, abs=0.3), name
-    assert figures["cpu_time_s"] == pytest.approx(123.5)
+    assert figures["analysis_time_s"] == pytest.approx(123.5)
 
 
 def test_missing_data(tmp_path, capsys):
@@ -118,3 +127,188 @@ def test_log_without_time(tmp_path, capsys):
     synthesise({"offset_ps": 0}, tmp_path)
     (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
     assert loop_figures.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_release_missing(tmp_path, capsys):
+    synthesise({"offset_ps": 0, "release_ns": 1e6}, tmp_path)
+    assert loop_figures.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_release_too_late(tmp_path, capsys):
+    synthesise({"offset_ps": 0, "release_ns": 150}, tmp_path)
+    assert loop_figures.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_missing_ph4_edge():
+    period = 1875e-12
+    line = [k * period for k in range(60)]
+    errors = [(start, -5e-12) for start in line if abs(start - 20 * period) > 1e-15]
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.step_response(errors, 0.5e-9, period)
+    assert len(loop_figures.step_response(errors[:15], 0.5e-9, period)) == 14
+
+
+# STEP RESPONSE AGAINST THE MODEL
+
+@pytest.mark.parametrize("path", STEP_CASES, ids=[path.stem for path in STEP_CASES])
+def test_step_known_answer(path):
+    case = json.loads(path.read_text())
+    found = loop_figures.compare(response(case["transistors"]), response(case["model"]))
+    tolerance = {"model_error_pct": 0.5, "model_gain_error_pct": 0.5, "gain_per_cycle": 0.002,
+                 "model_gain_per_cycle": 0.002, "settled_offset_ps": 0.2, "model_settled_offset_ps": 0.2}
+    tolerance |= case.get("tolerance", {})
+    for name, expected in case["expect"].items():
+        assert found[name] == pytest.approx(expected, abs=tolerance[name]), name
+
+
+def test_gain_error_hidden_by_shape():
+    """A 50% gain error that keeps the normalised difference under 20%."""
+    case = json.loads((ROOT / "tests" / "cases" / "loop" / "step" / "hidden_gain.json").read_text())
+    found = loop_figures.compare(response(case["transistors"]), response(case["model"]))
+    assert found["model_error_pct"] < 20
+    assert found["model_gain_error_pct"] > 45
+
+
+def test_fit_gain_with_overshoot():
+    spec = {"start_ps": 100, "offset_ps": 0, "gain": 1.5, "cycles": 60}
+    assert loop_figures.fit_gain(response(spec)) == pytest.approx(1.5, abs=0.002)
+
+
+@pytest.mark.parametrize("broken", [
+    [float("nan")] * 80,
+    ["12"] * 80,
+    [True] * 80,
+    [-150.0] * 20,
+    [-150.0 + k * 1e-3 for k in range(80)],
+], ids=["nan", "text", "bool", "short", "no_step"])
+def test_step_garbled(broken):
+    good = response({"start_ps": -150, "offset_ps": 0, "gain": 0.1, "cycles": 80})
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.compare(broken, good)
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.compare(good, broken)
+
+
+def test_step_not_settled():
+    slow = response({"start_ps": -150, "offset_ps": 0, "gain": 0.02, "cycles": 80})
+    good = response({"start_ps": -150, "offset_ps": 0, "gain": 0.1, "cycles": 80})
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.compare(slow, good)
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.compare(good, slow)
+
+
+def test_model_file(tmp_path, capsys):
+    synthesise({"offset_ps": 0}, tmp_path)
+    ratio = math.exp(-PERIOD / (8 * PERIOD))
+    (tmp_path / "model.json").write_text(json.dumps([-90 * ratio ** k for k in range(90)]))
+    status, figures = run(tmp_path, capsys, "--model", "model.json")
+    assert status == 0
+    assert figures["gain_per_cycle"] == pytest.approx(1 - ratio, abs=0.003)
+    assert figures["model_gain_error_pct"] < 3
+    assert figures["model_error_pct"] < 2
+
+
+@pytest.mark.parametrize("text", [None, "", "[1, 2,", "{\"a\": 1}", "[1, 2, 3]"],
+                         ids=["missing", "empty", "cut", "object", "short"])
+def test_model_file_garbled(tmp_path, capsys, text):
+    synthesise({"offset_ps": 0}, tmp_path)
+    if text is not None:
+        (tmp_path / "model.json").write_text(text)
+    assert loop_figures.main(["--dir", str(tmp_path), "--model", "model.json"]) == 1
+
+
+# DEVICE COUNT
+
+NETLIST = """
+.subckt leaf a b vdd vss
+XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u $ a comment naming sg13_lv_pmos
+XM2 a b vdd vdd sg13_lv_pmos w=2u
++ l=0.13u
+XC1 a vss cap_cmim w=2u l=2u
+.ends
+.subckt middle a vdd vss
+Xl1 a n1 vdd vss leaf
+Xl2 n1 a vdd vss leaf
+Mplain a a vss vss sg13_lv_nmos w=1u l=0.13u
+* XM9 a a vss vss sg13_lv_nmos
+.ends
+.subckt top a vdd vss
+Xm1 a vdd vss middle
+Xm2 a vdd vss middle
+Xm3 a vdd vss middle
+Xi a b vdd vss leaf
+.ends
+"""
+
+
+def test_count_mos():
+    assert loop_figures.count_mos([NETLIST], "leaf") == 2
+    assert loop_figures.count_mos([NETLIST], "middle") == 5
+    assert loop_figures.count_mos([NETLIST], "top") == 17
+
+
+def test_count_mos_split_files():
+    first, second = NETLIST.split(".subckt top")
+    assert loop_figures.count_mos([first, ".subckt top" + second], "top") == 17
+
+
+def test_count_mos_missing():
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.count_mos([NETLIST.replace("leaf\n.ends\n.subckt top", "leaf\n.ends\n.subckt top")
+                                .replace(".subckt leaf", ".subckt leafy")], "top")
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.count_mos([NETLIST], "dll_top")
+
+
+def test_step_with_late_kick():
+    """A kick after settling extends the comparison to the cycle after it."""
+    spec = {"start_ps": -150, "offset_ps": -50, "gain": 0.1, "cycles": 90}
+    kicked = response(spec)
+    kicked[50] -= 12
+    found = loop_figures.compare(kicked, response(spec))
+    assert found["compared_cycles"] == 52
+    assert found["model_error_pct"] == pytest.approx(12, abs=0.5)
+    assert found["settled_offset_ps"] == pytest.approx(-50, abs=0.2)
+
+
+# RUN SCRIPT
+
+import loop_run  # noqa: E402
+
+
+def test_released_state():
+    line = "loop_logic: release at 49301 ps band=2 icp=5 dac_code=28 boost=0\n"
+    assert loop_run.released_state("x\n" + line) == (2, 5, 28)
+    with pytest.raises(loop_run.LoopError):
+        loop_run.released_state("loop_logic: standby released at 7250 ps\n")
+    with pytest.raises(loop_run.LoopError):
+        loop_run.released_state(line.replace("boost=0", "boost=1"))
+
+
+@pytest.mark.parametrize("text", ["half", "0.9", ""], ids=["text", "range", "empty"])
+def test_duty_garbled(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_DUTY", text)
+    with pytest.raises(loop_run.LoopError):
+        loop_run._duty()
+
+
+def test_duty_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DUTY", raising=False)
+    assert loop_run._duty() == 0.5
+    monkeypatch.setenv("SIGNOFF_DUTY", "0.47")
+    assert loop_run._duty() == 0.47
+
+
+def test_kit_cells(tmp_path, monkeypatch):
+    kit = tmp_path / loop_run.KIT_CELLS
+    kit.parent.mkdir(parents=True)
+    kit.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos\n.ends\n"
+                   ".SUBCKT sg13g2_buf_4 X A VDD VSS\nXN0 X A VSS VSS sg13_lv_nmos\n.ENDS\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = "X1 a b vdd vss sg13g2_inv_1\nX2 a c vdd vss sg13g2_buf_4\n"
+    loop_run.kit_cells(deck, ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n", tmp_path / "out.spice")
+    written = (tmp_path / "out.spice").read_text()
+    assert "sg13g2_buf_4" in written and "sg13g2_inv_1" not in written
+    with pytest.raises(loop_run.LoopError):
+        loop_run.kit_cells(deck + "X3 a d vdd vss sg13g2_nokit_1\n", "", tmp_path / "out.spice")

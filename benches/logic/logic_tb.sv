@@ -43,6 +43,7 @@ module logic_tb;
   localparam logic [7:0] I_THRESHOLD    = 8'd3;
   localparam logic [7:0] I_CONTROL      = 8'd4;
   localparam logic [7:0] I_ICP0         = 8'd8;
+  localparam logic [23:0] ICP_TABLE = {3'd0, 3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd2, 3'd5};   // pump code reset values, band 7 first
 
   // LIMITS
   localparam int  LOCK_TIMEOUT  = 6000;    // clk_ctrl cycles from reset to locked
@@ -489,12 +490,12 @@ module logic_tb;
     check("registers_threshold_reset", value == 8'd44, $sformatf("read %0d", value));
     for (int b = 0; b < 8; b++) begin
       read_item(I_ICP0 + 8'(b), value);
-      check("registers_icp_reset", value == 8'(7 - b), $sformatf("band %0d reads %0d", b, value));
+      check("registers_icp_reset", value == 8'(ICP_TABLE[3*b +: 3]), $sformatf("band %0d reads %0d", b, value));
     end
     write_item(I_ICP0 + 8'(start_band), 8'd2);
     #1;
     check("registers_icp_write", icp == 3'd2, $sformatf("icp %0d after writing 2", icp));
-    write_item(I_ICP0 + 8'(start_band), 8'(7 - start_band));
+    write_item(I_ICP0 + 8'(start_band), 8'(ICP_TABLE[3*start_band +: 3]));
     write_item(I_THRESHOLD, 8'd50);
     read_item(I_THRESHOLD, value);
     check("registers_threshold_write", value == 8'd50, $sformatf("read %0d", value));

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Transistor loop run with the control logic in Icarus, and its comparison with the model."""
+
+import glob
+import json
+import os
+import re
+import resource
+import string
+import subprocess
+import sys
+
+import loop_figures
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+FREF_MHZ = 533.333
+STEP_PS = 25             # 75 steps a cycle at 533 MHz
+START_BAND = 2
+START_CODE = 28          # leaves ph4 about 150 ps early in band 2 at typical
+PRELOAD_NS = 8           # bench clock writes, up to the release of standby
+WAKE_NS = 50             # standby released to pump enabled (42 ns), with margin
+CYCLES = 80              # from the pump's release: settling, then the settled window
+
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                    r"Too (few|many) parameters for subcircuit", re.M)
+RELEASE = re.compile(r"loop_logic: release at (\d+) ps band=(\d+) icp=(\d+) dac_code=(\d+) boost=(\d+)")
+
+
+class LoopError(Exception):
+    pass
+
+
+def _environment_file(name):
+    path = os.environ.get(name, "")
+    if not path or not os.path.isfile(path):
+        raise LoopError(f"${name} names no file ({path or 'unset'})")
+    return path
+
+
+def _duty():
+    text = os.environ.get("SIGNOFF_DUTY", "0.5")
+    try:
+        duty = float(text)
+    except ValueError:
+        raise LoopError(f"SIGNOFF_DUTY={text} is not a number") from None
+    if not 0.3 < duty < 0.7:
+        raise LoopError(f"a duty cycle of {duty} is outside the bench's range")
+    return duty
+
+
+def kit_cells(deck_text, netlist_text, out_path):
+    """Write the kit cells that the bench's loads use and the netlist lacks."""
+    wanted = set(re.findall(r"\b(sg13g2_\w+)", deck_text)) - set(
+        name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text))
+    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    chosen = []
+    if wanted:
+        if not os.path.isfile(library):
+            raise LoopError(f"{library}: missing")
+        with open(library) as handle:
+            text = handle.read()
+        for name in sorted(wanted):
+            match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+            if not match:
+                raise LoopError(f"the kit has no cell {name}")
+            chosen.append(match.group(0))
+    with open(out_path, "w") as handle:
+        handle.write("* kit cells for the bench's loads\n" + "\n".join(chosen) + "\n")
+
+
+def compile_logic(workdir, band, code):
+    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    if not any(os.path.basename(path) == "dll_logic.sv" for path in sources):
+        raise LoopError("rtl/dll_logic.sv is missing")
+    target = os.path.join(workdir, "loop_logic.vvp")
+    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", target,
+               f"-Ploop_logic.BAND={band}", f"-Ploop_logic.CODE={code}", "-Ploop_logic.BOOST_OFF=1",
+               os.path.join(ROOT, "benches", "loop_logic.sv"), *sources]
+    done = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    with open(os.path.join(workdir, "iverilog.log"), "w") as handle:
+        handle.write(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0 or not os.path.isfile(target):
+        raise LoopError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")
+    return target
+
+
+def write_deck(workdir, logic, duty, step_ps=STEP_PS):
+    header = _environment_file("SIGNOFF_HEADER")
+    netlist = _environment_file("SIGNOFF_NETLIST")
+    period_ns = 1e3 / FREF_MHZ
+    stop_ns = PRELOAD_NS + WAKE_NS + (CYCLES + 2) * period_ns
+    with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
+        template = handle.read()
+    netlist_text = read_with_includes(netlist)
+    cells = os.path.join(workdir, "loop_kit_cells.spice")
+    kit_cells(template, netlist_text, cells)
+    deck = string.Template(template).substitute(
+        header=header, netlist=netlist, kit_cells=cells, root=ROOT, logic=logic,
+        duty=f"{duty:g}", step=f"{step_ps}p", stop=f"{stop_ns:.3f}n")
+    path = os.path.join(workdir, "loop.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return path, [netlist, os.path.join(ROOT, "analog", "dll_line.sp"), os.path.join(ROOT, "analog", "dll_top.sp"), cells]
+
+
+def read_with_includes(path, depth=0):
+    with open(path) as handle:
+        text = handle.read()
+    if depth > 4:
+        raise LoopError(f"{path}: includes nest too deep")
+
+    def expand(match):
+        name = match.group(1).strip("'\"")
+        return read_with_includes(os.path.join(os.path.dirname(path), name), depth + 1)
+
+    return re.sub(r"(?im)^\.include\s+(\S+)[^\n]*", expand, text)
+
+
+def simulate(workdir, deck):
+    log = os.path.join(workdir, "run.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if done.returncode != 0:
+        raise LoopError(f"ngspice exited with {done.returncode}; see {log}")
+    found = ERRORS.search(text)
+    if found:
+        line = text[found.start():].split("\n", 1)[0]
+        raise LoopError(f"ngspice: {line.strip()[:200]}; see {log}")
+    try:
+        loop_figures.cpu_seconds(log)
+    except loop_figures.MeasureError as error:
+        raise LoopError(f"the transient did not finish: {error}") from None
+    return text, cpu
+
+
+def released_state(text):
+    found = RELEASE.findall(text)
+    if not found:
+        raise LoopError("the logic never enabled the pump")
+    _, band, icp, code, boost = (int(value) for value in found[0])
+    if boost:
+        raise LoopError("boost was on at the release, and the compared step is at normal gain")
+    return band, icp, code
+
+
+def model_response(workdir, params_path, band, code, cycles):
+    try:
+        import model_bench
+        response = model_bench.model_step_response(workdir, params_path, FREF_MHZ, band, code, cycles)
+    except (ImportError, AttributeError) as error:
+        raise LoopError(f"the model's step response is not available: {error}") from None
+    if not isinstance(response, (list, tuple)):
+        raise LoopError("the model's step response is not a list")
+    return list(response)
+
+
+def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
+    """Run the loop at this corner and print its figures; exit non-zero, printing none, on a failure.
+    Returns None, which the caller takes as success."""
+    try:
+        workdir = os.path.abspath(workdir)
+        os.makedirs(workdir, exist_ok=True)
+        logic = compile_logic(workdir, START_BAND, START_CODE)
+        deck, netlists = write_deck(workdir, logic, _duty(), step_ps)
+        texts = [read_with_includes(path) for path in netlists]
+        devices = loop_figures.count_mos(texts, "dll_top")
+
+        text, cpu = simulate(workdir, deck)
+        band, icp, code = released_state(text)
+        figures = loop_figures.measure(loop_figures.read_table(os.path.join(workdir, "loop.txt")))
+        response = figures.pop("response")
+        model = model_response(workdir, params_path, band, code, len(response))
+        comparison = loop_figures.compare(response, model)
+    except (LoopError, loop_figures.MeasureError, OSError) as error:
+        raise SystemExit(f"loop: {error}") from None
+
+    printed = {
+        "locked": figures["locked"],
+        "phase_error_ps": figures["phase_error_ps"],
+        "settled_offset_ps": comparison["settled_offset_ps"],
+        "model_settled_offset_ps": comparison["model_settled_offset_ps"],
+        "phase_spread_ps": figures["phase_spread_ps"],
+        "analog_power_mw": figures["analog_power_mw"],
+        "model_error_pct": comparison["model_error_pct"],
+        "model_gain_error_pct": comparison["model_gain_error_pct"],
+        "gain_per_cycle": comparison["gain_per_cycle"],
+        "model_gain_per_cycle": comparison["model_gain_per_cycle"],
+        "compared_cycles": comparison["compared_cycles"],
+        "start_band": band,
+        "start_icp": icp,
+        "start_dac_code": code,
+        "device_count": devices,
+        "cpu_s": cpu,
+    }
+    with open(os.path.join(workdir, "model_response.json"), "w") as handle:
+        json.dump(model, handle)
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()

@@ -1,0 +1,125 @@
+model fit: line delay in a range of bands at the window ends and middle, 400 MHz
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/analog/dll_line.sp
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+
+* BIAS
+ven en_s 0 {vdd}
+ren en_s en 1k
+vctl_s ctl_s 0 {0.32*vdd}
+rctl ctl_s vctl 1k
+xbias en vctl ifast islow vmid vtail vcp vlo vhi vdd 0 dll_bias
+
+* BAND CODE
+vb0 bsrc0 0 0
+vb1 bsrc1 0 0
+vb2 bsrc2 0 0
+rb0 bsrc0 band0 1k
+rb1 bsrc1 band1 1k
+rb2 bsrc2 band2 1k
+
+* CML CLOCK, 400 MHz, through 2 kOhm like a stage output
+vinp srcp 0 pulse({vdd-0.4} {vdd} 0.2n 40p 40p 1.21n 2.5n)
+vinn srcn 0 pulse({vdd} {vdd-0.4} 0.2n 40p 40p 1.21n 2.5n)
+rsp srcp in_p 2k
+rsn srcn in_n 2k
+
+* LINE
+xline in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd 0 dll_line
+
+* PHASE LOADS
+* One interpolator pair and one converter on each phase, as one stage input pair of twice the size
+XML1P l1_n ph1_p l1_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML1N l1_p ph1_n l1_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML1T l1_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
+rl1p vdd l1_p 1k
+rl1n vdd l1_n 1k
+XML2P l2_n ph2_p l2_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML2N l2_p ph2_n l2_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML2T l2_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
+rl2p vdd l2_p 1k
+rl2n vdd l2_n 1k
+XML3P l3_n ph3_p l3_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML3N l3_p ph3_n l3_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML3T l3_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
+rl3p vdd l3_p 1k
+rl3n vdd l3_n 1k
+XML4P l4_n ph4_p l4_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML4N l4_p ph4_n l4_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XML4T l4_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
+rl4p vdd l4_p 1k
+rl4n vdd l4_n 1k
+
+* STEERING PROBES
+* Unit tail devices on ifast and islow, drains at a stage tail's voltage, as in the bias deck
+vdrain tail_d 0 0.45
+vmf tail_d dfast 0
+vms tail_d dslow 0
+XMF dfast ifast 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMS dslow islow 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+.control
+set num_threads=1
+op
+let vs = v(vdd)
+set vsup = "$&vs"
+let vl = v(vlo)
+let vm = v(vmid)
+let vh = v(vhi)
+set v0 = "$&vl"
+set v1 = "$&vm"
+set v2 = "$&vh"
+
+* DELAY SWEEP
+* Mean of the rising and falling in-to-ph4 delays of the second cycle, with x at that vctl.
+* A 20 ps step moves the delays by under 1 ps against a 5 ps step.
+let b = @BANDS@
+while b lt @BANDS_END@
+  let b0 = $vsup * (b % 2)
+  let b1 = $vsup * (floor(b / 2) % 2)
+  let b2 = $vsup * (floor(b / 4) % 2)
+  alter vb0 dc = $&b0
+  alter vb1 dc = $&b1
+  alter vb2 dc = $&b2
+  let point = 0
+  while point lt 3
+    if point eq 0
+      alter vctl_s dc = $v0
+    end
+    if point eq 1
+      alter vctl_s dc = $v1
+    end
+    if point eq 2
+      alter vctl_s dc = $v2
+    end
+    let k = 3 * b + point
+    set index = "$&k"
+    tran 20p 6.0n
+    let ind = v(in_p) - v(in_n)
+    let outd = v(ph4_p) - v(ph4_n)
+    let xt = i(vms) / (i(vms) + i(vmf))
+    let dr = -1
+    let df = -1
+    let xm = -1
+    meas tran dr trig ind val=0 rise=2 targ outd val=0 rise=1 td=2.7n
+    meas tran df trig ind val=0 fall=2 targ outd val=0 fall=1 td=3.95n
+    meas tran xm avg xt from=2.7n to=5.2n
+    if (dr gt 0) & (df gt 0)
+      let dl = (dr + df) / 2 * 1e12
+    else
+      let dl = -1
+    end
+    echo line.delay_ps_$index = $&dl
+    echo line.x_$index = $&xm
+    destroy
+    let point = point + 1
+  end
+  let b = b + 1
+end
+echo line.done = 1
+.endc
+.end

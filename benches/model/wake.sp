@@ -1,0 +1,68 @@
+model fit: wake from standby at 600 MHz, bias, receiver and divider
+
+.include @HEADER@
+.include @NETLIST@
+
+.param per=1.6667n ten=2n tedge=60p vcmin=0.6 vswing=0.4 hp={per/2}
+.csparam per={per}
+.csparam ten={ten}
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+
+* CLOCK
+* Differential clock through 50 Ohm, running through standby
+vp ckp_src 0 pulse({vcmin-vswing/2} {vcmin+vswing/2} 0.5n {tedge} {tedge} {hp-tedge} {per})
+vn ckn_src 0 pulse({vcmin+vswing/2} {vcmin-vswing/2} 0.5n {tedge} {tedge} {hp-tedge} {per})
+rsp ckp_src ck_p 50
+rsn ckn_src ck_n 50
+cpp ck_p 0 50f
+cpn ck_n 0 50f
+
+* WAKE
+ven en_s 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
+ren en_s en 100
+
+* BLOCKS
+xbias en vctl ifast islow vmid vtail vcp vlo vhi vdd 0 dll_bias
+@RX@
+xdiv ref en clk_ctrl vdd 0 dll_div4
+
+* LOADS
+* First stage input on the receiver, loop capacitor and its wiring on vctl, logic clock tree.
+* vctl sits at vmid, where the DAC follower leaves it.
+XMLP l_n line_p l_t 0 sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMLN l_p line_n l_t 0 sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMLT l_t vtail 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+rlp vdd l_p 8k
+rln vdd l_n 8k
+XCL vctl 0 cap_cmim w=36.5u l=36.5u
+cvctl vctl 0 84f
+cclk clk_ctrl 0 30f
+cref ref 0 20f
+
+* TAIL PROBES
+* One unit device on each bias output, drains at a stage tail's voltage
+vdrain tail_d 0 0.45
+vmt tail_d dtail 0
+vmf tail_d dfast 0
+vms tail_d dslow 0
+XMT dtail vtail 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMF dfast ifast 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMS dslow islow 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+rvctl vmid vctl 1k
+
+.control
+set num_threads=1
+tran 30p 100n
+let itail = i(vmt)
+let ifst = i(vmf)
+let islw = i(vms)
+wrdata @OUT@ v(en) itail ifst islw v(ref) v(clk_ctrl)
+let pns = per * 1e9
+let ens = (ten + 25p) * 1e9
+echo wake.period_ns = $&pns
+echo wake.enable_ns = $&ens
+echo wake.done = 1
+.endc
+.end

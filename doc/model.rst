@@ -1,0 +1,267 @@
+Loop model
+==========
+
+The loop model is a real-number SystemVerilog model of every analog block, run around the
+real control logic in Icarus. It is event driven on the reference clock: each reference
+cycle the phase detector compares ph4 with the inverted reference once, the pump moves
+vctl once, and the line's delay follows vctl at once. Nothing in it is typed in. The model
+bench measures every block at the corner with short ngspice decks, writes the fitted
+parameters to a plain text file, and the model reads that file at time zero.
+
+The top is ``model/dll_model.sv``, one module a block beside it, and
+``model/dll_model.f`` lists the files in compile order. The parameter file is given by
+``+params=PATH``. A missing file, a missing name or a value that does not read as a number
+stops the simulation with ``$fatal``. ``model/params_example.txt`` is a typed-in set of round
+typical figures for benches that have no corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - fref_mhz
+     - in, real
+     - reference rate
+   * - phase_offset_ps
+     - in, real
+     - static offset added at the phase detector
+   * - delay_scale
+     - in, real
+     - multiplies the line's delay (drift, a line that cannot reach half a period)
+   * - comp_offset_mv
+     - in, real
+     - comparator input offset, added to the fitted one
+   * - ph4_lost
+     - in
+     - no ph4 edge reaches the phase detector or the guard
+   * - rst_n, standby, addr, wdata, we
+     - in
+     - the logic's own pins
+   * - rdata, clk_ctrl, band, dac_code, icp, boost, locked, cal_fail
+     - out
+     - the logic's outputs and the divided clock
+   * - phase_error_ps
+     - out, real
+     - ph4 against half a period, positive when ph4 is late
+   * - vctl_v
+     - out, real
+     - control voltage
+
+Blocks and their equations
+--------------------------
+
+T is the reference period, D the line's delay from its input to ph4, and x the steering
+share of the slow path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - equation
+     - parameters
+   * - dll_model_rx
+     - reference edges appear t_rx after bias_en rises and stop when it falls. While the
+       input coupling recovers, the high time of ref is off by d(t), taken edge by edge from
+       the wake deck, so ref_n reaches the phase detector d(t) late
+     - rx_wake_ns, rx_points, rx_time_ns_k, rx_duty_ps_k
+   * - dll_model_div4
+     - clk_ctrl rises on the first reference edge at least t_div after bias_en, then every fourth edge
+     - div_start_ns
+   * - dll_model_bias
+     - x = table(vctl), linear between measured points; the line and pump work t_bias after bias_en
+     - bias_points, bias_vctl_k, bias_x_k, bias_wake_ns
+   * - dll_model_line
+     - D = s · 4 · (d13 + x · (d2 + x · d2c)) for the band in use, s = delay_scale
+     - line_d13_ps_b, line_d2_ps_b, line_d2c_ps_b
+   * - dll_model_pfd
+     - e = D - T/2, net UP width w = -(e - d(t) + offset_pin - e0) wrapped into one period and
+       limited to ±(T/2 - t_rst); with ph4 lost w = -(T - t_rst). Released on the first
+       falling ref_n edge after cp_en.
+     - pfd_offset_ps (e0), pfd_reset_ps
+   * - dll_model_cp
+     - Δvctl = g(icp) · β · w each compared cycle, β the boost ratio when boost is high,
+       vctl held between the pump's compliance limits; vctl leaks to the standby level while
+       bias_en is low
+     - cp_gain_mv_per_ps_c, cp_boost_ratio, cp_vctl_min, cp_vctl_max, standby_vctl_v
+   * - dll_model_dac
+     - tap = v0 + code · LSB; during preset the follower pulls vctl to tap + v_off with time
+       constant τ, starting t_start after dac_en
+     - dac_tap0_v, dac_lsb_mv, dac_follower_offset_mv, dac_tau_ns, dac_start_ns
+   * - dll_model_comp
+     - comp = (vctl - tap > v_os + comp_offset_mv) on the rising clk_ctrl edge
+     - comp_offset_mv
+   * - dll_model_guard
+     - guard bit k-1 is high when the reference edge falls in the first half period after
+       phase k, that is when (-k · D/4) mod T < T/2
+     - none
+
+The loop is first order. Near lock a phase error e moves to (1 - a) e in one cycle, with
+the per-cycle gain a = g(icp) · dD/dvctl. The gain of the line comes from the measured x
+against vctl and the measured delay against x, never from the steering pair's formula.
+
+Fitting decks
+-------------
+
+Each deck includes the corner's header and netlist, with ``analog/dll_line.sp`` where the
+line is needed, runs on one thread with trap integration, and prints ``deck.name = value``
+lines. The script stops on a missing figure, a garbled value, an ngspice error line or a
+deck that does not reach its last line. The phase detector is placed by its port names,
+so that both its present ports and a reference converter inside it can be fitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - what it measures
+     - fitted
+   * - bias
+     - .op of the window ends, x against vctl from 0.05 to 0.85 V by unit tail devices on
+       ifast and islow, DAC taps and follower output at codes 0, 31, 32 and 63
+     - x table, tap0, LSB, follower offset
+   * - pump_low, pump_high
+     - UP current at vmid, one operating point for each code and for codes 3 and 7
+       boosted. A group switch settles over tens of nanoseconds, so a stepped transient
+       does not serve
+     - current per code, boost ratio (the smaller of the two)
+   * - pump_range
+     - UP and DN current against vctl at code 0
+     - compliance, where the current keeps 90% of its value at mid range
+   * - line_low, line_high
+     - in-to-ph4 delay at 400 MHz in bands 0 to 3 and 4 to 7 at vlo, vmid and vhi, CML
+       drive through 2 kΩ, every phase loaded as by the interpolator and a converter
+     - d13, d2, d2c per band through the three points
+   * - pfdcp_late, pfdcp_early
+     - phase detector and pump at code 3 on the real loop capacitor, ph4 100 ps late or
+       early at 533 MHz, vctl step a cycle over cycles 2 to 5
+     - g(3) = (Δv_early - Δv_late) / 200 ps, e0 = 100 ps + Δv_late / g(3), reset width
+   * - wake
+     - bias, receiver and divider from bias_en at 600 MHz over 100 ns, vctl at vmid
+     - t_bias (tail currents within 1%, averaged over a control clock), t_rx (first
+       reference edge), d(t) (high time of every reference cycle against the last), t_div
+       (first clk_ctrl edge)
+   * - follower
+     - bias and DAC follower (code 32) from bias_en, vctl from ground
+     - τ and t_start of the follower (10% to 90% rise)
+
+The comparator's own offset is not measured. Its share in the wake start is the 10 mV
+(3σ) budget of the architecture, and the comparator bench checks decisions at ±5 mV.
+
+Figures
+-------
+
+All figures are at normal gain unless stated. Rates are 400, 533 and 600 MHz.
+
+* Cold start: a reset of the model at each rate. The bench prints the reference cycles to
+  the locked flag (cold_start_cycles), the cycles until the phase error stays within
+  20 ps of its settled value (lock_cycles), and the band, DAC code and pump code found.
+* Per-cycle gain (gain): a phase step at the band found, started as the transistor loop
+  is started. Band and a DAC code about 150 ps early are preloaded through the register
+  port with boost disabled, then standby is released. a is fitted to the phase error
+  between 90% and 10% of its first deviation from the settled value.
+* Bandwidth (bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz): the -3 dB frequency
+  of the closed-loop phase transfer H(z) = a z⁻¹ / (1 - (1 - a) z⁻¹) of the fitted
+  discrete loop, cos(2π f/fref) = (1 + (1 - a)² - 2 a²) / (2 (1 - a)). For small a it is
+  a · fref / 2π.
+* Relock (relock_cycles): after the cold start the model enters standby for 2000
+  reference cycles. During standby the line's delay at the held vctl moves by the worst
+  start, 130 ps of drift plus the comparator offset (10 mV), the follower offset (5 mV or
+  the measured one if larger) and one LSB, each converted to time by the line's measured
+  gain at the held point. The figure is the reference cycles from the end of standby
+  until the phase error stays within 20 ps of the phase held before standby, worst of the
+  three rates, with the line moved late and early.
+* Logic failures (logic_failures): failed checks of the cases that the corner bears on,
+  run around the logic with this corner's fit. Cold start at each rate (locks, holds lock
+  and band for 4000 cycles, settles within 5 ps of e0, guard 000, no cal_fail), wake at
+  each rate and both signs (locks again, same band, no cal_fail), and a line that cannot
+  reach half a period at 400 MHz (delay_scale 0.4: cal_fail in band 7 and no lock).
+* cpu_s: processor time of the whole bench, decks and Icarus included.
+
+``benches/model_bench.py`` also serves the loop bench. ``fit_corner(workdir)`` runs the
+decks and writes ``model_params.txt``, and ``model_step_response(workdir, params_path,
+fref_mhz, band, dac_code, cycles)`` returns the phase error of each cycle from the phase
+detector's release after a preloaded wake with boost disabled.
+
+Results
+-------
+
+Model figures fitted to the schematic blocks of each corner (bench ``model``), with the
+logic's reset pump table of the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - bandwidth_min_mhz (at least 4)
+     - 6.65
+     - 4.89
+     - 10.48
+   * - bandwidth_max_mhz (at most 12)
+     - 10.15
+     - 6.56
+     - 13.15
+   * - relock_cycles (at most 64)
+     - 49
+     - 65
+     - 40
+   * - logic_failures (at most 0)
+     - 0
+     - 0
+     - 0
+   * - per-cycle gain at 400, 533, 600 MHz
+     - 0.099, 0.099, 0.101
+     - 0.074, 0.072, 0.066
+     - 0.151, 0.132, 0.128
+   * - band and DAC code found at 400, 533, 600 MHz
+     - 5/42, 1/40, 0/40
+     - 4/42, 0/38, 0/28
+     - 7/42, 2/42, 1/38
+   * - cold start to locked, cycles, at 400, 533, 600 MHz
+     - 4586, 1657, 928
+     - 3854, 861, 736
+     - 6050, 2389, 1596
+   * - bias wake, follower settling, receiver duty settling (ns)
+     - 59.6, 32.6, 25.7
+     - 67.7, 41.6, 54.2
+     - 50.5, 26.3, 24.0
+   * - zero-charge error e0, reset width (ps)
+     - 8.4, 400
+     - 9.7, 564
+     - 6.2, 293
+   * - cpu_s (largest deck)
+     - 185 (line_high, 40)
+     - 157 (line_low, 35)
+     - 195 (line_high, 41)
+
+The pump gain a code differs by about 2.1 between the slow and fast corners (0.016 and
+0.034 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The
+bandwidth therefore spreads by a factor of about 2.1 over the corners at one rate, which
+leaves little room in the 4 to 12 MHz window for a single pump table. Relock at the slow
+corner is set by the bias wake (68 ns, 41 cycles at 600 MHz) ahead of the loop's own
+settling.
+
+Planted fault
+-------------
+
+``tests/faults/model_loop_cap.patch`` draws the loop capacitor with its side doubled
+instead of its area (about 8 pF). On a copy of the project at the typical corner the
+fitted gain fell from 0.144 to 0.045 at 400 MHz, bandwidth_min fell to 2.92 MHz and
+relock rose to 83 cycles, while the unpatched project of the same time gave 9.93 MHz and 47
+cycles (model bench, typical).
+
+Limits of the model
+-------------------
+
+* The pump is one linear gain a code, fitted at ±100 ps. The transistor pump moves more
+  charge up than down, which the fit keeps only as the zero-charge error e0.
+* The bias switches from off to settled at t_bias: before it the line runs at x = 0 and
+  the pump moves no charge.
+* The receiver's duty recovery is measured at 600 MHz and used at every rate as a time
+  table in nanoseconds.
+* Boost scales every code by the smaller of the ratios measured at codes 3 and 7.

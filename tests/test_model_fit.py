@@ -1,0 +1,312 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_bench as mb
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+def deck_log(name):
+    return (CASES / name).read_text()
+
+
+# DECK OUTPUT
+
+def pfdcp(name):
+    return mb.parse_figures(deck_log(name), "pfdcp")
+
+
+def test_pfdcp_gain_and_offset():
+    pump = {"iup_ua": [50, 60, 70, 100, 110, 150, 170, 200]}
+    fit = mb.fit_pfdcp(pfdcp("pfdcp_late.log"), pfdcp("pfdcp_early.log"), pump)
+    # -g (100 - e0) = -3.2 and -g (-100 - e0) = 4.8 give g = 0.04 mV/ps and e0 = 20 ps
+    assert fit["gain_mv_per_ps"][3] == pytest.approx(0.04, rel=1e-6)
+    assert fit["gain_mv_per_ps"][7] == pytest.approx(0.08, rel=1e-6)
+    assert fit["offset_ps"] == pytest.approx(20.0, rel=1e-6)
+    assert fit["reset_ps"] == pytest.approx(380.0)
+
+
+@pytest.mark.parametrize("name", ["pfdcp_garbled.log", "pfdcp_unfinished.log", "pfdcp_error.log"])
+def test_bad_deck_output_fails(name):
+    with pytest.raises(mb.FitError):
+        mb.parse_figures(deck_log(name), "pfdcp")
+
+
+def test_swapped_runs_fail():
+    with pytest.raises(mb.FitError):
+        mb.fit_pfdcp(pfdcp("pfdcp_early.log"), pfdcp("pfdcp_late.log"), {"iup_ua": [100] * 8})
+
+
+def test_missing_figure_fails():
+    with pytest.raises(mb.FitError):
+        mb.fit_pfdcp(pfdcp("pfdcp_late.log"), pfdcp("pfdcp_missing.log"), {"iup_ua": [100] * 8})
+
+
+# LINE AND BIAS
+
+def synthetic_fit(slope_x_per_v=2.5, d2=200.0):
+    vctl = [0.1 + 0.025 * k for k in range(25)]
+    x = [min(max((v - 0.2) * slope_x_per_v, 0.0), 1.0) for v in vctl]
+    bias = mb.fit_bias({"points": 25, "vlo_v": 0.24, "vmid_v": 0.4, "vhi_v": 0.56,
+                        **{f"vctl_{k}": v for k, v in enumerate(vctl)},
+                        **{f"x_{k}": value for k, value in enumerate(x)}})
+    line = [{"d13": 80.0, "d2": d2 * (1 + b / 7), "d2c": 0.0} for b in range(8)]
+    return {"bias": bias, "line": line}
+
+
+def test_delay_slope_known_table():
+    fit = synthetic_fit()
+    # 4 stages x 200 ps a unit of x x 2.5 a volt = 2 ps/mV in band 0, twice that in band 7
+    assert mb.delay_slope_ps_per_mv(fit, 0, 0.4) == pytest.approx(2.0, rel=1e-3)
+    assert mb.delay_slope_ps_per_mv(fit, 7, 0.4) == pytest.approx(4.0, rel=1e-3)
+    assert mb.line_delay_ps(fit, 0, 0.4) == pytest.approx(4 * (80 + 0.5 * 200), rel=1e-6)
+
+
+def test_falling_x_table_fails():
+    figures = {"points": 3, "vlo_v": 0.2, "vmid_v": 0.4, "vhi_v": 0.6,
+               "vctl_0": 0.2, "vctl_1": 0.4, "vctl_2": 0.6, "x_0": 0.1, "x_1": 0.5, "x_2": 0.3}
+    with pytest.raises(mb.FitError):
+        mb.fit_bias(figures)
+
+
+def test_line_quadratic_recovers_coefficients():
+    d13, d2, d2c = 90.0, 150.0, 40.0
+    figures = {"done": 1}
+    for band in range(8):
+        for j, x in enumerate((0.08, 0.5, 0.92)):
+            stage = d13 + x * (d2 + band * 10 + x * d2c)
+            figures[f"delay_ps_{3 * band + j}"] = 4 * stage
+            figures[f"x_{3 * band + j}"] = x
+    bands = mb.fit_line(figures)
+    assert bands[5]["d13"] == pytest.approx(d13, rel=1e-9)
+    assert bands[5]["d2"] == pytest.approx(d2 + 50, rel=1e-9)
+    assert bands[5]["d2c"] == pytest.approx(d2c, rel=1e-9)
+
+
+def test_line_missing_delay_fails():
+    figures = {f"delay_ps_{k}": 400.0 + k for k in range(24)}
+    figures.update({f"x_{k}": (0.1, 0.5, 0.9)[k % 3] for k in range(24)})
+    figures["delay_ps_7"] = -1
+    with pytest.raises(mb.FitError):
+        mb.fit_line(figures)
+
+
+def test_wake_shift_adds_offsets_on_the_slope():
+    fit = synthetic_fit()
+    fit["dac"] = {"lsb_mv": 5.0, "follower_worst_mv": 2.0}
+    # 130 ps + (10 + 5 + 5) mV x 2 ps/mV
+    assert mb.wake_shift_ps(fit, 0, 0.4) == pytest.approx(170.0, rel=1e-3)
+    fit["dac"]["follower_worst_mv"] = 8.0
+    assert mb.wake_shift_ps(fit, 0, 0.4) == pytest.approx(176.0, rel=1e-3)
+
+
+# LOOP FIGURES
+
+def step(gain, start=150.0, final=12.0, cycles=160):
+    return [final + start * (1 - gain) ** n for n in range(cycles)]
+
+
+@pytest.mark.parametrize("gain", [0.05, 0.094, 0.188])
+def test_gain_of_known_step(gain):
+    assert mb.fit_gain(step(gain)) == pytest.approx(gain, rel=0.01)
+
+
+def test_gain_of_negative_step():
+    assert mb.fit_gain(step(0.094, start=-150.0)) == pytest.approx(0.094, rel=0.01)
+
+
+def test_unsettled_step_fails():
+    with pytest.raises(mb.FitError):
+        mb.fit_gain(step(0.01, cycles=60))
+
+
+def test_tiny_step_fails():
+    with pytest.raises(mb.FitError):
+        mb.fit_gain(step(0.094, start=5.0))
+
+
+def closed_loop_magnitude(gain, f_mhz, fref_mhz):
+    z = complex(math.cos(2 * math.pi * f_mhz / fref_mhz), math.sin(2 * math.pi * f_mhz / fref_mhz))
+    return abs(gain / (z - (1 - gain)))
+
+
+def test_bandwidth_of_known_gain():
+    bandwidth = mb.bandwidth_mhz(0.094, 533.0)
+    assert closed_loop_magnitude(0.094, bandwidth, 533.0) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    # about a fref / 2 pi for a small gain
+    assert bandwidth == pytest.approx(0.094 * 533.0 / (2 * math.pi), rel=0.06)
+    assert mb.bandwidth_mhz(0.188, 533.0) > 1.9 * bandwidth
+
+
+def test_bandwidth_rejects_unstable_gain():
+    with pytest.raises(mb.FitError):
+        mb.bandwidth_mhz(1.2, 533.0)
+
+
+def test_settle_cycles():
+    samples = [(30, 150.0), (31, 120.0), (32, 60.0), (33, 25.0), (34, 10.0), (35, -30.0),
+               (36, 0.0), (37, -2.0)]
+    assert mb.settle_cycles(samples, -2.0, 20.0) == 36
+    assert mb.settle_cycles(samples[6:], -2.0, 20.0) == 36
+
+
+def test_never_settled_fails():
+    with pytest.raises(mb.FitError):
+        mb.settle_cycles([(1, 0.0), (2, 50.0)], 0.0, 20.0)
+    with pytest.raises(mb.FitError):
+        mb.settle_cycles([], 0.0, 20.0)
+
+
+def test_worst_in_both_orders():
+    assert mb.worst({"400_late": 40, "600_early": 55}) == ("600_early", 55)
+    assert mb.worst({"600_early": 55, "400_late": 40}) == ("600_early", 55)
+    assert mb.worst({"533_early": 61, "533_late": 47}) == ("533_early", 61)
+    assert mb.worst({"533_late": 47, "533_early": 61}) == ("533_early", 61)
+    with pytest.raises(mb.FitError):
+        mb.worst({})
+
+
+# TRACES AND BENCH LOGS
+
+def test_trace_relock():
+    trace = mb.read_trace(CASES / "trace_wake.txt")
+    samples = [(c, e) for c, e, _ in trace["samples"]["wake_late"]]
+    assert mb.settle_cycles(samples, trace["held"]["wake_late"], 20.0) == 34
+
+
+def test_garbled_trace_fails():
+    with pytest.raises(mb.FitError):
+        mb.read_trace(CASES / "trace_garbled.txt")
+
+
+def test_missing_trace_fails():
+    with pytest.raises(mb.FitError):
+        mb.read_trace(CASES / "no_such_trace.txt")
+
+
+def test_bench_log_counts():
+    log = "check a PASS\ncheck b FAIL x\nresult band 2\nchecks = 2\nfailures = 1\n"
+    report = mb.parse_bench(log, 0, "t")
+    assert report["failed"] == ["b"]
+    assert report["results"]["band"] == 2
+
+
+@pytest.mark.parametrize("log,code", [
+    ("check a PASS\nchecks = 1\n", 0),
+    ("check a PASS\nchecks = 1\nfailures = 0\n", 1),
+    ("FATAL: dll_model: parameter x missing\nchecks = 0\nfailures = 0\n", 0),
+    ("check a FAIL\nchecks = 1\nfailures = 0\n", 0),
+])
+def test_bad_bench_log_fails(log, code):
+    with pytest.raises(mb.FitError):
+        mb.parse_bench(log, code, "t")
+
+
+# WAKE AND PUMP
+
+def test_settle_time_of_known_exponential():
+    times = [k * 1e-10 for k in range(1000)]
+    values = [1.0 - math.exp(-t / 10e-9) for t in times]
+    # within 1% of the end after ln(100) time constants, less the end's own 0.005%
+    settled = mb.settle_time(times, values, 0.01, 0.2e-9)
+    assert settled == pytest.approx(10e-9 * math.log(100), rel=0.03)
+
+
+def test_settle_time_unsettled_fails_as_none():
+    times = [k * 1e-10 for k in range(100)]
+    values = [t for t in times]
+    assert mb.settle_time(times, values, 0.01, 0.5e-9) is None
+
+
+def pump_runs():
+    runs = {}
+    for name, segments in mb.PUMP_CODES.items():
+        figures = {}
+        for k, (code, boost) in enumerate(segments):
+            figures[f"iup_ua_{k}"] = (70.0 + 20.0 * code) * ((1.8 if code == 3 else 2.0) if boost else 1.0)
+        runs[name] = figures
+    return runs
+
+
+def pump_range():
+    figures = {"points": 5}
+    for k, v in enumerate((0.05, 0.2, 0.4, 0.6, 0.8)):
+        figures[f"vctl_{k}"] = v
+        figures[f"up_ua_{k}"] = 70.0 if v < 0.7 else 40.0
+        figures[f"dn_ua_{k}"] = -70.0 if v > 0.1 else -30.0
+    return figures
+
+
+def test_pump_boost_and_compliance():
+    pump = mb.fit_pump(pump_runs(), pump_range())
+    assert pump["boost_ratio"] == pytest.approx(1.8)
+    assert pump["vctl_min"] == pytest.approx(0.2)
+    assert pump["vctl_max"] == pytest.approx(0.6)
+    assert pump["iup_ua"][5] == pytest.approx(170.0)
+
+
+def test_pump_missing_code_fails():
+    runs = pump_runs()
+    del runs["pump_high"]["iup_ua_2"]
+    with pytest.raises(mb.FitError):
+        mb.fit_pump(runs, pump_range())
+
+
+
+def test_pump_without_current_fails():
+    runs = pump_runs()
+    runs["pump_low"]["iup_ua_2"] = 0.0
+    with pytest.raises(mb.FitError):
+        mb.fit_pump(runs, pump_range())
+
+
+def synthetic_wake(tau_bias=10e-9, tau_follower=5e-9):
+    step, period, enable = 10e-12, 1.66e-9, 2e-9
+    times = [k * step for k in range(10000)]
+    columns = [times, [], [], [], [], [], [], [], []]   # en, tails, vctl, dac, ref, clk
+    for t in times:
+        on = max(t - enable, 0.0)
+        bias = 1.0 - math.exp(-on / tau_bias) if t > enable else 0.0
+        rise = max(t - 5e-9, 0.0)
+        phase = (t - 3e-9) % period
+        cycle = int((t - 3e-9) // period)
+        high = period / 2 + (30e-12 if cycle < 10 else 0.0)
+        ref = 1.2 if t > 3e-9 and phase < high else 0.0
+        clock = 1.2 if t > 3e-9 and (t - 3e-9) % (4 * period) < 2 * period else 0.0
+        for column, value in zip(columns[1:], (1.2 * (t > enable), 24e-6 * bias, 12e-6 * bias,
+                                               12e-6 * bias, 0.4 * (1 - math.exp(-rise / tau_follower)),
+                                               0.4, ref, clock)):
+            column.append(value)
+    wake = [times] + columns[1:5] + columns[7:9]
+    follower = [times, columns[1], columns[5], columns[6]]
+    return wake, follower, period, enable
+
+
+def test_wake_fit_of_known_waveform():
+    waveform, follower, period, enable = synthetic_wake()
+    wake = mb.fit_wake(waveform, follower, 5e-3, period, enable, enable)
+    # 1% of a 10 ns exponential, averaged over four periods
+    assert wake["bias_wake_ns"] == pytest.approx(10 * math.log(100) + 3.3, abs=1.5)
+    assert wake["dac_tau_ns"] == pytest.approx(5.0, rel=0.02)
+    assert wake["dac_start_ns"] == pytest.approx(3.0, abs=0.05)
+    assert wake["rx_wake_ns"] == pytest.approx(1.0, abs=0.02)
+    assert wake["rx_duty"][0][1] == pytest.approx(30.0, abs=1.0)
+    assert wake["rx_duty"][-1][1] == pytest.approx(0.0, abs=0.5)
+    assert wake["div_start_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_wake_fit_unsettled_bias_fails():
+    waveform, follower, period, enable = synthetic_wake(tau_bias=40e-9)
+    with pytest.raises(mb.FitError):
+        mb.fit_wake(waveform, follower, 5e-3, period, enable, enable)
+
+
+def test_wrong_pump_sense_fails():
+    late = pfdcp("pfdcp_late.log")
+    late["step_mv"] = 3.2
+    with pytest.raises(mb.FitError):
+        mb.fit_pfdcp(late, pfdcp("pfdcp_early.log"), {"iup_ua": [100] * 8})
