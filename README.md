@@ -2,76 +2,130 @@
 
 A multiphase delay-locked loop for the read and write strobe timing of a DDR3 PHY, on IHP SG13G2
 with sg13_lv devices at 1.2 V ±5% and -40 to 125 °C. The command clock (400 to 600 MHz) passes a
-differential receiver into a line of four McNeill interpolating stages, and a phase-frequency
-detector and charge pump move one control voltage until the line delays exactly half a period.
-True and complement stage outputs give eight phases at 45°, and a CML phase interpolator places
-the DQS clock in 128 steps over the period. Every analog block is a hand-written ngspice
-subcircuit in `analog/`. The control logic, the real-number model and the drawn line are not
-built yet.
+differential receiver with a duty-cycle corrector and a reference stage into a line of four
+McNeill interpolating stages. A phase-frequency detector and charge pump move one control voltage
+until the line delays exactly half a period. True and complement stage outputs give eight phases
+at 45°, and a CML phase interpolator places the DQS clock in 128 steps over the period. A
+SystemVerilog controller at a quarter of the reference rate searches the band, tracks the control
+voltage with a DAC and comparator, detects lock and false lock, and saves and restores its codes
+over standby. Every analog block is a hand-written ngspice subcircuit in `analog/`, the logic is in
+`rtl/`, and a real-number model of every block, fitted at each corner, is in `model/`. The drawn
+line and the logic's flow are not built yet.
 
 ```
-ck_p/n -> [dll_rx] --CML--> [stage1]->[stage2]->[stage3]->[stage4] --ph4--> [dll_pfd]<-ref_n
-             |                 |ph1      |ph2      |ph3          |             |up/dn
-             |                 +---------+---------+----> [dll_guard]      [dll_cp]--vctl--+
-             +--CMOS ref--> [dll_div4] --clk_ctrl--> (logic)  <--comp-- [dll_dac + dll_comp]
+ck_p/n -> [dll_rx + duty corrector] -> [reference stage] -line_p/n-> [stage1]..[stage4] -ph4-> [dll_pfd]
+             |ref                          |            |ph1..ph3                                 |up/dn
+        [dll_div4]-clk_ctrl-> (dll_logic)  +--> [dll_guard]   [dll_dac + dll_comp] <-> vctl <- [dll_cp]
           [dll_bias: replica bias + PMOS steering pair] --ifast/islow/vtail--> stages
           eight phases --> [dll_pi + CMOS buffer] --> dqs_clk
 ```
 
+The PFD compares ph4 with the falling edge of the line's own input through twin converters, so
+both of its paths carry the same converter, load and edge shape. The receiver holds the line
+input at 50% duty for a command clock of 47 to 53% duty at its pins (bench `rx`, 533 MHz, every
+corner); that is the supported range.
+
 ## Results
 
-| row | limit | typical | slow | fast | run | source | state |
-|---|---|---|---|---|---|---|---|
-| range_low, f_min | at most 400 MHz | 273.9 | 281.8 | 296.6 | bench `line` | schematic | met |
-| range_high, f_max | at least 600 MHz | 1070.7 | 836.9 | 1229.2 | bench `line` | schematic | met |
-| band_overlap | at least 10% | 100.2 | 98.5 | 100.3 | bench `line` | schematic | met |
-| interp_monotonic | 1 | 1 | 1 | 1 | bench `interp` | schematic | met |
-| interp_dnl | at most 0.5 LSB | 0.56 | 0.73 | 0.47 | bench `interp` | schematic | not met |
-| lock_typical | 1 | 1 | | | bench `loop` | schematic | met |
-| lock_corners | 1 | 1 | 1 | 1 | bench `loop` | schematic | met |
-| static_phase_error | at most 30 ps | 51.1 | 110.9 | 27.1 | bench `loop` | schematic | not met |
-| power (analog only, logic not built) | at most 8 mW | 6.97 | | | bench `loop` | schematic | not judged |
-| phase_spacing, bandwidth, relock, random_jitter, model_agreement, logic, flow | | | | | | | not built |
+Every figure below comes from one whole `signoff run signoff/dll.toml` on a clean clone
+(45.6 minutes on 8 cores, commit 2c70ee1, whose circuits, benches and logic are those of this
+tree), each at the corner of its column. Block and loop figures are schematic figures with
+estimated wire loads (no layout exists yet); bandwidth, relock and the logic cases come from the
+real-number model fitted to that corner's block benches in the same run.
 
-The figures are from `signoff run signoff/dll.toml`, each at the corner of its column.
-The project's own rows (bias headroom, PFD sense and release, pump matching and charge,
-guard patterns, divider, comparator, DAC and bias settling) are printed by the same run.
-The loop run starts from held band 2, pump code 0 and DAC code 28, with ph4 about 165 ps
-early, and runs 96 reference cycles. It settles in about 27 cycles at typical and locks at
-every corner, but 51 ps (typical) and 111 ps (slow) away from half a period, so the static
-phase error is not met yet. Its CPU time on one core is 1619 s at typical, 1450 s at slow
-and 1559 s at fast, over the 20-minute aim (see doc/failures.rst).
+| row | limit | typical | slow | fast | bench | source | state |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 400 MHz | 273 | 278 | 297 | `line` | schematic | met |
+| range_high | at least 600 MHz | 1068 | 836 | 1218 | `line` | schematic | met |
+| band_overlap | at least 10% | 100 | 98.6 | 100 | `line` | schematic | met |
+| phase_spacing | at most 15 ps, 10 samples | 6.6 to 40.0, one sample failed |  |  | `spacing` | schematic | not met |
+| interp_monotonic | 1 | 1 | 1 | 1 | `interp` | schematic | met |
+| interp_dnl | at most 0.5 LSB | 0.529 | 0.45 | 0.395 | `interp` | schematic | not met |
+| lock_typical | 1 | 0 |  |  | `loop` | schematic | not met |
+| lock_corners | 1 | 0 | 0 | 0 | `loop` | schematic | not met |
+| static_phase_error | at most 30 ps | 6.86 | 12.6 | 7.99 | `loop` | schematic | met |
+| power | at most 8 mW | 7.86 analog |  |  | `loop` | schematic | not judged (logic power not in) |
+| model_agreement | at most 20% | 238 | 207 | 34.5 | `loop` | model and schematic | not met |
+| bandwidth_min | at least 4 MHz | 6.65 | 4.89 | 9.92 | `model` | model | met |
+| bandwidth_max | at most 12 MHz | 10.2 | 6.56 | 11.4 | `model` | model | met |
+| relock | at most 64 cycles | 49 | 65 | 41 | `model` | model | not met |
+| random_jitter | at most 2.5 ps rms |  |  |  | `jitter` | estimate | not built |
+| logic_bench | 0 | 0 |  |  | `logic` | model and RTL | met |
+| logic_reset | 0 | 0 |  |  | `logic` | RTL | met |
+| flow_routing | 0 |  |  |  | `flow` | flow | not built |
+| flow_setup | at least 0 ns |  |  |  | `flow` | flow | not built |
+| flow_hold | at least 0 ns |  |  |  | `flow` | flow | not built |
+
+| own row | typical | slow | fast | state |
+|---|---|---|---|---|
+| bias_steering_sum (%) | 2.77 | 2.69 | 3.22 | met |
+| bias_settling (ns) | 24.9 | 29.9 | 22.5 | not met |
+| line_band7_margin (-) | 0.615 | 0.598 | 0.659 | met |
+| pump_match (%) | 0.408 | 0.673 | 0.337 | met |
+| pfd_sense (-) | 1 | 1 | 1 | met |
+| pfd_release_early (-) | 1 | 1 | 1 | met |
+| pfd_release_late (-) | 1 | 1 | 1 | met |
+| pfd_reset_width (ps) | 373 | 523 | 273 | met |
+| guard_correct (-) | 0 | 0 | 0 | met |
+| guard_false (-) | 2 | 2 | 2 | met |
+| dac_settling (ns) | 8.12 | 11 | 7.47 | not met |
+| comp_decision (-) | 1 | 1 | 1 | met |
+| divider_ratio (-) | 4 | 4 | 4 | met |
+| divider_start (-) | 1 | 1 | 1 | met |
+| pump_release (-) | 0 | 0 | 0 | met |
+| pump_offset (ps) | 9.63 | 11.5 | 6.54 | not met |
+| pump_charge_gain (-) | 0.959 | 0.873 | 1.07 | not met |
+| pump_ripple (mV) | 1.16 | 1.17 | 1.38 | met |
+| model_logic_failures (-) | 0 | 0 | 0 | met |
+| model_gain (%) | 72.4 | 437 | 16.4 | not met |
+| rx_duty (%) | 0.143 | 0.182 | 0.151 | met |
+| rx_wake (ns) | 10.3 | 21.7 | 12.1 | met |
+| duty_phase_error (ps), 47% / 53% | 3.99 / 9.00 | | | met |
+| duty_spacing (ps), 47% / 53% | 1.3 / 5.02 | | | met |
+
+The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
+the register port, releases standby, and lets the logic run the wake on transistors through
+d_cosim. It settles within 13 ps of half a period at every corner, with 1,073 MOS devices, 25 ps
+steps and 542 to 824 s of CPU a corner (10 minutes is the aim). It is not counted as locked,
+because every DAC code step of the logic's tracker kicks the ladder ends and vmid and moves ph4 by
+10 to 20 ps (doc/failures.rst, "Integration of the loop"). What is not met or not built is
+listed in `signoff/pending`, which every sign-off run prints.
 
 ![line range](doc/line_bands.png) ![lock at typical](doc/lock_typical.png)
 
-The two plots are drawn by `scripts/plots.py` from the run folders of a whole sign-off run
-(schematic figures).
-
-Figures come from the schematic with estimated wire loads (no layout exists yet). The run is the
-bench of `signoff/dll.toml` at the corner named. What is not met or not built is listed in
-`signoff/pending`, which every sign-off run prints.
+The two plots are drawn by `scripts/plots.py` (it needs matplotlib) from the run folders of the
+whole sign-off run above: the line's bands at each corner, and ph4's error against half a period
+at typical on transistors beside the model's response from the same start (schematic and model
+figures). The wrong-way excursion after the release and the kicks every 16 cycles are open.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed loop on transistors at 533 MHz, typical corner, printing lock, phase error, power and CPU time |
+| `make loop` | the main job: the model fitted at typical, then the closed loop on transistors with the logic in it (d_cosim and Icarus) at 533 MHz, printing lock, phase error, analog power, device count, CPU time and the comparison with the model |
 | `make test` | the tests: the measurement scripts' own cases, then `signoff run signoff/dll.toml` whole (this is what `.ci/run` calls) |
 | `make bench BENCH=line CORNER=slow` | one block bench at one corner while designing |
+| `make model CORNER=slow` | the model bench at one corner: block fits, bandwidth, relock and the logic cases with that corner's fit |
+| `make logic` | the self-checking logic bench and the reset test in Icarus |
 | `make loop-behavioural` | a bench-only behavioural loop used to set the loop arithmetic; it never enters the IP |
 
 The project needs the `signoff` command, which is the project's sign-off. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands on the pending list. It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
-GNU make and Python 3 with pytest (Debian's `python3-pytest`, which `.ci/run` installs).
+stands on the pending list. It also needs ngspice 45 (with its d_cosim code model and ivlng) and
+the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), GNU make and Python 3.
+`make test` takes pytest from the interpreter when it has it, and otherwise installs it into a
+private virtual environment under `build/venv` (on Debian, `python3-venv` must be present for
+that; `.ci/run` installs `python3`, `python3-pytest`, `python3-venv` and `make`).
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `analog/` | one subcircuit a block, `dll_line` and `dll_top` as parents |
-| `benches/` | one ngspice deck a bench, and the loop's measurement script |
+| `rtl/` | the control logic: `dll_logic` (top), `dll_ctrl` (sequencer), `dll_regs` (registers) |
+| `model/` | the real-number model, one module a block, read from a parameter file |
+| `benches/` | one ngspice deck a bench; `model_bench.py` (benches `model` and `loop`), `loop_run.py` and `loop_figures.py` (the transistor loop), `logic/` (the logic bench) |
 | `benches/dev/` | the behavioural loop (development aid only) |
-| `signoff/` | `dll.limits.toml` (the specification's rows, a locked copy), `dll.toml` (cells and benches), `pending` |
-| `doc/` | block interfaces, design review, design failures, the logic's rules |
-| `tests/` | tests of the measurement scripts, with their cases in `tests/cases/` |
+| `signoff/` | `dll.limits.toml` and `dll_line.limits.toml` (the specification's rows, locked copies), `dll.toml` (cells, benches, own rows, faults), `pending` |
+| `doc/` | block interfaces, design review, design failures, the logic and the model |
+| `tests/` | tests of the measurement scripts with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
