@@ -900,3 +900,44 @@ Integration of the loop
   2, 1, 1, 0, 0, 0 the search locks in band 2 at 533 MHz and band 1 at 600 MHz, giving
   12.01 and 13.15 MHz. Codes 5, 2, 1, 1, 1, 0, 0, 0 give 9.92 and 11.36 MHz there, and
   typical and slow stay within the rows (6.65 to 10.15 MHz and 4.89 to 6.56 MHz).
+
+Repairs not yet in the design
+-----------------------------
+
+These repairs were built and run on their own, but the whole sign-off run with all of them
+together (``signoff run``, 8 cores, 31.7 minutes) ended FAIL, so none of them is in the
+design yet. Figures are schematic figures from ``signoff sim`` runs unless stated.
+
+* **Tracker steps kick vmid through the shared string (lock rows).** Fix on branch
+  ``work-kick``: the vlo and vhi followers take their inputs from a second rppd string of the
+  same segments, so their input pairs no longer carry the DAC's code-step kicks (up to 0.13 V
+  on vlo and vhi) into vmid. Bench ``loop`` with this bias alone: locked at every corner,
+  spread over the last 32 cycles 1.21 ps typical, 1.62 ps slow and 1.02 ps fast (19.8, 5.8
+  and 9.3 ps before), settled offset 6.95, -12.61 and 7.78 ps, 1,074 MOS devices, 767 s of
+  CPU at typical.
+* **Pump bias gates slew for 40 to 70 ns after a wake (wrong-way excursion).** Hand decks
+  from bench ``loop``, typical: in standby nbias and vbp sit at vdd and vcpf at ground, and
+  10 to 25 uA slews their gates, so the dummy still sits near ground when the PFD is released
+  and the switch nodes take 40 to 100 fC from vctl each cycle. Fix on branch
+  ``work-release``: cap_cmim kicks from the enable's own edge onto the three gates (0.94,
+  0.6 and 0.15 pF).
+* **Model agreement on a rate step.** Branch ``work-release``: the loop bench wakes at
+  600 MHz and steps the clock to 533 MHz once settled, so the compared response is at normal
+  gain from a settled state. Bench ``loop`` without the bias repair: model_error_pct 24.1 and
+  model_gain_error_pct 20.9 at typical, 16.7 and 16.3 at fast. At slow the response still
+  moved 141 ps across its last 32 cycles, so no figure was printed.
+* **Phase spacing, three attempts.** Hand decks of the line alone put the stage duty step at
+  sigma 8.1 ps from the fast-gate pair, 5.2 ps from the slow-gate pair, 2.9 ps from the loads
+  and 1.9 ps from the interpolator pairs, and the receiver corrector's first pair moves the
+  line input's high time by 2.4 ps/mV. (1) Fast-gate and slow-gate pairs both 16/0.2 um:
+  range_high 581 MHz at slow, not kept. (2) Fast-gate pair alone 16/0.2 um (branch
+  ``work-spacing``): bench ``spacing``, 10 samples, largest error 7.3 to 33.3 ps (40.0 before),
+  five samples over 15 ps, sample 8 still fails its operating point; range_high 679 MHz at
+  slow (836 before), which leaves too little for the extracted line. (3) Receiver corrector
+  pairs 16/2 and 8/1 um: rx_wake 27.2 ns and no settled duty at fast with a 53% clock,
+  reverted. A duty trim inside the line was tried in hand decks only and not kept.
+* **The repairs together fail at slow.** Whole run with the bias repair and the rate step
+  merged: the loop at slow still moved 134.2 ps across its last 32 cycles, so lock_corners,
+  static_phase_error and model_agreement gave no value there, bench ``interp`` at slow
+  stopped with "argument out of range for divide", and phase_spacing reached 62.2 ps in
+  sample 9. The cause of each is not yet found, so the design stays as it was.
