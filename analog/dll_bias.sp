@@ -55,15 +55,23 @@ XKMN vmid kick kmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68
 XKLN vloi kick kloi vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vloi to the copy
 
 * SWING REFERENCE AND WINDOW
-* One rppd string sets vref at vdd/3 below vdd (the CML swing), vmid at 0.32 vdd,
-* and the window ends. The vhii and vloi taps are placed where the pair, measured
-* through stage tail mirrors at typical, gives x = 0.9 and 0.1.
+* One rppd string sets vref at vdd/3 below vdd (the CML swing) and vmid at 0.32 vdd. The
+* window ends vhii and vloi come from a second string of the same segments, so the code-step
+* kicks that the ladder followers' input pairs take back onto their gates stay off vmid and
+* vref. The vhii and vloi taps are placed where the pair, measured through stage tail mirrors
+* at typical, gives x = 0.9 and 0.1.
 XSD dtop enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ standby switch at the top, so every tap and the amplifier inputs sit at 0 V when off
 XD1 dtop vref vss rppd w=1u l=48u b=0 $ one third of the string less the amplifier offset, sets the swing to vdd/3
-XD2 vref vhii vss rppd w=1u l=31.4u b=0 $ puts vhii at 0.4575 vdd
-XD3 vhii vmid vss rppd w=1u l=20.6u b=0 $ puts vmid at 0.32 vdd, low in the supply for pair headroom
-XD4 vmid vloi vss rppd w=1u l=20.7u b=0 $ puts vloi at 0.182 vdd, 0.2 V at 1.14 V
-XD5 vloi vss vss rppd w=1u l=27.3u b=0 $ bottom of the string, about 38 kohm in all, low enough that the pair kicks on vmid die out within a few ns
+XD2 vref dhi vss rppd w=1u l=31.4u b=0 $ as XW2, keeps the vmid ratio of the window string
+XD3 dhi vmid vss rppd w=1u l=20.6u b=0 $ puts vmid at 0.32 vdd, low in the supply for pair headroom
+XD4 vmid dlo vss rppd w=1u l=20.7u b=0 $ as XW4
+XD5 dlo vss vss rppd w=1u l=27.3u b=0 $ bottom of the string, about 38 kohm in all, low enough that the pair kicks on vmid die out within a few ns
+XSW wtop enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ standby switch of the window string, as XSD
+XW1 wtop wref vss rppd w=1u l=48u b=0 $ as XD1, the same segments so both strings track in ratio
+XW2 wref vhii vss rppd w=1u l=31.4u b=0 $ puts vhii at 0.4575 vdd
+XW3 vhii wmid vss rppd w=1u l=20.6u b=0 $ as XD3
+XW4 wmid vloi vss rppd w=1u l=20.7u b=0 $ puts vloi at 0.182 vdd, 0.2 V at 1.14 V
+XW5 vloi vss vss rppd w=1u l=27.3u b=0 $ as XD5, bottom of the window string
 
 * SWING AMPLIFIER
 * A one-stage amplifier drives vtail directly, so the tail gates of the whole IP

@@ -4,14 +4,22 @@
 XCL vctl vss cap_cmim w=36.5u l=36.5u $ 2 pF, sets the per-cycle gain with the pump current
 
 * ENABLE AND BOOST INVERTERS
-XIEP en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static logic, small
-XIEN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static logic, small
+XIEP en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the 1.5 pF of wake kick capacitors in about 5 ns
+XIEN en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the 1.5 pF of wake kick capacitors in about 5 ns
 XIBP boost_b boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static logic, small
 XIBN boost_b boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static logic, small
 
 * REFERENCE FILTER
 XRF vcp vcpf vss rppd w=0.5u l=20u b=0 $ about 10 kohm, keeps code steps off the shared vcp net
 XCF vcpf vss cap_cmim w=20u l=20u $ 0.6 pF
+
+* WAKE KICK
+* In standby nbias and vbp sit at vdd and vcpf at ground, and their own 10 uA would take 40 to
+* 70 ns to slew the gates. The enable's edge moves each most of the way to its working level,
+* so the dummy follower and the output devices are biased when the PFD is released.
+XKN nbias en_b cap_cmim w=25u l=25u $ 0.94 pF against about 1.8 pF of tail and diode gates
+XKP vbp en_b cap_cmim w=20u l=20u $ 0.6 pF against the source gates and XCB
+XKF vcpf en cap_cmim w=10u l=10u $ 0.15 pF, a quarter of a volt onto XCF
 
 * CODE REFERENCE
 * The code sets the current into the source diode, so the output devices never switch.

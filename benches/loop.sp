@@ -1,12 +1,9 @@
-Closed DLL loop on transistors at 533 MHz, woken by the control logic from a preloaded code
+Closed DLL loop on transistors, woken at 600 MHz by the control logic from a preloaded code, then stepped to 533 MHz
 .include $header
 .include $netlist
 .include $kit_cells
 .include $root/analog/dll_line.sp
 .include $root/analog/dll_top.sp
-
-.param fref=533.333e6 period={1/fref} edge=60p
-.param duty=$duty
 
 * SUPPLIES
 * The IP's supply runs through Vsupply so that its current is measured apart from the bench's drivers.
@@ -15,12 +12,12 @@ Vsupply vdd_bench vdd 0
 Vss vss 0 0
 
 * CLOCK
-* Differential command clock, 0.4 V single-ended swing about 0.6 V, through 50 ohm, high
-* for duty times the period. Each waveform starts at its mean, so the receiver's coupling
-* capacitors start charged as they would be under a running clock.
-.param h={edge/2} high={duty*period}
-Vck_p ck_p_src 0 pwl(0 0.6 {h} 0.8 {high-h} 0.8 {high+h} 0.4 {period-h} 0.4 {period} 0.6) r=0
-Vck_n ck_n_src 0 pwl(0 0.6 {h} 0.4 {high-h} 0.4 {high+h} 0.8 {period-h} 0.8 {period} 0.6) r=0
+* Differential command clock, 0.4 V single-ended swing about 0.6 V, through 50 ohm with 60 ps
+* edges, at 600 MHz through the wake and then at 533 MHz, the step that the model is compared
+* on. Each waveform starts at its mean, so the receiver's coupling capacitors start charged as
+* they would be under a running clock. The PWL is written by loop_run.py from the duty cycle.
+Vck_p ck_p_src 0 $clock_p
+Vck_n ck_n_src 0 $clock_n
 Rck_p ck_p_src ck_p 50
 Rck_n ck_n_src ck_n 50
 Cck_p ck_p 0 100f

@@ -2,6 +2,7 @@
 """Lock, phase error, power and step response of the transistor loop run, and its comparison with the model."""
 
 import argparse
+import bisect
 import json
 import math
 import os
@@ -73,14 +74,16 @@ def value_at(time, signal, when):
     return signal[low]
 
 
-def phase_errors(line_edges, ph4_edges, period):
-    """Error of each ph4 edge against its own line input edge plus half a period, within half a period."""
+def phase_errors(line_edges, ph4_edges):
+    """(line edge, error, period) of each ph4 edge, against its own line input edge plus half of
+    that cycle's period, so that a rate step is measured against the new period from its first cycle."""
     errors = []
     for edge in ph4_edges:
-        earlier = [start for start in line_edges if 0 < edge - start <= period]
-        if len(earlier) != 1:
+        k = bisect.bisect_left(line_edges, edge) - 1
+        if k < 0 or k + 1 >= len(line_edges):
             continue
-        errors.append((earlier[0], edge - earlier[0] - period / 2))
+        start, period = line_edges[k], line_edges[k + 1] - line_edges[k]
+        errors.append((start, edge - start - period / 2, period))
     return errors
 
 
@@ -93,28 +96,38 @@ def release_time(table):
     return edges[0]
 
 
-def step_response(errors, release, period):
-    """Error in ps of each reference cycle from the release on, with no cycle missing."""
-    after = [(start, error) for start, error in errors if start > release]
-    for (first, _), (second, _) in zip(after, after[1:]):
+def step_response(errors, start):
+    """Error in ps of each reference cycle that begins after start, with no cycle missing."""
+    after = [(begin, error, period) for begin, error, period in errors if begin > start]
+    for (first, _, period), (second, _, _) in zip(after, after[1:]):
         if abs(second - first - period) > period / 4:
             raise MeasureError(f"a ph4 edge is missing between {first * 1e9:.3f} ns and {second * 1e9:.3f} ns")
-    return [error * 1e12 for _, error in after]
+    return [error * 1e12 for _, error, _ in after]
 
 
-def measure(table):
+def measure(table, step=None):
+    """Figures of the run. The response starts at the pump's release, or with the first cycle
+    after a rate step at time step (s)."""
     time = table["time"]
     line_edges = rising_crossings(time, table["line_in"], 0.0)
     ph4_edges = rising_crossings(time, table["ph4"], 0.0)
     if len(line_edges) < WINDOW_CYCLES + 8:
         raise MeasureError(f"only {len(line_edges)} line input edges")
-    spacing = sorted(b - a for a, b in zip(line_edges, line_edges[1:]))
+    spacing = sorted(b - a for a, b in zip(line_edges[-WINDOW_CYCLES - 1:], line_edges[-WINDOW_CYCLES:]))
     period = spacing[len(spacing) // 2]
 
     release = release_time(table)
-    response = step_response(phase_errors(line_edges, ph4_edges, period), release, period)
+    errors = phase_errors(line_edges, ph4_edges)
+    if step is None:
+        start, before = release, 0
+    else:
+        if step <= release:
+            raise MeasureError(f"the rate step at {step * 1e9:.3f} ns comes before the release at {release * 1e9:.3f} ns")
+        start = step
+        before = sum(1 for begin, _, _ in errors if release < begin <= step)
+    response = step_response(errors, start)
     if len(response) < WINDOW_CYCLES + 8:
-        raise MeasureError(f"only {len(response)} cycles after the release at {release * 1e9:.3f} ns")
+        raise MeasureError(f"only {len(response)} cycles after {start * 1e9:.3f} ns")
     window = response[-WINDOW_CYCLES:]
     mean = sum(window) / len(window)
     spread = max(abs(error - mean) for error in window)
@@ -149,6 +162,7 @@ def measure(table):
         "guard_ok": 1 if pattern_ok else 0,
         "period_ps": period * 1e12,
         "release_ns": release * 1e9,
+        "cycles_before_step": before,
         "analog_power_mw": power * 1e3,
         "response": response,
     }
@@ -344,10 +358,12 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--data", default="loop.txt")
     parser.add_argument("--log", default="run.log")
+    parser.add_argument("--step-ns", type=float, help="time of a rate step; the response starts after it")
     parser.add_argument("--model", help="the model's response, a JSON list in ps, in the same folder")
     options = parser.parse_args(argv)
     try:
-        figures = measure(read_table(os.path.join(options.dir, options.data)))
+        step = None if options.step_ns is None else options.step_ns * 1e-9
+        figures = measure(read_table(os.path.join(options.dir, options.data)), step)
         response = figures.pop("response")
         figures["analysis_time_s"] = cpu_seconds(os.path.join(options.dir, options.log))
         if options.model:

@@ -15,13 +15,14 @@ import loop_figures
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-FREF_MHZ = 533.333
-STEP_PS = 25             # 75 steps a cycle at 533 MHz
+FREF_MHZ = 533.333      # the rate of the compared response, the settled window and the power
+WAKE_MHZ = 600.0        # the rate of the wake, before the rate step
+STEP_PS = 25             # 67 steps a cycle at 600 MHz, 75 at 533 MHz
+EDGE_PS = 60             # clock transition over its whole 0.4 V swing
 START_BAND = 2
-START_CODE = 28          # leaves ph4 about 150 ps early in band 2 at typical
-PRELOAD_NS = 8           # bench clock writes, up to the release of standby
-WAKE_NS = 50             # standby released to pump enabled (42 ns), with margin
-CYCLES = 80              # from the pump's release: settling, then the settled window
+START_CODE = 28          # leaves ph4 about 150 ps early in band 2 at typical and 533 MHz
+RATE_STEP_CYCLES = 78    # 600 MHz cycles up to the rate step, 48 of them after the pump's release
+CYCLES = 80              # after the rate step: settling, then the settled window
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
@@ -88,11 +89,41 @@ def compile_logic(workdir, band, code):
     return target
 
 
+def clock_edges(duty, wake_mhz, step_mhz, step_cycles, cycles):
+    """Start, high time and period (s) of every clock cycle: step_cycles at wake_mhz, then cycles at step_mhz."""
+    edges, start = [], 0.0
+    for count, rate in ((step_cycles, wake_mhz), (cycles, step_mhz)):
+        period = 1e-6 / rate
+        for _ in range(count):
+            edges.append((start, duty * period, period))
+            start += period
+    return edges
+
+
+def pwl_text(edges, edge_s, low, high):
+    """ngspice PWL of a clock that starts each cycle at its mean and rises from low to high."""
+    middle, half = (low + high) / 2, edge_s / 2
+    points = []
+    for start, on, period in edges:
+        points += [(start, middle), (start + half, high), (start + on - half, high),
+                   (start + on + half, low), (start + period - half, low)]
+    last_start, _, last_period = edges[-1]
+    points.append((last_start + last_period, middle))
+    for (first, _), (second, _) in zip(points, points[1:]):
+        if second <= first:
+            raise LoopError("the clock's edges overlap: the edge is too slow for the duty cycle")
+    lines = ["pwl("]
+    for k in range(0, len(points), 4):
+        lines.append("+ " + " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points[k:k + 4]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
 def write_deck(workdir, logic, duty, step_ps=STEP_PS):
     header = _environment_file("SIGNOFF_HEADER")
     netlist = _environment_file("SIGNOFF_NETLIST")
-    period_ns = 1e3 / FREF_MHZ
-    stop_ns = PRELOAD_NS + WAKE_NS + (CYCLES + 2) * period_ns
+    edges = clock_edges(duty, WAKE_MHZ, FREF_MHZ, RATE_STEP_CYCLES, CYCLES + 2)
+    stop_ns = (edges[-1][0] + edges[-1][2]) * 1e9
     with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
         template = handle.read()
     netlist_text = read_with_includes(netlist)
@@ -100,7 +131,8 @@ def write_deck(workdir, logic, duty, step_ps=STEP_PS):
     kit_cells(template, netlist_text, cells)
     deck = string.Template(template).substitute(
         header=header, netlist=netlist, kit_cells=cells, root=ROOT, logic=logic,
-        duty=f"{duty:g}", step=f"{step_ps}p", stop=f"{stop_ns:.3f}n")
+        step=f"{step_ps}p", stop=f"{stop_ns:.3f}n",
+        clock_p=pwl_text(edges, EDGE_PS * 1e-12, 0.4, 0.8), clock_n=pwl_text(edges, EDGE_PS * 1e-12, 0.8, 0.4))
     path = os.path.join(workdir, "loop.sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -152,10 +184,16 @@ def released_state(text):
     return band, icp, code
 
 
-def model_response(workdir, params_path, band, code, cycles):
+def rate_step_s():
+    """Time of the rate step at the clock source."""
+    return RATE_STEP_CYCLES * 1e-6 / WAKE_MHZ
+
+
+def model_response(workdir, params_path, band, code, cycles, before):
     try:
         import model_bench
-        response = model_bench.model_step_response(workdir, params_path, FREF_MHZ, band, code, cycles)
+        response = model_bench.model_step_response(workdir, params_path, WAKE_MHZ, band, code, cycles,
+                                                   step_mhz=FREF_MHZ, cycles_before_step=before)
     except (ImportError, AttributeError) as error:
         raise LoopError(f"the model's step response is not available: {error}") from None
     if not isinstance(response, (list, tuple)):
@@ -176,9 +214,9 @@ def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
 
         text, cpu = simulate(workdir, deck)
         band, icp, code = released_state(text)
-        figures = loop_figures.measure(loop_figures.read_table(os.path.join(workdir, "loop.txt")))
+        figures = loop_figures.measure(loop_figures.read_table(os.path.join(workdir, "loop.txt")), rate_step_s())
         response = figures.pop("response")
-        model = model_response(workdir, params_path, band, code, len(response))
+        model = model_response(workdir, params_path, band, code, len(response), figures["cycles_before_step"])
         comparison = loop_figures.compare(response, model)
     except (LoopError, loop_figures.MeasureError, OSError) as error:
         raise SystemExit(f"loop: {error}") from None
@@ -195,6 +233,8 @@ def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
         "gain_per_cycle": comparison["gain_per_cycle"],
         "model_gain_per_cycle": comparison["model_gain_per_cycle"],
         "compared_cycles": comparison["compared_cycles"],
+        "cycles_before_step": figures["cycles_before_step"],
+        "release_ns": figures["release_ns"],
         "start_band": band,
         "start_icp": icp,
         "start_dac_code": code,

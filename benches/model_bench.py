@@ -643,14 +643,20 @@ def read_trace(path):
     return {"samples": samples, "held": held}
 
 
-def model_step_response(workdir, params_path, fref_mhz, band, dac_code, cycles):
+def model_step_response(workdir, params_path, fref_mhz, band, dac_code, cycles,
+                        step_mhz=None, cycles_before_step=0):
     """Phase error of each reference cycle from the PFD's release, with band and DAC code
-    preloaded through the register port and boost disabled."""
+    preloaded through the register port and boost disabled. With step_mhz, the clock moves to
+    that rate cycles_before_step cycles after the release, and the response starts there."""
     binary = compile_bench(workdir)
     tag = f"step_{fref_mhz:.0f}_{band}_{dac_code}"
-    report, trace = run_bench(workdir, binary, params_path, tag,
-                              ["+mode=step", f"+fref={fref_mhz}", f"+band={band}",
-                               f"+code={dac_code}", f"+cycles={cycles}"])
+    arguments = ["+mode=step", f"+fref={fref_mhz}", f"+band={band}", f"+code={dac_code}", f"+cycles={cycles}"]
+    if step_mhz is not None:
+        if cycles_before_step < 1:
+            raise FitError("a rate step needs at least one cycle after the release")
+        tag += f"_to_{step_mhz:.0f}"
+        arguments += [f"+step_mhz={step_mhz}", f"+lead_cycles={cycles_before_step}"]
+    report, trace = run_bench(workdir, binary, params_path, tag, arguments)
     if report["failed"]:
         raise FitError(f"step run failed: {', '.join(report['failed'])}")
     samples = trace["samples"].get("step", [])

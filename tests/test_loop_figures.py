@@ -142,10 +142,61 @@ def test_release_too_late(tmp_path, capsys):
 def test_missing_ph4_edge():
     period = 1875e-12
     line = [k * period for k in range(60)]
-    errors = [(start, -5e-12) for start in line if abs(start - 20 * period) > 1e-15]
+    errors = [(start, -5e-12, period) for start in line if abs(start - 20 * period) > 1e-15]
     with pytest.raises(loop_figures.MeasureError):
-        loop_figures.step_response(errors, 0.5e-9, period)
-    assert len(loop_figures.step_response(errors[:15], 0.5e-9, period)) == 14
+        loop_figures.step_response(errors, 0.5e-9)
+    assert len(loop_figures.step_response(errors[:15], 0.5e-9)) == 14
+
+
+def rate_step_table(first, second, before, after, offset=0.0, tau=8.0, release=1e-9):
+    """Line input at period first for before cycles, then at second; the line's delay holds at
+    the step and then moves to second/2 + offset with a time constant of tau cycles. The step
+    falls on a line edge, so the caller places it a little earlier, as the receiver's delay does."""
+    step = before * first
+    stop = step + after * second
+    vdd = 1.2
+
+    def phase(t):
+        return t / first if t < step else before + (t - step) / second
+
+    def delay(t):
+        if t < step:
+            return first / 2
+        target = second / 2 + offset
+        return target + (first / 2 - target) * math.exp(-(t - step) / (tau * second))
+
+    table = {name: [] for name in loop_figures.COLUMNS}
+    for k in range(int(stop / STEP) + 1):
+        t = k * STEP
+        values = {"time": t, "line_in": 0.4 * math.sin(2 * math.pi * phase(t)),
+                  "ph4": 0.4 * math.sin(2 * math.pi * phase(t - delay(t))),
+                  "ref": vdd / 2 + vdd / 2 * math.sin(2 * math.pi * phase(t)),
+                  "guard0": 0.0, "guard1": 0.0, "guard2": 0.0, "supply": vdd, "isupply": 4e-3,
+                  "cp_en": vdd if t >= release else 0.0}
+        for name in loop_figures.COLUMNS:
+            table[name].append(values[name])
+    return table, step
+
+
+@pytest.mark.parametrize("first, second", [(1666.667e-12, 1875e-12), (1875e-12, 1666.667e-12)],
+                         ids=["slower", "faster"])
+def test_rate_step(first, second):
+    """Each cycle is measured against half of its own period, from the first cycle after the step."""
+    table, step = rate_step_table(first, second, 40, 80, offset=3e-12)
+    figures = loop_figures.measure(table, step - first / 4)
+    response = figures["response"]
+    held = math.exp(-(first / 2) / (8 * second))
+    assert response[0] == pytest.approx((first - second) / 2 * 1e12 * held, abs=3)
+    assert response[-1] == pytest.approx(3, abs=0.5)
+    assert figures["cycles_before_step"] == 39
+    assert figures["period_ps"] == pytest.approx(second * 1e12, abs=0.5)
+    assert figures["locked"] == 1
+
+
+def test_rate_step_before_release():
+    table, step = rate_step_table(1666.667e-12, 1875e-12, 40, 80, release=80e-9)
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.measure(table, step)
 
 
 # STEP RESPONSE AGAINST THE MODEL

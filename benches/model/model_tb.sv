@@ -50,8 +50,8 @@ module model_tb;
   integer failures = 0;
   integer checks = 0;
   string  mode, trace_path, segment;
-  real    period_ps, segment_start, shift_ps, held_ps, null_ps;
-  integer cycles, preload_band, preload_code;
+  real    period_ps, segment_start, shift_ps, held_ps, null_ps, step_mhz;
+  integer cycles, preload_band, preload_code, lead_cycles;
 
   // CHECKS
   task automatic check(input string name, input bit ok, input string detail);
@@ -198,6 +198,7 @@ module model_tb;
 
   // PHASE STEP
   // Band and code are preloaded in standby with boost disabled, then standby is released.
+  // With a rate step, the clock moves to step_mhz lead_cycles cycles after the release.
   task automatic phase_step();
     reset_dut();
     wait_ref(64);
@@ -208,6 +209,11 @@ module model_tb;
     wait_ref(SLEEP_CYCLES);
     standby = 1'b0;
     @(posedge dut.pfd.released);
+    if (lead_cycles > 0) begin
+      wait_ref(lead_cycles);
+      fref_mhz = step_mhz;
+      period_ps = 1e6 / step_mhz;
+    end
     begin_segment("step");
     wait_ref(cycles);
     check("step_band", band == preload_band, $sformatf("band %0d", band));
@@ -249,6 +255,8 @@ module model_tb;
       if (!$value$plusargs("band=%d", preload_band)) $fatal(1, "model_tb: no +band");
       if (!$value$plusargs("code=%d", preload_code)) $fatal(1, "model_tb: no +code");
       if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "model_tb: no +cycles");
+      if (!$value$plusargs("lead_cycles=%d", lead_cycles)) lead_cycles = 0;
+      if (lead_cycles > 0 && !$value$plusargs("step_mhz=%f", step_mhz)) $fatal(1, "model_tb: +lead_cycles without +step_mhz");
       phase_step();
     end else begin
       $fatal(1, "model_tb: unknown mode %s", mode);
