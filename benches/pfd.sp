@@ -1,4 +1,4 @@
-PFD reset width, gain sign and release pairing
+PFD reset width, gain sign, release pairing and tracking at 600 MHz
 
 .param per=1.876n
 .param err=0
@@ -39,10 +39,22 @@ Cen en 0 5f
 Xdut line_p line_n ph4_p ph4_n en vtail up dn vdd 0 dll_pfd
 
 * PUMP SWITCH LOADS
-Cup up 0 5f
-Cdn dn 0 5f
-Xlup upl up vdd 0 sg13g2_inv_1
-Xldn dnl dn vdd 0 sg13g2_inv_1
+* The first inverter and the always-on pass gate of each of the pump's switch drivers, and
+* the wire to the pump.
+XUAP ua up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XUAN ua up 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XUGN up vdd ug 0 sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u
+XUGP up 0 ug vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.24u ps=3.24u
+XUCP uc ug vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XUCN uc ug 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XDAP da dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XDAN da dn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDGN dn vdd dg 0 sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u
+XDGP dn 0 dg vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.24u ps=3.24u
+XDCP dc dg vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XDCN dc dg 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Cup up 0 10f
+Cdn dn 0 10f
 
 .control
 set num_threads=1
@@ -148,6 +160,28 @@ foreach p 2.5n 1.876n 1.667n
   end
 end
 
+* TRACKING AT 600 MHZ: NET PULSE WIDTH OVER FOUR CYCLES FOR PH4 350 PS LATE AND EARLY
+* Every cycle after the release must pair ph4 with its own ref_n edge, so the net width is
+* close to the error with the error's sign; a missed edge gives a period's width of the
+* wrong sign.
+set track = 1
+alterparam per=1.6667n
+alterparam ten=1.1n
+foreach e 350p -350p
+  alterparam err=$e
+  reset
+  tran 2p 14n
+  meas tran upw INTEG v(up) from=6.3n to=12.967n
+  meas tran dnw INTEG v(dn) from=6.3n to=12.967n
+  let net = (upw - dnw)/v(vdd)[0]/4*1e12
+  echo pfd net up minus dn width at 600 MHz, error $e (ps): $&net
+  let lag = $e
+  let expect = -lag*1e12
+  if net/expect < 0.5 | net/expect > 2
+    set track = 0
+  end
+end
+
 let gain = 0
 if $up_wins = 1 & $dn_wins = 1
   let gain = 1
@@ -158,6 +192,7 @@ if $complete = 1 & overlap > 0
   echo gain_check = $&gain
   echo pair_early = $early
   echo pair_late = $late
+  echo track_600 = $track
 else
   echo pfd bench: measurement missing
 end

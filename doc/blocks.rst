@@ -89,9 +89,12 @@ repeated unit devices (fingers or repeated instances, never m= on a subcircuit).
      - the vctl window ends (x = 0.1 and 0.9), for the DAC ladder
 
 The steering pair's vctl window lies low in the supply, so that the PMOS pair keeps
-headroom at the slow process and low supply when cold. vmid, vlo and vhi are taps of one
-rppd string (0.32, 0.182 and 0.4575 of vdd), which gives 0.221 to 0.552 V at typical. The
-pump and the DAC follower work with vctl from 0.2 to 0.75 V at 1.14 V.
+headroom at the slow process and low supply when cold. vmid is a tap of one rppd string
+(0.32 of vdd), and the window ends are taps of a second string of the same segments
+(0.182 and 0.4575 of vdd), which gives 0.221 to 0.552 V at typical. The ladder followers'
+input pairs kick their gates at every DAC code step, and on a shared string those kicks
+reached vmid and moved the line. The pump and the DAC follower work with vctl from 0.2 to
+0.75 V at 1.14 V.
 
 Loop sense
 ----------
@@ -99,6 +102,15 @@ Loop sense
 A higher vctl gives a larger x and a longer line. dll_pfd sets up when ph4 rises before
 the falling edge of the line input (the line is short), and dll_cp raises vctl while up is
 high. The PFD's internal reference ref_n rises with that falling edge.
+
+The detector is two precharged edge cells and one reset gate in transistors, not kit
+flip-flops. The kit flip-flops took about 0.4 ns from clock to Q and 0.5 ns from reset to Q
+at the slow corner, so at 600 MHz a reference edge fell inside the reset of the cycle before
+whenever ph4 was more than about 100 ps late, and the loop then pumped the wrong way. The
+cells overlap for 0.19 to 0.37 ns at zero error (bench ``pfd``, fast to slow). A slow
+inverter pair stretches that overlap, because without it the later pulse was a runt and the
+net pulse width grew 1.3 times as fast as the error. Bench ``pfd`` checks every cycle's
+pairing at 600 MHz for ph4 350 ps late and early.
 
 Enables
 -------
