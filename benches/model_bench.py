@@ -16,13 +16,14 @@ RTL_DIR = ROOT / "rtl"
 
 RATES_MHZ = (400.0, 533.0, 600.0)
 DECKS = ("bias", "pump_low", "pump_high", "pump_range", "line_low", "line_high",
-         "pfdcp_late", "pfdcp_early", "wake", "follower")
+         "line_rate_low", "line_rate_high", "pfdcp_late", "pfdcp_early", "wake", "follower")
 TEMPLATES = {"pump_low": "pump", "pump_high": "pump", "pump_range": "pump_range",
-             "line_low": "line", "line_high": "line", "pfdcp_late": "pfdcp",
-             "pfdcp_early": "pfdcp"}
-PREFIXES = {"pump_range": "pump"}
+             "line_low": "line", "line_high": "line", "line_rate_low": "line_rate",
+             "line_rate_high": "line_rate", "pfdcp_late": "pfdcp", "pfdcp_early": "pfdcp"}
+PREFIXES = {"pump_range": "pump", "line_rate_low": "line", "line_rate_high": "line"}
 PFD_ERROR_PS = {"pfdcp_late": 100, "pfdcp_early": -100}
-LINE_BANDS = {"line_low": (0, 4), "line_high": (4, 8)}
+LINE_BANDS = {"line_low": (0, 4), "line_high": (4, 8), "line_rate_low": (0, 4), "line_rate_high": (4, 8)}
+LINE_RATE_HALF_PS = (1250.0, 937.5, 833.35)   # half periods of the rate deck's 400, 533 and 600 MHz clocks
 # (code, boost) of each operating point
 PUMP_CODES = {"pump_low": ((0, 0), (1, 0), (2, 0), (3, 0), (3, 1)),
               "pump_high": ((4, 0), (5, 0), (6, 0), (7, 0), (7, 1))}
@@ -309,6 +310,38 @@ def fit_line(figures):
     return bands
 
 
+def fit_line_rate(figures, bands):
+    """Per band, the settled delay's change from its 400 MHz value at 533 and 600 MHz, at the
+    low window end and the middle. The deck reads the next ph4 edge, so each delay is first
+    put back into the period where the band's delay curve places it."""
+    fitted = []
+    for b, band in enumerate(bands):
+        points = []
+        for j in range(2):
+            delays, xs = [], []
+            for r, half in enumerate(LINE_RATE_HALF_PS):
+                k = 6 * b + 3 * j + r
+                x = need(figures, f"rate_x_{k}", "line")
+                if not 0 <= x <= 1:
+                    raise FitError(f"line: x of {x} at rate point {k}")
+                period = 2 * half
+                expected = 4 * (band["d13"] + x * (band["d2"] + x * band["d2c"]))
+                edges = []
+                for edge in ("rise", "fall"):
+                    delay = need(figures, f"rate_{edge}_ps_{k}", "line")
+                    if not 0 < delay <= period:
+                        raise FitError(f"line: {edge} delay of {delay} ps at rate point {k}")
+                    edges.append(delay + period * max(0, round((expected - delay) / period)))
+                delays.append(sum(edges) / 2)
+                xs.append(x)
+            points.append((sum(xs) / len(xs), [delays[1] - delays[0], delays[2] - delays[0]]))
+        (x0, shift0), (x1, shift1) = points
+        if x1 - x0 < 0.05:
+            raise FitError(f"line: rate points of band {b} too close in x")
+        fitted.append({"x0": x0, "x1": x1, "shift0": shift0, "shift1": shift1})
+    return fitted
+
+
 def crossings(times, values, level, rising=True):
     found = []
     for k in range(1, len(times)):
@@ -428,6 +461,9 @@ def fit_from_figures(figures):
     pump = fit_pump(figures, figures["pump_range"])
     pfd = fit_pfdcp(figures["pfdcp_late"], figures["pfdcp_early"], pump)
     line = fit_line({**figures["line_low"], **figures["line_high"]})
+    rate = fit_line_rate({**figures["line_rate_low"], **figures["line_rate_high"]}, line)
+    for band, term in zip(line, rate):
+        band["rate"] = term
     wake = fit_wake(figures["wake"]["waveform"], figures["follower"]["waveform"],
                     dac["lsb_mv"] * 1e-3,
                     need(figures["wake"], "period_ns", "wake") * 1e-9,
@@ -456,6 +492,13 @@ def parameter_text(fit):
         add(f"line_d13_ps_{b}", band["d13"])
         add(f"line_d2_ps_{b}", band["d2"])
         add(f"line_d2c_ps_{b}", band["d2c"])
+        rate = band["rate"]
+        add(f"line_rate_x0_{b}", rate["x0"])
+        add(f"line_rate_x1_{b}", rate["x1"])
+        add(f"line_rate_s0_533_ps_{b}", rate["shift0"][0])
+        add(f"line_rate_s0_600_ps_{b}", rate["shift0"][1])
+        add(f"line_rate_s1_533_ps_{b}", rate["shift1"][0])
+        add(f"line_rate_s1_600_ps_{b}", rate["shift1"][1])
     pfd = fit["pfd"]
     add("pfd_offset_ps", pfd["offset_ps"])
     add("pfd_reset_ps", pfd["reset_ps"])

@@ -51,7 +51,7 @@ module dll_model (
 
   // BIAS AND LINE
   dll_model_bias bias (.en(bias_en), .vctl_v(vctl_v), .x(x), .ready(bias_ready));
-  dll_model_line line (.band(band), .x(x), .delay_scale(delay_scale), .delay_ps(delay_ps));
+  dll_model_line line (.band(band), .x(x), .period_ps(period_ps), .delay_scale(delay_scale), .delay_ps(delay_ps));
 
   // PHASE DETECTOR, GUARD AND PUMP
   dll_model_pfd pfd (

@@ -1,25 +1,57 @@
-// Delay line: four stages of d1 + d3 + x d2, with d2 growing slowly with x.
+// Delay line: four stages of d1 + d3 + x d2, with d2 growing slowly with x, and the settled
+// delay's change with the clock's half period.
 `timescale 1ps/1fs
 module dll_model_line (
   input  logic [2:0] band,
   input  real        x,
+  input  real        period_ps,
   input  real        delay_scale,
   output real        delay_ps                  // line input to ph4
 );
   import dll_model_pkg::*;
 
+  localparam real HALF_400_PS = 1250.0;
+  localparam real HALF_533_PS = 937.5;
+  localparam real HALF_600_PS = 833.35;
+
   real d13_ps [0:7];
   real d2_ps  [0:7];                           // slope at x = 0
   real d2c_ps [0:7];                           // curvature, the x squared term
+  real rate_x0 [0:7];                          // x of the low rate point
+  real rate_x1 [0:7];                          // x of the middle rate point
+  real s0_533_ps [0:7], s0_600_ps [0:7];       // change from 400 MHz at the low point
+  real s1_533_ps [0:7], s1_600_ps [0:7];       // change from 400 MHz at the middle point
 
   initial begin
     for (int b = 0; b < 8; b++) begin
       d13_ps[b] = param_at("line_d13_ps", b);
       d2_ps[b]  = param_at("line_d2_ps", b);
       d2c_ps[b] = param_at("line_d2c_ps", b);
+      rate_x0[b] = param_at("line_rate_x0", b);
+      rate_x1[b] = param_at("line_rate_x1", b);
+      s0_533_ps[b] = param_at("line_rate_s0_533_ps", b);
+      s0_600_ps[b] = param_at("line_rate_s0_600_ps", b);
+      s1_533_ps[b] = param_at("line_rate_s1_533_ps", b);
+      s1_600_ps[b] = param_at("line_rate_s1_600_ps", b);
     end
   end
 
-  always @(band or x or delay_scale)
-    delay_ps = delay_scale * 4.0 * (d13_ps[band] + x * (d2_ps[band] + x * d2c_ps[band]));
+  // Change from 400 MHz at one rate point, linear in the half period between the measured
+  // rates and held outside them
+  function automatic real rate_shift(input real half_ps, input real at_533, input real at_600);
+    if (half_ps >= HALF_400_PS) return 0.0;
+    if (half_ps >= HALF_533_PS) return at_533 * (HALF_400_PS - half_ps) / (HALF_400_PS - HALF_533_PS);
+    if (half_ps >= HALF_600_PS)
+      return at_533 + (at_600 - at_533) * (HALF_533_PS - half_ps) / (HALF_533_PS - HALF_600_PS);
+    return at_600;
+  endfunction
+
+  real low_ps, mid_ps, shift_ps;
+
+  always @(band or x or period_ps or delay_scale) begin
+    low_ps = rate_shift(period_ps / 2.0, s0_533_ps[band], s0_600_ps[band]);
+    mid_ps = rate_shift(period_ps / 2.0, s1_533_ps[band], s1_600_ps[band]);
+    shift_ps = low_ps + (mid_ps - low_ps) * (x - rate_x0[band]) / (rate_x1[band] - rate_x0[band]);
+    delay_ps = delay_scale * (4.0 * (d13_ps[band] + x * (d2_ps[band] + x * d2c_ps[band])) + shift_ps);
+  end
 endmodule

@@ -310,3 +310,55 @@ def test_wrong_pump_sense_fails():
     late["step_mv"] = 3.2
     with pytest.raises(mb.FitError):
         mb.fit_pfdcp(late, pfdcp("pfdcp_early.log"), {"iup_ua": [100] * 8})
+
+
+# LINE AGAINST RATE
+
+def rate_figures(bands, shifts, x_points=(0.13, 0.5)):
+    """Deck figures for settled delays that move from their 400 MHz value by shifts[j][r],
+    read as the deck reads them, to the next ph4 edge within a period."""
+    figures = {"done": 1}
+    for b, band in enumerate(bands):
+        for j, x in enumerate(x_points):
+            for r, half in enumerate(mb.LINE_RATE_HALF_PS):
+                k = 6 * b + 3 * j + r
+                delay = 4 * (band["d13"] + x * (band["d2"] + x * band["d2c"])) + (0, *shifts[j])[r]
+                figures[f"rate_rise_ps_{k}"] = (delay + 1.0) % (2 * half)
+                figures[f"rate_fall_ps_{k}"] = (delay - 1.0) % (2 * half)
+                figures[f"rate_x_{k}"] = x
+    return figures
+
+
+BANDS = [{"d13": 100.0, "d2": 200.0 + 100 * b, "d2c": 50.0} for b in range(8)]
+
+
+def test_line_rate_known_shifts():
+    fitted = mb.fit_line_rate(rate_figures(BANDS, [(-10, -16), (-53, -84)]), BANDS)
+    assert fitted[3]["x0"] == pytest.approx(0.13)
+    assert fitted[3]["x1"] == pytest.approx(0.5)
+    assert fitted[3]["shift0"] == pytest.approx([-10, -16])
+    assert fitted[3]["shift1"] == pytest.approx([-53, -84])
+
+
+def test_line_rate_delay_beyond_a_period():
+    """Band 7 at the middle point is 2.17 ns at 600 MHz, read one period short by the deck."""
+    figures = rate_figures(BANDS, [(-10, -16), (-53, -84)])
+    assert figures["rate_rise_ps_47"] < 600
+    fitted = mb.fit_line_rate(figures, BANDS)
+    assert fitted[7]["shift1"] == pytest.approx([-53, -84])
+    assert fitted[0]["shift1"] == pytest.approx([-53, -84])
+
+
+@pytest.mark.parametrize("broken", ["missing", "negative", "x_range", "same_x"])
+def test_line_rate_garbled_fails(broken):
+    figures = rate_figures(BANDS, [(-10, -16), (-53, -84)])
+    if broken == "missing":
+        del figures["rate_fall_ps_20"]
+    elif broken == "negative":
+        figures["rate_rise_ps_20"] = -1
+    elif broken == "x_range":
+        figures["rate_x_20"] = 1.7
+    else:
+        figures = rate_figures(BANDS, [(-10, -16), (-53, -84)], x_points=(0.3, 0.32))
+    with pytest.raises(mb.FitError):
+        mb.fit_line_rate(figures, BANDS)
