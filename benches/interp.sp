@@ -179,7 +179,11 @@ while k < 6
     let vc[1] = vnow
     let dl[1] = dfinal
   end
-  let tnext = vc[1] + (per/2 - dl[1])*(vc[1] - vc[0])/(dl[1] - dl[0])
+  * a search that has converged repeats its point, and the secant step is then zero
+  let tnext = vc[1]
+  if abs(dl[1] - dl[0]) > 1e-16
+    let tnext = vc[1] + (per/2 - dl[1])*(vc[1] - vc[0])/(dl[1] - dl[0])
+  end
   let k = k + 1
 end
 let vfinal = vc[1]

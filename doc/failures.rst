@@ -508,6 +508,52 @@ of the bench transients run on a scratch copy of the block.
   one gate delay apart. What remains is the steering pair: its source node only rises
   after vbp is parked, late in the pulse, so ifast and islow come up 8 to 10 ns after en
   and the rise still kicks vmid and vref after release.
+* **Bias settling, fourth pass.** Bench ``bias`` and hand decks of its enable transient,
+  after the window ends moved to a string of their own. Starting point 23.76, 28.2 and
+  19.38 ns (typical, slow, fast). Causes found: ifast and islow had no park and sat near
+  0 V until about 17 ns, and at release st rose with the pair's source and kicked vmid up
+  by 135 mV; the sum loop's replica node was about 400 mV off at release, so vbs rang with
+  a period near 10 ns; the vtail and vbp parks' NMOS switches at the parked node had only
+  about 0.5 V of gate drive, which left vtail 45 mV low and vbp 25 to 47 mV high at slow;
+  and the vbp park's forty diode gates stayed on vbp after the pulse. The old park's drain
+  switch also held kbd near vdd, so its diodes never set the park level.
+
+  ===================================================================  ======  =====  =====  ====
+  change (on top of the kept rows above it)                            typ     slow   fast   kept
+  ===================================================================  ======  =====  =====  ====
+  ifast and islow parked by eight unit diodes each                     23.1                  yes
+  st and sq fed from vdd by resistors                                  25.18                 no
+  st and sq tied to the string copy's vref tap                         16.02   24.7   12.82  yes
+  vbs park switches 4 um                                               19.46   25.12  14.96  yes
+  um parked at vbp                                                     20.12   25.04  17.2   yes
+  vtail feed resistor l = 12 um                                        19.8    24.98  14.16  yes
+  ifast and islow diodes switched off the node after the pulse         20.12   24.28  14.76  yes
+  dummy switch on vtail                                                19.62   24.18  10.7   yes
+  wider vtail tie (8 um) with a 6 um dummy                             19.96   24.34  13.98  no
+  vtail feed l = 10 um                                                 18.8    24.12  12.82  yes
+  feed switches moved to the rails                                     20.82   23.2   15.94  yes
+  16 um NMOS vbp tie                                                   20.72   23.52  17.76  no
+  PMOS half on the vbp tie                                             19.6    23.94  16.94  yes
+  sum amplifier tail doubled to 20 uA                                  21.32   21.64  19.14  no
+  vbp park diodes' gates off vbp, feed from their drain side           19.42   23.98  16.88  yes
+  both feeds l = 12 um                                                 15.62   23.56  10.8   yes
+  both feeds l = 10 um                                                 15.88   22.32  13.98  yes
+  ===================================================================  ======  =====  =====  ====
+
+  The doubled sum amplifier tail made the sum loop ring with a period of about 7 ns. With
+  the kept rows bench ``bias`` gives 15.88, 22.32 and 13.98 ns, so bias_settling is met at
+  typical and fast and missed at slow, where vbs sits 20 to 30 mV off at release and the
+  sum loop, which compares against the vtail replica, corrects it slowly. The vtail
+  overshoot early in the transient rose from 0.2 to 3 to 5% with the stronger feed (not a
+  row). bias.power_mw and the steering sum are unchanged; dac.wake_ns went from 30.5, 50.4
+  and 23.0 ns to 29.5, 48.4 and 22.8 ns.
+
+  Not kept. Bench ``model`` at slow with this bias: the wake deck's tail currents, which
+  bench ``bias`` does not time, came within 1% only after 71.6 ns against 67.3 ns before,
+  and relock went from 66 to 69 cycles. In both the currents decay with a time constant of
+  about 22 ns (the swing amplifier's loop on the whole vtail net), which a 1% voltage
+  criterion hides. bias_settling exists for the wake, so a bias that meets it at two
+  corners while the wake gets longer is no repair. The next step is a faster vtail loop.
 * **DAC wake held back by vhi.** Hand deck, bench ``dac`` wake, typical. With the bias at
   the third pass the new DAC woke in 54.8 ns: the vhi driver sourced 20 uA, of which the
   ladder took 14 uA, so vhi rose at about 12 mV/ns. Forty uA brought the wake to 33.7 ns.
@@ -901,43 +947,87 @@ Integration of the loop
   12.01 and 13.15 MHz. Codes 5, 2, 1, 1, 1, 0, 0, 0 give 9.92 and 11.36 MHz there, and
   typical and slow stay within the rows (6.65 to 10.15 MHz and 4.89 to 6.56 MHz).
 
-Repairs not yet in the design
------------------------------
+Second integration of the loop
+------------------------------
 
-These repairs were built and run on their own, but the whole sign-off run with all of them
-together (``signoff run``, 8 cores, 31.7 minutes) ended FAIL, so none of them is in the
-design yet. Figures are schematic figures from ``signoff sim`` runs unless stated.
+Figures are schematic figures from the loop bench (``model_bench.py loop`` with the corner's
+header, the logic in the deck) unless stated.
 
-* **Tracker steps kick vmid through the shared string (lock rows).** Fix on branch
-  ``work-kick``: the vlo and vhi followers take their inputs from a second rppd string of the
-  same segments, so their input pairs no longer carry the DAC's code-step kicks (up to 0.13 V
-  on vlo and vhi) into vmid. Bench ``loop`` with this bias alone: locked at every corner,
-  spread over the last 32 cycles 1.21 ps typical, 1.62 ps slow and 1.02 ps fast (19.8, 5.8
-  and 9.3 ps before), settled offset 6.95, -12.61 and 7.78 ps, 1,074 MOS devices, 767 s of
-  CPU at typical.
+* **Tracker steps kick vmid through the shared string (lock rows).** The DAC's code steps
+  kicked vlo, vhi and vmid by up to 0.13 V through the ladder followers' input pairs, which
+  sat on taps of vmid's own string. Fix: the window ends come from a second rppd string of
+  the same segments. Loop with the response taken from the release: locked at typical and
+  slow, spread over the last 32 cycles 1.21 and 1.62 ps, against 19.8 and 5.8 ps before
+  (9.3 ps at fast before; 1.20 ps at fast with the rate step below).
 * **Pump bias gates slew for 40 to 70 ns after a wake (wrong-way excursion).** Hand decks
-  from bench ``loop``, typical: in standby nbias and vbp sit at vdd and vcpf at ground, and
-  10 to 25 uA slews their gates, so the dummy still sits near ground when the PFD is released
-  and the switch nodes take 40 to 100 fC from vctl each cycle. Fix on branch
-  ``work-release``: cap_cmim kicks from the enable's own edge onto the three gates (0.94,
-  0.6 and 0.15 pF).
-* **Model agreement on a rate step.** Branch ``work-release``: the loop bench wakes at
-  600 MHz and steps the clock to 533 MHz once settled, so the compared response is at normal
-  gain from a settled state. Bench ``loop`` without the bias repair: model_error_pct 24.1 and
-  model_gain_error_pct 20.9 at typical, 16.7 and 16.3 at fast. At slow the response still
-  moved 141 ps across its last 32 cycles, so no figure was printed.
+  from the loop, typical: in standby nbias and vbp sit at vdd and vcpf at ground, and 10 to
+  25 uA slews their gates, so the dummy still sits near ground when the PFD is released and
+  the switch nodes take 40 to 100 fC from vctl each cycle. Fix: cap_cmim kicks from the
+  enable's own edge onto the three gates (0.94, 0.6 and 0.15 pF). Bench ``cp`` and
+  ``pfdcp`` rows moved by under 0.4 ps and 0.01 of charge gain.
+* **Model agreement on a rate step.** The loop bench now wakes at 600 MHz, lets the loop
+  settle for 51 cycles at normal gain, and steps the clock to 533 MHz; the compared
+  response starts with the first cycle of the new rate, and the model runs the same
+  sequence. The old comparison from the release mixed the wake with the step.
+* **Phase detector pumps the wrong way at slow, 600 MHz.** Loop at slow with the rate step:
+  after the release ph4 was 151 ps late, and the error grew to 588 ps over 48 cycles, with
+  vctl rising 20 mV every third cycle. A hand deck of the same run to 64 ns with the PFD's
+  nodes saved showed the cause: the kit flip-flops took 0.4 ns from clock to Q and 0.5 ns
+  from RESET_B to Q, so RESET_B rose only 121 ps before the next ref_n edge, which the DN
+  flop then missed, and UP ran for a whole period. The reset loop took 1.55 ns of the
+  1.667 ns period. Bench ``pfd`` only checked the first pulse after release. A hand deck of
+  the PFD with the pump drivers' input as load, 600 MHz, slow, net UP minus DN width over
+  four cycles: +277 ps for ph4 150 ps late (the wrong sign) and -294 ps for 150 ps early.
+  Attempts, same deck:
+
+  ==  =====================================================  ================================
+  #   change                                                 result
+  ==  =====================================================  ================================
+  1   precharged transistor edge cells, one reset gate       right sign from -400 to +450 ps
+                                                             at slow; net width 1.3 times the
+                                                             error near zero (the later pulse
+                                                             is a runt); bench ``model``
+                                                             bandwidth_max 13.5 and 14.6 MHz
+                                                             at typical and fast
+  2   as 1, reset stretched by a slow inverter pair          slope 1.06 to 1.15, but -5.4 ps
+                                                             at zero error from the order of
+                                                             the reset gate's series stack
+  3   as 2, the series stack in both orders in parallel      -1.1 ps at zero error, slope 1.06
+                                                             at 100 ps; kept
+  ==  =====================================================  ================================
+
+  Bench ``pfd`` (with the pump drivers' input now as its load and a new pairing check at
+  600 MHz, row pfd_track): every row met at every corner, reset width 262, 371 and 188 ps
+  (typical, slow, fast; 373, 523 and 273 ps with the kit flip-flops). pump_offset went from
+  9.98, 11.8 and 6.87 ps to 5.91, 6.85 and 5.33 ps.
+* **The line's delay moves with the clock rate.** Loop at slow with the new PFD:
+  model_error_pct 29.1 with the first cycle after the rate step jumping by 32 ps where the
+  model moved by 5 ps. Per cycle, the line's delay (line input to ph4) jumped by 26 ps one
+  cycle after the step, beyond the pump's 7 ps. Hand decks of the line alone at slow,
+  settled delay in band 2 at vlo, vmid and vhi: 602, 1000 and 1472 ps at 400 MHz, 593, 947
+  and 1380 ps at 533 MHz, 586, 916 and 1328 ps at 600 MHz. The slow gates' swing does not
+  settle within a half period, so a shorter half period leaves less swing and less delay.
+  Fix in the model: a rate deck measures the settled delay of every band at vlo and vmid at
+  400, 533 and 600 MHz, and the line model adds its change from 400 MHz, linear in the
+  half period between the rates and in x between the two points. First attempt, change
+  taken from fref at once: 29.6%, because the model then jumped before its first compare.
+  Second, the change follows the half period before each edge, as the swing does: 6.4% and
+  gain error 7.9% on the same transistor run (model figures re-run by hand on its
+  parameters).
+* **The rate-aware line model lengthens relock at slow.** Bench ``model``, slow: relock
+  went from 64 to 66 cycles when the line model took its rate term, because the line's gain
+  at 600 MHz is lower than the 400 MHz fit gave. The wake is set by the bias: the wake
+  deck's tail currents settle within 1% in 67 ns at slow.
+* **Interpolator search divided by zero at slow.** Bench ``interp``, slow: the secant search
+  converged after four steps, the fifth point repeated the fourth, and the step after it
+  divided by zero. The search now keeps its point once the delays of its two points agree.
 * **Phase spacing, three attempts.** Hand decks of the line alone put the stage duty step at
   sigma 8.1 ps from the fast-gate pair, 5.2 ps from the slow-gate pair, 2.9 ps from the loads
   and 1.9 ps from the interpolator pairs, and the receiver corrector's first pair moves the
   line input's high time by 2.4 ps/mV. (1) Fast-gate and slow-gate pairs both 16/0.2 um:
-  range_high 581 MHz at slow, not kept. (2) Fast-gate pair alone 16/0.2 um (branch
-  ``work-spacing``): bench ``spacing``, 10 samples, largest error 7.3 to 33.3 ps (40.0 before),
-  five samples over 15 ps, sample 8 still fails its operating point; range_high 679 MHz at
-  slow (836 before), which leaves too little for the extracted line. (3) Receiver corrector
-  pairs 16/2 and 8/1 um: rx_wake 27.2 ns and no settled duty at fast with a 53% clock,
-  reverted. A duty trim inside the line was tried in hand decks only and not kept.
-* **The repairs together fail at slow.** Whole run with the bias repair and the rate step
-  merged: the loop at slow still moved 134.2 ps across its last 32 cycles, so lock_corners,
-  static_phase_error and model_agreement gave no value there, bench ``interp`` at slow
-  stopped with "argument out of range for divide", and phase_spacing reached 62.2 ps in
-  sample 9. The cause of each is not yet found, so the design stays as it was.
+  range_high 581 MHz at slow, not kept. (2) Fast-gate pair alone 16/0.2 um: bench
+  ``spacing``, 10 samples, largest error 7.3 to 33.3 ps (40.0 before), five samples over
+  15 ps, sample 8 still fails its operating point; range_high 679 MHz at slow (836
+  before), which leaves too little for the extracted line. (3) Receiver corrector pairs 16/2
+  and 8/1 um: rx_wake 27.2 ns and no settled duty at fast with a 53% clock, reverted. A duty
+  trim inside the line was tried in hand decks only and not kept.

@@ -51,7 +51,15 @@ module dll_model (
 
   // BIAS AND LINE
   dll_model_bias bias (.en(bias_en), .vctl_v(vctl_v), .x(x), .ready(bias_ready));
-  dll_model_line line (.band(band), .x(x), .period_ps(period_ps), .delay_scale(delay_scale), .delay_ps(delay_ps));
+  // The slow gates' swing at an edge follows the half period before that edge, so the line
+  // takes the period from the last low phase of the reference, not from fref.
+  real fall_ps = -1.0;
+  real edge_period_ps;
+  always @(negedge ref_clk) fall_ps = $realtime;
+  always @(posedge ref_clk) if (fall_ps >= 0.0) edge_period_ps = 2.0 * ($realtime - fall_ps);
+  always @(period_ps) if (fall_ps < 0.0) edge_period_ps = period_ps;
+
+  dll_model_line line (.band(band), .x(x), .period_ps(edge_period_ps), .delay_scale(delay_scale), .delay_ps(delay_ps));
 
   // PHASE DETECTOR, GUARD AND PUMP
   dll_model_pfd pfd (
