@@ -246,20 +246,22 @@ XEB enb en vdd vss sg13g2_inv_1 $ smallest cell, drives two pull-down gates
 * the amplifier already follows the tap when preset rises. Turning the whole amplifier on
 * at preset cost about 2.5 ns of wake and kicked the tap by up to 0.2 V.
 XMPB pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ a quarter of the switched tail, short so the reference wakes in a few ns
-XRB1 pb vcp vss rppd w=1u l=11u b=0 $ 3 kohm puts the PMOS cascode gate 0.15 V under pb
-XRB2 vcp rb vss rppd w=1u l=34u b=0 $ with XRB1 about 12 kohm, sets 50 uA from vdd minus one PMOS gate drop
+XRB1 pb vcp vss rppd w=1u l=24u b=0 $ 6.3 kohm puts the PMOS cascode gate 0.3 V under pb
+XRB2 vcp rb vss rppd w=1u l=21u b=0 $ with XRB1 about 12 kohm, sets 50 uA from vdd minus one PMOS gate drop
 XMNE rb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drops under 10 mV at 50 uA
 XMPU pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only holds the bias gate at vdd in standby
 
 * CASCODE BIASES
-* Each cascode gate sits one mirror gate drop plus I*R from its rail, so the mirrors keep
-* about 0.15 V across them. I*R tracks because the reference current is set by rppd too.
-* The PMOS cascode gate is a tap of the reference resistor, above.
+* Each cascode gate sits one mirror gate drop plus I*R from its rail. The NMOS mirrors keep
+* about 0.15 V across them. The PMOS mirrors keep about 0.3 V, because at the slow corner
+* their overdrive at preset current is near 0.3 V, and with 0.15 V they sat in triode and
+* their gate had to swing 0.4 V after a fall from vdd. I*R tracks because the reference
+* current is set by rppd too. The PMOS cascode gate is a tap of the reference resistor, above.
 XMPB2 vcn pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ same as MPB, 50 uA wakes the cascode gates in about 1 ns
 XRCN vcn nb vss rppd w=1u l=11u b=0 $ 3 kohm gives about 0.15 V at 50 uA
 XMNB nb nb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ a mirror unit at its own current
-XCN vcn vss cap_cmim w=18u l=18u $ 0.5 pF holds vcn against the output cascodes' gate kick at slew
-XCP vcp vdd cap_cmim w=18u l=18u $ same for vcp
+XCN vcn vss cap_cmim w=25u l=25u $ 0.9 pF holds vcn against the output cascodes' gate kick at slew, which moves the offset at code 0
+XCP vcp vdd cap_cmim w=18u l=18u $ 0.5 pF, the PMOS cascodes kick less
 
 * INPUT PAIR
 * A symmetrical OTA with a gain of 4 into cascoded output mirrors. With preset high the tail
@@ -272,19 +274,20 @@ XMPTI ts pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XMP1 d1 fo ts ts sg13_lv_pmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ weak inversion keeps the source 0.15 V under vdd at a 0.55 V input
 XMP2 d2 dac ts ts sg13_lv_pmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MP1
 XMN1 n1 d1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ two mirror units, 100 uA a side at balance
-XMN1C d1 vcn n1 vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ cascode, short for a fast mirror node
+XMN1C d1 vcn n1 vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ cascode, short for a fast mirror node, wide so that MN4C keeps out of triode with fo at vlo
 XMN2 n2 d2 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ same as MN1
-XMN2C d2 vcn n2 vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ same as MN1C
+XMN2C d2 vcn n2 vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MN1C
 
 * OUTPUT MIRRORS
 XMN3 n3 d1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ one to one from MN1
-XMN3C p3 vcn n3 vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ same as MN1C
+XMN3C p3x vcn n3 vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MN1C
+XRS p3 p3x vss rppd w=1u l=2.5u b=0 $ 0.8 kohm drops MN3C's drain toward fo at the bottom of the window, so MN3 and MN4 see closer drain voltages at code 0
 XMP3 m3 p3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ two mirror units at 100 uA
 XMP3C p3 vcp m3 vdd sg13_lv_pmos w=16u l=0.3u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ cascode, short for a fast mirror node
 XMP4 m4 p3 vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u $ four times MP3, sources 400 uA
 XMP4C fo vcp m4 vdd sg13_lv_pmos w=64u l=0.3u ng=8 ad=21.76p as=21.76p pd=133.44u ps=133.44u $ four times MP3C
 XMN4 n4 d2 vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u $ four times MN2, sinks 400 uA
-XMN4C fo vcn n4 vss sg13_lv_nmos w=64u l=0.3u ng=8 ad=21.76p as=21.76p pd=133.44u ps=133.44u $ four times MN2C
+XMN4C fo vcn n4 vss sg13_lv_nmos w=128u l=0.3u ng=16 ad=43.52p as=43.52p pd=266.88u ps=266.88u $ four times MN2C
 
 * DISABLE
 XMND1 d1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only discharges a mirror gate in standby
