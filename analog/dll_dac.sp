@@ -257,7 +257,7 @@ XMPU pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 * their overdrive at preset current is near 0.3 V, and with 0.15 V they sat in triode and
 * their gate had to swing 0.4 V after a fall from vdd. I*R tracks because the reference
 * current is set by rppd too. The PMOS cascode gate is a tap of the reference resistor, above.
-XMPB2 vcn pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ same as MPB, 50 uA wakes the cascode gates in about 1 ns
+XMPB2 vcn pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ same as MPB, 50 uA for the cascode reference; with XCN the cascode gates need about 9 ns to wake (0.9 pF over 0.5 V at 50 uA, estimated)
 XRCN vcn nb vss rppd w=1u l=11u b=0 $ 3 kohm gives about 0.15 V at 50 uA
 XMNB nb nb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ a mirror unit at its own current
 XCN vcn vss cap_cmim w=25u l=25u $ 0.9 pF holds vcn against the output cascodes' gate kick at slew, which moves the offset at code 0

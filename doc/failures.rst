@@ -508,6 +508,34 @@ of the bench transients run on a scratch copy of the block.
   one gate delay apart. What remains is the steering pair: its source node only rises
   after vbp is parked, late in the pulse, so ifast and islow come up 8 to 10 ns after en
   and the rise still kicks vmid and vref after release.
+* **dac_settling at slow: the PMOS mirrors were in triode.** Hand decks at slow, code 0
+  from vdd, a deck that repeats the bench's rise, fall and code-32 runs (10.965 ns, as the
+  bench). The PMOS cascode gate sat only 0.15 V under pb, so the output mirror devices had
+  about 0.16 V across them at preset current, and the mirror gate had to travel from its
+  idle level (0.67 V) to its preset level (0.26 V) with little gain, at the end of the fall
+  while the NMOS side kept sinking (the 3 LSB undershoot). The NMOS cascode sank 3.75 times
+  its reference, close to its 4x ratio, so the note above had the wrong device. Attempts
+  (slow fall and rise in ns, worst offset):
+
+  ======================================================  =============  =====================
+  change                                                  slow down/up   offset (mV)
+  ======================================================  =============  =====================
+  before                                                  10.97 / 7.58   3.44 slow, 1.72 typ
+  PMOS cascode reference resistor 11 to 20 um             7.50 / 8.00    3.73 slow, 2.56 typ
+  and NMOS cascodes twice as wide                         7.33 / 7.65    2.00 typ
+  and a lower vcn (XRCN 4 to 9 um)                        7.3 to 9.1     1.96 to 2.95 typ
+  slew assist on the old design                           10.6 to 10.7   undershoot grew
+  NMOS cascodes 2x and XRS 1.5 to 7 um at MN3C's drain    7.3 to 9.5     all offsets lower
+  and XCN 25 um                                           8.97 (junction areas corrected)
+  mirrors 0.33 um long, same area                         8.46           4.1 at code 0
+  NMOS cascodes 2x, XRS 2.5 um, XCN 25 um, XRB1 24 um     7.29 / 8.20    2.14 slow, 1.62 typ
+  MN3C back at 16 um (for standby current)                10.6 / 16.4    -2 to -6.5
+  ======================================================  =============  =====================
+
+  Kept: the second last row. Bench ``dac``: settle_ns 6.54, 8.20 and 6.14 (typical, slow,
+  fast), offset 1.62, 2.14 and 1.57 mV, wake_ns 29.75, 40.19 and 21.43 (30.50, 50.41 and
+  22.97 before). Standby current rose by 5.6, 2.1 and 4.9% (2.08 nA, 71.0 nA and 0.97 nA),
+  because the doubled MN3C and MN3 leak from p3, which is held at vdd in standby.
 * **Bias settling, fourth pass.** Bench ``bias`` and hand decks of its enable transient,
   after the window ends moved to a string of their own. Starting point 23.76, 28.2 and
   19.38 ns (typical, slow, fast). Causes found: ifast and islow had no park and sat near
@@ -1000,6 +1028,27 @@ header, the logic in the deck) unless stated.
   600 MHz, row pfd_track): every row met at every corner, reset width 262, 371 and 188 ps
   (typical, slow, fast; 373, 523 and 273 ps with the kit flip-flops). pump_offset went from
   9.98, 11.8 and 6.87 ps to 5.91, 6.85 and 5.33 ps.
+* **pump_offset and pump_charge_gain, fourth pass (pump unchanged).** Bench ``cp`` offset
+  case at code 7 and hand decks with probes on the switches. Cause of the offset: one true
+  and one complement phase drive all four gates of a side, so the NMOS and PMOS halves
+  cannot both make before they break, and in the middle of the window both are off at the
+  crossing. The complement phase lags the true phase by 6 to 11 ps with slower edges (60
+  against 47 to 55 ps), and the phases cross at 0.72 V rising and 0.53 V falling. The
+  offset moves by 1.3 to 1.5 ps per ps of lag, in opposite directions at vlo and vhi. With
+  ideal equal-slope phases it is flat over the window (-4.4 to -4.6 ps, typical, code 7),
+  and unequal rise and fall slopes add a fixed charge of up to 5 fC a pulse. Attempts:
+  (1) XCPU and XCND removed, doubled, or XCPU alone 5 to 8 um: vmid stays at -8.7 to
+  -9.8 ps. (2) Every switch twice and half as wide with its driver: -10.5 and -10.1 ps.
+  (3) Final driver NMOS 1.5 to 5 um against pass gates of 0.4 to 1.0 um (21 points), a
+  skewed first stage, no latch, a NAND driver: when vlo and vhi balance, vmid sits 5 to
+  10 ps below them. (4) The DN vctl switch alone made wider: tilts towards vhi or adds up
+  to -1 fC at code 0. (5) XWDVP 7 fingers, with the new PFD: pump_offset 4.38, -6.73 and
+  4.12 ps (typical, slow, fast), charge gain 0.934, 0.874 and 1.046, so each row trades
+  against the other; not kept. The spread from vlo to vhi at slow is about 11 ps with
+  either pump, so no uniform shift meets ±5.5 ps. The next step is a driver whose two
+  phases have equal slopes and a fixed lead of a gate delay on both edges. The charge gain
+  (0.92 slow, 0.99 typical, 1.035 fast at the mean of both signs) follows the dummy
+  follower's lag and was not worked on.
 * **The line's delay moves with the clock rate.** Loop at slow with the new PFD:
   model_error_pct 29.1 with the first cycle after the rate step jumping by 32 ps where the
   model moved by 5 ps. Per cycle, the line's delay (line input to ph4) jumped by 26 ps one
@@ -1017,7 +1066,11 @@ header, the logic in the deck) unless stated.
 * **The rate-aware line model lengthens relock at slow.** Bench ``model``, slow: relock
   went from 64 to 66 cycles when the line model took its rate term, because the line's gain
   at 600 MHz is lower than the 400 MHz fit gave. The wake is set by the bias: the wake
-  deck's tail currents settle within 1% in 67 ns at slow.
+  deck's tail currents settle within 1% in 67 ns at slow (40 cycles at 600 MHz), and the
+  logic's 32-cycle boost, which starts with cp_en, had mostly run out by then. The new DAC
+  follower (below) moved nothing (66). Fix: the boost lasts 12 clk_ctrl cycles (48
+  reference cycles); bench ``model`` at slow then gives 61 cycles, worst at 600 MHz with
+  the line moved early.
 * **Interpolator search divided by zero at slow.** Bench ``interp``, slow: the secant search
   converged after four steps, the fifth point repeated the fourth, and the step after it
   divided by zero. The search now keeps its point once the delays of its two points agree.

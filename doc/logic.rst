@@ -246,8 +246,10 @@ clock in standby. Entry and exit are therefore split between the clock and the p
 
 The bias and follower get five clk_ctrl cycles from the first edge, 33 ns at 600 MHz, on
 top of the time the receiver and divider need to restart the clock. Both start with the
-pin. The loop then runs with doubled gain for 32 reference cycles, within the 64-cycle
-relock budget of the architecture (section Sequences). The locked flag rises only after
+pin. The loop then runs with doubled gain for 48 reference cycles. The architecture's
+budget (section Sequences) gave 32, but the bias reaches 1% of its tail currents only 67 ns
+after the pin at the slow corner (bench ``model``), so a 32-cycle boost ended before the
+loop could use it, and relock took 66 cycles at 600 MHz against 64; with 48 it takes 61. The locked flag rises only after
 the usual four windows, so relock is judged on the phase error, not on this flag.
 
 The start after reset waits 5 cycles for the bias and follower, and a band step waits 2
@@ -308,7 +310,7 @@ garbled.
      - comparator offset
    * - standby, standby_no_boost
      - bias_en, dac_en and cp_en low and the clock stopped in standby, codes held,
-       bias_en up with the pin, preset falls on edge 5, cp_en on edge 6, boost for 8 cycles
+       bias_en up with the pin, preset falls on edge 5, cp_en on edge 6, boost for 12 cycles
        (none when disabled), relock within 20 ps in at most 64 reference cycles, locked
        again
      - finding 7

@@ -32,7 +32,7 @@ module dll_ctrl (
   localparam int WAKE_CYCLES    = 2;   // bias and follower after the synchroniser
   localparam int PRESET_CYCLES  = 2;   // follower from the old vctl on a band step
   localparam int RELEASE_CYCLES = 1;   // follower off before the PFD is released
-  localparam int BOOST_CYCLES   = 8;   // 32 reference cycles
+  localparam int BOOST_CYCLES   = 12;  // 48 reference cycles, past the bias wake at the slow corner
 
   // TRACKING AND LOCK RULES
   // The comparator answers for a code four cycles after it is set (DAC, comparator clock

@@ -431,7 +431,7 @@ module logic_tb;
     if (boost_off)
       check("wake_boost_disabled", boost_edges == 0, $sformatf("boost high on %0d edges", boost_edges));
     else
-      check("wake_boost_cycles", boost_edges == 8, $sformatf("boost high on %0d edges", boost_edges));
+      check("wake_boost_cycles", boost_edges == 12, $sformatf("boost high on %0d edges", boost_edges));
     check("wake_relocks", locked, $sformatf("locked %0d clk_ctrl cycles after the wake", cycles));
     if (!boost_off)
       check("wake_relock_cycles", relock >= 0 && relock <= RELOCK_CYCLES,
