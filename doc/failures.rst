@@ -1068,7 +1068,7 @@ header, the logic in the deck) unless stated.
   at 600 MHz is lower than the 400 MHz fit gave. The wake is set by the bias: the wake
   deck's tail currents settle within 1% in 67 ns at slow (40 cycles at 600 MHz), and the
   logic's 32-cycle boost, which starts with cp_en, had mostly run out by then. The new DAC
-  follower (below) moved nothing (66). Fix: the boost lasts 12 clk_ctrl cycles (48
+  follower moved nothing (66). Fix: the boost lasts 12 clk_ctrl cycles (48
   reference cycles); bench ``model`` at slow then gives 61 cycles, worst at 600 MHz with
   the line moved early.
 * **Interpolator search divided by zero at slow.** Bench ``interp``, slow: the secant search
