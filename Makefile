@@ -8,7 +8,7 @@ VENV := build/venv
 
 all: test
 
-# closed loop on transistors with the logic in it, 533 MHz, typical corner
+# closed loop on transistors with the logic in it, woken at 600 MHz and stepped to 533 MHz, typical corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 

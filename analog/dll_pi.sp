@@ -45,14 +45,14 @@ XMU3 step3 unit vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=2.72p as=3.4p pd=18.72u 
 XMU4 step4 unit vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one unit, the extra step of the odd bank
 
 * BANK STEERING
-XMO0 step0 odd0 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its mirror device, which sets the 3.125 uA step
+XMO0 step0 odd0 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ width follows the step, so every mirror sees the same drain voltage
 XMV0 step0 even0 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
-XMO1 step1 odd1 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its mirror device, which sets the 6.25 uA step
-XMV1 step1 even1 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
-XMO2 step2 odd2 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode on its mirror device, which sets the 12.5 uA step
-XMV2 step2 even2 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
-XMO3 step3 odd3 bank_odd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cascode on its mirror device, which sets the 25 uA step
-XMV3 step3 even3 bank_even vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twin of the odd-bank switch
+XMO1 step1 odd1 bank_odd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the bit 0 switch for twice the current
+XMV1 step1 even1 bank_even vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twin of the odd-bank switch
+XMO2 step2 odd2 bank_odd vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ four times the bit 0 switch. At 0.5 um bit 2 lost about 0.2 of a unit and every carry into it fell short
+XMV2 step2 even2 bank_even vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twin of the odd-bank switch
+XMO3 step3 odd3 bank_odd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ eight times the bit 0 switch
+XMV3 step3 even3 bank_even vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twin of the odd-bank switch
 XMO4 step4 code4 bank_odd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ extra step, as the bit 0 switch
 XMV4 step4 even4 bank_even vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twin of the odd-bank switch
 
@@ -91,9 +91,11 @@ XMP7a sum_n ph4_n tail7 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=
 XMP7b sum_p ph4_p tail7 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twin of the device above
 
 * SUMMING LOAD
+* No capacitor across the load. The line's phases overlap for most of the 234 ps between them,
+* so the pairs' currents already interpolate, and every femtofarad here made the first steps of
+* an octant longer than the last ones.
 XRLP vdd sum_p vss rppd w=1u l=31.2u b=0 $ 8 kOhm drops about 0.4 V at 16 steps
 XRLN vdd sum_n vss rppd w=1u l=31.2u b=0 $ twin of XRLP
-XCS sum_p sum_n cap_cmim w=2.7u l=2.7u $ across the pair, so it counts twice. A faster pole than the first 3.8 um square offsets part of the large steps at the ends of each octant
 
 * CONVERTER AND BUFFER
 XMB1 conv_bias en vtail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ passes the tail bias while enabled

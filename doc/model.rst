@@ -75,8 +75,11 @@ share of the slow path.
      - x = table(vctl), linear between measured points; the line and pump work t_bias after bias_en
      - bias_points, bias_vctl_k, bias_x_k, bias_wake_ns
    * - dll_model_line
-     - D = s · 4 · (d13 + x · (d2 + x · d2c)) for the band in use, s = delay_scale
-     - line_d13_ps_b, line_d2_ps_b, line_d2c_ps_b
+     - D = s · (4 · (d13 + x · (d2 + x · d2c)) + r(x, H)) for the band in use, s = delay_scale;
+       r is the settled delay's change from 400 MHz, linear in the half period H before the
+       edge between 400, 533 and 600 MHz and linear in x through the two rate points
+     - line_d13_ps_b, line_d2_ps_b, line_d2c_ps_b, line_rate_x0_b, line_rate_x1_b,
+       line_rate_s0_533_ps_b, line_rate_s0_600_ps_b, line_rate_s1_533_ps_b, line_rate_s1_600_ps_b
    * - dll_model_pfd
      - e = D - T/2, net UP width w = -(e - d(t) + offset_pin - e0) wrapped into one period and
        limited to ±(T/2 - t_rst); with ph4 lost w = -(T - t_rst). Released on the first
@@ -134,6 +137,11 @@ so that both its present ports and a reference converter inside it can be fitted
      - in-to-ph4 delay at 400 MHz in bands 0 to 3 and 4 to 7 at vlo, vmid and vhi, CML
        drive through 2 kΩ, every phase loaded as by the interpolator and a converter
      - d13, d2, d2c per band through the three points
+   * - line_rate_low, line_rate_high
+     - settled in-to-ph4 delay (second cycle) at 400, 533 and 600 MHz in bands 0 to 3 and 4
+       to 7 at vlo and vmid, as line_low; a delay beyond a period is read to the next ph4
+       edge and put back into the period that the band's fit gives
+     - the change from 400 MHz at 533 and 600 MHz at each point, and the points' x
    * - pfdcp_late, pfdcp_early
      - phase detector and pump at code 3 on the real loop capacitor, ph4 100 ps late or
        early at 533 MHz, vctl step a cycle over cycles 2 to 5

@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import loop_figures  # noqa: E402
+import loop_run  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 
@@ -41,7 +42,7 @@ def line_bands(runs, out):
 
 def lock_transient(runs, out):
     folder = runs / "loop" / "typical"
-    figures = loop_figures.measure(loop_figures.read_table(folder / "loop.txt"))
+    figures = loop_figures.measure(loop_figures.read_table(folder / "loop.txt"), loop_run.rate_step_s())
     response = figures["response"]
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     axes.plot(range(len(response)), response, ".-", ms=3, label="transistors")
@@ -51,9 +52,9 @@ def lock_transient(runs, out):
         axes.plot(range(len(predicted)), predicted, "-", lw=1, color="C1", label="model")
         axes.legend(fontsize=7)
     axes.axhline(0, color="0.6", lw=0.8)
-    axes.set_xlabel("reference cycles from the pump's release")
+    axes.set_xlabel("reference cycles from the rate step")
     axes.set_ylabel("ph4 error against T/2 (ps)")
-    axes.set_title("Lock at 533 MHz, typical, woken by the logic (schematic, bench loop)", fontsize=9)
+    axes.set_title("Step from 600 to 533 MHz, typical, logic in the loop (schematic, bench loop)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "lock_typical.png")
 

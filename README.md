@@ -21,7 +21,8 @@ ck_p/n -> [dll_rx + duty corrector] -> [reference stage] -line_p/n-> [stage1]..[
 ```
 
 The PFD compares ph4 with the falling edge of the line's own input through twin converters, so
-both of its paths carry the same converter, load and edge shape. The receiver holds the line
+both of its paths carry the same converter, load and edge shape. Its two edge cells and reset
+gate are transistors, fast enough to pair every edge at 600 MHz at the slow corner. The receiver holds the line
 input at 50% duty for a command clock of 47 to 53% duty at its pins (bench `rx`, 533 MHz, every
 corner); that is the supported range.
 
@@ -84,25 +85,24 @@ real-number model fitted to that corner's block benches in the same run.
 | duty_spacing (ps), 47% / 53% | 1.3 / 5.02 | | | met |
 
 The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
-the register port, releases standby, and lets the logic run the wake on transistors through
-d_cosim. It settles within 13 ps of half a period at every corner, with 1,073 MOS devices, 25 ps
-steps and 542 to 824 s of CPU a corner (10 minutes is the aim). It is not counted as locked,
-because every DAC code step of the logic's tracker kicks the ladder ends and vmid and moves ph4 by
-10 to 20 ps (doc/failures.rst, "Integration of the loop"). What is not met or not built is
+the register port, releases standby at 600 MHz, and lets the logic run the wake on transistors
+through d_cosim. 51 cycles after the pump's release the clock steps to 533 MHz, and the response to that
+step is compared with the model's response to the same sequence; the settled window, the phase
+error and the power are taken at 533 MHz at the end of the run. What is not met or not built is
 listed in `signoff/pending`, which every sign-off run prints.
 
-![line range](doc/line_bands.png) ![lock at typical](doc/lock_typical.png)
+![line range](doc/line_bands.png) ![rate step at typical](doc/lock_typical.png)
 
 The two plots are drawn by `scripts/plots.py` (it needs matplotlib) from the run folders of the
 whole sign-off run above: the line's bands at each corner, and ph4's error against half a period
-at typical on transistors beside the model's response from the same start (schematic and model
-figures). The wrong-way excursion after the release and the kicks every 16 cycles are open.
+after the rate step at typical on transistors beside the model's response to the same sequence
+(schematic and model figures).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the model fitted at typical, then the closed loop on transistors with the logic in it (d_cosim and Icarus) at 533 MHz, printing lock, phase error, analog power, device count, CPU time and the comparison with the model |
+| `make loop` | the main job: the model fitted at typical, then the closed loop on transistors with the logic in it (d_cosim and Icarus), woken at 600 MHz and stepped to 533 MHz, printing lock, phase error, analog power, device count, CPU time and the comparison with the model |
 | `make test` | the tests: the measurement scripts' own cases, then `signoff run signoff/dll.toml` whole (this is what `.ci/run` calls) |
 | `make bench BENCH=line CORNER=slow` | one block bench at one corner while designing |
 | `make model CORNER=slow` | the model bench at one corner: block fits, bandwidth, relock and the logic cases with that corner's fit |
