@@ -698,7 +698,7 @@ fast (821 s), monotonic at both.
   effect of the two-period bench.
 * Attempt 4 moves the output pole from 541 to 402 ps (bench ``pi``, typical). It lets the
   output pole's own bow (large steps early in an octant) offset part of the pairs' bow
-  (large steps late in an octant). Kept.
+  (large steps late in an octant). Kept then; the capacitor was later removed (below).
 * Attempt 5 moved no step at slow by more than 0.1 ps, so the ph4 dummy is not what narrows
   the octant after ph4. Not kept, because it costs 0.79 mW.
 * Attempt 6: the worst step is the last one before ph1 (code 127, 22.2 ps), and the octant
@@ -708,6 +708,40 @@ fast (821 s), monotonic at both.
   corrector delays the line input by about 0.67 ns more, and at vhi the falling ph4 edge
   fell after the end of the 8.6 ns search run, so a measure failed and the secant step
   divided by zero. The search runs are now 9.6 ns long.
+
+* **Bow and short carries inside each octant.** Hand decks of the interpolator driven by
+  the eight phases captured from a line run at typical (vctl 0.4187 V), 14 codes of one
+  octant; they reproduced the bench's steps on codes 0 to 33 (20.2 to 21.4 ps at the ends
+  against 20.6 ps). Ideal tail currents gave the same large last step, so the bow sits in
+  the pairs and the load, not in the bank DAC. The line's differential phases take about
+  350 ps from -60% to +60%, longer than the 234 ps between phases, so the pairs' currents
+  already interpolate, and the summing capacitor only added bow. Separately, the bit 2 bank
+  switch (0.5 um) dropped more than the others and left that bit 0.2 of a unit light, so
+  every carry into it came out short. Worst step error over the 14 codes at typical:
+
+  ==  ====================================================  ==========
+  #   change                                                LSB
+  ==  ====================================================  ==========
+  0   as before                                             0.424
+  1   20 fF on each bank node                               0.427
+  2   20 fF on each tail node                               0.418
+  3   pairs 12 um wide                                      0.713
+  4   pairs 1.5 um wide                                     0.389
+  5   rppd of 5, 10 and 20 kohm into each phase's gates     0.460 to 0.496
+  6   summing capacitor removed                             0.257
+  7   summing capacitor 4 and 6 um square                   0.482, 0.559
+  8   6 and pairs 2 um                                      0.206
+  9   6 and rppd 10 kohm                                    0.311
+  10  6 and pairs 3 um                                      0.231
+  11  10 and bank switches sized with their bit             0.140
+  12  6 and bank switches sized with their bit (kept)       0.197
+  ==  ====================================================  ==========
+
+  The 4 um pairs were kept, because narrower ones raise the pairs' offset spread. Bench
+  ``interp``: DNL 0.314, 0.420 and 0.259 LSB (typical, slow, fast; 0.529, 0.450 and 0.395
+  before), monotonic at every corner. At slow the last step of each octant is still the
+  largest (code 127, 20.8 ps). Bench ``pi``: the output time constant fell from 402 to 247
+  ps at typical and dqs_clk comes about 130 ps earlier at code 0, at the same power.
 
 Control logic (dll_logic)
 -------------------------
