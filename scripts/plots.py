@@ -54,7 +54,7 @@ def lock_transient(runs, out):
     axes.axhline(0, color="0.6", lw=0.8)
     axes.set_xlabel("reference cycles from the rate step")
     axes.set_ylabel("ph4 error against T/2 (ps)")
-    axes.set_title("Step from 600 to 533 MHz, typical, logic in the loop (schematic, bench loop)", fontsize=9)
+    axes.set_title("Rate step 600 to 533 MHz, typical (schematic, bench loop)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "lock_typical.png")
 

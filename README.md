@@ -28,8 +28,8 @@ corner); that is the supported range.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dll.toml` on a clean clone
-(45.6 minutes on 8 cores, commit 2c70ee1, whose circuits, benches and logic are those of this
+Every figure below comes from one whole `signoff run signoff/dll.toml -j 8` in the working tree
+of commit 533c093 (43 minutes on 8 cores; its circuits, benches and logic are those of this
 tree), each at the corner of its column. Block and loop figures are schematic figures with
 estimated wire loads (no layout exists yet); bandwidth, relock and the logic cases come from the
 real-number model fitted to that corner's block benches in the same run.
@@ -39,17 +39,17 @@ real-number model fitted to that corner's block benches in the same run.
 | range_low | at most 400 MHz | 273 | 278 | 297 | `line` | schematic | met |
 | range_high | at least 600 MHz | 1068 | 836 | 1218 | `line` | schematic | met |
 | band_overlap | at least 10% | 100 | 98.6 | 100 | `line` | schematic | met |
-| phase_spacing | at most 15 ps, 10 samples | 6.6 to 40.0, one sample failed |  |  | `spacing` | schematic | not met |
+| phase_spacing | at most 15 ps, 10 samples | 11.1 to 61.9 |  |  | `spacing` | schematic | not met |
 | interp_monotonic | 1 | 1 | 1 | 1 | `interp` | schematic | met |
-| interp_dnl | at most 0.5 LSB | 0.529 | 0.45 | 0.395 | `interp` | schematic | not met |
-| lock_typical | 1 | 0 |  |  | `loop` | schematic | not met |
-| lock_corners | 1 | 0 | 0 | 0 | `loop` | schematic | not met |
-| static_phase_error | at most 30 ps | 6.86 | 12.6 | 7.99 | `loop` | schematic | met |
-| power | at most 8 mW | 7.86 analog |  |  | `loop` | schematic | not judged (logic power not in) |
-| model_agreement | at most 20% | 238 | 207 | 34.5 | `loop` | model and schematic | not met |
-| bandwidth_min | at least 4 MHz | 6.65 | 4.89 | 9.92 | `model` | model | met |
-| bandwidth_max | at most 12 MHz | 10.2 | 6.56 | 11.4 | `model` | model | met |
-| relock | at most 64 cycles | 49 | 65 | 41 | `model` | model | not met |
+| interp_dnl | at most 0.5 LSB | 0.314 | 0.420 | 0.259 | `interp` | schematic | met |
+| lock_typical | 1 | 1 |  |  | `loop` | schematic | met |
+| lock_corners | 1 | 1 | 1 | 1 | `loop` | schematic | met |
+| static_phase_error | at most 30 ps | 6.18 | 16.2 | 7.20 | `loop` | schematic | met |
+| power | at most 8 mW | 7.83 analog |  |  | `loop` | schematic | not judged (logic power not in) |
+| model_agreement | at most 20% | 7.06 | 6.52 | 7.97 | `loop` | model and schematic | met |
+| bandwidth_min | at least 4 MHz | 6.76 | 4.93 | 9.86 | `model` | model | met |
+| bandwidth_max | at most 12 MHz | 10.3 | 6.41 | 11.4 | `model` | model | met |
+| relock | at most 64 cycles | 49 | 61 | 41 | `model` | model | met |
 | random_jitter | at most 2.5 ps rms |  |  |  | `jitter` | estimate | not built |
 | logic_bench | 0 | 0 |  |  | `logic` | model and RTL | met |
 | logic_reset | 0 | 0 |  |  | `logic` | RTL | met |
@@ -59,30 +59,35 @@ real-number model fitted to that corner's block benches in the same run.
 
 | own row | typical | slow | fast | state |
 |---|---|---|---|---|
-| bias_steering_sum (%) | 2.77 | 2.69 | 3.22 | met |
-| bias_settling (ns) | 24.9 | 29.9 | 22.5 | not met |
+| bias_steering_sum (%) | 2.69 | 2.53 | 2.82 | met |
+| bias_settling (ns) | 23.8 | 28.2 | 19.4 | not met |
 | line_band7_margin (-) | 0.615 | 0.598 | 0.659 | met |
 | pump_match (%) | 0.408 | 0.673 | 0.337 | met |
 | pfd_sense (-) | 1 | 1 | 1 | met |
 | pfd_release_early (-) | 1 | 1 | 1 | met |
 | pfd_release_late (-) | 1 | 1 | 1 | met |
-| pfd_reset_width (ps) | 373 | 523 | 273 | met |
+| pfd_track (-) | 1 | 1 | 1 | met |
+| pfd_reset_width (ps) | 262 | 371 | 188 | met |
 | guard_correct (-) | 0 | 0 | 0 | met |
 | guard_false (-) | 2 | 2 | 2 | met |
-| dac_settling (ns) | 8.12 | 11 | 7.47 | not met |
+| dac_settling (ns) | 6.54 | 8.20 | 6.14 | met |
 | comp_decision (-) | 1 | 1 | 1 | met |
 | divider_ratio (-) | 4 | 4 | 4 | met |
 | divider_start (-) | 1 | 1 | 1 | met |
 | pump_release (-) | 0 | 0 | 0 | met |
-| pump_offset (ps) | 9.63 | 11.5 | 6.54 | not met |
+| pump_offset (ps) | 5.91 | 6.85 | 5.33 | not met |
 | pump_charge_gain (-) | 0.959 | 0.873 | 1.07 | not met |
-| pump_ripple (mV) | 1.16 | 1.17 | 1.38 | met |
+| pump_ripple (mV) | 1.16 | 1.17 | 1.39 | met |
 | model_logic_failures (-) | 0 | 0 | 0 | met |
-| model_gain (%) | 72.4 | 437 | 16.4 | not met |
-| rx_duty (%) | 0.143 | 0.182 | 0.151 | met |
+| model_gain (%) | 17.3 | 8.57 | 15.9 | met |
+| rx_duty (%) | 0.143 | 0.182 | 0.152 | met |
 | rx_wake (ns) | 10.3 | 21.7 | 12.1 | met |
-| duty_phase_error (ps), 47% / 53% | 3.99 / 9.00 | | | met |
-| duty_spacing (ps), 47% / 53% | 1.3 / 5.02 | | | met |
+| duty_phase_error (ps), 47% / 53% | 3.69 / 8.02 | | | met |
+| duty_spacing (ps), 47% / 53% | 1.33 / 5.29 | | | met |
+
+The loop runs with 1,014 MOS devices and 25 ps steps, over 284 ns of simulated time with the
+rate step, in 562 to 827 s of CPU a corner (678 s at typical), so the 10-minute aim is missed at
+typical and fast.
 
 The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
 the register port, releases standby at 600 MHz, and lets the logic run the wake on transistors
