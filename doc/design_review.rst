@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who
 worked concrete cases through it by hand. A second reading of the plan added five cases
 (R1 to R5 below), a reading of the work after the first loop five more (11 to 15), and the
-review of the first loop one (16). Each finding is kept here with its failing case, the fix and the test
+review of the first loop one (16), and the second integration of the loop two (17 and 18). Each finding is kept here with its failing case, the fix and the test
 or run that covers it. A run named here is a bench of ``signoff/dll.toml``; "open" means
 the part that will cover it is not built yet and stands in ``signoff/pending``.
 
@@ -67,14 +67,16 @@ Findings
      - Relock needs 68 cycles even with an ideal preset.
      - high
      - Wake-only unity-gain follower, PFD released by its flip-flop, doubled pump.
-     - bench ``dac`` (rows dac_settling and bias_settling, both open), bench ``model``
-       (row relock from a stated worst start at every corner and rate, open at slow), and
-       the logic bench's standby and wake case.
+     - bench ``dac`` (row dac_settling), bench ``bias`` (row bias_settling, open), bench
+       ``model`` (row relock from a stated worst start at every corner and rate: 49, 61 and
+       41 cycles at typical, slow and fast with a 48-cycle boost), and the logic bench's
+       standby and wake case.
    * - 8
      - Kit flip-flops make the PFD reset about 0.5 ns, so 3% pump mismatch gives 15 ps.
      - high
      - Reset budgeted at 0.55 ns, amplifier-equalised pump matched within 1%.
-     - bench ``pfd`` (row pfd_reset_width, 519 ps at slow), bench ``pfdcp`` (zero-charge
+     - bench ``pfd`` (row pfd_reset_width, 371 ps at slow with the transistor cells of
+       finding 17), bench ``pfdcp`` (zero-charge
        offset at vlo, vmid and vhi, row pump_offset, open) and bench ``cp`` (row
        pump_match).
    * - 9
@@ -162,8 +164,9 @@ After the first loop
      - The loop bench writes the boost-disable bit and a preload of band and code through
        the register port, and compares at normal gain. The fitted per-cycle gains are
        compared as a second figure, and both settled offsets are printed.
-     - bench ``loop`` at every corner (rows model_agreement and model_gain, open), with a
-       test case of a 50% gain error whose normalised difference is 15.2%.
+     - bench ``loop`` at every corner (rows model_agreement and model_gain), on a 600 to
+       533 MHz rate step from a settled loop, with a test case of a 50% gain error whose
+       normalised difference is 15.2%.
    * - 12
      - With a 47 to 60 ps lock offset, "within 20 ps" of half a period is never reached,
        and from a noiseless preset it is reached at once.
@@ -171,8 +174,7 @@ After the first loop
      - Relock is counted against the phase held before standby, from a stated worst start
        of both signs (130 ps of drift, comparator and follower offsets, one LSB), with the
        receiver's recovery and the divider's restart in the model's wake.
-     - bench ``model`` at every corner and rate (row relock: 49 typical, 65 slow, 41 fast,
-       open at slow).
+     - bench ``model`` at every corner and rate (row relock: 49 typical, 61 slow, 41 fast).
    * - 13
      - A logic bench with no corners cannot use each corner's fit.
      - high
@@ -200,8 +202,27 @@ After the first loop
      - A duty-cycle corrector in the receiver holds the line input at 50% for 47 to 53%
        at its input.
      - bench ``rx`` at every corner (row rx_duty: within 0.18% of 50%), bench ``loop`` at
-       47 and 53% (row duty_phase_error, open) and bench ``spacing`` at 47 and 53% (row
-       duty_spacing, open).
+       47 and 53% (row duty_phase_error) and bench ``spacing`` at 47 and 53% (row
+       duty_spacing).
+   * - 17
+     - At the slow corner at 600 MHz the kit flip-flops' reset loop (0.4 ns clock to Q,
+       0.5 ns reset to Q) took 1.55 ns of the 1.667 ns period, so with ph4 more than about
+       100 ps late the next reference edge fell in the reset and the loop pumped the wrong
+       way. The release rows only checked the first pulse.
+     - high
+     - Two precharged edge cells and one reset gate in transistors, with a stretched
+       overlap.
+     - bench ``pfd`` at every corner (row pfd_track: the net width of four cycles at
+       600 MHz has the sign of a 350 ps error, late and early).
+   * - 18
+     - The line's settled delay falls by about 30 ps in band 2 at vmid from 533 to 600 MHz
+       at slow, because the slow gates' swing does not settle within a half period, and a
+       model fitted at 400 MHz alone missed it on a rate step (29% against 20%).
+     - medium
+     - The model bench measures the settled delay at 400, 533 and 600 MHz and the line
+       model follows the half period before each edge.
+     - bench ``loop`` (row model_agreement: 7.1, 6.5 and 8.0% at typical, slow and fast),
+       and the rate fit's own tests.
 
 Repairs after the first loop
 ----------------------------
@@ -236,12 +257,12 @@ Repairs after the first loop
      - bench ``model`` (rows bandwidth_min and bandwidth_max)
    * - Wake time
      - Bias start-up and DAC tree reworked.
-     - bench ``bias`` and bench ``dac`` (rows bias_settling and dac_settling, open), bench
-       ``model`` (row relock, open at slow)
+     - bench ``bias`` and bench ``dac`` (rows bias_settling, open, and dac_settling), bench
+       ``model`` (row relock)
    * - Interpolator DNL
-     - Binary-weighted tails and a smaller summing capacitor, the line driven through the
-       real receiver in the bench.
-     - bench ``interp`` (row interp_dnl, open at typical)
+     - Binary-weighted tails, bank switches sized with their bit, no summing capacitor,
+       and the line driven through the real receiver in the bench.
+     - bench ``interp`` (row interp_dnl: 0.314, 0.420 and 0.259 LSB)
    * - Set-up
      - ``make test`` installs pytest in a private virtual environment when the interpreter
        lacks it.
