@@ -147,7 +147,8 @@ so that both its present ports and a reference converter inside it can be fitted
        early at 533 MHz, vctl step a cycle over cycles 2 to 5
      - g(3) = (Δv_early - Δv_late) / 200 ps, e0 = 100 ps + Δv_late / g(3), reset width
    * - wake
-     - bias, receiver and divider from bias_en at 600 MHz over 100 ns, vctl at vmid
+     - bias, receiver and divider from bias_en at 600 MHz over 100 ns, under bench bias's
+       gate load, vctl held at vmid through an ideal buffer
      - t_bias (tail currents within 1%, averaged over a control clock), t_rx (first
        reference edge), d(t) (high time of every reference cycle against the last), t_div
        (first clk_ctrl edge)
@@ -215,9 +216,9 @@ logic's reset pump table of the same runs.
      - 6.56
      - 13.15
    * - relock_cycles (at most 64)
-     - 49
-     - 65
-     - 40
+     - 39
+     - 45
+     - 34
    * - logic_failures (at most 0)
      - 0
      - 0
@@ -235,9 +236,9 @@ logic's reset pump table of the same runs.
      - 3854, 861, 736
      - 6050, 2389, 1596
    * - bias wake, follower settling, receiver duty settling (ns)
-     - 59.6, 32.6, 25.7
-     - 67.7, 41.6, 54.2
-     - 50.5, 26.3, 24.0
+     - 19.1, 28.3, 27.4
+     - 26.3, 37.8, 57.6
+     - 17.7, 21.2, 14.0
    * - zero-charge error e0, reset width (ps)
      - 8.4, 400
      - 9.7, 564
@@ -250,9 +251,16 @@ logic's reset pump table of the same runs.
 The pump gain a code differs by about 2.1 between the slow and fast corners (0.016 and
 0.034 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The
 bandwidth therefore spreads by a factor of about 2.1 over the corners at one rate, which
-leaves little room in the 4 to 12 MHz window for a single pump table. Relock at the slow
-corner is set by the bias wake (68 ns, 41 cycles at 600 MHz) ahead of the loop's own
-settling.
+leaves little room in the 4 to 12 MHz window for a single pump table.
+
+The wake deck used to hang vctl and its 2 pF on vmid through 1 kohm. vmid is a tap of the
+38 kohm swing string and drives nothing else in the IP, so the string charged the loop
+capacitor with a time constant of about 20 ns, vref moved with it and the tail currents
+took 67 ns to come within 1% at slow. The DAC follower holds vctl in the IP, so the deck
+now buffers vmid onto vctl and carries the gate load of bench ``bias``. With the bias of
+the fifth pass the bias wake is 26 ns at slow and relock is 45 cycles there, set by the
+logic's wake sequence rather than by the bias. The relock and wake rows of the table come
+from these runs, the other rows from the earlier ones.
 
 Planted fault
 -------------
