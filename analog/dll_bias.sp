@@ -12,12 +12,13 @@ XNB nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XNBD nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
 
 * START-UP PULSE
-* kick is high for about 5 ns after en rises. It parks vtail, vbp and the swing amplifier's
-* mirror node om at their working levels, so the loops only trim a few millivolts instead
-* of slewing the large gate loads. Each park is released by NMOS switches whose sources sit
-* on the parked node and share the kick gate, so its feed and its diodes open together.
-XKR en dly vss rppd w=0.5u l=77u b=0 $ about 40 kohm, with XKC sets the pulse width
-XKC dly vss cap_cmim w=10u l=10u $ 150 fF, pulse about 5 ns
+* kick is high for about 3.4 ns after en rises. It parks vtail, vbp, ifast, islow, the swing
+* amplifier's om, the sum amplifier's um and vbs, and ties the pair sources st and sq to the
+* string copy, so the loops only trim a few millivolts instead of slewing the large gate loads.
+* Each park is fed through a switch at a rail, which is strong at every corner, and its diodes
+* are tied to the parked node by a switch whose charge a dummy takes back.
+XKR en dly vss rppd w=0.5u l=46u b=0 $ about 24 kohm, with XKC sets the pulse width
+XKC dly vss cap_cmim w=10u l=10u $ 150 fF, pulse about 3.4 ns typical and 4.2 ns slow
 XKIP dlyb dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic inverter
 XKIN dlyb dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic inverter
 XKP1 kickb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NAND pull-up
@@ -28,21 +29,37 @@ XKOP kick kickb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36
 XKON kick kickb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ NMOS half of the driver
 
 * vtail: eight unit diodes fed with eight units of current while kick is high
-XKTS ktr kick vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ feed switch with its source on vtail, opens with the diode switch
-XKTR vdd ktr vss rppd w=1u l=14u b=0 $ about 3.6 kohm over 0.73 V, 200 uA
+XKTS ktr kickb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ feed switch at vdd, full gate drive at the slow corner
+XKTR ktr vtail vss rppd w=1u l=10u b=0 $ about 2.6 kohm, 270 uA, the diodes at a tail's drain voltage need more than 25 uA a unit
 XKTD ktd vtail vss vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=2.72p as=3.4p pd=21.36u ps=26.7u $ eight unit devices, diodes through XKTN, park vtail at the 25 uA unit level
-XKTN ktd kick vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drain switch, its source on vtail as XKTS
+XKTN ktd kick vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drain switch, its source on vtail
+XKTX vtail kickb vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ dummy, half the channel charge of XKTN from each side
 XKTU ktd kickb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the diode drains at vss outside the pulse, so no node floats in standby
 
 * vbp: forty PMOS mirror fingers at 5 uA each while kick is high
-XKBN vbp kick kbr vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ feed switch at vbp, opens with XKBP
-XKBR kbr vss vss rppd w=1u l=14u b=0 $ about 3.6 kohm, 200 uA from vbp near 0.7 V
-XKBD kbd vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=40 ad=27.2p as=28.56p pd=174u ps=182.7u $ forty PMOS mirror fingers, diodes through XKBP, park vbp at the 5 uA finger level
-XKBP kbd kick vbp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ drain switch, its source on vbp as XKBN
+XKBN kbr kick vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ feed switch at vss
+XKBR kbd kbr vss rppd w=1u l=8u b=0 $ about 2.2 kohm from the diode side, so the tie carries only what vbp's own loads draw
+XKBD kbd kbd vdd vdd sg13_lv_pmos w=160u l=1u ng=40 ad=27.2p as=28.56p pd=174u ps=182.7u $ forty PMOS mirror fingers, their gates leave vbp after the pulse, which then settles faster
+XKBP kbd kick vbp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u $ NMOS half of the tie between the diodes and vbp
+XKBQ kbd kickb vbp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ PMOS half of the tie, XKBP alone is weak near 0.65 V at the slow corner
 XKBU kbd kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the diode drains at vdd outside the pulse
 
+* ifast and islow: eight unit diodes each, at the x = 0.5 level
+XKFS kfr kickb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ feed switch at vdd
+XKFR kfr kfd vss rppd w=1u l=30u b=0 $ about 7.8 kohm, 100 uA, with the pair's 25 uA about 12.5 uA a unit
+XKFD kfd kfd vss vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=2.72p as=3.4p pd=21.36u ps=26.7u $ eight unit diodes, kept off ifast after the pulse so its pole stays where it was
+XKFN kfd kick ifast vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tie, carries only the pair's current
+XKFX ifast kickb ifast vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ dummy, half of XKFN
+XKFU kfd kickb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the diodes at vss outside the pulse
+XKGS kgr kickb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ feed switch at vdd
+XKGR kgr kgd vss rppd w=1u l=30u b=0 $ as XKFR
+XKGD kgd kgd vss vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=2.72p as=3.4p pd=21.36u ps=26.7u $ as XKFD
+XKGN kgd kick islow vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XKFN
+XKGX islow kickb islow vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ dummy, half of XKGN
+XKGU kgd kickb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XKFU
+
 * vref, vhii, vmid and vloi: a copy of the string at an eighth of its resistance while kick
-* is high, so that the pair and driver sources, which rise late in the pulse, cannot pull the taps
+* is high, so that the pair and driver sources cannot pull the taps
 XKDS kdtop kickb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.72u $ feeds the copy only during the pulse
 XKD1 kdtop kref vss rppd w=8u l=48u b=0 $ as XD1 at eight times the width
 XKD2 kref khii vss rppd w=8u l=31.4u b=0 $ as XD2
@@ -51,6 +68,8 @@ XKD4 kmid kloi vss rppd w=8u l=20.7u b=0 $ as XD4
 XKD5 kloi vss vss rppd w=8u l=27.3u b=0 $ as XD5
 XKRP vref kickb kref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vref to the copy
 XKHP vhii kickb khii vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vhii to the copy
+XKSTP st kickb kref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ st sits within 20 mV of vref at every corner, so the pair is on from early in the pulse
+XKSQP sq kickb kref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sq sits at st, so the sum loop's replica is on as well
 XKMN vmid kick kmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vmid to the copy
 XKLN vloi kick kloi vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ties vloi to the copy
 
@@ -134,9 +153,11 @@ XU1 vbs rsum ut vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 XU2 um rep ut vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XU1. Compares with rep, not vref, so the two amplifiers' offsets do not add
 XU3 um um vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one PMOS mirror finger at 5 uA, so the balanced output sits near vbp
 XU4 vbs um vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches XU3
+XKUN um kick vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ parks um at vbp during the pulse, so vbs is not pulled off vbp
+XKUP um kickb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement of XKUN
 XUP vbs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-up, turns the pair's tail off
-XKSN vbs kick vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ parks vbs at vbp during the pulse, small for little charge on release
-XKSP vbs kickb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement of XKSN, cancels part of its charge
+XKSN vbs kick vbp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ parks vbs at vbp during the pulse, 4 um so that vbs keeps up with vbp
+XKSP vbs kickb vbp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ complement of XKSN, cancels part of its charge
 
 * LADDER DRIVERS
 * The DAC ladder draws about 14 uA from vhi into vlo, so each window end gets a

@@ -1118,3 +1118,95 @@ header, the logic in the deck) unless stated.
   before), which leaves too little for the extracted line. (3) Receiver corrector pairs 16/2
   and 8/1 um: rx_wake 27.2 ns and no settled duty at fast with a 53% clock, reverted. A duty
   trim inside the line was tried in hand decks only and not kept.
+
+Bias wake and relock margin (dll_bias, wake deck)
+-------------------------------------------------
+
+All figures are schematic figures. Hand decks are copies of the bench decks that a
+``signoff sim`` run wrote, with the bias taken from a scratch copy.
+
+* **The wake deck's 22 ns tail was the deck, not the vtail loop.** Bench ``model`` at slow
+  before any change: bias_wake_ns 67.3, relock 61 cycles (41 and 45 at 400 MHz, 49 and 54
+  at 533 MHz, 55 and 61 at 600 MHz, late and early). The wake deck tied vctl, with the
+  2 pF loop capacitor, to vmid through 1 kohm. vmid is a tap of the 38 kohm swing string
+  (about 9 kohm seen from the tap) and drives nothing else in the IP, so the string charged
+  2.1 pF with a time constant near 20 ns. vref, two taps up, sagged with it and the replica
+  loop followed, so the vtail probe read 3.7% high at 30 ns and 0.9% at 60 ns, decaying by
+  about 0.63 each 10 ns. Bench ``bias`` drives vctl from a source and never saw this. Hand
+  wake decks at slow (worst of the three tail currents, 1% of the average over four
+  periods, ns from en):
+
+  ======================================================  ============  ===============
+  wake deck                                               bias as was   fourth pass
+  ======================================================  ============  ===============
+  as it was (vctl on vmid through 1 kohm)                 67.3          71.7
+  vctl from an ideal buffer of vmid                       25.4
+  bench bias's whole-IP gate load added, vctl on vmid     69.3
+  buffer and gate load                                    30.3          25.2
+  ======================================================  ============  ===============
+
+  In the IP the DAC follower holds vctl, and its own wake is fitted by the follower deck.
+  The wake deck now copies vmid onto vctl through an ideal buffer and 1 kohm, and carries
+  the DAC ladder and the gate load of bench ``bias`` (eight 4-unit tails on vtail, four
+  each on ifast, islow and vcp, four 32-unit tails on vtail and one each on ifast and
+  islow), because the old deck had a single stage tail on vtail. With the bias as it was,
+  bench ``model`` at slow then gave bias_wake_ns 32.7 and relock 45 cycles (37 and 41,
+  36 and 43, 36 and 45). rx_wake_ns went from 2.4 to 4.1 and rx_settle_ns from 54.2 to
+  57.6 under the heavier vtail. The fourth pass was therefore rejected on the deck's error,
+  and it is shorter than the old bias in the corrected deck.
+* **Bias settling, fifth pass.** The fourth pass (commit 8693b76) was taken back and
+  worked on in hand decks of bench ``bias``. At slow its pulse lasted about 7.5 ns, after
+  which islow and ifast came back from about 20% low with the sum loop (vbs some 7 mV
+  high at 20 ns) and islow was last within 1%. Attempts at slow, settling in ns from en:
+
+  ====================================================  ======  =====  =====  ====
+  change (on top of the fourth pass)                    typ     slow   fast   kept
+  ====================================================  ======  =====  =====  ====
+  fourth pass                                           15.88   22.32  13.98  yes
+  sum amplifier inputs 2 um wide                                21.94         no
+  sum amplifier tail 15 uA                                      21.38         no
+  no vbs park                                                   35.44         no
+  no um park                                                    22.26         no
+  pulse resistor XKR l = 62 um                                  20.86         no
+  XKR l = 54 um                                                 20.16         no
+  XKR l = 46 um                                         12.9    19.62  13.24  yes
+  XKR l = 38 um                                                 19.5          no
+  XKR 46 um and sum inputs 2 um wide                    19.4    19.1   22.14  no
+  vbs park switches 8 um                                        20.46         no
+  vbp park feed XKBR l = 8 um                           12.46   19.26  12.88  yes
+  and vtail feed XKTR l = 8 um                          17.48   17.74  17.44  no
+  and a sum tail of 15 uA with 6 um mirror devices              19.64         no
+  ====================================================  ======  =====  =====  ====
+
+  The shorter pulse (3.4 ns typical, 4.2 ns slow) hands over to the loops before the
+  parks' small errors grow into the pair's source node. The sum amplifier changes rang or
+  moved the sum's offset. With XKR at 46 um, bench ``model`` gave bias_wake_ns 16.9, 27.0
+  and 17.7 and relock 39, 45 and 34 cycles (typical, slow, fast). The XKBR row then moved
+  the wake to 19.1, 26.3 and 17.7 ns with the same relock, so it trades 2.2 ns of wake at
+  typical for 0.4 ns of bias_settling margin at slow, the corner that sets both rows.
+* **Result.** ``signoff sim`` of benches ``bias`` and ``model`` with the kept rows:
+
+  ======================================  ===================  ===================  ===================
+  figure                                  typical              slow                 fast
+  ======================================  ===================  ===================  ===================
+  bias.settle_ns, before / after          23.76 / 12.46        28.2 / 19.26         19.38 / 12.88
+  bias.sum_error_pct (worst of -40, 125)  2.77                 2.69                 3.17
+  bias.power_mw                           0.404                0.324                0.517
+  bias.standby_ua                         0.0093               0.121                0.0044
+  model.bias_wake_ns                      19.1                 26.3                 17.7
+  model.relock_cycles, before / after     49 / 39              61 / 45              41 / 34
+  relock at 400 MHz (late, early)         34, 36               37, 41               29, 31
+  relock at 533 MHz (late, early)         35, 39               36, 43               32, 34
+  relock at 600 MHz (late, early)         33, 37               36, 45               31, 34
+  ======================================  ===================  ===================  ===================
+
+  Relock before at typical and fast is the whole sign-off run of 533c093, and at slow a
+  run of bench ``model`` on 6a95a04. bias_settling is met at every corner and relock keeps
+  15 cycles of margin (at most 49) at every corner and rate. At slow the margin on
+  bias_settling is 0.7 ns, and at slow, -40 C and 1.14 V (not a row) settling is 19.98 ns.
+  Relock at slow stayed at 45 cycles with bias wakes of 32.7 and 26.3 ns, so it is now set
+  by the logic's wake sequence (cp_en about 33 ns after the restart) rather than by the
+  bias. The 48-cycle boost was left as it is. The bias's power is unchanged, and over its
+  0.4 mW share at fast (0.517 mW at 1.26 V). Standby current rose by about 0.5, 3 and 1 nA
+  (typical, slow, fast) from the added park devices, and the bias grew from 83 to 99 MOS
+  devices. Bench ``loop`` was not run with this bias.
