@@ -232,7 +232,8 @@ end
 
 * NET-CHARGE TRANSIENT
 * As in the loop during acquisition: UP 520 ps and DN 377 ps wide, rising together, at code 0 with
-* vctl floating on the pump's own capacitor. The last run swaps the widths to check the sign.
+* vctl floating on the pump's own capacitor. Runs 0 to 2 start at vlo, vmid and vhi with UP wider,
+* and runs 3 to 5 repeat them with the widths swapped. The gain is the worst of the six.
 * The vctl capacitance comes from an AC run at the start voltage, so the gain compares charge
 * with charge and the cap_cmim corner drops out. Samples fall 100 ps before the edges of cycles
 * 3, 10 and 11, and ripple is the excursion within cycle 10 beyond its net step.
@@ -243,15 +244,15 @@ alterparam bstl = 0
 alterparam upl = 0
 alterparam dnl = 0
 let gain = 1
-let gains = vector(4)
+let gains = vector(6)
 let ripple = 0
 let cvctl = 0
-foreach run 0 1 2 3
+foreach run 0 1 2 3 4 5
   let jw = $run
   let wu = 0.52e-9
   let wd = 0.377e-9
-  if $run = 3
-    let jw = 1
+  if $run > 2
+    let jw = $run - 3
     let wu = 0.377e-9
     let wd = 0.52e-9
   end
@@ -352,13 +353,17 @@ if ok = 1
   let x = gain
   echo "charge_gain = $&x"
   let x = gains[0]
-  echo "charge_gain_vlo = $&x"
+  echo "charge_gain_vlo_up = $&x"
   let x = gains[1]
-  echo "charge_gain_vmid = $&x"
+  echo "charge_gain_vmid_up = $&x"
   let x = gains[2]
-  echo "charge_gain_vhi = $&x"
+  echo "charge_gain_vhi_up = $&x"
   let x = gains[3]
-  echo "charge_gain_vmid_dn_wider = $&x"
+  echo "charge_gain_vlo_dn = $&x"
+  let x = gains[4]
+  echo "charge_gain_vmid_dn = $&x"
+  let x = gains[5]
+  echo "charge_gain_vhi_dn = $&x"
   let x = ripple
   echo "ripple_mv = $&x"
   let x = 1e12*cvctl
