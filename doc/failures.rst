@@ -1118,3 +1118,125 @@ header, the logic in the deck) unless stated.
   before), which leaves too little for the extracted line. (3) Receiver corrector pairs 16/2
   and 8/1 um: rx_wake 27.2 ns and no settled duty at fast with a 53% clock, reverted. A duty
   trim inside the line was tried in hand decks only and not kept.
+
+Pump charge gain, offset and ripple, fifth pass (dll_cp)
+--------------------------------------------------------
+
+Figures are schematic figures from ``signoff sim`` runs of bench ``cp`` or ``pfdcp``, or
+from hand decks built from the deck of that corner's ``cp`` run, where said. The hand decks
+repeat the bench's offset and charge-gain transients with the pump under test and give the
+bench's figures to within 0.01 of gain and 0.1 ps.
+
+* **The charge-gain bench ran DN wider at vmid only.** The row is the worst of vlo, vmid and
+  vhi and both signs, so bench ``cp`` now runs all six cases. With the pump of 96bba31 the
+  row reads 0.959 (typical), 0.869 (slow) and 1.072 (fast), and the six cases span 0.959 to
+  1.037, 0.869 to 1.082 and 1.001 to 1.072. pump_ripple is the worst of the same runs and
+  became 1.60, 1.51 and 2.03 mV (1.16, 1.17 and 1.39 with four runs), so it was missed at
+  fast. pump_match is unchanged (0.408, 0.673 and 0.337%).
+* **The sign spread of the charge gain is the pump's own offset at code 0.** With 143 ps of
+  net width, an offset of t ps moves the two signs apart by about 2t/143. The code 0 offsets
+  of the same runs at vlo, vmid and vhi are -1.8, -8.6 and -3.2 ps (typical), -4.7, -9.2 and
+  +7.6 ps (slow) and -0.8, -7.6 and -7.0 ps (fast), and at vmid and vhi they account for the
+  spread case by case. The mean of the two signs still moves with vctl and corner: 0.98,
+  0.99 and 1.03 at typical, 0.89, 0.92 and 1.02 at slow, 1.03, 1.04 and 1.05 at fast.
+* **Where the offset comes from.** Hand deck at typical, vmid, code 7, equal 460 ps pulses,
+  with 0 V probes in series with each side's switches. The phases cross at 0.72 V on the
+  rising edge and 0.54 V on the falling edge, both below the NMOS halves' threshold of about
+  0.9 V at vmid, and the PMOS halves hardly conduct there, so both switches of a side are off
+  for some 20 ps. In that gap the source node rises by 71 mV but the sink node falls only
+  37 mV, because its falling voltage turns the NMOS halves back on and the sink draws partly
+  from dum. The source node's extra charge reaches vctl at the rising edge. UP delivers
+  65.5 fC and DN 64.1 fC where 68 fC is due, and the rising edges alone give UP 2.1 fC more.
+* **Where the fast ripple comes from.** Hand deck at fast, DN wider from vlo. Over ten
+  cycles vctl falls from 0.232 to 0.180 V, below the window, and at each rising edge it jumps
+  by 2.2 mV. There the NMOS halves of both vctl switches form a full channel while the PMOS
+  halves stay off, and the channel's charge is taken from vctl. dum sits 5 to 12 mV above
+  vctl, because the follower's input pair is near the end of its range.
+* **Attempts on the charge gain.** The result is the range of the six cases, or the row's
+  figure at typical, slow and fast:
+
+  ==  ==================================================  ==================================
+  #   change                                              result
+  ==  ==================================================  ==================================
+  1   XCPU and XCND removed (hand deck)                   every case up by 6 to 9%: slow
+                                                          0.925 to 1.070, fast 0.994 to
+                                                          1.155
+  2   follower tail 40 uA (XA1T 32 um) and a 0.2 pF       slow 0.85 to 1.26, fast 0.97 to
+      Miller capacitor (hand deck)                        1.21; the larger tail moves dum's
+                                                          offset, which adds a fixed charge
+  3   0.2 pF follower Miller capacitor and 0.25 pF        slow 0.915 to 1.129, every case up
+      matching Miller capacitor XCM (hand deck)           about 5%
+  4   final driver pull-downs 2.5 um, kept (bench         0.940, 0.881 and 1.092; ripple
+      ``cp``)                                             1.80, 1.44 and 2.27 mV
+  5   as 4, switches of 3 fingers, replica switches of    slow: mismatch 1.46%, gain 0.880
+      1 finger, drivers half as wide (bench ``cp``)       to 1.163; fast: 1.036 to 1.078,
+                                                          ripple 1.11 mV
+  6   as 5 with switches of 4 fingers and drivers of      slow: mismatch 1.49% (boosted
+      two thirds (bench ``cp``)                           code 7 at vlo), gain 0.881 to
+                                                          1.140
+  ==  ==================================================  ==================================
+
+  Attempt 1 shows that the switch nodes' capacitance takes a share of each step when dum and
+  vctl differ at an edge, and that a second effect raises the gain. The matching loop must
+  drag the replica node along a vctl ramp, so the sink current errs by three times the
+  replica node's charging current for as long as DN is on, which raises the gain for both
+  signs. The follower's lag lowers it for both signs, and only the lag moves much with the
+  corner. Attempts 5 and 6 narrow the sign spread at fast but break pump_match at slow. With
+  the means found, the two signs may differ by about 4% at most, which needs the code 0
+  offset within about 3 ps at every point. Open.
+* **Attempts on the offset.** Hand decks at typical, the pump's own offset (bench ``cp``
+  definition) at vlo, vmid and vhi:
+
+  ==  ==================================================  ==================================
+  #   change                                              result (ps)
+  ==  ==================================================  ==================================
+  0   none                                                code 0: -1.8, -8.6, -3.2;
+                                                          code 7: -4.7, -9.6, -4.9
+  1   every driver device twice as wide                   code 7: -5.4, -12.4, -3.7
+  2   every driver device half as wide                    code 7: -5.2, -9.3, -6.3
+  3   final pull-downs 1 um, latch NMOS 0.5 um and latch  code 0: 22.3, 16.5, 6.3;
+      PMOS 4 um                                           code 7: 7.9, 4.2, 2.1
+  4   final pull-downs 1.5 um                             code 0: 15.0, 1.9, -1.1;
+                                                          code 7: 3.6, -3.5, -2.9
+  5   final pull-downs 2 um                               code 0: 8.1, -3.0, -2.2;
+                                                          code 7: 0.2, -6.2, -3.8
+  6   final pull-downs 2.5 um                             code 0: 2.4, -6.4, -2.8;
+                                                          code 7: -2.5, -8.1, -4.4
+  7   as 6 with half-size dummies on vctl (NMOS on the    code 0: 5.2, -5.3, -2.6;
+      complement phase, PMOS on the true phase)           code 7: -1.6, -8.0, -4.9
+  8   as 6 with the NMOS dummies alone                    code 0: 8.4, -3.7, -2.4;
+                                                          code 7: -0.1, -7.1, -5.0
+  ==  ==================================================  ==================================
+
+  Faster edges make the gap's charge larger, not smaller. Weaker final pull-downs lift the
+  crossing towards the NMOS threshold and shrink the dip at vmid, but the code 0 offset at
+  vlo grows faster than the code 7 one, so each step helps pump_offset and widens the
+  gain's sign spread at vlo. Bench ``pfdcp`` at vlo, vmid and vhi:
+
+  ====================  ======================  ======================  ======================
+  final pull-downs      typical                 slow                    fast
+  ====================  ======================  ======================  ======================
+  2 um                  0.99, 4.54, -3.87       2.78, 3.93, -6.58       not run
+  2.25 um               2.14, 4.91, -3.19       4.01, 4.29, -5.87       not run
+  2.5 um                3.07, 5.27, -2.64       5.08, 4.51, -5.26       1.77, 4.66, -0.29
+  2.75 um, dummies      not run                 7.70, 5.65, -3.73       4.32, 6.37, 0.80
+  2.5 um, dummies       not run                 6.65, 5.48, -4.37       3.65, 5.98, 0.24
+  2.25 um, dummies      3.21, 6.27, -2.56       5.40, 5.21, -5.07       2.90, 5.52, -0.39
+  2.5 um, NMOS dummies  not run                 9.57, 9.90, -1.50       6.42, 9.14, 3.61
+  ====================  ======================  ======================  ======================
+
+  The pump keeps the 2.5 um pull-downs without dummies. pump_offset is 5.27, -5.26 and
+  4.66 ps, met at every corner with 0.23 ps to spare, and release_wrong_sign stays 0. The
+  device count stays at 75 and the idle supply power at 351 and 538 uW (typical, code 0 and
+  code 7). The
+  spread from vlo to vhi at slow is still about 10 ps, so the margin cannot grow without the
+  driver the fourth pass named, which gives each switch half its own make-before-break.
+* **Attempts on the fast ripple.** The dummies take the channel charge back: the fast case
+  of DN wider from vlo falls from 2.27 to 1.61 mV (bench ``cp`` with attempt 7 above: 1.21 mV
+  at slow, charge gain 0.872 at slow and 1.077 at fast; with 2.25 um pull-downs 1.55 mV and
+  0.932 at typical) and to 1.19 mV with the NMOS dummies alone (hand deck). Both load the
+  switch phases, though, and move pump_offset by 1 to 4 ps at vmid, beyond what the
+  pull-downs can take back (table above). Switches of three or four fingers cut the ripple
+  to 1.11 mV at fast but break pump_match at slow (attempts 5 and 6 on the gain). pump_ripple
+  with the kept pump is 1.80, 1.44 and 2.27 mV, missed at fast in a case that runs vctl up
+  to 52 mV below vlo. Open.
