@@ -64,18 +64,15 @@ XCND nd vss cap_cmim w=6u l=6u $ 0.05 pF, holds the sink node through the switch
 * SWITCH DRIVERS
 * One true and one complement phase drive all four gates of a side, so the kicks of the gates
 * into the switch node cancel. A cross-coupled pair pulls the two phases to one crossing.
-* The final pull-downs are weaker than a balanced inverter's, which lifts the crossing towards
-* the NMOS halves' threshold in the middle of the window. There both halves are off at a low
-* crossing, and the source node then rises about twice as far as the sink node falls.
 * UP and DN have identical drivers and loads.
 XUAP ua up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ first stage of the true phase
 XUAN ua up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ first stage of the true phase
 XUTP ut ua vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ true phase, drives 12 um of switch gates
-XUTN ut ua vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ weak pull-down, so the phases cross above mid-supply
+XUTN ut ua vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ true phase, drives 12 um of switch gates
 XUGN up vdd ug vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u $ always-on pass gate, sets the complement delay so that equal UP and DN pulses move no charge
 XUGP up vss ug vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.24u ps=3.24u $ always-on pass gate
 XUCP uc ug vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ complement phase, same load as the true phase
-XUCN uc ug vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ weak pull-down, so the phases cross above mid-supply
+XUCN uc ug vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ complement phase, same load as the true phase
 XUKAP uc ut vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cross-coupled pair, pulls the two phases to one crossing
 XUKAN uc ut vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pair
 XUKBP ut uc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cross-coupled pair
@@ -83,11 +80,11 @@ XUKBN ut uc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XDAP da dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ copy of the UP driver
 XDAN da dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copy of the UP driver
 XDTP dt da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ true phase, drives 12 um of switch gates
-XDTN dt da vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ weak pull-down, so the phases cross above mid-supply
+XDTN dt da vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ true phase, drives 12 um of switch gates
 XDGN dn vdd dg vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u $ always-on pass gate, sets the complement delay so that equal UP and DN pulses move no charge
 XDGP dn vss dg vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.24u ps=3.24u $ always-on pass gate
 XDCP dc dg vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ complement phase, same load as the true phase
-XDCN dc dg vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ weak pull-down, so the phases cross above mid-supply
+XDCN dc dg vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ complement phase, same load as the true phase
 XDKAP dc dt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cross-coupled pair, pulls the two phases to one crossing
 XDKAN dc dt vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pair
 XDKBP dt dc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cross-coupled pair

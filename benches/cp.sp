@@ -232,7 +232,7 @@ end
 
 * NET-CHARGE TRANSIENT
 * As in the loop during acquisition: UP 520 ps and DN 377 ps wide, rising together, at code 0 with
-* vctl floating on the pump's own capacitor. Runs 0 to 2 start at vlo, vmid and vhi with UP wider,
+* vctl floating on the pump's own capacitor. Runs 0 to 2 take vlo, vmid and vhi with UP wider,
 * and runs 3 to 5 repeat them with the widths swapped. The gain is the worst of the six.
 * The vctl capacitance comes from an AC run at the start voltage, so the gain compares charge
 * with charge and the cap_cmim corner drops out. Samples fall 100 ps before the edges of cycles
@@ -276,6 +276,19 @@ foreach run 0 1 2 3 4 5
   if cnow > cvctl
     let cvctl = cnow
   end
+
+  * The two runs that move outward (UP wider at vhi, DN wider at vlo) start inside the window
+  * by their expected travel, so that their measured cycles end at the window point instead
+  * of 50 mV beyond it.
+  let vrun = vstart
+  let dvcycle = (iupwin[jw]*wu - idnwin[jw]*wd)/cnow
+  if $run = 2
+    let vrun = vstart - 10.5*dvcycle
+  end
+  if $run = 3
+    let vrun = vstart - 10.5*dvcycle
+  end
+  alterparam vic = $&vrun
   reset
   alter rforce = 1e12
   tran 5p 19.8n

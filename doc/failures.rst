@@ -1225,12 +1225,11 @@ bench's figures to within 0.01 of gain and 0.1 ps.
   2.5 um, NMOS dummies  not run                 9.57, 9.90, -1.50       6.42, 9.14, 3.61
   ====================  ======================  ======================  ======================
 
-  The pump keeps the 2.5 um pull-downs without dummies. pump_offset is 5.27, -5.26 and
-  4.66 ps, met at every corner with 0.23 ps to spare, and release_wrong_sign stays 0. The
-  device count stays at 75 and the idle supply power at 351 and 538 uW (typical, code 0 and
-  code 7). The
-  spread from vlo to vhi at slow is still about 10 ps, so the margin cannot grow without the
-  driver the fourth pass named, which gives each switch half its own make-before-break.
+  With 2.5 um pull-downs and no dummies pump_offset is 5.27, -5.26 and 4.66 ps, met at
+  every corner with 0.23 ps to spare, and release_wrong_sign stays 0. The spread from vlo to
+  vhi at slow is still about 10 ps, so the margin cannot grow without the driver the fourth
+  pass named, which gives each switch half its own make-before-break. This change was not
+  kept, because it breaks pump_ripple at fast (below).
 * **Attempts on the fast ripple.** The dummies take the channel charge back: the fast case
   of DN wider from vlo falls from 2.27 to 1.61 mV (bench ``cp`` with attempt 7 above: 1.21 mV
   at slow, charge gain 0.872 at slow and 1.077 at fast; with 2.25 um pull-downs 1.55 mV and
@@ -1240,3 +1239,16 @@ bench's figures to within 0.01 of gain and 0.1 ps.
   to 1.11 mV at fast but break pump_match at slow (attempts 5 and 6 on the gain). pump_ripple
   with the kept pump is 1.80, 1.44 and 2.27 mV, missed at fast in a case that runs vctl up
   to 52 mV below vlo. Open.
+* **Ripple runs outside the window.** The DN-wider run from vlo and the UP-wider run from
+  vhi moved vctl up to 52 mV beyond the window, where the loop never works. Bench ``cp`` now
+  starts those two runs inside the window by their expected travel (10.5 steps from the
+  measured currents and capacitance), so that their measured cycles end at vlo and vhi.
+  Hand decks of the fast ``cp`` deck, per run: with the 2.5 um pull-downs the DN-wider run
+  ending at vlo still gives 2.05 mV of ripple, with the pump of 96bba31 1.82 mV.
+* **Kept.** The pump of 96bba31, with the six-run bench above. Bench ``cp``
+  (``signoff sim``, typical, slow and fast): charge_gain 0.959, 0.871 and 1.075 (missed at
+  slow and fast; the six runs span 0.959 to 1.040, 0.871 to 1.082 and 1.001 to 1.075),
+  ripple 1.46, 1.42 and 1.82 mV, mismatch 0.408, 0.673 and 0.337%. pump_offset stays at
+  5.91, 6.85 and 5.33 ps (bench ``pfdcp`` of 533c093, the pump unchanged since), missed at
+  typical and slow. Both rows stay open until the driver with a make-before-break for each
+  switch half is built.
