@@ -1166,7 +1166,7 @@ bench's figures to within 0.01 of gain and 0.1 ps.
                                                           offset, which adds a fixed charge
   3   0.2 pF follower Miller capacitor and 0.25 pF        slow 0.915 to 1.129, every case up
       matching Miller capacitor XCM (hand deck)           about 5%
-  4   final driver pull-downs 2.5 um, kept (bench         0.940, 0.881 and 1.092; ripple
+  4   final driver pull-downs 2.5 um, not kept (bench     0.940, 0.881 and 1.092; ripple
       ``cp``)                                             1.80, 1.44 and 2.27 mV
   5   as 4, switches of 3 fingers, replica switches of    slow: mismatch 1.46%, gain 0.880
       1 finger, drivers half as wide (bench ``cp``)       to 1.163; fast: 1.036 to 1.078,
