@@ -87,8 +87,9 @@ Cdqs_load dqs_clk 0 30f
 
 .control
 set num_threads=1
+save xdll.line_p xdll.line_n xdll.ph4_p xdll.ph4_n xdll.ref guard0 guard1 guard2 vdd vsupply#branch cp_en bias_en preset boost xdll.vctl
 tran $step $stop
-rusage time
+rusage all
 set wr_singlescale
 set wr_vecnames
 let line_in = v(xdll.line_p) - v(xdll.line_n)

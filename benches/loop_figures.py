@@ -339,6 +339,22 @@ def cpu_seconds(log_path):
     return found
 
 
+def solver_counts(log_path):
+    """Accepted and rejected time points and Newton iterations of the transient, from rusage all."""
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: missing")
+    with open(log_path, errors="replace") as handle:
+        text = handle.read()
+    counts = {}
+    for name, label in (("time_points", "Accepted timepoints"), ("rejected_points", "Rejected timepoints"),
+                        ("iterations", "Transient iterations")):
+        found = re.findall(rf"^{label} = (\d+)\s*$", text, re.M)
+        if not found:
+            raise MeasureError(f"{log_path}: no line '{label}'")
+        counts[name] = int(found[-1])
+    return counts
+
+
 def read_model(path):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")

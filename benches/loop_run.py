@@ -21,8 +21,10 @@ STEP_PS = 25             # 67 steps a cycle at 600 MHz, 75 at 533 MHz
 EDGE_PS = 60             # clock transition over its whole 0.4 V swing
 START_BAND = 2
 START_CODE = 28          # leaves ph4 about 150 ps early in band 2 at typical and 533 MHz
-RATE_STEP_CYCLES = 78    # 600 MHz cycles up to the rate step, 48 of them after the pump's release
-CYCLES = 80              # after the rate step: settling, then the settled window
+RATE_STEP_CYCLES = 46    # 600 MHz cycles up to the rate step, about 19 of them after the pump's release
+RELEASE_CYCLES = 27      # 600 MHz cycles before the logic releases the pump (44 ns)
+MAX_CYCLES = 80          # after the rate step: settling at the slow corner, then the settled window
+SPARE_CYCLES = 8         # after the model's settling and the window
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
@@ -103,9 +105,11 @@ def clock_edges(duty, wake_mhz, step_mhz, step_cycles, cycles):
 def pwl_text(edges, edge_s, low, high):
     """ngspice PWL of a clock that starts each cycle at its mean and rises from low to high."""
     middle, half = (low + high) / 2, edge_s / 2
-    points = []
+    # Each cycle's mean lies on its rising edge, so only the first is written: every PWL
+    # corner is a breakpoint, after which ngspice restarts with a tenth of its step.
+    points = [(edges[0][0], middle)]
     for start, on, period in edges:
-        points += [(start, middle), (start + half, high), (start + on - half, high),
+        points += [(start + half, high), (start + on - half, high),
                    (start + on + half, low), (start + period - half, low)]
     last_start, _, last_period = edges[-1]
     points.append((last_start + last_period, middle))
@@ -119,10 +123,10 @@ def pwl_text(edges, edge_s, low, high):
     return "\n".join(lines)
 
 
-def write_deck(workdir, logic, duty, step_ps=STEP_PS):
+def write_deck(workdir, logic, duty, cycles, step_ps=STEP_PS):
     header = _environment_file("SIGNOFF_HEADER")
     netlist = _environment_file("SIGNOFF_NETLIST")
-    edges = clock_edges(duty, WAKE_MHZ, FREF_MHZ, RATE_STEP_CYCLES, CYCLES + 2)
+    edges = clock_edges(duty, WAKE_MHZ, FREF_MHZ, RATE_STEP_CYCLES, cycles + 2)
     stop_ns = (edges[-1][0] + edges[-1][2]) * 1e9
     with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
         template = handle.read()
@@ -201,6 +205,18 @@ def model_response(workdir, params_path, band, code, cycles, before):
     return list(response)
 
 
+def cycles_after_step(workdir, params_path):
+    """Cycles to run after the rate step: the model's settling at this corner, the settled
+    window and a spare, at most MAX_CYCLES. The model settles slower than the transistors."""
+    model = model_response(workdir, params_path, START_BAND, START_CODE, MAX_CYCLES,
+                           RATE_STEP_CYCLES - RELEASE_CYCLES)
+    try:
+        settled = loop_figures.settling_cycle(model)
+    except loop_figures.MeasureError:
+        return MAX_CYCLES
+    return min(MAX_CYCLES, settled + loop_figures.WINDOW_CYCLES + SPARE_CYCLES)
+
+
 def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
     """Run the loop at this corner and print its figures; exit non-zero, printing none, on a failure.
     Returns None, which the caller takes as success."""
@@ -208,11 +224,13 @@ def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
         workdir = os.path.abspath(workdir)
         os.makedirs(workdir, exist_ok=True)
         logic = compile_logic(workdir, START_BAND, START_CODE)
-        deck, netlists = write_deck(workdir, logic, _duty(), step_ps)
+        cycles = cycles_after_step(workdir, params_path)
+        deck, netlists = write_deck(workdir, logic, _duty(), cycles, step_ps)
         texts = [read_with_includes(path) for path in netlists]
         devices = loop_figures.count_mos(texts, "dll_top")
 
         text, cpu = simulate(workdir, deck)
+        counts = loop_figures.solver_counts(os.path.join(workdir, "run.log"))
         band, icp, code = released_state(text)
         figures = loop_figures.measure(loop_figures.read_table(os.path.join(workdir, "loop.txt")), rate_step_s())
         response = figures.pop("response")
@@ -234,11 +252,13 @@ def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
         "model_gain_per_cycle": comparison["model_gain_per_cycle"],
         "compared_cycles": comparison["compared_cycles"],
         "cycles_before_step": figures["cycles_before_step"],
+        "cycles_after_step": cycles,
         "release_ns": figures["release_ns"],
         "start_band": band,
         "start_icp": icp,
         "start_dac_code": code,
         "device_count": devices,
+        **counts,
         "cpu_s": cpu,
     }
     with open(os.path.join(workdir, "model_response.json"), "w") as handle:

@@ -1,6 +1,7 @@
 import json
 import math
 import pathlib
+import re
 import sys
 
 import pytest
@@ -363,3 +364,101 @@ def test_kit_cells(tmp_path, monkeypatch):
     assert "sg13g2_buf_4" in written and "sg13g2_inv_1" not in written
     with pytest.raises(loop_run.LoopError):
         loop_run.kit_cells(deck + "X3 a d vdd vss sg13g2_nokit_1\n", "", tmp_path / "out.spice")
+
+
+# CLOCK SOURCE AND SOLVER COUNTS
+
+EDGE = 60e-12
+
+
+def points(text):
+    pairs = re.findall(r"([-0-9.eE+]+)p ([-0-9.eE+]+)", text)
+    return [(float(t) * 1e-12, float(v)) for t, v in pairs]
+
+
+def level(wave, when):
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if t0 <= when <= t1:
+            return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    raise AssertionError(f"{when} is outside the waveform")
+
+
+def crossings(wave, middle, rising):
+    found = []
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if (v0 < middle <= v1) if rising else (v0 > middle >= v1):
+            found.append(t0 + (middle - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_clock_crosses_its_mean_at_each_cycle_start_and_at_the_duty(duty):
+    edges = loop_run.clock_edges(duty, 600.0, 533.333, 3, 3)
+    wave = points(loop_run.pwl_text(edges, EDGE, 0.4, 0.8))
+    rises = crossings(wave, 0.6, True)
+    falls = crossings(wave, 0.6, False)
+    starts = [start for start, _, _ in edges] + [edges[-1][0] + edges[-1][2]]
+    assert rises == pytest.approx(starts[1:], abs=2e-15)
+    assert wave[0] == (0.0, pytest.approx(0.6))
+    assert falls == pytest.approx([start + on for start, on, _ in edges], abs=2e-15)
+    for start, on, period in edges:
+        assert level(wave, start + on / 2) == pytest.approx(0.8)
+        assert level(wave, start + on + (period - on) / 2) == pytest.approx(0.4)
+
+
+def test_clock_has_four_corners_a_cycle_and_the_rate_step():
+    edges = loop_run.clock_edges(0.5, 600.0, 533.333, 2, 2)
+    wave = points(loop_run.pwl_text(edges, EDGE, 0.4, 0.8))
+    assert len(wave) == 4 * len(edges) + 2
+    periods = [period for _, _, period in edges]
+    assert periods[1] == pytest.approx(1 / 600e6)
+    assert periods[2] == pytest.approx(1 / 533.333e6)
+    assert wave[-1] == (pytest.approx(sum(periods)), pytest.approx(0.6))
+
+
+def test_complement_clock_is_the_mirror():
+    edges = loop_run.clock_edges(0.5, 600.0, 533.333, 2, 1)
+    true = points(loop_run.pwl_text(edges, EDGE, 0.4, 0.8))
+    complement = points(loop_run.pwl_text(edges, EDGE, 0.8, 0.4))
+    assert [t for t, _ in true] == [t for t, _ in complement]
+    assert all(a + b == pytest.approx(1.2) for (_, a), (_, b) in zip(true, complement))
+
+
+def test_clock_edge_longer_than_the_high_time_fails():
+    edges = loop_run.clock_edges(0.5, 600.0, 533.333, 1, 1)
+    with pytest.raises(loop_run.LoopError):
+        loop_run.pwl_text(edges, 1e-9, 0.4, 0.8)
+
+
+def test_solver_counts(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total iterations = 95208\nTransient iterations = 94511\nTransient timepoints = 24551\n"
+                   "Accepted timepoints = 18987\nRejected timepoints = 5564\n" + LOG)
+    assert loop_figures.solver_counts(log) == {"time_points": 18987, "rejected_points": 5564,
+                                               "iterations": 94511}
+    log.write_text(LOG)
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.solver_counts(log)
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.solver_counts(tmp_path / "none.log")
+
+
+@pytest.mark.parametrize("ratio, expected", [(0.9, 29 + 32 + 8), (0.8, 14 + 32 + 8), (0.97, 80)],
+                         ids=["typical", "fast", "slow"])
+def test_cycles_after_step(monkeypatch, ratio, expected):
+    asked = {}
+
+    def model(workdir, params, band, code, cycles, before):
+        asked.update(band=band, code=code, cycles=cycles, before=before)
+        return [3.0 - 100.0 * ratio ** k for k in range(cycles)]
+
+    monkeypatch.setattr(loop_run, "model_response", model)
+    assert loop_run.cycles_after_step("folder", "params") == expected
+    assert asked == {"band": loop_run.START_BAND, "code": loop_run.START_CODE,
+                     "cycles": loop_run.MAX_CYCLES,
+                     "before": loop_run.RATE_STEP_CYCLES - loop_run.RELEASE_CYCLES}
+
+
+def test_cycles_after_step_unsettled_model(monkeypatch):
+    monkeypatch.setattr(loop_run, "model_response", lambda *args: [-2.0 * k for k in range(args[4])])
+    assert loop_run.cycles_after_step("folder", "params") == loop_run.MAX_CYCLES
