@@ -1118,3 +1118,93 @@ header, the logic in the deck) unless stated.
   before), which leaves too little for the extracted line. (3) Receiver corrector pairs 16/2
   and 8/1 um: rx_wake 27.2 ns and no settled duty at fast with a 53% clock, reverted. A duty
   trim inside the line was tried in hand decks only and not kept.
+* **Loop CPU time, third pass (bench ``loop``).** Baseline at typical on the blocks of
+  6a95a04, 25 ps step, 78 cycles at 600 MHz and 82 at 533 MHz (284 ns): 683 s of CPU, 18,987
+  accepted and 5,564 rejected time points and 94,511 Newton iterations. Loading the devices
+  took 547 s of the 683 s and factoring and solving the matrix 102 s, so the time goes with
+  devices times iterations. In the settled window a 533 MHz cycle takes 124 time points, and
+  only 19% of the steps reach the 25 ps cap. The rest are cut by the edges of the line, the
+  converters and the PFD, so the step cap is not what limits the run. The runs, all at
+  typical unless said, on the loaded machine:
+
+  =====  ===========================================  =====  ===============  ==========  =======  =====  =====
+  run    settings                                     CPU s  points           iterations  error    model  gain
+                                                             (accepted /                  ps       %      %
+                                                             rejected)
+  =====  ===========================================  =====  ===============  ==========  =======  =====  =====
+  base   25 ps, 78 + 82 cycles                        683    18,987 / 5,564   94,511      6.18     7.06   17.35
+  a1     33 ps, clock with four corners a cycle,      725    18,035 / 6,346   95,102      5.85     7.49   17.99
+         only the probed vectors saved
+  b1     as a1 with KLU, 46 + 82 cycles:              –      –                –           –        –      –
+         the operating point fails
+  n1     25 ps, 46 + 74 cycles                        491    13,814 / 3,961   69,115      5.83     8.73   21.47
+  n2     slow, 25 ps, 46 + 82 cycles                  422    12,796 / 2,810   58,556      13.49    100.9  94.8
+  =====  ===========================================  =====  ===============  ==========  =======  =====  =====
+
+  (1) A 33 ps step (50 steps a cycle at 600 MHz) took 5% fewer accepted points but 14% more
+  rejected ones, and the same number of iterations, so the step stays at 25 ps. The lock
+  point moved by 0.3 ps. (2) KLU (``.options klu``) fails the operating point: singular
+  matrix at xdll.xcp.vbp and xdll.ifast, and both gmin and source stepping fail, so the
+  default solver stays. (3) The clock PWL wrote each cycle's mean, which lies on its rising
+  edge, as a fifth corner. Every corner is a breakpoint after which ngspice restarts with
+  a tenth of its step, so only the first is written now. Only the probed vectors are saved.
+  Neither changes a figure. (4) With the rate step 19 cycles after the release (46 in all)
+  the typical run took 491 s, but model_gain rose to 21.5% against 20. After the release
+  ph4 drifts from 3 to 12 ps over about 25 cycles, and an earlier step adds that drift to
+  the compared response (fitted gain 0.113 against 0.108). At slow, ph4 is 146 ps late at
+  the release and closes at about 0.045 a cycle, so it was still 75 ps late at the step,
+  which cancelled most of the 104 ps step (model_error_pct 100.9). The step stays 51 cycles
+  after the release. (5) After the rate step the run now lasts as long as the model's own
+  response at that corner takes to settle (settling_cycle of the model, preloaded band and
+  code, the same lead), plus the 32-cycle window and 8 spare cycles, at most 80. The
+  model settles slower than the transistors at typical (gain 0.089 against 0.108). This
+  gives 72 cycles at typical, 65 at fast and 80 at slow. Cutting the baseline's typical
+  response to 72 cycles by hand moves the phase error from 6.18 to 6.10 ps, model_error_pct
+  from 7.06 to 6.75 and model_gain_error_pct from 17.35 to 17.14. (6) None of dll_dac,
+  dll_pi, dll_guard and dll_div4 has a unit left that is repeated as separate instances or
+  in series, so no device was merged (table below). dll_top holds 1,014 MOS devices:
+
+  ==========================================  ===
+  block                                       MOS
+  ==========================================  ===
+  dll_pi (48 own, the decoder's kit cells,    212
+  the converter and the output inverters)
+  dll_dac (185 own, most in the switch tree)  205
+  dll_guard (three converters and three kit   126
+  flip-flops)
+  dll_pfd                                     88
+  dll_bias                                    83
+  dll_line (four stages and the dummy pair)   75
+  dll_cp                                      75
+  dll_rx                                      53
+  dll_div4                                    34
+  dll_comp                                    33
+  reference stage, its two load devices and   30
+  the line input converter
+  ==========================================  ===
+* **Loop with the third pass's settings.** Bench ``loop``, one ``signoff sim`` a corner at
+  50% duty with the blocks of 6a95a04, 25 ps step, 78 cycles before the rate step and the
+  model-sized run after it. The last line is a hand run of the same deck at typical with a
+  15 ps step, from the typical run's own fit. CPU is loop.cpu_s.
+
+  ========  =====  ======  ======  =====  ======  =====  ======  =================
+  corner    step   cycles  locked  error  spread  model  gain    CPU s (points,
+            ps     after           ps     ps      %      %       iterations)
+  ========  =====  ======  ======  =====  ======  =====  ======  =================
+  typical   25     72      1       5.68   1.51    7.29   17.68   587 (17,427,
+                                                                 87,475)
+  slow      25     80      1       16.07  1.87    6.59   8.09    598 (15,983,
+                                                                 73,491)
+  fast      25     65      1       7.08   1.29    7.92   15.75   666 (19,331,
+                                                                 100,084)
+  typical   15     72      F15_ROW
+  ========  =====  ======  ======  =====  ======  =====  ======  =================
+
+  Against the baseline above (25 ps, 80 cycles after the step, 6.18 ps at typical) the lock
+  point at typical moved by 0.5 ps. The loop now takes 14% less CPU at typical and 19% less
+  at fast. Slow runs as long as before (598 s here against 562 s in the whole sign-off run
+  of 533c093, on a machine loaded by other runs). Fast is still over 600 s, slow is at the
+  limit, and no corner reaches the 450 s aim. Open. The next step is to size the wake in the
+  same way as the settling after the step, since only slow needs 51 cycles after the
+  release, but the drift of 3 to 12 ps after the release at typical must then be left out
+  of the compared response.

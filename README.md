@@ -85,9 +85,13 @@ real-number model fitted to that corner's block benches in the same run.
 | duty_phase_error (ps), 47% / 53% | 3.69 / 8.02 | | | met |
 | duty_spacing (ps), 47% / 53% | 1.33 / 5.29 | | | met |
 
-The loop runs with 1,014 MOS devices and 25 ps steps, over 284 ns of simulated time with the
-rate step, in 562 to 827 s of CPU a corner (678 s at typical), so the 10-minute aim is missed at
-typical and fast.
+The loop runs with 1,014 MOS devices and a 25 ps step. After the rate step it runs for as many
+533 MHz cycles as the corner's model takes to settle, plus the 32-cycle window and 8 spare
+cycles, at most 80 (72 at typical, 65 at fast and 80 at slow). Single-corner runs of this tree
+took 587 s of CPU at typical, 598 s at slow and 666 s at fast, so the 10-minute limit is
+missed at fast and only just met at slow. The circuit's own edges set the time step rather
+than its cap (about 124 time points a 533 MHz cycle, a fifth of them at the cap), so a longer
+cap saves nothing.
 
 The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
 the register port, releases standby at 600 MHz, and lets the logic run the wake on transistors
