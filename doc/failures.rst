@@ -1125,7 +1125,8 @@ header, the logic in the deck) unless stated.
   devices times iterations. In the settled window a 533 MHz cycle takes 124 time points, and
   only 19% of the steps reach the 25 ps cap. The rest are cut by the edges of the line, the
   converters and the PFD, so the step cap is not what limits the run. The runs, all at
-  typical unless said, on the loaded machine:
+  typical unless said, on the loaded machine (cycles simulated before and after the rate
+  step):
 
   =====  ===========================================  =====  ===============  ==========  =======  =====  =====
   run    settings                                     CPU s  points           iterations  error    model  gain
@@ -1197,14 +1198,17 @@ header, the logic in the deck) unless stated.
                                                                  73,491)
   fast      25     65      1       7.08   1.29    7.92   15.75   666 (19,331,
                                                                  100,084)
-  typical   15     72      F15_ROW
+  typical   15     72      1       5.67   1.60    7.08   17.89   669 (21,226,
+                                                                 88,187)
   ========  =====  ======  ======  =====  ======  =====  ======  =================
 
-  Against the baseline above (25 ps, 80 cycles after the step, 6.18 ps at typical) the lock
-  point at typical moved by 0.5 ps. The loop now takes 14% less CPU at typical and 19% less
+  The 15 ps step moves the lock point by 0.01 ps and adds 1% of iterations (fewer rejected
+  points make up for more accepted ones), so the 25 ps step costs no accuracy. Against the
+  baseline above (25 ps, 80 cycles after the step, 6.18 ps at typical) the lock point at
+  typical moved by 0.5 ps. The loop now takes 14% less CPU at typical and 19% less
   at fast. Slow runs as long as before (598 s here against 562 s in the whole sign-off run
   of 533c093, on a machine loaded by other runs). Fast is still over 600 s, slow is at the
-  limit, and no corner reaches the 450 s aim. Open. The next step is to size the wake in the
-  same way as the settling after the step, since only slow needs 51 cycles after the
-  release, but the drift of 3 to 12 ps after the release at typical must then be left out
-  of the compared response.
+  limit, and no corner reaches the 450 s aim. Open. The next step is to size the wake by corner in
+  the same way as the run after the step. Slow needs the 51 cycles to close its 146 ps
+  release error, while typical only needs the drift of 3 to 12 ps after the release to end,
+  which takes about 30 cycles in the baseline run.
