@@ -154,7 +154,8 @@ XWMV6 wv6x wslow 0 0 sg13_lv_nmos w=64u l=0.5u ng=32 ad=21.76p as=21.76p pd=149.
 
 .control
 set num_threads=1
-option reltol=1e-4
+* Every operating point here fails plain Newton and ends in gmin stepping, so go there at once.
+option reltol=1e-4 noopiter
 * Scalars live in the const plot, so that they outlast each analysis.
 op
 let vs = v(vdd)
@@ -242,13 +243,18 @@ while bit < 6
   alter vc$&bit dc = $&vsup
   let bit = bit + 1
 end
-tran 10p 30n
+tran 50p 30n
 let n = length(time) - 1
 let tgt = v(dac)[n]
 let off = (v(vctl)[n] - tgt)*1000
-let bad = abs(v(vctl) - tgt) gt const.lsb
+let miss = abs(v(vctl) - tgt) - const.lsb
+let bad = miss gt 0
 let idx = vector(length(time))
-let t = (time[vecmax(bad*idx)] - 2.02e-9)*1e9
+let last = vecmax(bad*idx)
+let t = (time[n] - 2.02e-9)*1e9
+if last < n
+  let t = (time[last] + (time[last+1] - time[last])*miss[last]/(miss[last] - miss[last+1]) - 2.02e-9)*1e9
+end
 * A failed meas keeps the old value. The supply current is negative, so a positive
 * start value marks a failure.
 let ipre = 1
@@ -274,13 +280,18 @@ while bit < 6
   alter vc$&bit dc = 0
   let bit = bit + 1
 end
-tran 10p 30n
+tran 50p 30n
 let n = length(time) - 1
 let tgt = v(dac)[n]
 let off = (v(vctl)[n] - tgt)*1000
-let bad = abs(v(vctl) - tgt) gt const.lsb
+let miss = abs(v(vctl) - tgt) - const.lsb
+let bad = miss gt 0
 let idx = vector(length(time))
-let t = (time[vecmax(bad*idx)] - 2.02e-9)*1e9
+let last = vecmax(bad*idx)
+let t = (time[n] - 2.02e-9)*1e9
+if last < n
+  let t = (time[last] + (time[last+1] - time[last])*miss[last]/(miss[last] - miss[last+1]) - 2.02e-9)*1e9
+end
 set off = "$&off"
 set t = "$&t"
 setplot const
@@ -291,7 +302,7 @@ let settle_down = $t
 alterparam vinit=0.33
 reset
 alter vc5 dc = $&vsup
-tran 10p 30n
+tran 50p 30n
 let n = length(time) - 1
 let off = (v(vctl)[n] - v(dac)[n])*1000
 set off = "$&off"
@@ -321,17 +332,21 @@ foreach start 0 1
   alterparam wake=1
   alterparam wvinit=$start
   reset
-  tran 10p 100n
+* The first DAC shares no net with the wake circuit, so it rests in standby here.
+  alter ven dc = 0
+  tran 50p 100n
   let n = length(time) - 1
   let tgt = v(wdac)[n]
   let wlsb = (v(wvhi)[n] - v(wvlo)[n])/63
-  let bad = abs(v(wvctl) - tgt) gt wlsb
+  let miss = abs(v(wvctl) - tgt) - wlsb
+  let bad = miss gt 0
   let idx = vector(length(time))
   let last = vecmax(bad*idx)
-  let t = (time[last] - 2.02e-9)*1e9
 * A run that never comes within 1 LSB, or is still outside at the end, leaves -1.
   if last >= n
     let t = -1
+  else
+    let t = (time[last] + (time[last+1] - time[last])*miss[last]/(miss[last] - miss[last+1]) - 2.02e-9)*1e9
   end
   set t = "$&t"
   setplot const

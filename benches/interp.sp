@@ -84,7 +84,7 @@ Cconv4 conv4 0 5f
 * CODE RAMP
 * Code i is applied at tshift + i*pitch with pitch = 2T + T/128, so every code's output edge
 * keeps the same place against its code change. Bit k toggles every 2^k pitches. tshift is
-* set from an alignment run.
+* set from the output edge of the last search run.
 .param pitch={2*per+per/128}
 .param tcode=40p
 Vc0 src0 0 PULSE(0 {vdd} {tshift+pitch} {tcode} {tcode} {pitch-tcode} {2*pitch})
@@ -113,12 +113,15 @@ Xload dqs_load dqs_clk vdd 0 sg13g2_buf_4
 
 .control
 set num_threads=1
+* Every operating point here fails plain Newton and ends in gmin stepping, so go there at once.
+option noopiter klu
 
 * Vectors made before the first analysis sit in the constant plot and outlive every transient.
 let per = 1.876173e-9
 let lsb = per/128
 let pitch = 2*per + lsb
 let target = pitch - 0.15e-9
+let lead = 16
 let vc = vector(2)
 let dl = vector(2)
 let tnext = 0
@@ -130,18 +133,22 @@ let tin = -1
 let tinf = -1
 let tout = -1
 let toutf = -1
+let tedge = -1
 let dr = -1
 let df = -1
 let searchok = 1
+let converged = 0
 
 * LINE AT HALF A PERIOD
 * Secant search on vctl for ph4 at T/2 behind the line input, mean of rising and falling edges
-* in the fourth cycle. Two end points, then four secant steps. The line input is the reference
-* stage's output, so the first stage sees the edges that it sees in the loop.
+* in the fourth cycle. Two end points, then up to four secant steps, ending early once within
+* 0.02 ps. The line input is the reference stage's output, so the first stage sees the edges
+* that it sees in the loop.
 op
 let vc[0] = v(vlo)
 let vc[1] = v(vhi)
 destroy
+save v(line_p) v(line_n) v(ph4_p) v(ph4_n) v(dqs_clk) v(vddut)
 let k = 0
 while k < 6
   if k < 2
@@ -150,7 +157,7 @@ while k < 6
     let vnow = tnext
   end
   alter Vctl dc = $&vnow
-  tran 10p 10.4n
+  tran 20p 10.4n
   let ind = v(line_p) - v(line_n)
   let outd = v(ph4_p) - v(ph4_n)
   let tin = -1
@@ -164,6 +171,16 @@ while k < 6
   if (tin < 0) | (tinf < 0) | (tout < 0) | (toutf < 0)
     let searchok = 0
   end
+
+  * ALIGNMENT EDGE
+  * Every search run holds code 0, so the last one, which is at the final setting, also
+  * gives the output edge that places the code ramp.
+  let half = 0.5*v(vddut)[0]
+  let tbeg = 10.4e-9 - per
+  let tedge = -1
+  meas tran tedge when v(dqs_clk)=$&half rise=last from=$&tbeg to=10.4e-9
+  let tfirst = tedge
+
   let dr = tout - tin
   let df = toutf - tinf
   if k < 2
@@ -178,6 +195,9 @@ while k < 6
     let dl[0] = dl[1]
     let vc[1] = vnow
     let dl[1] = dfinal
+    if abs(dfinal - per/2) < 0.02e-12
+      let converged = 1
+    end
   end
   * a search that has converged repeats its point, and the secant step is then zero
   let tnext = vc[1]
@@ -185,29 +205,26 @@ while k < 6
     let tnext = vc[1] + (per/2 - dl[1])*(vc[1] - vc[0])/(dl[1] - dl[0])
   end
   let k = k + 1
+  if converged = 1
+    let k = 6
+  end
 end
 let vfinal = vc[1]
 let dline = dl[1]*1e12
+if tfirst < 0
+  let searchok = 0
+end
 
-* ALIGNMENT RUN
-* Code 0 only. Its last rising edge before 14 ns fixes tshift so that every code's edge lands
-* 0.15 ns before the next code change, 3.6 ns after its own.
-alter Vctl dc = $&vfinal
-tran 10p 14n
-let half = 0.5*v(vddut)[0]
-let tbeg = 14e-9 - per
-meas tran tedge when v(dqs_clk)=$&half rise=last from=$&tbeg to=14e-9
-let tfirst = tedge
-destroy
-let tshift = tfirst - target + 64*per
+* Code 0's measured edge comes lead periods after the alignment edge, so the receiver's duty
+* corrector has settled from its operating point before the codes start.
+let tshift = tfirst - target + lead*per
 let tstop = tshift + 128*pitch + 0.3e-9
 
 * CODE RAMP RUN
-* The codes start 64 periods later than the alignment run's edge, so the receiver's duty
-* corrector has settled from its operating point before code 0.
 alterparam vctl_set = $&vfinal
 alterparam tshift = $&tshift
 reset
+save v(dqs_clk) v(vddut)
 tran 20p $&tstop
 let half = 0.5*v(vddut)[0]
 let place = vector(128)

@@ -88,6 +88,8 @@ Cdqs dqs_clk 0 30f
 
 .control
 set num_threads=1
+* Every operating point here fails plain Newton and ends in gmin stepping, so go there at once.
+option noopiter klu
 
 * Vectors made before the first analysis sit in the constant plot and outlive every transient.
 let per = 1.876173e-9
@@ -178,6 +180,9 @@ end
 let vth = (a + b)/2
 let xth = xm
 
+* Only the line input and the phases are timed.
+save v(line_p) v(line_n) v(ph1_p) v(ph1_n) v(ph2_p) v(ph2_n) v(ph3_p) v(ph3_n) v(ph4_p) v(ph4_n)
+
 * BAND AND VCTL SEARCH
 * Mode 0 checks band b at the threshold, from band 0 up, as the logic's search does. Mode 1
 * takes a second point 50 mV lower, and mode 2 runs secant steps on the delay of ph4 behind
@@ -206,7 +211,7 @@ while done = 0
   alter Vb1 dc = $&b1
   alter Vb2 dc = $&b2
   alter Vctl dc = $&vnow
-  tran 10p $&tstop
+  tran 20p $&tstop
   if last = 0
     let runs = runs + 1
   end

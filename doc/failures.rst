@@ -1118,3 +1118,58 @@ header, the logic in the deck) unless stated.
   before), which leaves too little for the extracted line. (3) Receiver corrector pairs 16/2
   and 8/1 um: rx_wake 27.2 ns and no settled duty at fast with a 53% clock, reverted. A duty
   trim inside the line was tried in hand decks only and not kept.
+
+Bench run time (interp, spacing, dac)
+-------------------------------------
+
+The three benches took 675 s (``interp``), 292 s (``spacing``, one run) and 389 s (``dac``)
+of CPU at typical, and the whole CI run has to come under 200 minutes of CPU. Figures are
+schematic figures from ``signoff sim`` runs of the named bench, or from hand decks copied
+from the deck such a run wrote, where said. CPU times are the user time of the ngspice run
+(``/usr/bin/time``) on the shared 8-core machine.
+
+Where the time went:
+
+* Every operating point in the three benches fails plain Newton iteration and finishes by
+  dynamic gmin stepping. In a hand deck of the DAC with nine taps, ``option noopiter``
+  (gmin stepping at once) took 13.4 s against 20.0 s, with every tap the same to six
+  digits. KLU alone gave 14.0 s and both together 14.1 s.
+* The transients are limited by the maximum step, not by the truncation error. The
+  ``interp`` search runs took 1116 points for 10.4 ns at 10 ps, its code ramp 35413 points
+  for 611 ns at 20 ps, and each DAC transient 3014 points for 30 ns at 10 ps. Nearly all of
+  the 16% above the step limit in the code ramp comes from the clock source's corners, after
+  each of which ngspice restarts from a step of a tenth of the gap.
+* Device evaluation takes about 90% of a time point (7.4 of 8.2 s of transient time in a
+  6 ns ``interp`` hand deck, at about four Newton iterations a point). KLU halves the factor
+  and solve time, which is 7% of the run. Saving only the timed nodes changes the time very
+  little but takes the memory from 820 MB to about 100 MB.
+
+Interpolator bench, typical (step changes against the run before, over all 128 steps):
+
+==  ===========================================================  ======  =========  ==========
+#   change                                                       CPU s   DNL (LSB)  step rms
+==  ===========================================================  ======  =========  ==========
+0   before                                                       675     0.3136
+1   codes 16 periods after the alignment edge instead of 64,     419     0.696      4.7 ps
+    alignment edge from the last search run, search ending
+    within 0.02 ps, search at 20 ps, code ramp at 40 ps
+2   as 1, search at 10 ps, code ramp at 30 ps                    488     0.355      2.0 ps
+3   as 1, code ramp at 20 ps (kept)                              551     0.3136     0.10 ps
+==  ===========================================================  ======  =========  ==========
+
+Attempts 1 and 2 are hand decks, 3 is ``signoff sim``. All three also run with
+``noopiter``, KLU and only the timed nodes saved.
+
+* Attempts 1 and 2: the output edge moves by T/128 a code against the clock, whose corners
+  reset the time grid every period, so at a step of 30 ps the grid falls alternately early
+  and late on the edge, and even and odd steps came out about 2 ps apart. At 40 ps the steps
+  ran from 4.7 to 24.9 ps. The code ramp stays at 20 ps. With 20 ps in the search the line
+  was set 0.014 ps from the 10 ps result (938.077 against 938.091 ps), and vctl moved by
+  0.14 mV.
+* Attempt 3 moved no step by more than 0.3 ps, and 0.1 ps is the resolution of the measured
+  edge times (``meas`` keeps seven digits). The worst step is still code 95 (19.25 ps).
+  The alignment edge now comes from the 10.4 ns search run instead of a 14 ns run, where the
+  receiver's corrector has not settled, so the edges land 3.58 to 3.59 ns after their code
+  change instead of 3.61 to 3.62 ns; they still lie inside their one-period windows.
+* interp stays above 300 s. The code ramp alone is 128 codes of two periods (482 ns) at
+  20 ps, about 27000 points at about 16 ms each.
