@@ -114,7 +114,7 @@ Xload dqs_load dqs_clk vdd 0 sg13g2_buf_4
 .control
 set num_threads=1
 * Every operating point here fails plain Newton and ends in gmin stepping, so go there at once.
-option noopiter klu
+option noopiter
 
 * Vectors made before the first analysis sit in the constant plot and outlive every transient.
 let per = 1.876173e-9
@@ -215,10 +215,10 @@ if tfirst < 0
   let searchok = 0
 end
 
-* Code 0's measured edge comes lead periods after the alignment edge, so the receiver's duty
-* corrector has settled from its operating point before the codes start.
+* Code 0's measured edge comes lead periods after the alignment edge, when the receiver's duty
+* corrector has done most of its settling from the operating point.
 let tshift = tfirst - target + lead*per
-let tstop = tshift + 128*pitch + 0.3e-9
+let tstop = tshift + 129*pitch + 0.3e-9
 
 * CODE RAMP RUN
 alterparam vctl_set = $&vfinal
@@ -227,10 +227,10 @@ reset
 save v(dqs_clk) v(vddut)
 tran 20p $&tstop
 let half = 0.5*v(vddut)[0]
-let place = vector(128)
+let place = vector(129)
 let found = 0
 let i = 0
-while i < 128
+while i < 129
   let tbeg = tshift + i*pitch + target - per/2
   let tend = tbeg + per
   let tedge = -1
@@ -243,15 +243,13 @@ while i < 128
 end
 
 * STEPS
-* Step i runs from code i to code i + 1, and step 127 wraps to code 0 one period later.
+* Step i runs from code i to code i + 1. The ramp ends with code 0 again, one period on,
+* and step 127 ends there rather than at the first code 0, which comes only lead periods
+* after the operating point.
 let step = vector(128)
 let i = 0
 while i < 128
-  let j = i + 1
-  if j > 127
-    let j = 0
-  end
-  let s = place[j] - place[i] + lsb
+  let s = place[i+1] - place[i] + lsb
   if s > per/2
     let s = s - per
   end
@@ -273,7 +271,7 @@ let pmin = vecmin(place)*1e9
 let pmax = vecmax(place)*1e9
 
 echo line set to $&dline ps at vctl $&vfinal V
-if (found = 128) & (searchok = 1)
+if (found = 129) & (searchok = 1)
   echo monotonic = $&monotonic
   echo dnl_lsb = $&dnl
   echo steps from $&smin to $&smax ps, edges $&pmin to $&pmax ns after their code change
@@ -284,7 +282,7 @@ if (found = 128) & (searchok = 1)
     let i = i + 1
   end
 else
-  echo interp bench: only $&found of 128 edges found, or a search edge missing
+  echo interp bench: only $&found of 129 edges found, or a search edge missing
 end
 .endc
 .end

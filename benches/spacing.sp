@@ -89,7 +89,7 @@ Cdqs dqs_clk 0 30f
 .control
 set num_threads=1
 * Every operating point here fails plain Newton and ends in gmin stepping, so go there at once.
-option noopiter klu
+option noopiter
 
 * Vectors made before the first analysis sit in the constant plot and outlive every transient.
 let per = 1.876173e-9

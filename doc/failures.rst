@@ -1143,6 +1143,9 @@ Where the time went:
   6 ns ``interp`` hand deck, at about four Newton iterations a point). KLU halves the factor
   and solve time, which is 7% of the run. Saving only the timed nodes changes the time very
   little but takes the memory from 820 MB to about 100 MB.
+* KLU is not kept. With it, the gmin stepping of ``spacing`` mismatch sample 1 and of
+  ``interp`` at fast met singular matrices (xstage0.cap0p, xrx.tail_a and others) and had to
+  retry its steps. The runs with the default solver listed below met none.
 
 Interpolator bench, typical (step changes against the run before, over all 128 steps):
 
@@ -1158,7 +1161,7 @@ Interpolator bench, typical (step changes against the run before, over all 128 s
 ==  ===========================================================  ======  =========  ==========
 
 Attempts 1 and 2 are hand decks, 3 is ``signoff sim``. All three also run with
-``noopiter``, KLU and only the timed nodes saved.
+``noopiter``, KLU and only the timed nodes saved; the kept bench drops KLU (below).
 
 * Attempts 1 and 2: the output edge moves by T/128 a code against the clock, whose corners
   reset the time grid every period, so at a step of 30 ps the grid falls alternately early
@@ -1172,4 +1175,55 @@ Attempts 1 and 2 are hand decks, 3 is ``signoff sim``. All three also run with
   receiver's corrector has not settled, so the edges land 3.58 to 3.59 ns after their code
   change instead of 3.61 to 3.62 ns; they still lie inside their one-period windows.
 * interp stays above 300 s. The code ramp alone is 128 codes of two periods (482 ns) at
-  20 ps, about 27000 points at about 16 ms each.
+  20 ps, about 28000 points at about 16 ms each.
+
+Spacing bench, hand decks of one run at typical with a 53% clock and no mismatch: 292 s
+before, 187 s with ``noopiter``, KLU, only the timed nodes saved and a step of 20 ps instead
+of 10 ps in the search and long runs (the kept bench drops KLU). Both took band 1, five
+search runs and two long runs.
+The phases are differential CML crossings with edges of about 350 ps, so the coarser step
+moved no phase error by more than 0.06 ps, and max_error_ps stayed at 5.287 ps:
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+step    ph1    ph2    ph3    ph4    ph1_n  ph2_n  ph3_n  ph4_n  vctl   high time
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+10 ps   1.33   1.23   0.88   0.01   3.62   3.92   4.52   5.29   0.4422  2.58
+20 ps   1.28   1.23   0.82   0.01   3.63   3.95   4.52   5.29   0.4420  2.64
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+
+Errors and the line input's high time against T/2 in ps, vctl in V.
+
+DAC bench: the 64 tap operating points and the standby points run with ``noopiter``, and
+the transients take a step of at most 50 ps instead of 10 ps. The settling and wake times
+are now interpolated between the two time points on either side of the last exit from the
+1 LSB band instead of taken at the last point outside it, which had read up to one step
+early. The first DAC rests in standby during the two wake runs, which it does not reach
+(the two circuits share only ideal sources). Typical, the 10 ps column from the ``signoff
+sim`` run before, the others from hand decks of the new bench:
+
+======================  =======  =======  =======
+figure                  10 ps    20 ps    50 ps
+======================  =======  =======  =======
+settle_up_ns            5.891    5.900    5.909
+settle_down_ns          6.535    6.536    6.537
+offset_mv               1.6198   1.6198   1.6196
+wake_ns                 29.753   29.761   29.766
+CPU s                   389      253      182
+======================  =======  =======  =======
+
+The taps, leakage and standby current are the same to the digits printed.
+
+``signoff sim`` of bench ``dac`` at each corner, before (settling from README's run of
+533c093 and this section's typical run, offset and wake from the DAC notes above) and after:
+
+================  ===============  ===============  ===============
+figure            typical          slow             fast
+================  ===============  ===============  ===============
+settle_ns         6.535 / 6.537    8.20 / 8.205     6.14 / 6.139
+offset_mv         1.620 / 1.620    2.14 / 2.142     1.57 / 1.565
+wake_ns           29.75 / 29.77    40.19 / 40.20    21.43 / 21.45
+CPU s             389 / 167        333 / 138        343 / 130
+================  ===============  ===============  ===============
+
+The CPU before at slow and fast is that of the last whole run (on a loaded machine), and the
+three runs after took 435 s together. dac_settling is met at every corner, as before.
