@@ -1174,8 +1174,34 @@ Attempts 1 and 2 are hand decks, 3 is ``signoff sim``. All three also run with
   The alignment edge now comes from the 10.4 ns search run instead of a 14 ns run, where the
   receiver's corrector has not settled, so the edges land 3.58 to 3.59 ns after their code
   change instead of 3.61 to 3.62 ns; they still lie inside their one-period windows.
+* Attempt 3 at slow (without KLU): DNL 0.441 LSB against 0.420, because step 127 grew from
+  20.8 to 21.12 ps, while fast gave 0.2595 against 0.259. Step 127 ran from code 127 at the
+  end of the ramp back to the first code 0, and that code 0 now comes only 16 periods after
+  the search's last edge. Fix (attempt 4, kept): the ramp runs one pitch longer and ends with
+  code 0 again, and step 127 ends at that code 0, two periods after code 127 like every
+  other step. Steps 0 to 126 at slow came out the same to the last digit, and step 127 fell
+  to 19.75 ps, so the first code 0 sat 1.36 ps later than the last one. The 20.8 ps of the
+  run before was therefore mostly drift of the whole ramp at slow (about 1 ps over 480 ns,
+  from a node we have not found), not a step of the interpolator: interp_dnl at slow is now
+  0.375 LSB, set by code 79 (20.15 ps), the last step before ph2_n.
 * interp stays above 300 s. The code ramp alone is 128 codes of two periods (482 ns) at
   20 ps, about 28000 points at about 16 ms each.
+
+``signoff sim`` of bench ``interp`` with the kept bench, against README's run of 533c093
+(CPU before: this section's typical run, and the last whole run at slow and fast):
+
+==========  ================  ================  ================
+figure      typical           slow              fast
+==========  ================  ================  ================
+DNL (LSB)   0.314 / TYPDNL    0.420 / 0.375     0.259 / 0.2595
+monotonic   1 / 1             1 / 1             1 / 1
+CPU s       675 / TYPCPU      693 / 547         819 / 587
+==========  ================  ================  ================
+
+At fast step 127 went from 17.37 to 17.15 ps with the new wrap and the worst step is code 2
+(18.37 ps) in both. Runs on the shared machine vary by about 15% in CPU time: the same slow
+deck without the wrap change took 460 s.
+
 
 Spacing bench, hand decks of one run at typical with a 53% clock and no mismatch: 292 s
 before, 187 s with ``noopiter``, KLU, only the timed nodes saved and a step of 20 ps instead
@@ -1227,3 +1253,24 @@ CPU s             389 / 167        333 / 138        343 / 130
 
 The CPU before at slow and fast is that of the last whole run (on a loaded machine), and the
 three runs after took 435 s together. dac_settling is met at every corner, as before.
+
+``signoff sim`` of bench ``spacing`` at typical with the kept bench, against README's run of
+533c093:
+
+==========================  ===============  ====================================
+figure                      before           after
+==========================  ===============  ====================================
+phase_spacing, 10 samples   11.1 to 61.9 ps  11.15 to 61.76 ps
+duty_spacing, 47% / 53%     1.33 / 5.29 ps   1.34 / 5.29 ps
+CPU s a run                 256 to 396,      172 to 255,
+                            288 and 274      246 and 223
+                            at 47% and 53%   at 47% and 53%
+==========================  ===============  ====================================
+
+Samples 1 to 10 gave 60.68, 27.13, 17.67, 33.17, 47.72, 38.40, 18.64, 11.15, 61.76 and
+31.62 ps, every one in band 1 after five search runs and two long runs, with the line
+input's high time drifting by at most 0.29 ps over the last three periods. The runs before
+kept no figure for each sample, so only the range can be compared. The twelve runs took
+2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
+remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
+of the time points (4462 of 7012 in the hand deck at 53%).
