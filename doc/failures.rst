@@ -1193,13 +1193,15 @@ Attempts 1 and 2 are hand decks, 3 is ``signoff sim``. All three also run with
 ==========  ================  ================  ================
 figure      typical           slow              fast
 ==========  ================  ================  ================
-DNL (LSB)   0.314 / TYPDNL    0.420 / 0.375     0.259 / 0.2595
+DNL (LSB)   0.314 / 0.314     0.420 / 0.375     0.259 / 0.2595
 monotonic   1 / 1             1 / 1             1 / 1
-CPU s       675 / TYPCPU      693 / 547         819 / 587
+CPU s       675 / 563         693 / 547         819 / 587
 ==========  ================  ================  ================
 
-At fast step 127 went from 17.37 to 17.15 ps with the new wrap and the worst step is code 2
-(18.37 ps) in both. Runs on the shared machine vary by about 15% in CPU time: the same slow
+At typical step 127 went from 18.42 to 17.95 ps and every other step moved by at most
+0.3 ps (0.10 ps rms), with code 95 (19.25 ps) still the worst. At fast step 127 went from
+17.37 to 17.15 ps with the new wrap and the worst step is code 2 (18.37 ps) in both. The
+three runs met no singular matrix. Runs on the shared machine vary by about 15% in CPU time: the same slow
 deck without the wrap change took 460 s.
 
 
