@@ -1157,11 +1157,13 @@ Interpolator bench, typical (step changes against the run before, over all 128 s
     alignment edge from the last search run, search ending
     within 0.02 ps, search at 20 ps, code ramp at 40 ps
 2   as 1, search at 10 ps, code ramp at 30 ps                    488     0.355      2.0 ps
-3   as 1, code ramp at 20 ps (kept)                              551     0.3136     0.10 ps
+3   as 1, code ramp at 20 ps                                     551     0.3136     0.10 ps
+4   as 3 without KLU, step 127 ending at a second code 0 (kept)  563     0.3136     0.10 ps
 ==  ===========================================================  ======  =========  ==========
 
-Attempts 1 and 2 are hand decks, 3 is ``signoff sim``. All three also run with
-``noopiter``, KLU and only the timed nodes saved; the kept bench drops KLU (below).
+Attempts 1 and 2 are hand decks, 3 and 4 are ``signoff sim``. All four run with
+``noopiter`` and only the timed nodes saved, and 1 to 3 with KLU (below). The step rms of
+attempt 4 leaves out step 127, which moved by 0.46 ps.
 
 * Attempts 1 and 2: the output edge moves by T/128 a code against the clock, whose corners
   reset the time grid every period, so at a step of 30 ps the grid falls alternately early
@@ -1181,9 +1183,10 @@ Attempts 1 and 2 are hand decks, 3 is ``signoff sim``. All three also run with
   code 0 again, and step 127 ends at that code 0, two periods after code 127 like every
   other step. Steps 0 to 126 at slow came out the same to the last digit, and step 127 fell
   to 19.75 ps, so the first code 0 sat 1.36 ps later than the last one. The 20.8 ps of the
-  run before was therefore mostly drift of the whole ramp at slow (about 1 ps over 480 ns,
-  from a node we have not found), not a step of the interpolator: interp_dnl at slow is now
-  0.375 LSB, set by code 79 (20.15 ps), the last step before ph2_n.
+  run before was therefore mostly drift over the whole ramp at slow (about 1 ps from its
+  first code 0 at about 130 ns to the end, from a node we have not found), not a step of
+  the interpolator: interp_dnl at slow is now 0.375 LSB, set by code 79 (20.15 ps), the
+  last step before ph2_n.
 * interp stays above 300 s. The code ramp alone is 128 codes of two periods (482 ns) at
   20 ps, about 28000 points at about 16 ms each.
 
@@ -1201,15 +1204,13 @@ CPU s       675 / 563         693 / 547         819 / 587
 At typical step 127 went from 18.42 to 17.95 ps and every other step moved by at most
 0.3 ps (0.10 ps rms), with code 95 (19.25 ps) still the worst. At fast step 127 went from
 17.37 to 17.15 ps with the new wrap and the worst step is code 2 (18.37 ps) in both. The
-three runs met no singular matrix. Runs on the shared machine vary by about 15% in CPU time: the same slow
-deck without the wrap change took 460 s.
-
+three runs met no singular matrix. Runs on the shared machine vary by about 15% in CPU
+time: the same slow deck without the wrap change took 460 s.
 
 Spacing bench, hand decks of one run at typical with a 53% clock and no mismatch: 292 s
 before, 187 s with ``noopiter``, KLU, only the timed nodes saved and a step of 20 ps instead
 of 10 ps in the search and long runs (the kept bench drops KLU). Both took band 1, five
-search runs and two long runs.
-The phases are differential CML crossings with edges of about 350 ps, so the coarser step
+search runs and two long runs. The phases are differential CML crossings with edges of about 350 ps, so the coarser step
 moved no phase error by more than 0.06 ps, and max_error_ps stayed at 5.287 ps:
 
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
