@@ -1273,7 +1273,9 @@ CPU s a run                 256 to 396,      172 to 255,
 Samples 1 to 10 gave 60.68, 27.13, 17.67, 33.17, 47.72, 38.40, 18.64, 11.15, 61.76 and
 31.62 ps, every one in band 1 after five search runs and two long runs, with the line
 input's high time drifting by at most 0.29 ps over the last three periods. The runs before
-kept no figure for each sample, so only the range can be compared. The twelve runs took
+kept no figure for each sample. A hand deck of the bench before on sample 1's deck (same
+seed) gave 60.70 ps in 335 s against 60.68 ps in 209 s, with every phase within 0.06 ps
+and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
