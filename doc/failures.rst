@@ -1439,3 +1439,164 @@ bench's figures to within 0.01 of gain and 0.1 ps.
   5.91, 6.85 and 5.33 ps (bench ``pfdcp`` of 533c093, the pump unchanged since), missed at
   typical and slow. Both rows stay open until the driver with a make-before-break for each
   switch half is built.
+
+Bench run time (interp, spacing, dac)
+-------------------------------------
+
+The three benches took 675 s (``interp``), 292 s (``spacing``, one run) and 389 s (``dac``)
+of CPU at typical, and the whole CI run has to come under 200 minutes of CPU. Figures are
+schematic figures from ``signoff sim`` runs of the named bench, or from hand decks copied
+from the deck such a run wrote, where said. CPU times are the user time of the ngspice run
+(``/usr/bin/time``) on the shared 8-core machine.
+
+Where the time went:
+
+* Every operating point in the three benches fails plain Newton iteration and finishes by
+  dynamic gmin stepping. In a hand deck of the DAC with nine taps, ``option noopiter``
+  (gmin stepping at once) took 13.4 s against 20.0 s, with every tap the same to six
+  digits. KLU alone gave 14.0 s and both together 14.1 s.
+* The transients are limited by the maximum step, not by the truncation error. The
+  ``interp`` search runs took 1116 points for 10.4 ns at 10 ps, its code ramp 35413 points
+  for 611 ns at 20 ps, and each DAC transient 3014 points for 30 ns at 10 ps. Nearly all of
+  the 16% above the step limit in the code ramp comes from the clock source's corners, after
+  each of which ngspice restarts from a step of a tenth of the gap.
+* Device evaluation takes about 90% of a time point (7.4 of 8.2 s of transient time in a
+  6 ns ``interp`` hand deck, at about four Newton iterations a point). KLU halves the factor
+  and solve time, which is 7% of the run. Saving only the timed nodes changes the time very
+  little but takes the memory from 820 MB to about 100 MB.
+* KLU is not kept. With it, the gmin stepping of ``spacing`` mismatch sample 1 and of
+  ``interp`` at fast met singular matrices (xstage0.cap0p, xrx.tail_a and others) and had to
+  retry its steps. The runs with the default solver listed below met none.
+
+Interpolator bench, typical (step changes against the run before, over all 128 steps):
+
+==  ===========================================================  ======  =========  ==========
+#   change                                                       CPU s   DNL (LSB)  step rms
+==  ===========================================================  ======  =========  ==========
+0   before                                                       675     0.3136
+1   codes 16 periods after the alignment edge instead of 64,     419     0.696      4.7 ps
+    alignment edge from the last search run, search ending
+    within 0.02 ps, search at 20 ps, code ramp at 40 ps
+2   as 1, search at 10 ps, code ramp at 30 ps                    488     0.355      2.0 ps
+3   as 1, code ramp at 20 ps                                     551     0.3136     0.10 ps
+4   as 3 without KLU, step 127 ending at a second code 0 (kept)  563     0.3136     0.10 ps
+==  ===========================================================  ======  =========  ==========
+
+Attempts 1 and 2 are hand decks, 3 and 4 are ``signoff sim``. All four run with
+``noopiter`` and only the timed nodes saved, and 1 to 3 with KLU (below). The step rms of
+attempt 4 leaves out step 127, which moved by 0.46 ps.
+
+* Attempts 1 and 2: the output edge moves by T/128 a code against the clock, whose corners
+  reset the time grid every period, so at a step of 30 ps the grid falls alternately early
+  and late on the edge, and even and odd steps came out about 2 ps apart. At 40 ps the steps
+  ran from 4.7 to 24.9 ps. The code ramp stays at 20 ps. With 20 ps in the search the line
+  was set 0.014 ps from the 10 ps result (938.077 against 938.091 ps), and vctl moved by
+  0.14 mV.
+* Attempt 3 moved no step by more than 0.3 ps, and 0.1 ps is the resolution of the measured
+  edge times (``meas`` keeps seven digits). The worst step is still code 95 (19.25 ps).
+  The alignment edge now comes from the 10.4 ns search run instead of a 14 ns run, where the
+  receiver's corrector has not settled, so the edges land 3.58 to 3.59 ns after their code
+  change instead of 3.61 to 3.62 ns; they still lie inside their one-period windows.
+* Attempt 3 at slow (without KLU): DNL 0.441 LSB against 0.420, because step 127 grew from
+  20.8 to 21.12 ps, while fast gave 0.2595 against 0.259. Step 127 ran from code 127 at the
+  end of the ramp back to the first code 0, and that code 0 now comes only 16 periods after
+  the search's last edge. Fix (attempt 4, kept): the ramp runs one pitch longer and ends with
+  code 0 again, and step 127 ends at that code 0, two periods after code 127 like every
+  other step. Steps 0 to 126 at slow came out the same to the last digit, and step 127 fell
+  to 19.75 ps, so the first code 0 sat 1.36 ps later than the last one. The 20.8 ps of the
+  run before was therefore mostly drift over the whole ramp at slow (about 1 ps from its
+  first code 0 at about 130 ns to the end, from a node we have not found), not a step of
+  the interpolator: interp_dnl at slow is now 0.375 LSB, set by code 79 (20.15 ps), the
+  last step before ph2_n.
+* interp stays above 300 s. The code ramp alone is 128 codes of two periods (482 ns) at
+  20 ps, about 28000 points at about 16 ms each.
+
+``signoff sim`` of bench ``interp`` with the kept bench, against README's run of 533c093
+(CPU before: this section's typical run, and the last whole run at slow and fast):
+
+==========  ================  ================  ================
+figure      typical           slow              fast
+==========  ================  ================  ================
+DNL (LSB)   0.314 / 0.314     0.420 / 0.375     0.259 / 0.2595
+monotonic   1 / 1             1 / 1             1 / 1
+CPU s       675 / 563         693 / 547         819 / 587
+==========  ================  ================  ================
+
+At typical step 127 went from 18.42 to 17.95 ps and every other step moved by at most
+0.3 ps (0.10 ps rms), with code 95 (19.25 ps) still the worst. At fast step 127 went from
+17.37 to 17.15 ps with the new wrap and the worst step is code 2 (18.37 ps) in both. The
+three runs met no singular matrix. Runs on the shared machine vary by about 15% in CPU
+time: the same slow deck without the wrap change took 460 s.
+
+Spacing bench, hand decks of one run at typical with a 53% clock and no mismatch: 292 s
+before, 187 s with ``noopiter``, KLU, only the timed nodes saved and a step of 20 ps instead
+of 10 ps in the search and long runs (the kept bench drops KLU). Both took band 1, five
+search runs and two long runs. The phases are differential CML crossings with edges of about 350 ps, so the coarser step
+moved no phase error by more than 0.06 ps, and max_error_ps stayed at 5.287 ps:
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+step    ph1    ph2    ph3    ph4    ph1_n  ph2_n  ph3_n  ph4_n  vctl   high time
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+10 ps   1.33   1.23   0.88   0.01   3.62   3.92   4.52   5.29   0.4422  2.58
+20 ps   1.28   1.23   0.82   0.01   3.63   3.95   4.52   5.29   0.4420  2.64
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+
+Errors and the line input's high time against T/2 in ps, vctl in V.
+
+DAC bench: the 64 tap operating points and the standby points run with ``noopiter``, and
+the transients take a step of at most 50 ps instead of 10 ps. The settling and wake times
+are now interpolated between the two time points on either side of the last exit from the
+1 LSB band instead of taken at the last point outside it, which had read up to one step
+early. The first DAC rests in standby during the two wake runs, which it does not reach
+(the two circuits share only ideal sources). Typical, the 10 ps column from the ``signoff
+sim`` run before, the others from hand decks of the new bench:
+
+======================  =======  =======  =======
+figure                  10 ps    20 ps    50 ps
+======================  =======  =======  =======
+settle_up_ns            5.891    5.900    5.909
+settle_down_ns          6.535    6.536    6.537
+offset_mv               1.6198   1.6198   1.6196
+wake_ns                 29.753   29.761   29.766
+CPU s                   389      253      182
+======================  =======  =======  =======
+
+The taps, leakage and standby current are the same to the digits printed.
+
+``signoff sim`` of bench ``dac`` at each corner, before (settling from README's run of
+533c093 and this section's typical run, offset and wake from the DAC notes above) and after:
+
+================  ===============  ===============  ===============
+figure            typical          slow             fast
+================  ===============  ===============  ===============
+settle_ns         6.535 / 6.537    8.20 / 8.205     6.14 / 6.139
+offset_mv         1.620 / 1.620    2.14 / 2.142     1.57 / 1.565
+wake_ns           29.75 / 29.77    40.19 / 40.20    21.43 / 21.45
+CPU s             389 / 167        333 / 138        343 / 130
+================  ===============  ===============  ===============
+
+The CPU before at slow and fast is that of the last whole run (on a loaded machine), and the
+three runs after took 435 s together. dac_settling is met at every corner, as before.
+
+``signoff sim`` of bench ``spacing`` at typical with the kept bench, against README's run of
+533c093:
+
+==========================  ===============  ====================================
+figure                      before           after
+==========================  ===============  ====================================
+phase_spacing, 10 samples   11.1 to 61.9 ps  11.15 to 61.76 ps
+duty_spacing, 47% / 53%     1.33 / 5.29 ps   1.34 / 5.29 ps
+CPU s a run                 256 to 396,      172 to 255,
+                            288 and 274      246 and 223
+                            at 47% and 53%   at 47% and 53%
+==========================  ===============  ====================================
+
+Samples 1 to 10 gave 60.68, 27.13, 17.67, 33.17, 47.72, 38.40, 18.64, 11.15, 61.76 and
+31.62 ps, every one in band 1 after five search runs and two long runs, with the line
+input's high time drifting by at most 0.29 ps over the last three periods. The runs before
+kept no figure for each sample. A hand deck of the bench before on sample 1's deck (same
+seed) gave 60.70 ps in 335 s against 60.68 ps in 209 s, with every phase within 0.06 ps
+and vctl 0.2 mV apart. The twelve runs took
+2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
+remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
+of the time points (4462 of 7012 in the hand deck at 53%).
