@@ -517,20 +517,20 @@ of the bench transients run on a scratch copy of the block.
   its reference, close to its 4x ratio, so the note above had the wrong device. Attempts
   (slow fall and rise in ns, worst offset):
 
-  ======================================================  =============  =====================
-  change                                                  slow down/up   offset (mV)
-  ======================================================  =============  =====================
-  before                                                  10.97 / 7.58   3.44 slow, 1.72 typ
-  PMOS cascode reference resistor 11 to 20 um             7.50 / 8.00    3.73 slow, 2.56 typ
-  and NMOS cascodes twice as wide                         7.33 / 7.65    2.00 typ
-  and a lower vcn (XRCN 4 to 9 um)                        7.3 to 9.1     1.96 to 2.95 typ
-  slew assist on the old design                           10.6 to 10.7   undershoot grew
-  NMOS cascodes 2x and XRS 1.5 to 7 um at MN3C's drain    7.3 to 9.5     all offsets lower
+  ======================================================  ===============================  ===================
+  change                                                  slow down/up                     offset (mV)
+  ======================================================  ===============================  ===================
+  before                                                  10.97 / 7.58                     3.44 slow, 1.72 typ
+  PMOS cascode reference resistor 11 to 20 um             7.50 / 8.00                      3.73 slow, 2.56 typ
+  and NMOS cascodes twice as wide                         7.33 / 7.65                      2.00 typ
+  and a lower vcn (XRCN 4 to 9 um)                        7.3 to 9.1                       1.96 to 2.95 typ
+  slew assist on the old design                           10.6 to 10.7                     undershoot grew
+  NMOS cascodes 2x and XRS 1.5 to 7 um at MN3C's drain    7.3 to 9.5                       all offsets lower
   and XCN 25 um                                           8.97 (junction areas corrected)
-  mirrors 0.33 um long, same area                         8.46           4.1 at code 0
-  NMOS cascodes 2x, XRS 2.5 um, XCN 25 um, XRB1 24 um     7.29 / 8.20    2.14 slow, 1.62 typ
-  MN3C back at 16 um (for standby current)                10.6 / 16.4    -2 to -6.5
-  ======================================================  =============  =====================
+  mirrors 0.33 um long, same area                         8.46                             4.1 at code 0
+  NMOS cascodes 2x, XRS 2.5 um, XCN 25 um, XRB1 24 um     7.29 / 8.20                      2.14 slow, 1.62 typ
+  MN3C back at 16 um (for standby current)                10.6 / 16.4                      -2 to -6.5
+  ======================================================  ===============================  ===================
 
   Kept: the second last row. Bench ``dac``: settle_ns 6.54, 8.20 and 6.14 (typical, slow,
   fast), offset 1.62, 2.14 and 1.57 mV, wake_ns 29.75, 40.19 and 21.43 (30.50, 50.41 and
