@@ -87,6 +87,10 @@ Cdqs_load dqs_clk 0 30f
 
 .control
 set num_threads=1
+* The logic's bridges make ngspice cut trtol to 1 for the whole circuit, which took most of
+* the run's time in rejected steps. The usual 7 is restored, with a finer step cap to keep
+* the lock point.
+set xtrtol=7
 save xdll.line_p xdll.line_n xdll.ph4_p xdll.ph4_n xdll.ref guard0 guard1 guard2 vdd vsupply#branch cp_en bias_en preset boost xdll.vctl
 tran $step $stop
 rusage all

@@ -17,7 +17,7 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FREF_MHZ = 533.333      # the rate of the compared response, the settled window and the power
 WAKE_MHZ = 600.0        # the rate of the wake, before the rate step
-STEP_PS = 25             # 67 steps a cycle at 600 MHz, 75 at 533 MHz
+STEP_PS = 20             # 83 steps a cycle at 600 MHz, 94 at 533 MHz
 EDGE_PS = 60             # clock transition over its whole 0.4 V swing
 START_BAND = 2
 START_CODE = 28          # leaves ph4 about 150 ps early in band 2 at typical and 533 MHz
