@@ -67,9 +67,9 @@ Findings
      - Relock needs 68 cycles even with an ideal preset.
      - high
      - Wake-only unity-gain follower, PFD released by its flip-flop, doubled pump.
-     - bench ``dac`` (row dac_settling), bench ``bias`` (row bias_settling, open), bench
-       ``model`` (row relock from a stated worst start at every corner and rate: 49, 61 and
-       41 cycles at typical, slow and fast with a 48-cycle boost), and the logic bench's
+     - bench ``dac`` (row dac_settling), bench ``bias`` (row bias_settling: 12.5, 19.3 and
+       12.9 ns), bench ``model`` (row relock from a stated worst start at every corner and
+       rate: 39, 45 and 34 cycles at typical, slow and fast with a 48-cycle boost), and the logic bench's
        standby and wake case.
    * - 8
      - Kit flip-flops make the PFD reset about 0.5 ns, so 3% pump mismatch gives 15 ps.
@@ -174,7 +174,7 @@ After the first loop
      - Relock is counted against the phase held before standby, from a stated worst start
        of both signs (130 ps of drift, comparator and follower offsets, one LSB), with the
        receiver's recovery and the divider's restart in the model's wake.
-     - bench ``model`` at every corner and rate (row relock: 49 typical, 61 slow, 41 fast).
+     - bench ``model`` at every corner and rate (row relock: 39 typical, 45 slow, 34 fast).
    * - 13
      - A logic bench with no corners cannot use each corner's fit.
      - high
@@ -192,9 +192,11 @@ After the first loop
      - CPU time piles up in the loop bench.
      - medium
      - Fitting decks under a minute each, the pump cut from 571 to 75 MOS devices, the DAC
-       from 277 to 185, the interpolator from 167 to 48, and a 25 ps step in the loop.
-     - each bench's CPU time at every corner is recorded with the landing. The loop run is
-       still over its 10 minutes a corner (open).
+       from 277 to 185, the interpolator from 167 to 48, ngspice's truncation tolerance
+       restored to 7 under the logic's bridges with a 20 ps step, and the run after the rate
+       step sized by the corner's model.
+     - each bench's CPU time at every corner is recorded with the landing. The loop run took
+       439 to 457 s of CPU a corner in ``.ci/run`` of c62b4b2.
    * - 16
      - The lock point and the complement phases follow the command clock's duty cycle,
        84 ps for a 45/55 clock at typical.
@@ -245,24 +247,27 @@ Repairs after the first loop
      - Pump rebuilt with sized devices, the code setting the current into the source diode,
        and a common-phase switch driver. The net upward charge fell from 4 to 5 fC to 0.1 to
        1.4 fC a cycle.
-     - bench ``cp`` (rows pump_match, pump_ripple and pump_charge_gain, the last open at slow
-       and fast)
+     - bench ``cp`` (rows pump_match, pump_ripple and pump_charge_gain, the last now the
+       worst of both signs at vlo, vmid and vhi and open at slow and fast)
    * - Loop CPU time
-     - Device counts cut (pump, DAC, interpolator) and a 25 ps step, with the lock point
-       compared against a 10 ps step (-52.57 against -52.81 ps).
-     - bench ``loop`` prints its CPU time and device count
+     - Device counts cut (pump, DAC, interpolator), trtol restored to 7 under the logic's
+       bridges and a 20 ps step, with the lock point compared against a 15 ps step and
+       against trtol 1 (within 0.32 ps at typical and fast).
+     - bench ``loop`` prints its CPU time, solver counts and device count (439 to 457 s a
+       corner)
    * - Pump table
      - Turned round from the measured line gain and pump current: codes 5, 2, 1, 1, 1, 0, 0,
        0 for bands 0 to 7.
      - bench ``model`` (rows bandwidth_min and bandwidth_max)
    * - Wake time
-     - Bias start-up and DAC tree reworked.
-     - bench ``bias`` and bench ``dac`` (rows bias_settling, open, and dac_settling), bench
-       ``model`` (row relock)
+     - Bias start-up and DAC tree reworked, and the model bench's wake deck no longer loads
+       vmid's string with the loop capacitor.
+     - bench ``bias`` and bench ``dac`` (rows bias_settling and dac_settling), bench
+       ``model`` (row relock, at most 45 cycles, so 19 cycles of margin)
    * - Interpolator DNL
      - Binary-weighted tails, bank switches sized with their bit, no summing capacitor,
        and the line driven through the real receiver in the bench.
-     - bench ``interp`` (row interp_dnl: 0.314, 0.420 and 0.259 LSB)
+     - bench ``interp`` (row interp_dnl: 0.314, 0.375 and 0.254 LSB)
    * - Set-up
      - ``make test`` installs pytest in a private virtual environment when the interpreter
        lacks it.

@@ -1213,6 +1213,39 @@ header, the logic in the deck) unless stated.
   the same way as the run after the step. Slow needs the 51 cycles to close its 146 ps
   release error, while typical only needs the drift of 3 to 12 ps after the release to end,
   which takes about 30 cycles in the baseline run.
+* **Loop CPU time, fourth pass: trtol under the logic's bridges.** The run's log says
+  "Reducing trtol to 1 for xspice 'A' devices": ngspice lowers the truncation tolerance of
+  the whole circuit from 7 to 1 as soon as any XSPICE device is present, and the loop's
+  bridges and d_cosim are such devices. That is why a quarter of its time points were
+  rejected and a longer step cap saved nothing. ``set xtrtol=7`` restores the usual value.
+  Hand runs of the fast and typical decks of the third pass (blocks of 6a95a04), four to six
+  runs at once on the 8-core machine, so the CPU seconds of different rows compare only
+  roughly; iterations compare exactly:
+
+  =====================================  =======  =====  ==========  =======  =====  =====
+  fast, settings                         CPU s    rej.   iterations  error    model  gain
+                                                  pts                ps       %      %
+  =====================================  =======  =====  ==========  =======  =====  =====
+  trtol 1, 25 ps (third pass)            806      6,061  100,084     7.08     7.91   15.75
+  trtol 1, 25 ps, reltol 2e-3            654      3,593  77,009      6.74     8.09   16.17
+  trtol 1, 25 ps, abstol 0.1 nA,         786      6,079  97,697      7.09     7.88   15.86
+  vntol 10 uV
+  xtrtol 3, 25 ps                        522      2,414  69,006      6.61     7.97   16.30
+  xtrtol 7, 25 ps                        459      49     54,714      6.09     7.56   15.94
+  xtrtol 7, 15 ps                        591      0      77,464      7.15     7.76   16.06
+  xtrtol 7, 20 ps (kept)                 476      0      63,150      7.39     7.46   15.27
+  =====================================  =======  =====  ==========  =======  =====  =====
+
+  At typical, xtrtol 7 with a 20 ps step gives 5.36 ps, model_error_pct 7.28 and
+  model_gain_error_pct 18.56 in 466 s (62,289 iterations), against 5.68 ps, 7.29 and 17.68
+  with trtol 1 at 25 ps (87,475 iterations) and 5.67 ps at 15 ps. With trtol 7 the lock
+  point follows the step cap (1 ps at fast between 25 and 15 ps), so the loop keeps a 20 ps
+  cap (83 steps a cycle at 600 MHz): the lock point sits within 0.32 ps of the finer runs
+  at both corners, with 37 and 29% fewer iterations than the third pass. In ``.ci/run`` on
+  a clean clone of c62b4b2 (eight runs at once) the loop took 451, 450 and 439 s of ngspice
+  CPU at typical, slow and fast, and 457 and 453 s at 47% and 53% duty, against 678, 562 and
+  827 s in the whole run of 533c093. Lock point there: 5.36, 15.3 and 7.39 ps;
+  model_gain_error_pct 18.5, 4.09 and 15.2 (19.2 at 53% duty, which no row judges).
 
 Bias wake and relock margin (dll_bias, wake deck)
 -------------------------------------------------

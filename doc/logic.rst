@@ -247,9 +247,12 @@ clock in standby. Entry and exit are therefore split between the clock and the p
 The bias and follower get five clk_ctrl cycles from the first edge, 33 ns at 600 MHz, on
 top of the time the receiver and divider need to restart the clock. Both start with the
 pin. The loop then runs with doubled gain for 48 reference cycles. The architecture's
-budget (section Sequences) gave 32, but the bias reaches 1% of its tail currents only 67 ns
-after the pin at the slow corner (bench ``model``), so a 32-cycle boost ended before the
-loop could use it, and relock took 66 cycles at 600 MHz against 64; with 48 it takes 61. The locked flag rises only after
+budget (section Sequences) gave 32. It was lengthened when the model bench's wake deck showed
+the bias reaching 1% of its tail currents only 67 ns after the pin at the slow corner, and
+relock took 66 cycles at 600 MHz against 64. That wake was mostly the deck's own loop
+capacitor on vmid's string; with the deck corrected and the bias reworked the wake takes
+26 ns at slow, and relock is 39, 45 and 34 cycles at typical, slow and fast with the 48-cycle
+boost, now set by the logic's own wake sequence. The locked flag rises only after
 the usual four windows, so relock is judged on the phase error, not on this flag.
 
 The start after reset waits 5 cycles for the bias and follower, and a band step waits 2

@@ -28,28 +28,29 @@ corner); that is the supported range.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dll.toml -j 8` in the working tree
-of commit 533c093 (43 minutes on 8 cores; its circuits, benches and logic are those of this
-tree), each at the corner of its column. Block and loop figures are schematic figures with
-estimated wire loads (no layout exists yet); bandwidth, relock and the logic cases come from the
-real-number model fitted to that corner's block benches in the same run.
+Every figure below comes from `.ci/run` on a clean clone of commit c62b4b2 with an empty HOME
+(its `signoff run signoff/dll.toml` on 8 cores; its circuits, benches and logic are those of
+this tree), each at the corner of its column. The whole run took 36 minutes and 199 minutes of
+CPU (user time). Block and loop figures are schematic figures with estimated wire loads (no
+layout exists yet); bandwidth, relock and the logic cases come from the real-number model
+fitted to that corner's block benches in the same run.
 
 | row | limit | typical | slow | fast | bench | source | state |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 273 | 278 | 297 | `line` | schematic | met |
 | range_high | at least 600 MHz | 1068 | 836 | 1218 | `line` | schematic | met |
 | band_overlap | at least 10% | 100 | 98.6 | 100 | `line` | schematic | met |
-| phase_spacing | at most 15 ps, 10 samples | 11.1 to 61.9 |  |  | `spacing` | schematic | not met |
+| phase_spacing | at most 15 ps, 10 samples | 4.9 to 64.5 |  |  | `spacing` | schematic | not met |
 | interp_monotonic | 1 | 1 | 1 | 1 | `interp` | schematic | met |
-| interp_dnl | at most 0.5 LSB | 0.314 | 0.420 | 0.259 | `interp` | schematic | met |
+| interp_dnl | at most 0.5 LSB | 0.314 | 0.375 | 0.254 | `interp` | schematic | met |
 | lock_typical | 1 | 1 |  |  | `loop` | schematic | met |
 | lock_corners | 1 | 1 | 1 | 1 | `loop` | schematic | met |
-| static_phase_error | at most 30 ps | 6.18 | 16.2 | 7.20 | `loop` | schematic | met |
+| static_phase_error | at most 30 ps | 5.36 | 15.3 | 7.39 | `loop` | schematic | met |
 | power | at most 8 mW | 7.83 analog |  |  | `loop` | schematic | not judged (logic power not in) |
-| model_agreement | at most 20% | 7.06 | 6.52 | 7.97 | `loop` | model and schematic | met |
-| bandwidth_min | at least 4 MHz | 6.76 | 4.93 | 9.86 | `model` | model | met |
-| bandwidth_max | at most 12 MHz | 10.3 | 6.41 | 11.4 | `model` | model | met |
-| relock | at most 64 cycles | 49 | 61 | 41 | `model` | model | met |
+| model_agreement | at most 20% | 7.28 | 5.98 | 7.48 | `loop` | model and schematic | met |
+| bandwidth_min | at least 4 MHz | 6.76 | 4.92 | 9.87 | `model` | model | met |
+| bandwidth_max | at most 12 MHz | 10.2 | 6.21 | 11.4 | `model` | model | met |
+| relock | at most 64 cycles | 39 | 45 | 34 | `model` | model | met |
 | random_jitter | at most 2.5 ps rms |  |  |  | `jitter` | estimate | not built |
 | logic_bench | 0 | 0 |  |  | `logic` | model and RTL | met |
 | logic_reset | 0 | 0 |  |  | `logic` | RTL | met |
@@ -59,9 +60,9 @@ real-number model fitted to that corner's block benches in the same run.
 
 | own row | typical | slow | fast | state |
 |---|---|---|---|---|
-| bias_steering_sum (%) | 2.69 | 2.53 | 2.82 | met |
-| bias_settling (ns) | 23.8 | 28.2 | 19.4 | not met |
-| line_band7_margin (-) | 0.615 | 0.598 | 0.659 | met |
+| bias_steering_sum (%), worst of -40 and 125 °C at 1.14 V | 2.77 | 2.69 | 3.17 | met |
+| bias_settling (ns) | 12.5 | 19.3 | 12.9 | met |
+| line_band7_margin (-) | 0.616 | 0.598 | 0.659 | met |
 | pump_match (%) | 0.408 | 0.673 | 0.337 | met |
 | pfd_sense (-) | 1 | 1 | 1 | met |
 | pfd_release_early (-) | 1 | 1 | 1 | met |
@@ -70,28 +71,29 @@ real-number model fitted to that corner's block benches in the same run.
 | pfd_reset_width (ps) | 262 | 371 | 188 | met |
 | guard_correct (-) | 0 | 0 | 0 | met |
 | guard_false (-) | 2 | 2 | 2 | met |
-| dac_settling (ns) | 6.54 | 8.20 | 6.14 | met |
+| dac_settling (ns) | 6.54 | 8.21 | 6.14 | met |
 | comp_decision (-) | 1 | 1 | 1 | met |
 | divider_ratio (-) | 4 | 4 | 4 | met |
 | divider_start (-) | 1 | 1 | 1 | met |
 | pump_release (-) | 0 | 0 | 0 | met |
 | pump_offset (ps) | 5.91 | 6.85 | 5.33 | not met |
-| pump_charge_gain (-) | 0.959 | 0.873 | 1.07 | not met |
-| pump_ripple (mV) | 1.16 | 1.17 | 1.39 | met |
+| pump_charge_gain (-), worst of both signs at vlo, vmid and vhi | 0.959 | 0.871 | 1.075 | not met |
+| pump_ripple (mV) | 1.45 | 1.42 | 1.82 | met |
 | model_logic_failures (-) | 0 | 0 | 0 | met |
-| model_gain (%) | 17.3 | 8.57 | 15.9 | met |
-| rx_duty (%) | 0.143 | 0.182 | 0.152 | met |
+| model_gain (%) | 18.5 | 4.09 | 15.2 | met |
+| rx_duty (%) | 0.142 | 0.182 | 0.145 | met |
 | rx_wake (ns) | 10.3 | 21.7 | 12.1 | met |
-| duty_phase_error (ps), 47% / 53% | 3.69 / 8.02 | | | met |
-| duty_spacing (ps), 47% / 53% | 1.33 / 5.29 | | | met |
+| duty_phase_error (ps), 47% / 53% | 3.31 / 7.94 | | | met |
+| duty_spacing (ps), 47% / 53% | 1.34 / 5.29 | | | met |
 
-The loop runs with 1,014 MOS devices and a 25 ps step. After the rate step it runs for as many
-533 MHz cycles as the corner's model takes to settle, plus the 32-cycle window and 8 spare
-cycles, at most 80 (72 at typical, 65 at fast and 80 at slow). Single-corner runs of this tree
-took 587 s of CPU at typical, 598 s at slow and 666 s at fast, so the 10-minute limit is
-missed at fast and only just met at slow. The circuit's own edges set the time step rather
-than its cap (about 124 time points a 533 MHz cycle, a fifth of them at the cap), so a longer
-cap saves nothing.
+The loop runs with 1,030 MOS devices and a 20 ps step (83 steps a cycle at 600 MHz). The logic's
+XSPICE bridges make ngspice cut its truncation tolerance (trtol) from 7 to 1 for the whole
+circuit, so the deck sets it back to 7 (`set xtrtol=7`) and caps the step at 20 ps, which keeps
+the lock point within 0.32 ps of runs with the tighter tolerance or a 15 ps cap. After the rate
+step the run lasts as many 533 MHz cycles as the corner's model takes to settle, plus the
+32-cycle window and 8 spare cycles, at most 80 (72 at typical, 80 at slow and 65 at fast). In
+the run above the loop took 451, 450 and 439 s of ngspice CPU at typical, slow and fast, and
+457 and 453 s at 47% and 53% duty.
 
 The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
 the register port, releases standby at 600 MHz, and lets the logic run the wake on transistors
