@@ -75,14 +75,15 @@ Xdll ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en
 + comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss dll_top
 
 * OUTPUT LOADS
-* The logic's inputs and clock tree, and the strobe's first buffer.
-Xcomp_load comp comp_q vdd vss sg13g2_inv_1
-Xg0_load guard0 g0_q vdd vss sg13g2_inv_1
-Xg1_load guard1 g1_q vdd vss sg13g2_inv_1
-Xg2_load guard2 g2_q vdd vss sg13g2_inv_1
-Xclk_load clk_ctrl clk_q vdd vss sg13g2_buf_4
+* The logic's inputs and clock tree, and the strobe's first buffer, on the bench's supply so
+* that their current stays out of the IP's power. Kit cells list their output pin first.
+Xcomp_load comp_q comp vdd_bench vss sg13g2_inv_1
+Xg0_load g0_q guard0 vdd_bench vss sg13g2_inv_1
+Xg1_load g1_q guard1 vdd_bench vss sg13g2_inv_1
+Xg2_load g2_q guard2 vdd_bench vss sg13g2_inv_1
+Xclk_load clk_q clk_ctrl vdd_bench vss sg13g2_buf_4
 Cclk_load clk_ctrl 0 20f
-Xdqs_load dqs_clk dqs_q vdd vss sg13g2_buf_4
+Xdqs_load dqs_q dqs_clk vdd_bench vss sg13g2_buf_4
 Cdqs_load dqs_clk 0 30f
 
 .control

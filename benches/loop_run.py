@@ -133,8 +133,10 @@ def write_deck(workdir, logic, duty, cycles, step_ps=STEP_PS):
     netlist_text = read_with_includes(netlist)
     cells = os.path.join(workdir, "loop_kit_cells.spice")
     kit_cells(template, netlist_text, cells)
+    # ngspice lowercases the d_cosim argument, so the logic's image is named relative to the
+    # run folder, where ngspice runs: a path with capitals would not be found.
     deck = string.Template(template).substitute(
-        header=header, netlist=netlist, kit_cells=cells, root=ROOT, logic=logic,
+        header=header, netlist=netlist, kit_cells=cells, root=ROOT, logic=os.path.basename(logic),
         step=f"{step_ps}p", stop=f"{stop_ns:.3f}n",
         clock_p=pwl_text(edges, EDGE_PS * 1e-12, 0.4, 0.8), clock_n=pwl_text(edges, EDGE_PS * 1e-12, 0.8, 0.4))
     path = os.path.join(workdir, "loop.sp")

@@ -1246,6 +1246,18 @@ header, the logic in the deck) unless stated.
   CPU at typical, slow and fast, and 457 and 453 s at 47% and 53% duty, against 678, 562 and
   827 s in the whole run of 533c093. Lock point there: 5.36, 15.3 and 7.39 ps;
   model_gain_error_pct 18.5, 4.09 and 15.2 (19.2 at 53% duty, which no row judges).
+* **Loop bench loads wired input first.** The kit's cells list their output pin first
+  (``sg13g2_inv_1 Y A VDD VSS``), but the loop bench's six output loads named the IP's
+  output first, so comp, guard0 to guard2, clk_ctrl and dqs_clk each fought a cell output
+  driven from a floating input, on the IP's own supply. The loads are now wired output
+  first on the bench's supply. Bench ``loop``, one ``signoff sim`` a corner (which also
+  runs the 47% and 53% duty cases there): analog power 6.53, 5.23 and 8.40 mW at
+  typical, slow and fast against 7.83, 5.90 and 10.31 mW, lock point 5.33, 15.3 and
+  7.92 ps against 5.36, 15.3 and 7.39 ps, and every corner locked. At slow, 47% and 53%
+  duty give 20.5 and 11.3 ps, and at fast 4.59 and 7.03 ps (no row judges these).
+* **Loop bench in a folder whose path has capitals.** ngspice lowercases the d_cosim
+  argument, so an absolute path to the logic's image with capitals is not found. The deck
+  now names the image relative to the run folder, where ngspice runs.
 
 Bias wake and relock margin (dll_bias, wake deck)
 -------------------------------------------------
