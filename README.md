@@ -28,10 +28,10 @@ corner); that is the supported range.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit c62b4b2 with an empty HOME
-(its `signoff run signoff/dll.toml` on 8 cores; its circuits, benches and logic are those of
-this tree), each at the corner of its column. The whole run took 36 minutes and 199 minutes of
-CPU (user time). Block and loop figures are schematic figures with estimated wire loads (no
+Every figure below comes from `.ci/run` on a clean clone of commit e7a2bb8 in a folder whose
+path has capitals, with an empty HOME (its `signoff run signoff/dll.toml` on 8 cores; its
+circuits, benches and logic are those of this tree), each at the corner of its column. The
+whole run took 35 minutes and 199 minutes of CPU (user time). Block and loop figures are schematic figures with estimated wire loads (no
 layout exists yet); bandwidth, relock and the logic cases come from the real-number model
 fitted to that corner's block benches in the same run.
 
@@ -45,9 +45,9 @@ fitted to that corner's block benches in the same run.
 | interp_dnl | at most 0.5 LSB | 0.314 | 0.375 | 0.254 | `interp` | schematic | met |
 | lock_typical | 1 | 1 |  |  | `loop` | schematic | met |
 | lock_corners | 1 | 1 | 1 | 1 | `loop` | schematic | met |
-| static_phase_error | at most 30 ps | 5.36 | 15.3 | 7.39 | `loop` | schematic | met |
-| power | at most 8 mW | 7.83 analog |  |  | `loop` | schematic | not judged (logic power not in) |
-| model_agreement | at most 20% | 7.28 | 5.98 | 7.48 | `loop` | model and schematic | met |
+| static_phase_error | at most 30 ps | 5.33 | 15.3 | 7.92 | `loop` | schematic | met |
+| power | at most 8 mW | 6.53 analog |  |  | `loop` | schematic | not judged (logic power not in) |
+| model_agreement | at most 20% | 7.30 | 5.93 | 7.29 | `loop` | model and schematic | met |
 | bandwidth_min | at least 4 MHz | 6.76 | 4.92 | 9.87 | `model` | model | met |
 | bandwidth_max | at most 12 MHz | 10.2 | 6.21 | 11.4 | `model` | model | met |
 | relock | at most 64 cycles | 39 | 45 | 34 | `model` | model | met |
@@ -80,10 +80,10 @@ fitted to that corner's block benches in the same run.
 | pump_charge_gain (-), worst of both signs at vlo, vmid and vhi | 0.959 | 0.871 | 1.075 | not met |
 | pump_ripple (mV) | 1.45 | 1.42 | 1.82 | met |
 | model_logic_failures (-) | 0 | 0 | 0 | met |
-| model_gain (%) | 18.5 | 4.09 | 15.2 | met |
+| model_gain (%) | 18.5 | 4.13 | 14.6 | met |
 | rx_duty (%) | 0.142 | 0.182 | 0.145 | met |
 | rx_wake (ns) | 10.3 | 21.7 | 12.1 | met |
-| duty_phase_error (ps), 47% / 53% | 3.31 / 7.94 | | | met |
+| duty_phase_error (ps), 47% / 53% | 3.33 / 7.94 | | | met |
 | duty_spacing (ps), 47% / 53% | 1.34 / 5.29 | | | met |
 
 The loop runs with 1,030 MOS devices and a 20 ps step (83 steps a cycle at 600 MHz). The logic's
@@ -92,8 +92,10 @@ circuit, so the deck sets it back to 7 (`set xtrtol=7`) and caps the step at 20 
 the lock point within 0.32 ps of runs with the tighter tolerance or a 15 ps cap. After the rate
 step the run lasts as many 533 MHz cycles as the corner's model takes to settle, plus the
 32-cycle window and 8 spare cycles, at most 80 (72 at typical, 80 at slow and 65 at fast). In
-the run above the loop took 451, 450 and 439 s of ngspice CPU at typical, slow and fast, and
-457 and 453 s at 47% and 53% duty.
+the run above the loop took 449, 452 and 462 s of ngspice CPU at typical, slow and fast, and
+405 and 415 s at 47% and 53% duty. Its output loads (the logic's inputs and clock tree, the
+strobe's first buffer) sit on the bench's own supply, so the analog power is the IP's alone:
+6.53, 5.23 and 8.40 mW at typical, slow and fast.
 
 The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
 the register port, releases standby at 600 MHz, and lets the logic run the wake on transistors
