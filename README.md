@@ -124,7 +124,14 @@ after the rate step at typical on transistors beside the model's response to the
 
 The project needs the `signoff` command, which is the project's sign-off. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands on the pending list. It also needs ngspice 45 (with its d_cosim code model and ivlng) and
+stands on the pending list, and `make test` then exits 0.
+
+`make loop`, `make model` and `make bench` run `signoff sim`, which judges every row of the bench
+it runs and does not read the pending list. They end with make's `Error 1` whenever one of those
+rows is missed or prints no figure, pending rows included: `make loop` does so today, because the
+power row has no figure until the logic's own power on transistors is in it. The figures printed
+above that line still stand, and a row that no longer belongs on the pending list shows as met
+there. It also needs ngspice 45 (with its d_cosim code model and ivlng) and
 the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), GNU make and Python 3.
 `make test` takes pytest from the interpreter when it has it, and otherwise installs it into a
 private virtual environment under `build/venv` (on Debian, `python3-venv` must be present for
