@@ -30,7 +30,7 @@ XKON kick kickb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68
 
 * vtail: eight unit diodes fed with eight units of current while kick is high
 XKTS ktr kickb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ feed switch at vdd, full gate drive at the slow corner
-XKTR ktr vtail vss rppd w=1u l=10u b=0 $ about 2.6 kohm, 270 uA, the diodes at a tail's drain voltage need more than 25 uA a unit
+XKTR ktr vtail vss rppd w=1u l=7u b=0 $ about 2 kohm, 330 uA; the diodes at a tail's drain voltage need more than 25 uA a unit, and the replica of the stage pair puts vtail 16 mV higher than a wide input device did
 XKTD ktd vtail vss vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=2.72p as=3.4p pd=21.36u ps=26.7u $ eight unit devices, diodes through XKTN, park vtail at the 25 uA unit level
 XKTN ktd kick vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drain switch, its source on vtail
 XKTX vtail kickb vtail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ dummy, half the channel charge of XKTN from each side
@@ -107,13 +107,23 @@ XKOM om kick vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XKOMP om kickb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement of XKOM, cancels part of its charge
 
 * CML REPLICA
-* The load of one 25 uA unit is this resistor, 16 kohm typical. A gate of N units uses 1/N of it.
-XRL vdd rep vss rppd w=0.5u l=31.2u b=0 $ replica load, 0.4 V at 25 uA typical
-XMI rep vdd ta vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ switched-on CML input device, puts the tail unit at its working drain voltage
+* One 25 uA unit of a stage's switched pair at the pair's current density: a pair device of an
+* eighth of the stage's 4/0.2 um, one tail unit, and eight 2 kohm stage-load segments in series
+* for 16 kohm. Its tail node and load then sit where a stage's do, so the stages swing what the
+* replica sets. A gate of N units uses 1/N of this load.
+XRL1 vdd rl1 vss rppd w=1u l=7.2u b=0 $ one stage-load segment, 2 kohm
+XRL2 rl1 rl2 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRL3 rl2 rl3 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRL4 rl3 rl4 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRL5 rl4 rl5 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRL6 rl5 rl6 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRL7 rl6 rl7 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRL8 rl7 rep vss rppd w=1u l=7.2u b=0 $ eighth segment, 16 kohm and 0.4 V at 25 uA typical
+XMI rep vdd ta vss sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ an eighth of the stage pair device at its 25 uA share, so ta sits at a stage's tail voltage
 XMU ta vtail vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one tail unit on the distributed vtail
 
 * PMOS REFERENCE
-XMI2 vbp vdd tc vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=18.72u $ two replica input devices, so the unit drain voltage matches
+XMI2 vbp vdd tc vss sg13_lv_nmos w=1u l=0.2u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ two replica pair devices, so the unit drain voltage matches
 XMU2 tc vtail vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ two tail units, 50 uA for a fast PMOS reference node
 XPR vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ ten 5 uA PMOS fingers, the PMOS mirror unit
 XPU vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ standby pull-up, turns every PMOS source off
@@ -145,8 +155,15 @@ XQR2 sq1 sr vss rppd w=1u l=3.6u b=0 $ second segment of the replica RD
 XQP vr vmid sr sr sg13_lv_pmos w=20u l=0.5u ng=4 ad=6.8p as=6.8p pd=42.72u ps=42.72u $ half of XPS at the same finger density, so sq sits at st
 XQD vr vr vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one unit diode, at the density of XNF and XNS at x = 0.5
 XQDD vr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ standby pull-down
-XRL2 vdd rsum vss rppd w=0.5u l=31.2u b=0 $ as XRL, one unit of load
-XMI3 rsum vdd tsum vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMI, puts the two units at a stage tail's drain voltage
+XRS1 vdd rs1 vss rppd w=1u l=7.2u b=0 $ as XRL1 to XRL8, one unit of load
+XRS2 rs1 rs2 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRS3 rs2 rs3 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRS4 rs3 rs4 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRS5 rs4 rs5 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRS6 rs5 rs6 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRS7 rs6 rs7 vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XRS8 rs7 rsum vss rppd w=1u l=7.2u b=0 $ stage-load segment
+XMI3 rsum vdd tsum vss sg13_lv_nmos w=1u l=0.2u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ two replica pair devices for the two units, a stage tail's drain voltage
 XMQ tsum vr vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ two units, one ifast plus one islow unit at x = 0.5
 XUT ut nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one bias unit, 10 uA tail for a loop well above the vtail loop
 XU1 vbs rsum ut vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ short and narrow, little gate load on rsum and rep

@@ -17,7 +17,7 @@ XCF vcpf vss cap_cmim w=20u l=20u $ 0.6 pF
 * In standby nbias and vbp sit at vdd and vcpf at ground, and their own 10 uA would take 40 to
 * 70 ns to slew the gates. The enable's edge moves each most of the way to its working level,
 * so the dummy follower and the output devices are biased when the PFD is released.
-XKN nbias en_b cap_cmim w=25u l=25u $ 0.94 pF against about 1.8 pF of tail and diode gates
+XKN nbias en_b cap_cmim w=25u l=25u $ 0.94 pF against about 1.4 pF of pull-up and diode gates
 XKP vbp en_b cap_cmim w=20u l=20u $ 0.6 pF against the source gates and XCB
 XKF vcpf en cap_cmim w=10u l=10u $ 0.15 pF, a quarter of a volt onto XCF
 
@@ -91,17 +91,25 @@ XDKBP dt dc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XDKBN dt dc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pair
 
 * AMPLIFIER BIAS
+* The tails have a diode of their own at a quarter of nbias's current density, so that they
+* saturate on about 0.1 V at slow and -40 C and leave room for the pairs near vhi.
 XMBS nbias vcpf nbe vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit device, 10 uA
-XMBE nbe en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ wide enough to drop under 10 mV, cuts the reference when en is low
-XMBD nbias nbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ diode for the amplifier tails, long for mirror accuracy
-XMBU nbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the tails off when en is low
+XMBT tbias vcpf nbe vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit device, 10 uA for the tail diode
+XMBE nbe en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ wide enough to drop under 10 mV at 20 uA, cuts the reference when en is low
+XMBD nbias nbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ diode for the follower pull-up, long for mirror accuracy
+XMBU nbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the pull-up off when en is low
+XMTD tbias tbias vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ tail diode, W/L 32 at 10 uA, near weak inversion for a small saturation voltage
+XMTU tbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the tails off when en is low
+XKT tbias en_b cap_cmim w=27u l=27u $ 1.1 pF wake kick against about 2.1 pF of tail and diode gates
 
 * DUMMY FOLLOWER
-* Two stages with a PMOS pair, so that the input range reaches 0.2 V.
+* Two stages with a PMOS pair, so that the input range reaches 0.2 V. Headroom at vhi, slow,
+* -40 C and 1.14 V (vdd - vhi = 0.61 V): pair VSG 0.48 V with its well at its source, plus
+* 0.105 V of tail saturation, leaves 23 mV. The matching amplifier has the same budget.
 XCD dum vss cap_cmim w=36.5u l=36.5u $ 2 pF, holds dum through one-sided pulses
-XA1T t1 nbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 20 uA tail
-XA1P1 a1 dum t1 vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ wide, weak inversion keeps the source low at the top of the window
-XA1P2 a1o vctl t1 vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ matched to the other input
+XA1T t1 tbias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=21.76p as=21.76p pd=128.68u ps=128.68u $ 20 uA tail, twice the tail diode, saturates at 0.105 V at slow and -40 C
+XA1P1 a1 dum t1 t1 sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ W/L 40 with its well at its source, VSG 0.48 V at slow and -40 C; 1 um long pairs of this W/L raised the charge gain by 10%
+XA1P2 a1o vctl t1 t1 sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ matched to the other input
 XA1N1 a1 a1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ rests near the pull-down gate voltage, low systematic offset
 XA1N2 a1o a1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ rests near the pull-down gate voltage, low systematic offset
 XA1O dum a1o vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ pull-down, short to keep the inner node light
@@ -118,9 +126,9 @@ XRPP rp vss rep vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps
 XRN rn vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=64.68u ps=64.68u $ a third of the output sink
 XRNN rep vdd rn vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two switch fingers, always on
 XRNP rep vss rn vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two switch fingers, always on
-XA2T t2 nbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 20 uA tail
-XA2P1 a2 rep t2 vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ small pair, keeps the replica node light
-XA2P2 vbn vctl t2 vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ small pair, keeps the replica node light
+XA2T t2 tbias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=21.76p as=21.76p pd=128.68u ps=128.68u $ 20 uA tail, as XA1T
+XA2P1 a2 rep t2 t2 sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ as XA1P1, for the same headroom at vhi
+XA2P2 vbn vctl t2 t2 sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ matched to the other input
 XA2N1 a2 a2 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ rests near the sink gate voltage, low systematic offset
 XA2N2 vbn a2 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ rests near the sink gate voltage, low systematic offset
 XRZ rep mz vss rppd w=0.5u l=20u b=0 $ about 10 kohm, left half plane zero

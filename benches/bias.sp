@@ -25,6 +25,20 @@ Vas vdd as 0
 Vap vdd ap 0
 Xloads vdd at af as ap vtail ifast islow vcp ip_tail_loads
 
+* STAGE AT THE REPLICA'S BIAS
+* A line stage with its fast gate held switched (in_p at vdd, in_n a third of vdd lower) on
+* buffered copies of vtail, ifast and islow, so that it adds no load to the bias under test.
+Estv stv 0 vtail 0 1
+Rstv stv vtail_st 1k
+Estf stf 0 ifast 0 1
+Rstf stf ifast_st 1k
+Ests sts 0 islow 0 1
+Rsts sts islow_st 1k
+Vsti sti 0 {vdd*2/3}
+Rsti sti in_n_st 1k
+Rstp vdd in_p_st 1k
+Xstage in_p_st in_n_st ifast_st islow_st vtail_st 0 0 0 out_p_st out_n_st vdd 0 dll_stage
+
 .control
 set num_threads=1
 
@@ -87,6 +101,38 @@ meas dc x_at_vhi find x at=$&vhi_v
 meas dc x_mlo find x at=$&vm_lo
 meas dc x_mhi find x at=$&vm_hi
 let dx_dvctl_per_v = (x_mhi - x_mlo)/0.02
+
+* SWING OF THE REPLICA AND OF A STAGE
+* At vctl = vmid. A gate's swing here is the drop of both its sides from vdd, its whole tail
+* current in one load, which is what the replica copies. The fast and slow gates run on vtail
+* alone, as the replica does, and the row takes the worse of the two. The output's swing
+* also carries the steering sum's error, and the differential swing loses twice what the
+* off side still conducts.
+let swing_rep = -1
+let swing_fast = -1
+let swing_slow = -1
+let swing_out = -1
+let swing_diff = -1
+let dvrep = v(vdd) - v(xdut.rep)
+let dvfast = 2*v(vdd) - v(xstage.fast_n) - v(xstage.fast_p)
+let dvslow = 2*v(vdd) - v(xstage.slow_n) - v(xstage.slow_p)
+let dvout = 2*v(vdd) - v(out_n_st) - v(out_p_st)
+let dvdiff = v(xstage.fast_p) - v(xstage.fast_n)
+meas dc swing_rep find dvrep at=$&vmid_v
+meas dc swing_fast find dvfast at=$&vmid_v
+meas dc swing_slow find dvslow at=$&vmid_v
+meas dc swing_out find dvout at=$&vmid_v
+meas dc swing_diff find dvdiff at=$&vmid_v
+if (swing_rep le 0) or (swing_fast le 0) or (swing_slow le 0) or (swing_out le 0) or (swing_diff le 0)
+  echo "error: a swing was not measured"
+end
+let fast_error_pct = 100*(swing_fast - swing_rep)/swing_rep
+let slow_error_pct = 100*(swing_slow - swing_rep)/swing_rep
+let out_error_pct = 100*(swing_out - swing_rep)/swing_rep
+let swing_error_pct = abs(fast_error_pct)
+if abs(slow_error_pct) gt swing_error_pct
+  let swing_error_pct = abs(slow_error_pct)
+end
 if (x_at_vlo lt 0) or (x_at_vmid lt 0) or (x_at_vhi lt 0) or (x_mlo lt 0) or (x_mhi lt 0)
   echo "error: x not measured at a window point"
 end
@@ -100,6 +146,15 @@ echo "vlo_v = $&vlo_v"
 echo "vmid_v = $&vmid_v"
 echo "vhi_v = $&vhi_v"
 echo "unit_ua = $&unit_ua"
+echo "replica_swing_v = $&swing_rep"
+echo "stage_fast_swing_v = $&swing_fast"
+echo "stage_slow_swing_v = $&swing_slow"
+echo "stage_out_swing_v = $&swing_out"
+echo "stage_fast_diff_swing_v = $&swing_diff"
+echo "stage_fast_error_pct = $&fast_error_pct"
+echo "stage_slow_error_pct = $&slow_error_pct"
+echo "stage_out_error_pct = $&out_error_pct"
+echo "swing_error_pct = $&swing_error_pct"
 echo "power_mw = $&power_mw"
 echo "settle_ns = $settle"
 echo "overshoot_pct = $overshoot"

@@ -79,6 +79,8 @@ let vwin[2] = {$opplot}.vhi
 destroy $opplot
 let inwin = (sweep ge vwin[0] - 0.0101) * (sweep le vwin[2] + 0.0101)
 let iwin = floor((vwin - 0.2)/0.02 + 0.5)
+let ihi = ceil((vwin[2] - 0.2)/0.02 - 1e-6)
+let mismatchhi = 0
 
 * DC SWEEPS, EVERY CODE AND BOOST
 foreach bst 0 1
@@ -122,6 +124,9 @@ foreach bst 0 1
     end
     if vecmax(mm) > mismatchwide
       let mismatchwide = vecmax(mm)
+    end
+    if mm[ihi] > mismatchhi
+      let mismatchhi = mm[ihi]
     end
   end
 end
@@ -329,6 +334,8 @@ if ok = 1
   echo "mismatch_pct = $&x"
   let x = mismatchwide
   echo "mismatch_wide_pct = $&x"
+  let x = mismatchhi
+  echo "mismatch_at_vhi_pct = $&x"
   let x = 1e6*iupmid[0]
   echo "iup_ua_code0 = $&x"
   let x = 1e6*iupmid[7]
