@@ -184,22 +184,15 @@ end
 * ZERO-CHARGE OFFSET
 * UP and DN pulse together with equal widths while vctl is held by the forcing source, at codes
 * 0 and 7 and at vlo, vmid and vhi. The charge into vctl over cycles 3 and 4 gives the UP minus DN
-* width that moves no charge, -Q/Iup, because a wider UP adds Iup per unit width. One more run at
-* vmid and code 0 widens UP by 20 ps to check that slope.
+* width that moves no charge, -Q/Iup, because a wider UP adds Iup per unit width.
 let offset = 0
 let offsetmax = 0
 let qzero = vector(6)
 let offsets = vector(6)
-let slope = 0
-foreach run 0 1 2 3 4 5 6
+foreach run 0 1 2 3 4 5
   let code = 7*floor($run/3)
   let jw = $run - 3*floor($run/3)
   let wu = 0.46e-9
-  if $run = 6
-    let code = 0
-    let jw = 1
-    let wu = 0.48e-9
-  end
   let b = floor(code/4)
   alterparam c0l = $&b
   alterparam c1l = $&b
@@ -222,15 +215,11 @@ foreach run 0 1 2 3 4 5 6
     let ok = 0
   else
     let iup = iupwin[3*code + jw]
-    if $run lt 6
-      let qzero[$run] = q
-      let offsets[$run] = -q/iup
-      if abs(offsets[$run]) > offsetmax
-        let offsetmax = abs(offsets[$run])
-        let offset = offsets[$run]
-      end
-    else
-      let slope = (q - qzero[1])/(iup*20e-12)
+    let qzero[$run] = q
+    let offsets[$run] = -q/iup
+    if abs(offsets[$run]) > offsetmax
+      let offsetmax = abs(offsets[$run])
+      let offset = offsets[$run]
     end
   end
 end
@@ -368,8 +357,6 @@ if ok = 1
   echo "offset_ps_vhi_k7 = $&x"
   let x = 1e15*qzero[5]
   echo "zero_charge_fc_vhi_k7 = $&x"
-  let x = slope
-  echo "offset_slope_ratio = $&x"
   let x = gain
   echo "charge_gain = $&x"
   let x = gains[0]

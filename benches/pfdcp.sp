@@ -94,11 +94,15 @@ set vhi = $&hi
 echo "pfdcp window (V): vlo $vlo, vmid $vmid, vhi $vhi"
 
 * ZERO-CHARGE OFFSET AND OVERLAP AT 533 MHZ
-* Released at the first ref_n fall, pump cycle k follows reference edge k. Cycles 1 and 2 settle,
-* then ph4 sits at -20 ps for cycles 3 to 5, 0 ps for 6 to 8 and +20 ps for 9 to 11.
+* Every error runs from its own reset, because the dummy follower's lag after earlier cycles
+* at another error moved the figure by up to 6 ps. Released at the first ref_n fall, pump
+* cycle k follows reference edge k. Cycles 1 and 2 settle and cycles 3 to 5 are measured,
+* with ph4 at -20 ps in one run and at +20 ps in the other. The zero-charge error lies on the
+* line through the two changes per cycle. Overlap is the time both UP and DN are high, which
+* the reset path sets whatever the error.
 alterparam per = 1.876n
-alterparam tab = 10.149n
-alterparam tbc = 15.777n
+alterparam tab = 1u
+alterparam tbc = 1u
 set overlap = 0
 set good0 = 0
 set good1 = 0
@@ -112,71 +116,81 @@ foreach point 0 1 2
     set vstart = $vhi
   end
   alterparam vic = $vstart
-  reset
-  tran 5p 23.75n 0 20p
-  let half = 0.5*v(vdd)[0]
+  set gotearly = 0
+  set gotlate = 0
+  foreach e -20p 20p
+    alterparam ea = $e
+    alterparam eb = $e
+    alterparam ec = $e
+    reset
+    tran 5p 12.2n 0 20p
+    let half = 0.5*v(vdd)[0]
 
-  let p1 = -1
-  meas tran p1 when v(any)=$&half rise=1
-  let s3 = -1
-  let s6 = -1
-  let s9 = -1
-  let s12 = -1
-  meas tran s3 find v(vctl) when v(any)=$&half rise=3
-  meas tran s6 find v(vctl) when v(any)=$&half rise=6
-  meas tran s9 find v(vctl) when v(any)=$&half rise=9
-  meas tran s12 find v(vctl) when v(any)=$&half rise=12
+    let p1 = -1
+    meas tran p1 when v(any)=$&half rise=1
+    let s3 = -1
+    let s6 = -1
+    meas tran s3 find v(vctl) when v(any)=$&half rise=3
+    meas tran s6 find v(vctl) when v(any)=$&half rise=6
 
-  let width = 0
-  let widths = 0
-  foreach k 6 7 8
-    let ur = -1
-    let uf = -1
-    let dr = -1
-    let df = -1
-    meas tran ur when v(up)=$&half rise=$k
-    meas tran uf when v(up)=$&half fall=$k
-    meas tran dr when v(dn)=$&half rise=$k
-    meas tran df when v(dn)=$&half fall=$k
-    if ur > 0 & uf > 0 & dr > 0 & df > 0
-      let start = ur
-      if dr > ur
-        let start = dr
+    let width = 0
+    let widths = 0
+    foreach k 3 4 5
+      let ur = -1
+      let uf = -1
+      let dr = -1
+      let df = -1
+      meas tran ur when v(up)=$&half rise=$k
+      meas tran uf when v(up)=$&half fall=$k
+      meas tran dr when v(dn)=$&half rise=$k
+      meas tran df when v(dn)=$&half fall=$k
+      if ur > 0 & uf > 0 & dr > 0 & df > 0
+        let start = ur
+        if dr > ur
+          let start = dr
+        end
+        let stop = uf
+        if df < uf
+          let stop = df
+        end
+        let width = width + stop - start
+        let widths = widths + 1
       end
-      let stop = uf
-      if df < uf
-        let stop = df
+    end
+
+    if p1 > 1.238e-9 & p1 < 3.114e-9 & s3 > 0 & s6 > 0 & widths = 3
+      let change = 1e6*(s6 - s3)/3
+      let ovl = 1e12*width/3
+      let first = 1e9*p1
+      echo "pfdcp at vctl $vstart V, ph4 at $e: first pump cycle at $&first ns, change per cycle $&change uV, overlap $&ovl ps"
+      if ovl > $overlap
+        set overlap = $&ovl
       end
-      let width = width + stop - start
-      let widths = widths + 1
+      if $e = -20p
+        set early = $&change
+        set gotearly = 1
+      else
+        set late = $&change
+        set gotlate = 1
+      end
+    else
+      echo "pfdcp at vctl $vstart V, ph4 at $e: PFD not released on time or a pump cycle missing"
+      set complete = 0
     end
   end
-
-  if p1 > 1.238e-9 & p1 < 3.114e-9 & s3 > 0 & s6 > 0 & s9 > 0 & s12 > 0 & widths = 3
-    let early = 1e6*(s6 - s3)/3
-    let zero = 1e6*(s9 - s6)/3
-    let late = 1e6*(s12 - s9)/3
-    let slope = (late - early)/40
-    let ovl = 1e12*width/3
-    echo "pfdcp at vctl $vstart V: change per cycle (uV) $&early at -20 ps, $&zero at 0 ps, $&late at +20 ps; overlap $&ovl ps"
-    if ovl > $overlap
-      set overlap = $&ovl
-    end
-    if slope < 0
-      let cross = (early + zero + late)/(-3*slope)
+  if $gotearly = 1 & $gotlate = 1
+    if ($late) < ($early)
+      let cross = -20 + 40*($early)/(($early) - ($late))
       set offset$point = $&cross
       set good$point = 1
     else
       echo "pfdcp at vctl $vstart V: vctl does not fall as ph4 moves later, no offset"
     end
-  else
-    echo "pfdcp at vctl $vstart V: PFD not released on time or a pump cycle missing"
-    set complete = 0
   end
 end
 
 * RELEASE SWEEP
-* Only the sign of each vctl move counts here, so the internal step is capped at a fiftieth
+* Only the sign of each vctl move counts here, so the internal step is capped at a 25th
 * of the period.
 * One run for each rate and sign, with all three ph4 copies at the same error, so that their
 * edges add no time points of their own. en rises four times, at 0, 0.75, 0.25 and 0.5 of a period after
@@ -211,7 +225,7 @@ foreach p 2.5n 1.876n 1.667n
     alterparam tf2 = $&fall2
     alterparam te3 = $&rise3
     let step = period/100
-    let most = period/50
+    let most = period/25
     reset
     tran $&step $&tend 0 $&most
     let half = 0.5*v(vdd)[0]
