@@ -190,7 +190,7 @@ foreach point 0 1 2
 end
 
 * RELEASE SWEEP
-* Only the sign of each vctl move counts here, so the internal step is capped at a 25th
+* Only the sign of each vctl move counts here, so the internal step is capped at a twentieth
 * of the period.
 * One run for each rate and sign, with all three ph4 copies at the same error, so that their
 * edges add no time points of their own. en rises four times, at 0, 0.75, 0.25 and 0.5 of a period after
@@ -225,7 +225,7 @@ foreach p 2.5n 1.876n 1.667n
     alterparam tf2 = $&fall2
     alterparam te3 = $&rise3
     let step = period/100
-    let most = period/25
+    let most = period/20
     reset
     tran $&step $&tend 0 $&most
     let half = 0.5*v(vdd)[0]

@@ -1645,3 +1645,166 @@ and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
+
+Pump headroom and replica swing (dll_cp, dll_bias)
+--------------------------------------------------
+
+Figures are schematic figures from ``signoff sim`` runs, or from hand decks copied from the
+deck such a run wrote, where said. CPU times are ngspice user time on the shared machine,
+which ran at a load of 8 to 12 on its 8 cores, so they vary by about 15%.
+
+Pump amplifiers at vhi
+~~~~~~~~~~~~~~~~~~~~~~
+
+* **Tails out of saturation near vhi.** Hand deck from bench ``cp`` at slow, -40 C and
+  1.14 V, vctl forced to vhi (0.528 V), code 7, UP and DN off. The dummy follower's tail had
+  0.098 V across it against a saturation voltage of 0.147 V and carried 14.3 uA of its
+  17.5 uA, and the matching amplifier's tail 0.064 V and 11.5 uA. The input pairs needed
+  0.512 V (follower, 20/1 um) and 0.546 V (matching amplifier, 8/1 um) of VSG, with
+  vdd - vhi = 0.612 V. With UP held on the follower also lost dum by 38 mV, because at this
+  corner its 12-unit pull-up gives about 90 uA against the 111 uA sink that draws from dum
+  while DN is off. That is a static case only: in the loop the sink draws from dum for
+  at most a pulse width.
+* **Budget.** Each change in the same hand deck, as pair VSG plus tail saturation voltage
+  against 0.612 V:
+
+  ==================================================  ==========  ===========  ==========
+  change                                              pair VSG    tail vdsat   margin
+  ==================================================  ==========  ===========  ==========
+  none (follower, matching amplifier)                 0.512/0.546 0.147        -47/-81 mV
+  pair wells at their sources                         0.498/0.539 0.147        -33/-74 mV
+  and tails at a quarter of the current density       0.503/0.551 0.105        +4/-44 mV
+  and both pairs 20/1 um                              0.503       0.105        +4 mV
+  both pairs 40/1 um                                  0.471       0.105        +36 mV
+  both pairs 20/0.5 um (kept)                         0.483       0.105        +23 mV
+  ==================================================  ==========  ===========  ==========
+
+  The tails get a diode of their own (32/1 um at 10 uA, a second unit device on vcpf, and a
+  1.1 pF wake kick like the one on nbias), because moving nbias's diode to a lower density
+  would have needed a pull-up four times wider. With the kept pump the tails have 0.129 V
+  across them at vhi at this corner and carry 16.8 uA.
+* **Wider pairs raise the charge gain.** Short deck with the six net-charge runs of bench
+  ``cp`` at typical (76 s each), range of the six gains:
+
+  ==  ==================================================  ==================
+  #   pairs (follower, matching amplifier)                charge gain
+  ==  ==================================================  ==================
+  0   20/1 and 8/1 um, wells at vdd (pump before)         0.959 to 1.040
+  1   40/1 and 40/1 um                                    1.086 to 1.169
+  2   40/1 and 8/1 um                                     1.041 to 1.114
+  3   20/1 and 8/1 um, wells at the sources               0.978 to 1.053
+  4   20/0.5 and 20/0.5 um (kept)                         0.995 to 1.076
+  ==  ==================================================  ==================
+
+  Row 0 is the README's run. Rows 1 to 4 have the tails on their own diode and the wells at
+  the sources. The 40/1 um pairs give the most headroom but load dum, vctl and the replica
+  node with twice the gate area, and every gain rises with it. The 20/0.5 um pairs keep the
+  gate area of the old follower pair (about that of the old matching pair) and leave 23 mV.
+* **Result.** Bench ``cp`` with the kept pump:
+
+  ================================  ==============  ==============  ==============
+  figure                            typical         slow            fast
+  ================================  ==============  ==============  ==============
+  mismatch_pct, before / after      0.408 / 0.299   0.673 / 0.460   0.337 / 0.242
+  charge_gain, before / after       0.959 / 1.078   0.871 / 1.168   1.075 / 1.100
+  six gains, after                  0.996 to 1.078  0.942 to 1.168  1.026 to 1.100
+  ripple_mv, before / after         1.45 / 1.46     1.42 / 1.34     1.82 / 1.82
+  offset_ps (code 0 and 7), after   -9.12           9.52            -8.10
+  ================================  ==============  ==============  ==============
+
+  At slow, -40 C and 1.14 V (new row pump_match_at_vhi) mismatch_at_vhi_pct is 0.031%, at
+  the first sweep point at or above vhi, and the window's mismatch is 0.276% against 0.473%
+  before. pump_match, pump_ripple and pump_match_at_vhi are met. The charge gain's sign
+  spread grew at vhi: at slow the code 0 offset at vhi is 9.5 ps (7.6 ps before), and the
+  DN-wider run from vhi gives 1.168. At fast every gain rose by 2 to 5%. At fast, -40 C and
+  1.14 V mismatch_at_vhi_pct is 0.159% and the ripple 1.61 mV. The pump has 78 MOS devices
+  instead of 75.
+* **Bench time.** Bench ``cp`` took 139 s at typical with the 40/1 um pairs, and 147 s at
+  slow, -40 C and 1.14 V with the kept pairs. Its seventh offset run, which only checked the offset's slope, was
+  dropped. With it gone, the run pairs typical plus typical at -40 C and 1.14 V, and slow plus
+  slow at -40 C and 1.14 V, took 348 s and 331 s together on the loaded machine.
+
+pump_offset figure
+~~~~~~~~~~~~~~~~~~
+
+* **The bench took the errors in one order.** Bench ``pfdcp`` ran -20, 0 and +20 ps one
+  after another in one transient, so each error inherited the dummy follower's lag from the
+  one before (35.5 against 29.5 ps with the first pump, above). Every error now runs from its
+  own reset at -20 and +20 ps, cycles 1 and 2 settling and cycles 3 to 5 measured, and the
+  zero-charge error is where the line through the two changes per cycle crosses zero. The
+  release sweep's step cap went from a fiftieth to a twentieth of the period. Its 24 cases keep
+  their signs, and the vctl moves changed by under 10% (a 25th at typical, a twentieth at fast,
+  against a fiftieth). With the kept pump:
+
+  ==================  ======================  ======================  ======================
+  figure              typical                 slow                    fast
+  ==================  ======================  ======================  ======================
+  vlo, vmid, vhi (ps) 2.33, 6.08, -3.38       5.55, 3.42, -4.87       1.27, 4.96, 0.36
+  pump_offset (ps)    6.08                    5.55                    4.96
+  release_wrong_sign  0                       0                       0
+  CPU s               101                     92                      FAST_CPU
+  ==================  ======================  ======================  ======================
+
+  A first attempt ran each error to 10.6 ns, which ended before the sixth pump cycle (the
+  first one comes at 2.45 ns), so no offset was printed. The runs now end at 12.2 ns. The
+  bench took 129 s at typical with the release step cap at a fiftieth of the period, 101 s
+  with a 25th, and 121 s at fast with a 25th (187, 152 and 198 s before, from the earlier
+  notes).
+  pump_offset stays pending: the pump's own offset at vmid (-8 to -9 ps at codes 0 and 7)
+  still needs the driver that gives each switch half its own make-before-break.
+
+Replica swing
+~~~~~~~~~~~~~
+
+* **The replica's unit ran at another current density.** Bench ``bias`` now holds a line
+  stage's fast gate switched (in_p at vdd, in_n a third of vdd lower) on buffered copies of
+  vtail, ifast and islow, and prints each gate's swing (both sides' drop from vdd, its whole
+  tail current in one load) against the replica's. The old replica, a 4/0.13 um input device
+  at 25 uA over a w = 0.5 um resistor, in that bench (hand decks): 0.412 V against 0.376 V for
+  the stage at typical (-8.7%), 0.376 V against 0.342 V at slow, -40 C and 1.14 V (-9.1%).
+* **Fix.** The replica is one 25 uA unit of the stage pair at its density: a 0.5/0.2 um
+  device (an eighth of the 4/0.2 um pair device), one tail unit and eight 2 kohm stage-load
+  segments (rppd w = 1 um, l = 7.2 um) in series. The PMOS reference's two replica devices
+  and the sum loop's replica load follow it, and the bench's tail loads use stage-density
+  input devices. swing_error_pct, the worse of the fast and slow gates (row
+  bias_swing_match, at -40 and 125 C at 1.14 V):
+
+  ======================================  =============  =============  =============
+  figure                                  typical        slow           fast
+  ======================================  =============  =============  =============
+  swing_error_pct, row (worst)            1.00           1.38           0.95
+  swing_error_pct, nominal                0.82           1.26           0.57
+  bias.settle_ns, before / after          12.5 / 16.5    19.3 / 16.7    12.9 / 16.8
+  bias.sum_error_pct, before / after      2.77 / 4.18    2.69 / 4.41    3.17 / 4.05
+  bias.power_mw, before / after           0.404 / 0.417  0.324 / 0.336  0.517 / 0.530
+  CPU s (three runs)                      36             33             34
+  ======================================  =============  =============  =============
+
+  bias_steering_sum stays met with less margin, set at -40 C at every corner.
+* **Settling 23.9 ns at slow.** Bench ``bias``, first pass of the fix: 12.7 ns typical and
+  9.6 ns fast, but 23.9 ns at slow, with islow last. Hand decks of the slow enable transient
+  (settling in ns): the old replica 20.2, the old input device alone 21.7, the old sum-loop
+  load 23.4, the old bench loads 23.0, a two-unit replica 24.2. vtail now settles at 0.505 V
+  against 0.489 V, 16 mV above the level where the start-up pulse parks it, and creeps up
+  after the pulse. The park's feed resistor XKTR set it: l = 10, 9, 8, 7, 6 and 5 um gave
+  23.9, 23.2, 21.8, 16.7, 19.9 and 23.2 ns. It is now 7 um.
+* **Differential swing at 125 C.** At typical, 125 C and 1.14 V the fast gate's
+  differential swing is 0.379 V against the replica's 0.407 V, because with a third of vdd at
+  its input the off side still conducts. The whole tail current matches the replica within
+  1%, so this is the stage pair's switching, not the replica, and it is left open for the
+  line.
+* **Line delays.** Bench ``line`` with the new replica, before (README's run) / after:
+
+  ======================  ================  ================  ================
+  figure                  typical           slow              fast
+  ======================  ================  ================  ================
+  range_low (MHz)         273 / 276.6       278 / 277.3       297 / 300.5
+  range_high (MHz)        1068 / 1051       836 / 831.1       1218 / 1187
+  band_overlap (%)        100 / 100.3       98.6 / 98.8       100 / 100.4
+  x_400mhz_band7          0.616 / 0.613     0.598 / 0.591     0.659 / 0.656
+  CPU s                   158               159               194
+  ======================  ================  ================  ================
+
+Not run: bench ``loop``, ``model`` (whose pump and wake decks use both blocks and the bench
+tail loads), ``spacing``, ``interp`` and ``rx``, and ``cp`` and ``pfdcp`` at the crossings
+other than slow, -40 C and 1.14 V.
