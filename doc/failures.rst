@@ -1733,8 +1733,7 @@ pump_offset figure
   own reset at -20 and +20 ps, cycles 1 and 2 settling and cycles 3 to 5 measured, and the
   zero-charge error is where the line through the two changes per cycle crosses zero. The
   release sweep's step cap went from a fiftieth to a twentieth of the period. Its 24 cases keep
-  their signs, and the vctl moves changed by under 10% (a 25th at typical, a twentieth at fast,
-  against a fiftieth). With the kept pump:
+  their signs, and the vctl moves changed by under 10% against a fiftieth. With the kept pump:
 
   ==================  ======================  ======================  ======================
   figure              typical                 slow                    fast
@@ -1742,14 +1741,18 @@ pump_offset figure
   vlo, vmid, vhi (ps) 2.33, 6.08, -3.38       5.55, 3.42, -4.87       1.27, 4.96, 0.36
   pump_offset (ps)    6.08                    5.55                    4.96
   release_wrong_sign  0                       0                       0
-  CPU s               101                     92                      FAST_CPU
+  CPU s               85                      80                      106
   ==================  ======================  ======================  ======================
 
   A first attempt ran each error to 10.6 ns, which ended before the sixth pump cycle (the
   first one comes at 2.45 ns), so no offset was printed. The runs now end at 12.2 ns. The
   bench took 129 s at typical with the release step cap at a fiftieth of the period, 101 s
-  with a 25th, and 121 s at fast with a 25th (187, 152 and 198 s before, from the earlier
-  notes).
+  with a 25th and 85 s with a twentieth (121 and 106 s at fast), against 187, 152 and 198 s
+  before (earlier notes). The offset part is unchanged by the cap.
+* **The new figure with the old pump.** Hand deck of the typical ``pfdcp`` deck above with
+  the pump and bias of ebe3c44: 3.18, 6.19 and -2.89 ps at vlo, vmid and vhi (92 s), against
+  5.91 ps from the old bench. Taking each error from its own reset moves pump_offset by
+  0.3 ps at typical, and the new pump takes 0.1 ps of it back.
   pump_offset stays pending: the pump's own offset at vmid (-8 to -9 ps at codes 0 and 7)
   still needs the driver that gives each switch half its own make-before-break.
 
