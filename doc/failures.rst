@@ -1668,21 +1668,25 @@ Pump amplifiers at vhi
 * **Budget.** Each change in the same hand deck, as pair VSG plus tail saturation voltage
   against 0.612 V:
 
-  ==================================================  ==========  ===========  ==========
-  change                                              pair VSG    tail vdsat   margin
-  ==================================================  ==========  ===========  ==========
-  none (follower, matching amplifier)                 0.512/0.546 0.147        -47/-81 mV
-  pair wells at their sources                         0.498/0.539 0.147        -33/-74 mV
-  and tails at a quarter of the current density       0.503/0.551 0.105        +4/-44 mV
-  and both pairs 20/1 um                              0.503       0.105        +4 mV
-  both pairs 40/1 um                                  0.471       0.105        +36 mV
-  both pairs 20/0.5 um (kept)                         0.483       0.105        +23 mV
-  ==================================================  ==========  ===========  ==========
+  =============================================  ============  ==============  ===========
+  change                                         pair VSG (V)  tail vdsat (V)  margin (mV)
+  =============================================  ============  ==============  ===========
+  none (follower, matching amplifier)            0.512, 0.546  0.147           -47, -81
+  pair wells at their sources                    0.498, 0.539  0.147           -33, -74
+  and tails at a quarter of the current density  0.503, 0.551  0.105           +4, -44
+  and both pairs 20/1 um                         0.503         0.105           +4
+  both pairs 40/1 um                             0.471         0.105           +36
+  both pairs 20/0.5 um (kept)                    0.483         0.105           +23
+  =============================================  ============  ==============  ===========
 
   The tails get a diode of their own (32/1 um at 10 uA, a second unit device on vcpf, and a
   1.1 pF wake kick like the one on nbias), because moving nbias's diode to a lower density
   would have needed a pull-up four times wider. With the kept pump the tails have 0.129 V
   across them at vhi at this corner and carry 16.8 uA.
+* **Wake.** Hand deck of the typical ``cp`` deck with en rising at 5 ns and the bias already
+  on, time from en until each node stays within 5 mV of its final level, old pump / kept
+  pump: nbias 65.9 / 65.0 ns, vbn 45.3 / 45.3 ns, dum 22.8 / 24.7 ns, and the new tbias
+  56.7 ns.
 * **Wider pairs raise the charge gain.** Short deck with the six net-charge runs of bench
   ``cp`` at typical (76 s each), range of the six gains:
 
@@ -1697,9 +1701,10 @@ Pump amplifiers at vhi
   ==  ==================================================  ==================
 
   Row 0 is the README's run. Rows 1 to 4 have the tails on their own diode and the wells at
-  the sources. The 40/1 um pairs give the most headroom but load dum, vctl and the replica
-  node with twice the gate area, and every gain rises with it. The 20/0.5 um pairs keep the
-  gate area of the old follower pair (about that of the old matching pair) and leave 23 mV.
+  the sources. The 40/1 um pairs give the most headroom but put two to five times the old
+  gate area on dum, vctl and the replica node, and every gain rises with it. The 20/0.5 um
+  pairs have 10 um2 of gate against the old 20 um2 (follower) and 8 um2 (matching
+  amplifier), and leave 23 mV.
 * **Result.** Bench ``cp`` with the kept pump:
 
   ================================  ==============  ==============  ==============
@@ -1720,9 +1725,10 @@ Pump amplifiers at vhi
   1.14 V mismatch_at_vhi_pct is 0.159% and the ripple 1.61 mV. The pump has 78 MOS devices
   instead of 75.
 * **Bench time.** Bench ``cp`` took 139 s at typical with the 40/1 um pairs, and 147 s at
-  slow, -40 C and 1.14 V with the kept pairs. Its seventh offset run, which only checked the offset's slope, was
-  dropped. With it gone, the run pairs typical plus typical at -40 C and 1.14 V, and slow plus
-  slow at -40 C and 1.14 V, took 348 s and 331 s together on the loaded machine.
+  slow, -40 C and 1.14 V with the kept pairs. Its seventh offset run, which only checked the
+  offset's slope, was dropped. Without it the typical deck took 144 s by hand at a load of 7,
+  and the ``signoff sim`` pairs of a corner and its run at -40 C and 1.14 V took 348 s
+  (typical), 331 s (slow) and 323 s (fast) together.
 
 pump_offset figure
 ~~~~~~~~~~~~~~~~~~
@@ -1735,14 +1741,14 @@ pump_offset figure
   release sweep's step cap went from a fiftieth to a twentieth of the period. Its 24 cases keep
   their signs, and the vctl moves changed by under 10% against a fiftieth. With the kept pump:
 
-  ==================  ======================  ======================  ======================
-  figure              typical                 slow                    fast
-  ==================  ======================  ======================  ======================
-  vlo, vmid, vhi (ps) 2.33, 6.08, -3.38       5.55, 3.42, -4.87       1.27, 4.96, 0.36
-  pump_offset (ps)    6.08                    5.55                    4.96
-  release_wrong_sign  0                       0                       0
-  CPU s               85                      80                      106
-  ==================  ======================  ======================  ======================
+  ====================  ======================  ======================  ======================
+  figure                typical                 slow                    fast
+  ====================  ======================  ======================  ======================
+  vlo, vmid, vhi (ps)   2.33, 6.08, -3.38       5.55, 3.42, -4.87       1.27, 4.96, 0.36
+  pump_offset (ps)      6.08                    5.55                    4.96
+  release_wrong_sign    0                       0                       0
+  CPU s                 85                      80                      106
+  ====================  ======================  ======================  ======================
 
   A first attempt ran each error to 10.6 ns, which ended before the sixth pump cycle (the
   first one comes at 2.45 ns), so no offset was printed. The runs now end at 12.2 ns. The
