@@ -1679,6 +1679,10 @@ Pump amplifiers at vhi
   both pairs 20/0.5 um (kept)                    0.483         0.105           +23
   =============================================  ============  ==============  ===========
 
+  Complementary pairs and a level shift were not built. At this corner an NMOS pair needs
+  about 0.55 V at its gates with its tail in saturation, so it takes over only above vhi,
+  and a PMOS source follower ahead of an NMOS pair needs the same headroom at its own
+  current source as the PMOS pair does. The budget is therefore met on the PMOS pair itself.
   The tails get a diode of their own (32/1 um at 10 uA, a second unit device on vcpf, and a
   1.1 pF wake kick like the one on nbias), because moving nbias's diode to a lower density
   would have needed a pull-up four times wider. With the kept pump the tails have 0.129 V
