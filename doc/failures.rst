@@ -1680,7 +1680,8 @@ Pump amplifiers at vhi
   =============================================  ============  ==============  ===========
 
   Complementary pairs and a level shift were not built. At this corner an NMOS pair needs
-  about 0.55 V at its gates with its tail in saturation, so it takes over only above vhi,
+  about 0.55 V at its gates with its tail in saturation (an estimate from the amplifiers' NMOS
+  loads in the same deck, not simulated as a pair), so it takes over only near vhi,
   and a PMOS source follower ahead of an NMOS pair needs the same headroom at its own
   current source as the PMOS pair does. The budget is therefore met on the PMOS pair itself.
   The tails get a diode of their own (32/1 um at 10 uA, a second unit device on vcpf, and a
