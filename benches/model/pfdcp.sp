@@ -38,7 +38,9 @@ rlbp vdd lb_p 8k
 rlbn vdd lb_n 8k
 
 * PHASE DETECTOR
-* Released 0.5 ns after the start; vctl steps are read over cycles 2 to 5, through its own flop on ref_n
+* Released 0.5 ns after the start through its own flop on ref_n. vctl steps are read over cycles
+* 5 to 9, because the pump's switch nodes take about four pulses to settle and the first steps
+* run 7% short.
 vpen pen_s 0 pwl(0 0 0.5n 0 0.54n {vdd})
 rpen pen_s pfd_en 1k
 @PFD@
@@ -58,25 +60,25 @@ cvctl vctl 0 84f
 .control
 set num_threads=1
 echo pfdcp.err_ps = $&errps
-tran 20p 10.1n
+tran 20p 17.6n
 let vs = v(vdd)[0]
-let t2 = 0.3n + 2 * 1.876n + 0.2n
 let t5 = 0.3n + 5 * 1.876n + 0.2n
-let v2 = -1
+let t9 = 0.3n + 9 * 1.876n + 0.2n
 let v5 = -1
+let v9 = -1
 let wup = -1
 let wdn = -1
-meas tran v2 find v(vctl) at=$&t2
 meas tran v5 find v(vctl) at=$&t5
+meas tran v9 find v(vctl) at=$&t9
 let half = vs / 2
 meas tran wup trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
 meas tran wdn trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
-if (v2 gt 0) & (v5 gt 0) & (wup gt 0) & (wdn gt 0)
-  let step = (v5 - v2) / 3 * 1e3
+if (v5 gt 0) & (v9 gt 0) & (wup gt 0) & (wdn gt 0)
+  let step = (v9 - v5) / 4 * 1e3
   let wu = wup * 1e12
   let wd = wdn * 1e12
   echo pfdcp.step_mv = $&step
-  echo pfdcp.vctl_v = $&v2
+  echo pfdcp.vctl_v = $&v5
   echo pfdcp.up_ps = $&wu
   echo pfdcp.dn_ps = $&wd
 end
