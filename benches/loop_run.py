@@ -11,6 +11,7 @@ import subprocess
 import sys
 
 import loop_figures
+import model_bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -197,11 +198,10 @@ def rate_step_s():
 
 def model_response(workdir, params_path, band, code, cycles, before):
     try:
-        import model_bench
         response = model_bench.model_step_response(workdir, params_path, WAKE_MHZ, band, code, cycles,
                                                    step_mhz=FREF_MHZ, cycles_before_step=before)
-    except (ImportError, AttributeError) as error:
-        raise LoopError(f"the model's step response is not available: {error}") from None
+    except model_bench.FitError as error:
+        raise LoopError(f"model: {error}") from None
     if not isinstance(response, (list, tuple)):
         raise LoopError("the model's step response is not a list")
     return list(response)
@@ -219,12 +219,16 @@ def cycles_after_step(workdir, params_path):
     return min(MAX_CYCLES, settled + loop_figures.WINDOW_CYCLES + SPARE_CYCLES)
 
 
-def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
-    """Run the loop at this corner and print its figures; exit non-zero, printing none, on a failure.
-    Returns None, which the caller takes as success."""
+def run(workdir, step_ps=STEP_PS):
+    """Fit the model for the preloaded band, run the loop at this corner and print its figures;
+    exit non-zero, printing none, on a failure."""
+    fit_start = cpu_seconds()
     try:
         workdir = os.path.abspath(workdir)
         os.makedirs(workdir, exist_ok=True)
+        # The comparison runs in the preloaded band alone, so the fit measures no other line band
+        params_path, _ = model_bench.fit_corner(workdir, band=START_BAND)
+        fit_cpu = cpu_seconds() - fit_start
         logic = compile_logic(workdir, START_BAND, START_CODE)
         cycles = cycles_after_step(workdir, params_path)
         deck, netlists = write_deck(workdir, logic, _duty(), cycles, step_ps)
@@ -234,11 +238,13 @@ def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
         text, cpu = simulate(workdir, deck)
         counts = loop_figures.solver_counts(os.path.join(workdir, "run.log"))
         band, icp, code = released_state(text)
+        if band != START_BAND:
+            raise LoopError(f"the logic released in band {band}, and the model is fitted in band {START_BAND}")
         figures = loop_figures.measure(loop_figures.read_table(os.path.join(workdir, "loop.txt")), rate_step_s())
         response = figures.pop("response")
         model = model_response(workdir, params_path, band, code, len(response), figures["cycles_before_step"])
         comparison = loop_figures.compare(response, model)
-    except (LoopError, loop_figures.MeasureError, OSError) as error:
+    except (LoopError, model_bench.FitError, loop_figures.MeasureError, OSError) as error:
         raise SystemExit(f"loop: {error}") from None
 
     printed = {
@@ -262,9 +268,30 @@ def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
         "device_count": devices,
         **counts,
         "cpu_s": cpu,
+        "fit_cpu_s": fit_cpu,
+        "bench_cpu_s": cpu_seconds() - fit_start,
     }
     with open(os.path.join(workdir, "model_response.json"), "w") as handle:
         json.dump(model, handle)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not workdir or not os.path.isdir(workdir):
+        print("loop: SIGNOFF_DIR is not set to a folder", file=sys.stderr)
+        return 1
+    run(workdir)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

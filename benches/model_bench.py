@@ -21,8 +21,11 @@ TEMPLATES = {"pump_low": "pump", "pump_high": "pump", "pump_range": "pump_range"
              "line_low": "line", "line_high": "line", "line_rate_low": "line_rate",
              "line_rate_high": "line_rate", "pfdcp_late": "pfdcp", "pfdcp_early": "pfdcp"}
 PREFIXES = {"pump_range": "pump", "line_rate_low": "line", "line_rate_high": "line"}
-PFD_ERROR_PS = {"pfdcp_late": 100, "pfdcp_early": -100}
+# Near the lock point, where a step response spends most of its cycles. At ±100 ps the charge
+# a ps of error is 8% lower than at ±30 ps (typical, code 1).
+PFD_ERROR_PS = {"pfdcp_late": 30, "pfdcp_early": -30}
 LINE_BANDS = {"line_low": (0, 4), "line_high": (4, 8), "line_rate_low": (0, 4), "line_rate_high": (4, 8)}
+ALL_BANDS = tuple(range(8))
 LINE_RATE_HALF_PS = (1250.0, 937.5, 833.35)   # half periods of the rate deck's 400, 533 and 600 MHz clocks
 # (code, boost) of each operating point
 PUMP_CODES = {"pump_low": ((0, 0), (1, 0), (2, 0), (3, 0), (3, 1)),
@@ -33,6 +36,11 @@ PUMP_CODES = {"pump_low": ((0, 0), (1, 0), (2, 0), (3, 0), (3, 1)),
 COMP_OFFSET_MV = 10.0
 FOLLOWER_LIMIT_MV = 5.0
 DRIFT_PS = 130.0
+# Stated worst cases, not fitted: vctl leaks to ground in a long standby, which is the
+# follower's longest start, and the comparator has no systematic offset, its random 3 sigma
+# being in the wake start above
+STANDBY_VCTL_V = 0.0
+COMP_SYSTEMATIC_MV = 0.0
 RELOCK_WINDOW_PS = 20.0
 LOCK_WINDOW_PS = 20.0
 STEP_START_PS = 150.0
@@ -40,6 +48,7 @@ STEP_CYCLES = 160
 CAL_FAIL_SCALE = 0.4
 CAL_FAIL_RATE_MHZ = 400.0
 SETTLE_TOLERANCE = 0.01
+PHASE_WINDOW_PS = 5.0
 
 FIGURE_LINE = re.compile(r"^(\w+)\.(\w+) = (\S*)\s*$")
 TROUBLE = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|segmentation|not available", re.IGNORECASE)
@@ -109,8 +118,9 @@ def pfd_instance(netlist_text):
 
 
 def rx_instance(netlist_text):
-    nets = {"ck_p": "ck_p", "ck_n": "ck_n", "en": "en", "vtail": "vtail", "out_p": "line_p",
-            "out_n": "line_n", "ref": "ref", "ref_n": "ref_n", "vdd": "vdd", "vss": "0"}
+    nets = {"ck_p": "ck_p", "ck_n": "ck_n", "en": "en", "vtail": "vtail", "out_p": "rx_p",
+            "out_n": "rx_n", "ref": "ref", "ref_n": "ref_n", "sense_p": "line_p", "sense_n": "line_n",
+            "line_p": "line_p", "line_n": "line_n", "vdd": "vdd", "vss": "0"}
     return instance(netlist_text, "dll_rx", "xrx", nets)
 
 
@@ -125,7 +135,7 @@ def pump_points(points):
     return "\n".join(lines)
 
 
-def run_deck(name, workdir, header, netlist):
+def run_deck(name, workdir, header, netlist, bands=None):
     netlist_text = Path(netlist).read_text()
     template = TEMPLATES.get(name, name)
     text = (DECK_DIR / f"{template}.sp").read_text()
@@ -139,7 +149,7 @@ def run_deck(name, workdir, header, netlist):
     if "@ERR@" in text:
         text = text.replace("@ERR@", str(PFD_ERROR_PS[name]))
     if "@BANDS@" in text:
-        first, last = LINE_BANDS[name]
+        first, last = bands or LINE_BANDS[name]
         text = text.replace("@BANDS@", str(first)).replace("@BANDS_END@", str(last))
     if "@CODES@" in text:
         text = text.replace("@CODES@", pump_points(PUMP_CODES[name]))
@@ -291,10 +301,10 @@ def quadratic_through(points):
     return c0, c1, c2
 
 
-def fit_line(figures):
+def fit_line(figures, measured=ALL_BANDS):
     """Per band stage delay d13 + d2 x + d2c x^2 through the three window points."""
-    bands = []
-    for band in range(8):
+    bands = {}
+    for band in measured:
         points = []
         for j in range(3):
             k = 3 * band + j
@@ -306,20 +316,27 @@ def fit_line(figures):
         if not points[0][1] < points[1][1] < points[2][1]:
             raise FitError(f"line: delay does not rise with x in band {band}")
         d13, d2, d2c = quadratic_through(points)
-        bands.append({"d13": d13, "d2": d2, "d2c": d2c})
+        bands[band] = {"d13": d13, "d2": d2, "d2c": d2c}
     return bands
 
 
 def fit_line_rate(figures, bands):
     """Per band, the settled delay's change from its 400 MHz value at 533 and 600 MHz, at the
-    low window end and the middle. The deck reads the next ph4 edge, so each delay is first
-    put back into the period where the band's delay curve places it."""
-    fitted = []
-    for b, band in enumerate(bands):
+    low window end and the middle. The 400 MHz delays are the delay sweep's own at vlo and vmid.
+    The rate deck reads the next ph4 edge, so each of its delays is first put back into the
+    period where the band's delay curve places it."""
+    fitted = {}
+    for b, band in (bands.items() if isinstance(bands, dict) else enumerate(bands)):
         points = []
         for j in range(2):
-            delays, xs = [], []
+            base = need(figures, f"delay_ps_{3 * b + j}", "line")
+            base_x = need(figures, f"x_{3 * b + j}", "line")
+            if base <= 0 or not 0 <= base_x <= 1:
+                raise FitError(f"line: no 400 MHz delay in band {b} at point {j}")
+            delays, xs = [base], [base_x]
             for r, half in enumerate(LINE_RATE_HALF_PS):
+                if r == 0:
+                    continue
                 k = 6 * b + 3 * j + r
                 x = need(figures, f"rate_x_{k}", "line")
                 if not 0 <= x <= 1:
@@ -338,7 +355,7 @@ def fit_line_rate(figures, bands):
         (x0, shift0), (x1, shift1) = points
         if x1 - x0 < 0.05:
             raise FitError(f"line: rate points of band {b} too close in x")
-        fitted.append({"x0": x0, "x1": x1, "shift0": shift0, "shift1": shift1})
+        fitted[b] = {"x0": x0, "x1": x1, "shift0": shift0, "shift1": shift1}
     return fitted
 
 
@@ -375,9 +392,35 @@ def settle_time(times, values, tolerance, window):
     return times[last_bad + 1]
 
 
+def phase_settle_ns(time_s, line_in, ph4, enable_s, period_s, window_s=PHASE_WINDOW_PS * 1e-12):
+    """Time from the enable edge after which the line's rising and falling delays to ph4 stay
+    within window_s of their last values; the complement phases are the falling edges."""
+    delays = []
+    for rising in (True, False):
+        starts = [t for t in crossings(time_s, line_in, 0.0, rising) if t > enable_s]
+        ends = crossings(time_s, ph4, 0.0, rising)
+        found = []
+        for start in starts:
+            after = [t for t in ends if t > start]
+            if after and after[0] - start < period_s:
+                found.append((start, after[0] - start))
+        if len(found) < 8:
+            raise FitError("wake: the line gave too few ph4 edges")
+        delays.append(found)
+    settled_s = enable_s
+    for found in delays:
+        final = found[-1][1]
+        for k, (start, delay) in enumerate(found):
+            if abs(delay - final) > window_s:
+                if k + 1 >= len(found) - 4:
+                    raise FitError("wake: the line's delay not settled by the end of the run")
+                settled_s = max(settled_s, found[k + 1][0])
+    return (settled_s - enable_s) * 1e9
+
+
 def fit_wake(waveform, follower, lsb_v, period_s, enable_s, follower_enable_s):
     """Bias, follower, receiver and divider wake times in ns from the enable edge."""
-    time_s, enable, itail, ifast, islow, ref, clk = waveform
+    time_s, enable, itail, ifast, islow, ref, clk, line_in, ph4 = waveform
     vdd = max(ref)
     window = 4 * period_s
     bias = []
@@ -434,36 +477,48 @@ def fit_wake(waveform, follower, lsb_v, period_s, enable_s, follower_enable_s):
     spacing = clock_rises[-1] - clock_rises[-2]
     if abs(spacing - 4 * period_s) > 0.1 * period_s:
         raise FitError(f"wake: divider period {spacing * 1e9:.3f} ns")
-    return {"bias_wake_ns": bias_ns, "dac_tau_ns": tau_s * 1e9, "dac_start_ns": follower_start_s * 1e9,
+    phase_ns = phase_settle_ns(time_s, line_in, ph4, enable_s, period_s)
+    return {"bias_wake_ns": bias_ns, "phase_wake_ns": phase_ns,
+            "dac_tau_ns": tau_s * 1e9, "dac_start_ns": follower_start_s * 1e9,
             "dac_settle_ns": follower_s * 1e9,
             "rx_wake_ns": duty[0][0], "rx_settle_ns": settle_s * 1e9, "rx_duty": duty,
             "div_start_ns": (clock_rises[0] - enable_s) * 1e9}
 
 
-def fit_corner(workdir):
-    """Runs the fitting decks in workdir and writes the parameter file."""
+def fit_corner(workdir, band=None):
+    """Runs the fitting decks in workdir and writes the parameter file. With band, the line
+    decks measure that band alone."""
     workdir = Path(workdir)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    figures = {name: run_deck(name, workdir, header, netlist) for name in DECKS}
-    fit = fit_from_figures(figures)
-    fit["deck_cpu_s"] = {name: figures[name]["cpu_s"] for name in DECKS}
+    if band is None:
+        decks, measured = {name: None for name in DECKS}, ALL_BANDS
+    else:
+        if band not in ALL_BANDS:
+            raise FitError(f"no band {band}")
+        decks = {name: (band, band + 1) if name in ("line_low", "line_rate_low") else None
+                 for name in DECKS if name not in ("line_high", "line_rate_high")}
+        measured = (band,)
+    figures = {name: run_deck(name, workdir, header, netlist, bands) for name, bands in decks.items()}
+    fit = fit_from_figures(figures, measured)
+    fit["deck_cpu_s"] = {name: figures[name]["cpu_s"] for name in decks}
     path = workdir / "model_params.txt"
     path.write_text(parameter_text(fit))
     return str(path), fit
 
 
-def fit_from_figures(figures):
+def fit_from_figures(figures, measured=ALL_BANDS):
     bias = fit_bias(figures["bias"])
     dac = fit_dac(figures["bias"])
     pump = fit_pump(figures, figures["pump_range"])
     pfd = fit_pfdcp(figures["pfdcp_late"], figures["pfdcp_early"], pump)
-    line = fit_line({**figures["line_low"], **figures["line_high"]})
-    rate = fit_line_rate({**figures["line_rate_low"], **figures["line_rate_high"]}, line)
-    for band, term in zip(line, rate):
-        band["rate"] = term
+    line = fit_line({**figures["line_low"], **figures.get("line_high", {})}, measured)
+    rate = fit_line_rate({**figures["line_low"], **figures.get("line_high", {}),
+                          **figures["line_rate_low"], **figures.get("line_rate_high", {})}, line)
+    for band in line:
+        line[band]["rate"] = rate[band]
     wake = fit_wake(figures["wake"]["waveform"], figures["follower"]["waveform"],
                     dac["lsb_mv"] * 1e-3,
                     need(figures["wake"], "period_ns", "wake") * 1e-9,
@@ -482,13 +537,14 @@ def parameter_text(fit):
         add(f"rx_time_ns_{k}", when)
         add(f"rx_duty_ps_{k}", error)
     add("div_start_ns", wake["div_start_ns"])
-    add("bias_wake_ns", wake["bias_wake_ns"])
+    # The line and pump work once the tails and the line's delays have both settled
+    add("bias_wake_ns", max(wake["bias_wake_ns"], wake["phase_wake_ns"]))
     bias = fit["bias"]
     add("bias_points", len(bias["vctl"]))
     for k, (v, x) in enumerate(zip(bias["vctl"], bias["x"])):
         add(f"bias_vctl_{k}", v)
         add(f"bias_x_{k}", x)
-    for b, band in enumerate(fit["line"]):
+    for b, band in fit["line"].items():
         add(f"line_d13_ps_{b}", band["d13"])
         add(f"line_d2_ps_{b}", band["d2"])
         add(f"line_d2c_ps_{b}", band["d2c"])
@@ -508,15 +564,14 @@ def parameter_text(fit):
     add("cp_boost_ratio", pump["boost_ratio"])
     add("cp_vctl_min", pump["vctl_min"])
     add("cp_vctl_max", pump["vctl_max"])
-    # Standby lets vctl leak to a rail: the wake starts the follower from ground
-    add("standby_vctl_v", 0.0)
+    add("standby_vctl_v", STANDBY_VCTL_V)
     dac = fit["dac"]
     add("dac_tap0_v", dac["tap0_v"])
     add("dac_lsb_mv", dac["lsb_mv"])
     add("dac_follower_offset_mv", dac["follower_offset_mv"])
     add("dac_tau_ns", wake["dac_tau_ns"])
     add("dac_start_ns", wake["dac_start_ns"])
-    add("comp_offset_mv", 0.0)
+    add("comp_offset_mv", COMP_SYSTEMATIC_MV)
     return "\n".join(lines) + "\n"
 
 
@@ -775,7 +830,7 @@ def model_figures(workdir, params_path, fit):
 
 def print_fit(fit):
     wake = fit["wake"]
-    for name in ("bias_wake_ns", "dac_settle_ns", "dac_start_ns", "dac_tau_ns", "rx_wake_ns",
+    for name in ("bias_wake_ns", "phase_wake_ns", "dac_settle_ns", "dac_start_ns", "dac_tau_ns", "rx_wake_ns",
                  "rx_settle_ns", "div_start_ns"):
         print(f"{name} = {wake[name]:.3f}")
     print(f"pfd_offset_ps = {fit['pfd']['offset_ps']:.2f}")
@@ -794,8 +849,8 @@ def cpu_seconds():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop"):
-        print("usage: model_bench.py model|loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] != "model":
+        print("usage: model_bench.py model", file=sys.stderr)
         return 2
     workdir = os.environ.get("SIGNOFF_DIR")
     if not workdir or not Path(workdir).is_dir():
@@ -803,13 +858,6 @@ def main(argv):
         return 1
     try:
         params_path, fit = fit_corner(workdir)
-        if argv[1] == "loop":
-            sys.path.insert(0, str(ROOT / "benches"))
-            if not (ROOT / "benches" / "loop_run.py").exists():
-                print("loop: benches/loop_run.py does not exist", file=sys.stderr)
-                return 1
-            import loop_run
-            return loop_run.run(workdir, params_path, fit) or 0
         figures = model_figures(workdir, params_path, fit)
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)

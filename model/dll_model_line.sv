@@ -21,9 +21,26 @@ module dll_model_line (
   real rate_x1 [0:7];                          // x of the middle rate point
   real s0_533_ps [0:7], s0_600_ps [0:7];       // change from 400 MHz at the low point
   real s1_533_ps [0:7], s1_600_ps [0:7];       // change from 400 MHz at the middle point
+  int  source [0:7];                           // band whose fit stands for each band
 
+  // BANDS
+  // The loop bench fits only the band that it preloads. Every other band takes the nearest
+  // fitted band's curve, so that the logic's reset search can run, and the step run checks
+  // that the preloaded band holds.
   initial begin
+    int fitted [$];
+    for (int b = 0; b < 8; b++)
+      if (param_present($sformatf("line_d13_ps_%0d", b))) fitted.push_back(b);
+    if (fitted.size() == 0)
+      $fatal(1, "dll_model_line: no band fitted");
     for (int b = 0; b < 8; b++) begin
+      source[b] = fitted[0];
+      foreach (fitted[i])
+        if ((fitted[i] > b ? fitted[i] - b : b - fitted[i]) < (source[b] > b ? source[b] - b : b - source[b]))
+          source[b] = fitted[i];
+    end
+    for (int b = 0; b < 8; b++) begin
+      if (source[b] != b) continue;
       d13_ps[b] = param_at("line_d13_ps", b);
       d2_ps[b]  = param_at("line_d2_ps", b);
       d2c_ps[b] = param_at("line_d2c_ps", b);
@@ -33,6 +50,17 @@ module dll_model_line (
       s0_600_ps[b] = param_at("line_rate_s0_600_ps", b);
       s1_533_ps[b] = param_at("line_rate_s1_533_ps", b);
       s1_600_ps[b] = param_at("line_rate_s1_600_ps", b);
+    end
+    for (int b = 0; b < 8; b++) begin
+      d13_ps[b] = d13_ps[source[b]];
+      d2_ps[b] = d2_ps[source[b]];
+      d2c_ps[b] = d2c_ps[source[b]];
+      rate_x0[b] = rate_x0[source[b]];
+      rate_x1[b] = rate_x1[source[b]];
+      s0_533_ps[b] = s0_533_ps[source[b]];
+      s0_600_ps[b] = s0_600_ps[source[b]];
+      s1_533_ps[b] = s1_533_ps[source[b]];
+      s1_600_ps[b] = s1_600_ps[source[b]];
     end
   end
 

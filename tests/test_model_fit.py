@@ -264,10 +264,28 @@ def test_pump_without_current_fails():
         mb.fit_pump(runs, pump_range())
 
 
-def synthetic_wake(tau_bias=10e-9, tau_follower=5e-9):
+def line_levels(t, period, rise_late, fall_late):
+    """Line input and ph4 of a line starting at 3 ns, ph4 400 ps after the input, with each
+    cycle's rising and falling delay longer by rise_late(cycle) and fall_late(cycle)."""
+    # whole picoseconds, so that every edge falls on the 10 ps grid
+    now, cycle_ps, start_ps = round(t * 1e12), round(period * 1e12), 3000
+    if now <= start_ps:
+        return -0.4, -0.4
+    line = 0.4 if (now - start_ps) % cycle_ps < cycle_ps // 2 else -0.4
+    ph4 = -0.4
+    base = (now - start_ps) // cycle_ps
+    for cycle in (base - 1, base):
+        start = start_ps + cycle * cycle_ps + 400
+        if cycle >= 0 and start + round(rise_late(cycle) * 1e12) <= now < (
+                start + cycle_ps // 2 + round(fall_late(cycle) * 1e12)):
+            ph4 = 0.4
+    return line, ph4
+
+
+def synthetic_wake(tau_bias=10e-9, tau_follower=5e-9, rise_late=lambda c: 0.0, fall_late=lambda c: 0.0):
     step, period, enable = 10e-12, 1.66e-9, 2e-9
     times = [k * step for k in range(10000)]
-    columns = [times, [], [], [], [], [], [], [], []]   # en, tails, vctl, dac, ref, clk
+    columns = [times, [], [], [], [], [], [], [], [], [], []]   # en, tails, vctl, dac, ref, clk, line, ph4
     for t in times:
         on = max(t - enable, 0.0)
         bias = 1.0 - math.exp(-on / tau_bias) if t > enable else 0.0
@@ -279,9 +297,10 @@ def synthetic_wake(tau_bias=10e-9, tau_follower=5e-9):
         clock = 1.2 if t > 3e-9 and (t - 3e-9) % (4 * period) < 2 * period else 0.0
         for column, value in zip(columns[1:], (1.2 * (t > enable), 24e-6 * bias, 12e-6 * bias,
                                                12e-6 * bias, 0.4 * (1 - math.exp(-rise / tau_follower)),
-                                               0.4, ref, clock)):
+                                               0.4, ref, clock,
+                                               *line_levels(t, period, rise_late, fall_late))):
             column.append(value)
-    wake = [times] + columns[1:5] + columns[7:9]
+    wake = [times] + columns[1:5] + columns[7:11]
     follower = [times, columns[1], columns[5], columns[6]]
     return wake, follower, period, enable
 
@@ -297,6 +316,29 @@ def test_wake_fit_of_known_waveform():
     assert wake["rx_duty"][0][1] == pytest.approx(30.0, abs=1.0)
     assert wake["rx_duty"][-1][1] == pytest.approx(0.0, abs=0.5)
     assert wake["div_start_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_wake_phase_settling(edge):
+    """Delays 60 ps long up to cycle 12 on one edge: settled from that edge of cycle 12."""
+    late = lambda cycle: 60e-12 if cycle < 12 else 0.0
+    waveform, follower, period, enable = synthetic_wake(
+        **{f"{edge}_late": late})
+    wake = mb.fit_wake(waveform, follower, 5e-3, period, enable, enable)
+    edge_ns = 0.0 if edge == "rise" else 0.83
+    assert wake["phase_wake_ns"] == pytest.approx(1.0 + 12 * 1.66 + edge_ns, abs=0.05)
+
+
+def test_wake_phase_settled_from_the_start():
+    waveform, follower, period, enable = synthetic_wake()
+    wake = mb.fit_wake(waveform, follower, 5e-3, period, enable, enable)
+    assert wake["phase_wake_ns"] < 3.0
+
+
+def test_wake_phase_never_settled_fails():
+    waveform, follower, period, enable = synthetic_wake(rise_late=lambda cycle: 60e-12 * (cycle % 2))
+    with pytest.raises(mb.FitError):
+        mb.fit_wake(waveform, follower, 5e-3, period, enable, enable)
 
 
 def test_wake_fit_unsettled_bias_fails():
@@ -323,6 +365,10 @@ def rate_figures(bands, shifts, x_points=(0.13, 0.5)):
             for r, half in enumerate(mb.LINE_RATE_HALF_PS):
                 k = 6 * b + 3 * j + r
                 delay = 4 * (band["d13"] + x * (band["d2"] + x * band["d2c"])) + (0, *shifts[j])[r]
+                if r == 0:
+                    figures[f"delay_ps_{3 * b + j}"] = delay
+                    figures[f"x_{3 * b + j}"] = x
+                    continue
                 figures[f"rate_rise_ps_{k}"] = (delay + 1.0) % (2 * half)
                 figures[f"rate_fall_ps_{k}"] = (delay - 1.0) % (2 * half)
                 figures[f"rate_x_{k}"] = x
@@ -349,11 +395,13 @@ def test_line_rate_delay_beyond_a_period():
     assert fitted[0]["shift1"] == pytest.approx([-53, -84])
 
 
-@pytest.mark.parametrize("broken", ["missing", "negative", "x_range", "same_x"])
+@pytest.mark.parametrize("broken", ["missing", "missing_400", "negative", "x_range", "same_x"])
 def test_line_rate_garbled_fails(broken):
     figures = rate_figures(BANDS, [(-10, -16), (-53, -84)])
     if broken == "missing":
         del figures["rate_fall_ps_20"]
+    elif broken == "missing_400":
+        del figures["delay_ps_9"]
     elif broken == "negative":
         figures["rate_rise_ps_20"] = -1
     elif broken == "x_range":

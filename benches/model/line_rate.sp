@@ -75,7 +75,8 @@ set v1 = "$&vm"
 
 * RATE SWEEP
 * Delays of the second cycle, as in the delay sweep, which follows a whole half period at
-* the rate, so the slow gates' swing has settled to it.
+* the rate, so the slow gates' swing has settled to it. The delay sweep's own points at vlo
+* and vmid give the 400 MHz delays, so rate 0 is not run here.
 * Each is the time to the next ph4 edge, so a delay beyond a period reads short by whole
 * periods; the fit resolves that against the band's delay curve.
 let b = @BANDS@
@@ -85,7 +86,7 @@ while b lt @BANDS_END@
   let b2 = $vsup * (floor(b / 4) % 2)
   let point = 0
   while point lt 2
-    let rate = 0
+    let rate = 1
     while rate lt 3
       if rate eq 0
         alterparam per=2.5n

@@ -1,7 +1,8 @@
-model fit: wake from standby at 600 MHz, bias, receiver and divider
+model fit: wake from standby at 600 MHz, bias, receiver, divider and line
 
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/analog/dll_line.sp
 
 .param per=1.6667n ten=2n tedge=60p vcmin=0.6 vswing=0.4 hp={per/2}
 .csparam per={per}
@@ -28,13 +29,18 @@ xbias en vctl ifast islow vmid vtail vcp vlo vhi vdd 0 dll_bias
 @RX@
 xdiv ref en clk_ctrl vdd 0 dll_div4
 
+* REFERENCE STAGE AND LINE
+* As in dll_top, in band 2, where the loop bench preloads the line
+vb0 band0 0 0
+vb1 band1 0 {vdd}
+vb2 band2 0 0
+xstage0 rx_p rx_n ifast islow vtail band0 band1 band2 line_p line_n vdd 0 dll_stage
+XMLP 0 line_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
+XMLN 0 line_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
+xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd 0 dll_line
+
 * LOADS
-* First stage input on the receiver, loop capacitor and its wiring on vctl, logic clock tree.
-XMLP l_n line_p l_t 0 sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-XMLN l_p line_n l_t 0 sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-XMLT l_t vtail 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-rlp vdd l_p 8k
-rln vdd l_n 8k
+* Loop capacitor and its wiring on vctl, logic clock tree.
 XCL vctl 0 cap_cmim w=36.5u l=36.5u
 cvctl vctl 0 84f
 cclk clk_ctrl 0 30f
@@ -72,7 +78,9 @@ tran 30p 100n
 let itail = i(vmt)
 let ifst = i(vmf)
 let islw = i(vms)
-wrdata @OUT@ v(en) itail ifst islw v(ref) v(clk_ctrl)
+let lin = v(line_p) - v(line_n)
+let ph4 = v(ph4_p) - v(ph4_n)
+wrdata @OUT@ v(en) itail ifst islw v(ref) v(clk_ctrl) lin ph4
 let pns = per * 1e9
 let ens = (ten + 25p) * 1e9
 echo wake.period_ns = $&pns
