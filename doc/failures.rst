@@ -1645,3 +1645,81 @@ and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
+
+Model gain
+----------
+
+The model's per-cycle gain sat 4 to 19% below the transistors' (model_gain). We split the
+loop's gain into the pump's and the line's, in the transistor run and in the fit, and found
+the pump's fit low. Every figure below is at typical unless stated. Transistor figures are
+schematic figures of bench ``loop`` (``benches/loop_run.py`` run by hand with the typical
+header and netlist that ``signoff sim`` wrote, 50% duty only, because ``signoff sim`` also
+starts the 47% and 53% runs). Model figures come from the fit of the named run.
+
+* **Where the gain goes.** Loop run ``build/scratch/loop_typ`` (blocks of ebe3c44, the
+  baseline): vctl and the phase error of each cycle after the rate step give 0.032 to 0.036
+  mV of vctl a ps of error (pump, code 1) and 3.0 to 3.1 ps of delay a mV (line, band 2), a
+  product of 0.099 to 0.108 a cycle, with 0.110 fitted to the whole step (schematic
+  figures, cycles 1 to 25 after the step). The model of the same run used 0.0280 mV a ps
+  at code 1 and 3.01 ps a mV at 405 mV (model figures), so the line agreed within 3% and
+  the pump was 15 to 20% low. Its step response gave 0.0899, 18.5% low.
+* **Cause: the pump's fit.** Hand runs of the pfdcp deck of that run at codes 1 and 3,
+  stretched to 20 cycles (schematic figures, mV a cycle):
+
+  ======================  ==================  ==================  ================
+  code 1, error           cycles 2 to 5       later cycles        gain, mV a ps
+  ======================  ==================  ==================  ================
+  ±100 ps                 -2.65 / +2.98       -2.87 / +3.17       0.0281 / 0.0302
+                                              (8 to 18)
+  ±50 ps                  –                   -1.38 / +1.76       0.0314
+                                              (5 to 9)
+  ±30 ps                  –                   -0.79 / +1.18       0.0327
+                                              (8 to 18)
+  ======================  ==================  ==================  ================
+
+  The steps grow by 6 to 8% over the first four pulses after the PFD's release, as the
+  pump's switch nodes settle (code 3: 4.07 against 4.30 mV early, 3.62 against 3.92 mV
+  late), and the charge a ps of error is 8% lower at ±100 ps than at ±30 ps. The deck read
+  cycles 2 to 5 at ±100 ps, so it missed both. The scaling from code 3 to code 1 by the UP
+  current holds (0.735 measured against 0.727).
+* **Fix.** The pfdcp deck now reads cycles 5 to 9 at ±30 ps, near the lock point, where a
+  step response spends most of its cycles. The fit gives 0.0321 mV a ps at code 1
+  (``build/runs/model_typ_2``). The model's step response against the baseline's
+  transistors then gives model_gain 5.97% and model_agreement 3.56%, and the loop run
+  ``build/scratch/loop_typ_new`` (this tree) gives model_gain 5.66% (0.1039 against
+  0.1102), model_agreement 3.44% and a phase error of 5.27 ps. The slow and fast loops were
+  not run again, so model_gain there is not verified. The old fit read 4.1% low at slow,
+  and the pump's curvature and start-up differ by corner.
+* **Bandwidth and the pump table.** With the corrected gain and the old table (5, 2, 1, 1,
+  1, 0, 0, 0), bandwidth_max was 11.8 MHz at typical (band 0 at 600 MHz, code 5) and
+  13.44 MHz at fast (band 1 at 600 MHz, code 2) (``model_typ_2``, ``model_fast_1``). The
+  table is now 4, 1, 1, 1, 1, 0, 0, 0. Band 7 at 400 MHz at fast runs at code 0, the
+  lowest, and gives 12.7 MHz, so no table meets bandwidth_max there. The charge of code 0
+  must fall by at least 6% (a smaller code-0 current or a larger loop capacitor), which
+  belongs to the pump. The row is pending.
+* **Wake with the line.** The wake deck now drives the reference stage and the line (band
+  2), so that servos inside dll_line are in the wake. The line's rising and falling delays
+  to ph4 settle within 5 ps 23.4, 60.2 and 15.8 ns after bias_en at typical, slow and fast,
+  against 23.5, 37.7 and 19.7 ns for the tail currents (``model_typ_2``,
+  ``model_slow_1``, ``model_fast_1``). At slow the receiver's duty recovery moves the
+  rising and falling delays by +46 and -60 ps at about 20 ns. The model's bias wake is now
+  the later of the two, which raises relock at slow from 43 to 56 cycles (model figures).
+* **Loop CPU.** The loop run refitted every band, 180 to 240 s of decks that the model bench
+  had run. It now fits only the band that it preloads, and the rate deck no longer repeats
+  the delay sweep's 400 MHz points (the same delays to 0.01 ps in band 2). The loop's fit
+  took 104 s of CPU and the whole bench 606 s, against 670 s before (ngspice 501 s against
+  457 s for fewer time points, on a machine with a load of 10 to 13).
+
+  Model bench after the fix, with the retuned table (``signoff sim`` of bench ``model``,
+  runs ``build/runs/model_CORNER_final``, model figures; CPU on a machine with a load of 8
+  to 13):
+
+  ================  =======  =====  =====
+  figure            typical  slow   fast
+  ================  =======  =====  =====
+  bandwidth_min     7.37     5.56   11.10
+  bandwidth_max     10.61    6.52   12.68
+  relock            39       56     36
+  logic_failures    0        0      0
+  CPU s             237      179    266
+  ================  =======  =====  =====

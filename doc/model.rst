@@ -138,26 +138,36 @@ so that both its present ports and a reference converter inside it can be fitted
        drive through 2 kΩ, every phase loaded as by the interpolator and a converter
      - d13, d2, d2c per band through the three points
    * - line_rate_low, line_rate_high
-     - settled in-to-ph4 delay (second cycle) at 400, 533 and 600 MHz in bands 0 to 3 and 4
-       to 7 at vlo and vmid, as line_low; a delay beyond a period is read to the next ph4
-       edge and put back into the period that the band's fit gives
+     - settled in-to-ph4 delay (second cycle) at 533 and 600 MHz in bands 0 to 3 and 4
+       to 7 at vlo and vmid, as line_low, whose own vlo and vmid points give the 400 MHz
+       delay; a delay beyond a period is read to the next ph4 edge and put back into the
+       period that the band's fit gives
      - the change from 400 MHz at 533 and 600 MHz at each point, and the points' x
    * - pfdcp_late, pfdcp_early
-     - phase detector and pump at code 3 on the real loop capacitor, ph4 100 ps late or
-       early at 533 MHz, vctl step a cycle over cycles 2 to 5
-     - g(3) = (Δv_early - Δv_late) / 200 ps, e0 = 100 ps + Δv_late / g(3), reset width
+     - phase detector and pump at code 3 on the real loop capacitor, ph4 30 ps late or
+       early at 533 MHz, vctl step a cycle over cycles 5 to 9
+     - g(3) = (Δv_early - Δv_late) / 60 ps, e0 = 30 ps + Δv_late / g(3), reset width
    * - wake
-     - bias, receiver and divider from bias_en at 600 MHz over 100 ns, under bench bias's
-       gate load, vctl held at vmid through an ideal buffer
-     - t_bias (tail currents within 1%, averaged over a control clock), t_rx (first
-       reference edge), d(t) (high time of every reference cycle against the last), t_div
-       (first clk_ctrl edge)
+     - bias, receiver, reference stage, line (band 2) and divider from bias_en at 600 MHz
+       over 100 ns, under bench bias's gate load, vctl held at vmid through an ideal buffer
+     - t_bias, the later of the tail currents within 1% (averaged over a control clock)
+       and the line's rising and falling delays to ph4 within 5 ps of their final values
+       (the true and complement phases), t_rx (first reference edge), d(t) (high time of
+       every reference cycle against the last), t_div (first clk_ctrl edge)
    * - follower
      - bias and DAC follower (code 32) from bias_en, vctl from ground
      - τ and t_start of the follower (10% to 90% rise)
 
-The comparator's own offset is not measured. Its share in the wake start is the 10 mV
-(3σ) budget of the architecture, and the comparator bench checks decisions at ±5 mV.
+Two parameters are stated rather than fitted:
+
+* comp_offset_mv is 0. The comparator's input pair is symmetric, so it has no systematic
+  offset, and its random offset is not measured here. Its share in the wake start is the
+  10 mV (3σ) budget of the architecture, and the comparator bench checks decisions at
+  ±5 mV.
+* standby_vctl_v is 0 V. In standby nothing drives vctl, and a held analog state leaks to a
+  rail within about 0.1 ms at 125 °C, so the model starts every wake with vctl at ground,
+  where the follower deck measures its rise over the whole window. A start from vdd is
+  not measured.
 
 Figures
 -------
@@ -189,16 +199,21 @@ All figures are at normal gain unless stated. Rates are 400, 533 and 600 MHz.
   reach half a period at 400 MHz (delay_scale 0.4: cal_fail in band 7 and no lock).
 * cpu_s: processor time of the whole bench, decks and Icarus included.
 
-``benches/model_bench.py`` also serves the loop bench. ``fit_corner(workdir)`` runs the
-decks and writes ``model_params.txt``, and ``model_step_response(workdir, params_path,
-fref_mhz, band, dac_code, cycles)`` returns the phase error of each cycle from the phase
-detector's release after a preloaded wake with boost disabled.
+The loop bench (``benches/loop_run.py``) imports ``benches/model_bench.py``, and no module
+imports a later one: the fits come first, the model's runs second and the loop run last.
+``fit_corner(workdir, band)`` runs the decks and writes ``model_params.txt``. The loop bench
+gives the band that it preloads, so its line decks measure that band alone, and every other
+band of the model takes the nearest fitted band's curve (the step run checks that the band
+holds). ``model_step_response(workdir, params_path, fref_mhz, band, dac_code, cycles)``
+returns the phase error of each cycle from the phase detector's release after a preloaded
+wake with boost disabled.
 
 Results
 -------
 
-Model figures fitted to the schematic blocks of each corner (bench ``model``), with the
-logic's reset pump table of the same runs.
+Model figures fitted to the schematic blocks of each corner (bench ``model``, runs
+``build/runs/model_CORNER_final`` of the tree that retuned the pump table), with the logic's
+reset pump table 4, 1, 1, 1, 1, 0, 0, 0 for bands 0 to 7.
 
 .. list-table::
    :header-rows: 1
@@ -208,45 +223,53 @@ logic's reset pump table of the same runs.
      - slow
      - fast
    * - bandwidth_min_mhz (at least 4)
-     - 6.65
-     - 4.89
-     - 10.48
+     - 7.37
+     - 5.56
+     - 11.10
    * - bandwidth_max_mhz (at most 12)
-     - 10.15
-     - 6.56
-     - 13.15
+     - 10.61
+     - 6.52
+     - 12.68
    * - relock_cycles (at most 64)
      - 39
-     - 45
-     - 34
+     - 56
+     - 36
    * - logic_failures (at most 0)
      - 0
      - 0
      - 0
    * - per-cycle gain at 400, 533, 600 MHz
-     - 0.099, 0.099, 0.101
-     - 0.074, 0.072, 0.066
-     - 0.151, 0.132, 0.128
-   * - band and DAC code found at 400, 533, 600 MHz
-     - 5/42, 1/40, 0/40
-     - 4/42, 0/38, 0/28
-     - 7/42, 2/42, 1/38
+     - 0.116, 0.083, 0.105
+     - 0.084, 0.072, 0.066
+     - 0.180, 0.128, 0.110
+   * - band, DAC code and pump code found at 400, 533, 600 MHz
+     - 5/42/0, 1/40/1, 0/40/4
+     - 4/42/1, 0/38/4, 0/30/4
+     - 7/42/0, 2/42/1, 1/40/1
    * - cold start to locked, cycles, at 400, 533, 600 MHz
-     - 4586, 1657, 928
-     - 3854, 861, 736
-     - 6050, 2389, 1596
-   * - bias wake, follower settling, receiver duty settling (ns)
-     - 19.1, 28.3, 27.4
-     - 26.3, 37.8, 57.6
-     - 17.7, 21.2, 14.0
+     - 4587, 1658, 925
+     - 3855, 862, 733
+     - 6051, 2390, 1657
+   * - bias wake, line delays settled, follower settling, receiver duty settling (ns)
+     - 23.5, 23.4, 28.3, 27.4
+     - 37.7, 60.2, 37.8, 57.6
+     - 19.7, 15.8, 21.2, 17.3
    * - zero-charge error e0, reset width (ps)
-     - 8.4, 400
-     - 9.7, 564
-     - 6.2, 293
-   * - cpu_s (largest deck)
-     - 185 (line_high, 40)
-     - 157 (line_low, 35)
-     - 195 (line_high, 41)
+     - 5.8, 252
+     - 6.6, 361
+     - 4.1, 180
+   * - cpu_s
+     - 237
+     - 179
+     - 266
+
+The CPU figures come from a machine running 8 to 13 other jobs on 8 cores, where the same
+decks took up to 1.8 times their time on a quieter machine (bias deck 21 s against 11 s at
+typical).
+
+Band 7 at 400 MHz at fast runs at pump code 0, the lowest, so no pump table brings
+bandwidth_max under 12 MHz there. The model's loop gain follows the transistors' within
+6% at typical (loop bench).
 
 The pump gain a code differs by about 2.1 between the slow and fast corners (0.016 and
 0.034 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The
@@ -258,9 +281,11 @@ The wake deck used to hang vctl and its 2 pF on vmid through 1 kohm. vmid is a t
 capacitor with a time constant of about 20 ns, vref moved with it and the tail currents
 took 67 ns to come within 1% at slow. The DAC follower holds vctl in the IP, so the deck
 now buffers vmid onto vctl and carries the gate load of bench ``bias``. With the bias of
-the fifth pass the bias wake is 26 ns at slow and relock is 45 cycles there, set by the
-logic's wake sequence rather than by the bias. The relock and wake rows of the table come
-from these runs, the other rows from the earlier ones.
+the fifth pass the bias wake was 26 ns at slow and relock 45 cycles there. The deck now
+also carries the reference stage and the line, whose tails load the bias (37.7 ns at slow),
+and at slow the line's delays take 60 ns to settle, because the receiver's duty recovery
+moves the stages' rising and falling delays apart for about 40 ns. Relock at slow is
+therefore 56 cycles.
 
 Planted fault
 -------------
@@ -274,7 +299,8 @@ cycles (model bench, typical).
 Limits of the model
 -------------------
 
-* The pump is one linear gain a code, fitted at ±100 ps. The transistor pump moves more
+* The pump is one linear gain a code, fitted at ±30 ps. At ±100 ps the charge a ps of
+  error is about 8% lower. The transistor pump moves more
   charge up than down, which the fit keeps only as the zero-charge error e0.
 * The bias switches from off to settled at t_bias: before it the line runs at x = 0 and
   the pump moves no charge.

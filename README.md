@@ -137,7 +137,7 @@ that; `.ci/run` installs `python3`, `python3-pytest`, `python3-venv` and `make`)
 | `analog/` | one subcircuit a block, `dll_line` and `dll_top` as parents |
 | `rtl/` | the control logic: `dll_logic` (top), `dll_ctrl` (sequencer), `dll_regs` (registers) |
 | `model/` | the real-number model, one module a block, read from a parameter file |
-| `benches/` | one ngspice deck a bench; `model_bench.py` (benches `model` and `loop`), `loop_run.py` and `loop_figures.py` (the transistor loop), `logic/` (the logic bench) |
+| `benches/` | one ngspice deck a bench; `model_bench.py` (the fits and bench `model`), `loop_run.py` (bench `loop`, which imports the fits) and `loop_figures.py` (its measurements), `logic/` (the logic bench) |
 | `benches/dev/` | the behavioural loop (development aid only) |
 | `signoff/` | `dll.limits.toml` and `dll_line.limits.toml` (the specification's rows, locked copies), `dll.toml` (cells, benches, own rows, faults), `pending` |
 | `doc/` | block interfaces, design review, design failures, the logic and the model |
