@@ -1689,7 +1689,11 @@ starts the 47% and 53% runs). Model figures come from the fit of the named run.
   ``build/scratch/loop_typ_new`` (this tree) gives model_gain 5.66% (0.1039 against
   0.1102), model_agreement 3.44% and a phase error of 5.27 ps. At fast the loop run
   ``build/scratch/loop_fast`` gives model_gain 0.23% (0.1348 against 0.1345),
-  model_agreement 6.26% and 7.84 ps, against 14.6% before (README's run of e7a2bb8).
+  model_agreement 6.26% and 7.84 ps, against 14.6% before (README's run of e7a2bb8). At
+  slow ``build/scratch/loop_slow`` gives model_gain 8.31%, now with the model above the
+  transistors (0.0655 against 0.0604), model_agreement 4.91% and 15.3 ps, against 4.13%
+  before. The pump's start-up and curvature differ by corner, so one error point does not
+  fit all three equally well, but every corner is within the 10% aimed at.
 * **Bandwidth and the pump table.** With the corrected gain and the old table (5, 2, 1, 1,
   1, 0, 0, 0), bandwidth_max was 11.8 MHz at typical (band 0 at 600 MHz, code 5) and
   13.44 MHz at fast (band 1 at 600 MHz, code 2) (``model_typ_2``, ``model_fast_1``). The
@@ -1707,8 +1711,11 @@ starts the 47% and 53% runs). Model figures come from the fit of the named run.
 * **Loop CPU.** The loop run refitted every band, 180 to 240 s of decks that the model bench
   had run. It now fits only the band that it preloads, and the rate deck no longer repeats
   the delay sweep's 400 MHz points (the same delays to 0.01 ps in band 2). The loop's fit
-  took 104 s of CPU and the whole bench 606 s, against 670 s before (ngspice 501 s against
-  457 s for fewer time points, on a machine with a load of 10 to 13).
+  took 104 s of CPU and the whole bench 606 s at typical, against 670 s before (ngspice 501 s
+  against 457 s for fewer time points, on a machine with a load of 10 to 13). At fast it
+  took 122 s and 621 s, and at slow 85 s and 558 s. ngspice's own time sets the rest, so
+  the 550 s aimed at holds only on a machine as quiet as that of the last whole run (about
+  450 s of ngspice a corner).
 
   Model bench after the fix, with the retuned table (``signoff sim`` of bench ``model``,
   runs ``build/runs/model_CORNER_final``, model figures; CPU on a machine with a load of 8

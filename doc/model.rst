@@ -269,7 +269,7 @@ typical).
 
 Band 7 at 400 MHz at fast runs at pump code 0, the lowest, so no pump table brings
 bandwidth_max under 12 MHz there. The model's loop gain follows the transistors' within
-6% at typical and 0.3% at fast (loop bench, band 2 at 533 MHz).
+6% at typical, 8.3% at slow and 0.3% at fast (loop bench, band 2 at 533 MHz).
 
 The pump gain a code differs by about 2.1 between the slow and fast corners (0.016 and
 0.034 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The
