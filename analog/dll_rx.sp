@@ -1,4 +1,4 @@
-.subckt dll_rx ck_p ck_n en vtail out_p out_n ref vdd vss
+.subckt dll_rx ck_p ck_n en vtail sense_p sense_n out_p out_n ref vdd vss
 
 * The clock is AC coupled. At a 0.6 V common mode neither pair fits: an NMOS pair
 * leaves its tail under 0.1 V and a PMOS pair, even with its well at the source, leaves
@@ -39,7 +39,7 @@ XCAN slow_n vss cap_cmim w=4u l=4u $ twin of XCAP
 * LIMITER
 * Twin converters turn the corrected edges into rail-to-rail complements for the output
 * gate. Its on side then always sees a gate at vdd, so its levels stay symmetric whatever
-* offset the correction holds, and the average below measures the duty alone.
+* offset the correction holds.
 XCVP slow_p slow_n tgate drive_p vdd vss dll_c2c $ rises with ck
 XCVN slow_n slow_p tgate drive_n vdd vss dll_c2c $ twin of XCVP, inputs swapped
 XBUF ref drive_p vdd vss sg13g2_buf_2 $ CMOS reference for the guard and the divider
@@ -50,21 +50,22 @@ XINP gate_out_n drive_p vdd vss sg13g2_inv_1 $ smallest kit inverter, slow enoug
 XINN gate_out_p drive_n vdd vss sg13g2_inv_1 $ twin of XINP
 
 * DUTY CORRECTION
-* The output pair is averaged, amplified and fed back as an offset current into the input
-* gate's loads. A high time above half a period pulls slow_p down and shortens it.
-XRFP out_p avg_p vss rppd w=0.5u l=197u b=0 $ 100 kohm
-XRFN out_n avg_n vss rppd w=0.5u l=197u b=0 $ twin of XRFP
-XCF avg_p avg_n cap_cmim w=18u l=18u $ 486 fF across the pair, about 0.1 us differential
-XE1 amp_n avg_p tail_e vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ low current density for gain at 6 uA a side
-XE2 amp_p avg_n tail_e vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ twin of XE1
-XET tail_e tgate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a unit, 12.5 uA
-XREP vdd amp_p vss rppd w=0.5u l=79u b=0 $ 40 kohm, a 0.25 V drop keeps XE1 and XE2 saturated with inputs 0.2 V below vdd
-XREN vdd amp_n vss rppd w=0.5u l=79u b=0 $ twin of XREP
-XF1 err_p amp_n tail_f vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ second stage as the first, inputs crossed so err_p follows avg_p
-XF2 err_n amp_p tail_f vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ twin of XF1
-XFT tail_f tgate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a unit, 12.5 uA
-XRFP2 vdd err_p vss rppd w=0.5u l=95u b=0 $ 48 kohm, 0.3 V drop puts err_p and err_n near 0.9 V for the offset pair
-XRFN2 vdd err_n vss rppd w=0.5u l=95u b=0 $ twin of XRFP2
+* The line input after the reference stage (sense_p, sense_n) is averaged, amplified and fed
+* back as an offset current into the input gate's loads, so one loop holds the duty that the
+* PFD and the line see. A high time above half a period pulls slow_p down and shortens it.
+XRFP sense_p avg_p vss rppd w=0.5u l=197u b=0 $ 100 kohm, high against the line input
+XRFN sense_n avg_n vss rppd w=0.5u l=197u b=0 $ twin of XRFP
+XCF avg_p avg_n cap_cmim w=12u l=12u $ 216 fF across the pair, with the sense gates about 70 ns differential, sets the wake against ringing at fast
+XE1 amp_n avg_p tail_e vss sg13_lv_nmos w=28u l=1.8u ng=4 ad=4.76p as=7.14p pd=29.36u ps=44.04u $ 50 um2 for sigma Vos 0.78 mV, W/L 16 near weak inversion for gain
+XE2 amp_p avg_n tail_e vss sg13_lv_nmos w=28u l=1.8u ng=4 ad=4.76p as=7.14p pd=29.36u ps=44.04u $ twin of XE1
+XET tail_e tgate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit device, 25 uA
+XREP vdd amp_p vss rppd w=1u l=77u b=0 $ 20 kohm, a 0.25 V drop keeps XE1 and XE2 saturated at slow, 77 um2 keeps its mismatch near 0.2 mV at the input
+XREN vdd amp_n vss rppd w=1u l=77u b=0 $ twin of XREP
+XF1 err_p amp_n tail_f vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 4 um2, its offset divided by the first gain of about 4, gate small against 20 kohm
+XF2 err_n amp_p tail_f vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ twin of XF1
+XFT tail_f tgate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit device, 25 uA
+XRFP2 vdd err_p vss rppd w=0.5u l=47.5u b=0 $ 24 kohm, 0.3 V drop puts err_p and err_n near 0.9 V for the offset pair
+XRFN2 vdd err_n vss rppd w=0.5u l=47.5u b=0 $ twin of XRFP2
 XC1 slow_p err_p tail_c vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ offset pair, moderate inversion for gain
 XC2 slow_n err_n tail_c vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ twin of XC1
 XCCT tail_c tgate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit device, 25 uA, up to 0.25 V of offset on 10 kohm

@@ -3,7 +3,9 @@
 + comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
 
 * RECEIVER AND LINE
-Xrx ck_p ck_n bias_en vtail rx_p rx_n ref vdd vss dll_rx
+* The receiver's duty loop senses line_p and line_n, so it corrects the reference stage too
+* and that stage has no servo of its own.
+Xrx ck_p ck_n bias_en vtail line_p line_n rx_p rx_n ref vdd vss dll_rx
 
 * REFERENCE STAGE
 * A stage like the line's own sits between the receiver and the line, so that the PFD's

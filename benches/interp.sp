@@ -44,7 +44,7 @@ Cpp ck_p 0 50f
 Cpn ck_n 0 50f
 
 * RECEIVER AND REFERENCE STAGE
-Xrx ck_p ck_n en vtail rx_p rx_n ref vdd 0 dll_rx
+Xrx ck_p ck_n en vtail line_p line_n rx_p rx_n ref vdd 0 dll_rx
 XCw_rx_p rx_p 0 cap_cmim w=2u l=2u
 XCw_rx_n rx_n 0 cap_cmim w=2u l=2u
 Xstage0 rx_p rx_n ifast islow vtail band0 band1 band2 line_p line_n vdd 0 dll_stage

@@ -109,8 +109,9 @@ def pfd_instance(netlist_text):
 
 
 def rx_instance(netlist_text):
-    nets = {"ck_p": "ck_p", "ck_n": "ck_n", "en": "en", "vtail": "vtail", "out_p": "line_p",
-            "out_n": "line_n", "ref": "ref", "ref_n": "ref_n", "vdd": "vdd", "vss": "0"}
+    nets = {"ck_p": "ck_p", "ck_n": "ck_n", "en": "en", "vtail": "vtail", "sense_p": "line_p",
+            "sense_n": "line_n", "out_p": "rx_p", "out_n": "rx_n", "ref": "ref", "ref_n": "ref_n",
+            "vdd": "vdd", "vss": "0"}
     return instance(netlist_text, "dll_rx", "xrx", nets)
 
 

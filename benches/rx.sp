@@ -1,4 +1,4 @@
-Clock receiver at 533 MHz: duty correction, wake and levels
+Clock receiver at 400, 533 and 600 MHz: line input duty, wake and levels
 
 .param per=1.876n
 .param duty=0.5
@@ -34,26 +34,34 @@ Cpp ck_p 0 50f
 Cpn ck_n 0 50f
 
 * DEVICE UNDER TEST
-Xdut ck_p ck_n en vtail out_p out_n ref vddut 0 dll_rx
+* The corrector senses the line input after the reference stage, as in dll_top.
+Xdut ck_p ck_n en vtail line_p line_n out_p out_n ref vddut 0 dll_rx
+XCw_out_p out_p 0 cap_cmim w=2u l=2u
+XCw_out_n out_n 0 cap_cmim w=2u l=2u
+Xstage0 out_p out_n ifast islow vtail 0 0 0 line_p line_n vdd 0 dll_stage
 
-* LINE INPUT LOAD
-* First stage, the PFD's reference converter and the route to both.
-Cwp out_p 0 9f
-Cwn out_n 0 9f
-Xstage out_p out_n ifast islow vtail 0 0 0 so_p so_n vdd 0 dll_stage
-Csp so_p 0 20f
-Csn so_n 0 20f
-Xconv out_n out_p vtail refn vdd 0 dll_c2c
-XP1 p1q p1qn refn p1qn vdd vdd 0 sg13g2_dfrbp_1
-XP2 p2q p2qn refn p2qn vdd vdd 0 sg13g2_dfrbp_1
+* LINE INPUT LOADS
+* First line stage, the PFD's and the guard's converters, the dummy gates and the wire,
+* as dll_top puts them on line_p and line_n.
+Xstage1 line_p line_n ifast islow vtail 0 0 0 ph1_p ph1_n vdd 0 dll_stage
+Cph1p ph1_p 0 20f
+Cph1n ph1_n 0 20f
+Xconvpfd line_n line_p vtail conv0 vdd 0 dll_c2c
+Cconv0 conv0 0 5f
+Xrefline line_p line_n vtail ref_line vdd 0 dll_c2c
+XCw_ref_line ref_line 0 cap_cmim w=2u l=2u
+XG1 g1 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
+XG2 g2 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
+XG3 g3 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
+XMLP 0 line_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
+XMLN 0 line_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
+XCw_line_p line_p 0 cap_cmim w=1.5u l=1.5u
+XCw_line_n line_n 0 cap_cmim w=1.5u l=1.5u
 
 * REFERENCE LOADS
-Cwr ref 0 14f
-XG1 g1q g1qn ref g1qn vdd vdd 0 sg13g2_dfrbp_1
-XG2 g2q g2qn ref g2qn vdd vdd 0 sg13g2_dfrbp_1
-XG3 g3q g3qn ref g3qn vdd vdd 0 sg13g2_dfrbp_1
+XCw_ref ref 0 cap_cmim w=2u l=2u
 Xdiv ref en clk_ctrl vdd 0 dll_div4
-Ccc clk_ctrl 0 20f
+Cclk clk_ctrl 0 24f
 
 .control
 set num_threads=1
@@ -67,87 +75,107 @@ set delay = -1
 set power = -1
 set overshoot = -1
 
-* WAKE AT THE DECK'S DUTY AND AT BOTH ENDS OF THE RANGE
-* Each run starts in standby with the clock running and en rising at ten. A cycle's duty is
-* its high time at the differential crossing over its period. The receiver is awake from
-* the end of the last cycle more than 0.5% from the settled duty, the mean of the last eight.
-let cycles = 64
-foreach run 0 1 2
-  if $run = 1
-    alterparam run_duty = 0.47
-  end
-  if $run = 2
-    alterparam run_duty = 0.53
-  end
-  reset
-  tran 5p 125n 0 20p
-  let vout = v(out_p) - v(out_n)
-  let vck = v(ck_p) - v(ck_n)
-  let half = 0.5*v(vddut)[0]
-  let tstart = 2n + 50p
-
-  let ckr = -1
-  let ckf = -1
-  let ckn = -1
-  meas tran ckr WHEN vck=0 RISE=1 TD=100n
-  meas tran ckf WHEN vck=0 FALL=1 TD=$&ckr
-  meas tran ckn WHEN vck=0 RISE=1 TD=$&ckf
-  let d = 100*(ckf - ckr)/(ckn - ckr)
-
-  let duty_of = vector(cycles)
-  let end_of = vector(cycles)
-  let tr = -1
-  meas tran tr WHEN vout=0 RISE=1 TD=$&tstart
-  let k = 0
-  while k < cycles
-    let tf = -1
-    let tn = -1
-    if tr > 0
-      meas tran tf WHEN vout=0 FALL=1 TD=$&tr
+* DUTY AND WAKE AT THE LINE INPUT
+* Nine runs, 47, 50 and 53% input duty at 400, 533 and 600 MHz, each from standby with the
+* clock running and en rising at ten. A cycle's duty is its high time at the differential
+* crossing of line_p and line_n over its period, and the settled duty is the mean of the last
+* six cycles. The line input is awake from the end of the last cycle more than 0.5% from it.
+* The wake figure is the worst of the 533 MHz runs, the others are printed only.
+let ten = 2n
+let tail = 6
+foreach period 2.5n 1.876173n 1.666667n
+  alterparam per = $period
+  foreach input 0.47 0.5 0.53
+    alterparam run_duty = $input
+    reset
+    let per_now = $period
+    * The corrector is slowest at 400 MHz, where its loop gain is lowest.
+    let settle = 30n
+    if per_now > 2n
+      let settle = 36n
     end
-    if tf > 0
-      meas tran tn WHEN vout=0 RISE=1 TD=$&tf
+    if per_now < 1.7n
+      let settle = 28n
     end
-    if tn < 0
-      break
-    end
-    let duty_of[k] = 100*(tf - tr)/(tn - tr)
-    let end_of[k] = tn
-    let tr = tn
-    let k = k + 1
-  end
+    let tstop = ten + settle + (tail + 1)*per_now
+    tran 5p $&tstop 0 20p
+    let vline = v(line_p) - v(line_n)
+    let vck = v(ck_p) - v(ck_n)
+    let tstart = ten + 50p
+    let rate = 1e-6/per_now
 
-  if k = cycles
-    let final = mean(duty_of[cycles-8,cycles-1])
-    let error = abs(final - 50)
-    let last_bad = -1
-    let j = 0
-    while j < cycles
-      if abs(duty_of[j] - final) > 0.5
-        let last_bad = end_of[j]
+    let ckr = -1
+    let ckf = -1
+    let ckn = -1
+    let ckfrom = tstop - 3*per_now
+    meas tran ckr WHEN vck=0 RISE=1 TD=$&ckfrom
+    meas tran ckf WHEN vck=0 FALL=1 TD=$&ckr
+    meas tran ckn WHEN vck=0 RISE=1 TD=$&ckf
+    let d = 100*(ckf - ckr)/(ckn - ckr)
+
+    let duty_of = vector(100)
+    let end_of = vector(100)
+    let tr = -1
+    meas tran tr WHEN vline=0 RISE=1 TD=$&tstart
+    let k = 0
+    while k < 100
+      if tr < 0 | tr + 1.3*per_now > tstop
+        break
       end
-      let j = j + 1
+      let tf = -1
+      let tn = -1
+      let tdf = tr + 10p
+      meas tran tf WHEN vline=0 FALL=1 TD=$&tdf
+      if tf > 0
+        let tdn = tf + 10p
+        meas tran tn WHEN vline=0 RISE=1 TD=$&tdn
+      end
+      if tn < 0
+        break
+      end
+      let duty_of[k] = 100*(tf - tr)/(tn - tr)
+      let end_of[k] = tn
+      let tr = tn
+      let k = k + 1
     end
-    let wake_ns = 0
-    if last_bad > 0
-      let wake_ns = (last_bad - 2n)*1e9
-    end
-    echo "rx at input duty $&d %: settled output duty $&final %, within 0.5 % of it after $&wake_ns ns"
-    if last_bad > end_of[cycles-9]
-      echo "rx at input duty $&d %: duty not settled within the run"
+
+    if k > tail + 4
+      let final = mean(duty_of[k-tail,k-1])
+      let error = abs(final - 50)
+      let last_bad = -1
+      let j = 0
+      while j < k
+        if abs(duty_of[j] - final) > 0.5
+          let last_bad = end_of[j]
+        end
+        let j = j + 1
+      end
+      let wake_ns = 0
+      if last_bad > 0
+        let wake_ns = (last_bad - ten)*1e9
+      end
+      echo "rx at $&rate MHz, input duty $&d %: line input duty $&final %, within 0.5 % of it after $&wake_ns ns"
+      if last_bad > end_of[k-tail-1]
+        echo "rx at $&rate MHz, input duty $&d %: duty not settled within the run"
+        set complete = 0
+      end
+      if error > $worst
+        set worst = $&error
+      end
+      if wake_ns > $wake & per_now > 1.8n & per_now < 1.9n
+        set wake = $&wake_ns
+      end
+    else
+      echo "rx at $&rate MHz, input duty $&d %: line input stopped after $&k cycles"
       set complete = 0
     end
-    if error > $worst
-      set worst = $&error
-    end
-    if wake_ns > $wake
-      set wake = $&wake_ns
-    end
-    if $run = 0
-      set out_duty = $&final
 
-      * LEVELS, DELAY, REFERENCE AND POWER ON THE LAST CYCLES
-      let tfrom = 125n - 4*1.876n
+    * RECEIVER LEVELS, DELAY, REFERENCE AND POWER, 533 MHz AND 50%
+    if per_now > 1.8n & per_now < 1.9n & $input = 0.5
+      set out_duty = $&final
+      let vout = v(out_p) - v(out_n)
+      let half = 0.5*v(vddut)[0]
+      let tfrom = tstop - 4*per_now
       let tckr = -1
       let tckf = -1
       let toutr = -1
@@ -155,8 +183,6 @@ foreach run 0 1 2
       let trefr = -1
       let treff = -1
       let trefn = -1
-      let mid_hi = -1
-      let mid_lo = -1
       let hi = -1
       let lo = -1
       let iavg = 0
@@ -172,8 +198,8 @@ foreach run 0 1 2
       let mid_lo = toutf + 0.47n
       meas tran hi FIND v(out_p) AT=$&mid_hi
       meas tran lo FIND v(out_p) AT=$&mid_lo
-      meas tran iavg AVG i(Vdut) FROM=$&tfrom TO=125n
-      meas tran peak MAX v(out_p) FROM=$&tfrom TO=125n
+      meas tran iavg AVG i(Vdut) FROM=$&tfrom TO=$&tstop
+      meas tran peak MAX v(out_p) FROM=$&tfrom TO=$&tstop
       if tckr > 0 & tckf > 0 & toutr > 0 & toutf > 0 & trefr > 0 & treff > 0 & trefn > 0 & hi > 0 & lo > 0 & iavg < 0
         let value = (hi - lo)*1e3
         set swing = $&value
@@ -189,9 +215,6 @@ foreach run 0 1 2
         set complete = 0
       end
     end
-  else
-    echo "rx at input duty $&d %: output stopped after $&k cycles"
-    set complete = 0
   end
 end
 

@@ -1645,3 +1645,60 @@ and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
+
+Receiver duty loop on the line input (dll_rx, dll_top, bench rx)
+----------------------------------------------------------------
+
+The receiver's duty corrector now senses line_p/line_n, the reference stage's outputs, through
+two new ports (sense_p, sense_n) instead of its own outputs, so one loop corrects the receiver
+and the reference stage together and the reference stage has no servo. Bench ``rx`` now times
+the duty at the line input with the reference stage, the first line stage, the PFD's and the
+guard's converters, the guard's samplers, the dummy gates and the wire that dll_top puts there,
+for 47, 50 and 53% input duty at 400, 533 and 600 MHz. Every figure below is a schematic
+figure. Hand decks were built from the deck that ``signoff sim`` wrote (build/scratch/h1 with
+the corners' model lines swapped in by hand, build/scratch/h2 for the range).
+
+The sense pair is 28/1.8 um (50 um2), about 0.78 mV of sigma Vos at 3.9 mV um a device. The
+first stage's loads are 1 by 77 um rppd (about 0.15 mV at the input). The second stage's
+4 um2 pair is divided by a first-stage gain of about 4 and adds about 0.7 mV, so the whole
+corrector is near 1.1 mV (about 2.5 ps of high time at 533 MHz). These are estimates from the
+kit's mismatch parameters, not a Monte Carlo run of the corrector.
+
+* **Sense pair at 6 uA on 60 kohm rings.** Bench ``rx``, typical (build/runs/rx_a1_typ),
+  sense pair 20/2.5 um on 60 kohm loads, second pair 4/1 um, 384 fF across the averaging
+  pair: rx_duty 0.213%, and the wake reached 30.9 ns at 600 MHz. A hand deck at 533 MHz and
+  53% showed the duty ringing with a period of about 24 ns. The first stage's pole (60 kohm
+  on the second pair's gates and the wide drains) had come close to the loop's crossover.
+  The same run voided its figures because the cycle loop measured past the end of the run,
+  so the loop now stops 1.3 periods before the end.
+* **First stage out of headroom at slow.** Hand decks, 533 MHz, 53%, first stage 30 kohm at
+  12.5 uA a side: 50.13% at typical and well damped, but 50.56% at slow. The sense pair's
+  drain sat 0.17 V above its source at 125 C and its gain fell to about 2. With 20 kohm
+  (0.25 V drop) the drain has 0.29 V and the duty reached 50.19% at slow.
+* **Gain spread between the corners.** The three gain stages (sense pair, second pair, offset
+  pair) run near weak inversion, where each gain falls with temperature, and the loop gain
+  also falls with the period because a fixed time shift is a smaller duty at 400 MHz. The
+  loop is about four times faster at fast and 600 MHz than at slow and 400 MHz, and the duty
+  is sampled once a cycle, which adds about a period of delay. Hand decks at 533 MHz and 53%
+  traded the averaging capacitor against this: 294 fF settled slowly at slow (50.8% after
+  28 ns, and at 400 MHz and 47% the duty crept from 46% to 49.6% over 45 ns), 150 fF rang at
+  fast (45.7%, 52.4%, 49.2% before settling). A 40/1.25 um sense pair with a 4/2 um second
+  pair rang at fast with 216 fF (47.0%, then 51.4%). The kept corrector uses 216 fF with the
+  28/1.8 um sense pair and the 4/1 um second pair.
+* **Settling time of the bench.** The first kept runs gave each rate 30 ns after en before
+  the six measured cycles. At slow, 400 MHz and 47% the duty was still drifting (49.55%
+  measured against about 49.66% settled in a longer hand deck), so the runs at 400 MHz now
+  get 36 ns and those at 600 MHz 28 ns.
+
+Correction range, hand decks with a 35% and a 65% clock (±375 ps of high time at 400 MHz,
+±250 ps at 600 MHz), 34 ns after en. The residual grew about in proportion to the input error, so the offset
+pair was not at its limit in any of them, and at slow and 400 MHz the duty was still moving
+toward 50%. These are lower bounds on the range.
+
+=========  =========================  =================
+corner     400 MHz                    600 MHz
+=========  =========================  =================
+typical    -356 / +357 ps             -242 / +241 ps
+slow       at least -308 / +314 ps    -230 / +229 ps
+fast       -370 / +369 ps             -245 / +244 ps
+=========  =========================  =================

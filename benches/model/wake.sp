@@ -26,10 +26,13 @@ ren en_s en 100
 * BLOCKS
 xbias en vctl ifast islow vmid vtail vcp vlo vhi vdd 0 dll_bias
 @RX@
+XCw_rx_p rx_p 0 cap_cmim w=2u l=2u
+XCw_rx_n rx_n 0 cap_cmim w=2u l=2u
+xstage0 rx_p rx_n ifast islow vtail 0 0 0 line_p line_n vdd 0 dll_stage
 xdiv ref en clk_ctrl vdd 0 dll_div4
 
 * LOADS
-* First stage input on the receiver, loop capacitor and its wiring on vctl, logic clock tree.
+* First stage input on the line input, loop capacitor and its wiring on vctl, logic clock tree.
 XMLP l_n line_p l_t 0 sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMLN l_p line_n l_t 0 sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMLT l_t vtail 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u

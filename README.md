@@ -22,9 +22,10 @@ ck_p/n -> [dll_rx + duty corrector] -> [reference stage] -line_p/n-> [stage1]..[
 
 The PFD compares ph4 with the falling edge of the line's own input through twin converters, so
 both of its paths carry the same converter, load and edge shape. Its two edge cells and reset
-gate are transistors, fast enough to pair every edge at 600 MHz at the slow corner. The receiver holds the line
-input at 50% duty for a command clock of 47 to 53% duty at its pins (bench `rx`, 533 MHz, every
-corner); that is the supported range.
+gate are transistors, fast enough to pair every edge at 600 MHz at the slow corner. The receiver's
+duty corrector senses the line input after the reference stage, so one loop holds line_p/line_n
+at 50% duty for a command clock of 47 to 53% duty at its pins (bench `rx`, 400, 533 and 600 MHz,
+every corner); that is the supported range. The reference stage has no servo of its own.
 
 ## Results
 
