@@ -362,3 +362,24 @@ def test_line_rate_garbled_fails(broken):
         figures = rate_figures(BANDS, [(-10, -16), (-53, -84)], x_points=(0.3, 0.32))
     with pytest.raises(mb.FitError):
         mb.fit_line_rate(figures, BANDS)
+
+
+# RECEIVER INSTANCE
+
+def test_rx_instance_senses_line_input():
+    netlist = ".subckt dll_rx ck_p ck_n en vtail sense_p sense_n out_p out_n ref vdd vss\n.ends\n"
+    line = mb.rx_instance(netlist)
+    assert line == "xrx ck_p ck_n en vtail line_p line_n rx_p rx_n ref vdd 0 dll_rx"
+
+
+def test_rx_instance_follows_port_order():
+    netlist = ".subckt dll_rx ck_n ck_p en vtail sense_n sense_p out_n out_p ref vdd vss\n.ends\n"
+    line = mb.rx_instance(netlist)
+    assert line == "xrx ck_n ck_p en vtail line_n line_p rx_n rx_p ref vdd 0 dll_rx"
+
+
+@pytest.mark.parametrize("netlist", [".subckt dll_rx ck_p ck_n en vtail trim out_p out_n ref vdd vss\n",
+                                     ".subckt dll_stage in_p in_n out_p out_n vdd vss\n"])
+def test_rx_instance_unknown_port_fails(netlist):
+    with pytest.raises(mb.FitError):
+        mb.rx_instance(netlist)
