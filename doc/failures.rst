@@ -1689,6 +1689,41 @@ kit's mismatch parameters, not a Monte Carlo run of the corrector.
   the six measured cycles. At slow, 400 MHz and 47% the duty was still drifting (49.55%
   measured against about 49.66% settled in a longer hand deck), so the runs at 400 MHz now
   get 36 ns and those at 600 MHz 28 ns.
+* **Bench over its CPU budget.** Nine runs with a 20 ps step cap took 199 and 222 s at
+  typical (build/runs/rx2_typical, build/runs/rx3_typical, on a machine with eight runs at
+  once) against 200 s. A hand deck at 533 MHz and 53% gave 27.2 s with a 20 ps cap and
+  21.4 s with 30 ps, with the settled duty within 0.02% (40 ps left 0.1% of cycle-to-cycle
+  scatter). The bench now caps the step at 30 ps and averages the last five cycles.
+* **Crossing found ahead of its start.** Bench ``rx``, fast, with the 30 ps cap
+  (build/runs/rx4_fast): right after en, with line_p and line_n still together, a measure
+  with TD returned a falling crossing 0.27 ns before its start, the same rising edge came
+  back as the next one, and the period divided by zero. Five runs gave 97% and the figures
+  were void. Such a cycle is now dropped and the count restarts from the next rising
+  crossing.
+
+Bench ``rx`` with the kept corrector and bench (build/runs/rx5_typical, rx5_slow, rx5_fast),
+against the bench before (README's run of e7a2bb8, receiver output at 533 MHz only). Duty
+errors are the worst of 47, 50 and 53% input at each rate, in %. rx_wake is taken at
+533 MHz as before, and the worst wake over all nine runs is printed beside it:
+
+======================  ===============  ===============  ===============
+figure                  typical          slow             fast
+======================  ===============  ===============  ===============
+duty error, 400 MHz     0.187            0.396            0.114
+duty error, 533 MHz     0.143            0.275            0.100
+duty error, 600 MHz     0.101            0.245            0.087
+rx_duty before / now    0.142 / 0.187    0.182 / 0.396    0.145 / 0.114
+rx_wake before / now    10.3 / 10.5 ns   21.7 / 18.2 ns   12.1 / 17.9 ns
+wake, all nine runs     14.2 ns          24.4 ns          17.9 ns
+CPU s of the bench      143              146              146
+======================  ===============  ===============  ===============
+
+The old bench took 161 s at typical in this session (build/runs/rx_base_typ).
+The receiver draws 0.577 mW at typical against 0.562 mW, from the two stages that now take
+25 uA each. The worst case is 400 MHz with a 47% clock at slow, where the loop gain is
+lowest, with 0.1% to spare. With about 1.1 mV of corrector offset (about 0.13% at the line
+input) a mismatch sample can come close to the limit there, and the rx bench has no
+mismatch samples.
 
 Correction range, hand decks with a 35% and a 65% clock (±375 ps of high time at 400 MHz,
 ±250 ps at 600 MHz), 34 ns after en. The residual grew about in proportion to the input error, so the offset
@@ -1702,3 +1737,18 @@ typical    -356 / +357 ps             -242 / +241 ps
 slow       at least -308 / +314 ps    -230 / +229 ps
 fast       -370 / +369 ps             -245 / +244 ps
 =========  =========================  =================
+
+Spacing bench, hand copy of the typical deck with the kit's mismatch models and seed 1
+(build/scratch/sp1, one run, 226 s of CPU): max_error_ps 34.0 ps, of which the line input's
+high time is 2.45 ps from T/2 and the line's own stages give 31.6 ps (ph4_n 34.0 ps, ph3_n
+20.8 ps, ph1 11.8 ps).
+
+Model bench at typical (build/runs/model, 263 s of CPU), whose wake deck now carries the
+reference stage between the receiver and line_p/line_n: rx_wake_ns 3.95, rx_settle_ns 20.7,
+relock 38 cycles (39 in README's run), bandwidth 6.76 to 10.26 MHz. The wake fit still reads
+the receiver's edges and settling.
+
+Not run: the loop at any corner or duty, interp, and the spacing bench's ten samples. The
+receiver's change moves all of them, and their rows (lock, static_phase_error,
+model_agreement, interp_dnl, phase_spacing) still stand on README's run.
+
