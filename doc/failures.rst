@@ -1738,17 +1738,37 @@ slow       at least -308 / +314 ps    -230 / +229 ps
 fast       -370 / +369 ps             -245 / +244 ps
 =========  =========================  =================
 
-Spacing bench, hand copy of the typical deck with the kit's mismatch models and seed 1
-(build/scratch/sp1, one run, 226 s of CPU): max_error_ps 34.0 ps, of which the line input's
-high time is 2.45 ps from T/2 and the line's own stages give 31.6 ps (ph4_n 34.0 ps, ph3_n
-20.8 ps, ph1 11.8 ps).
+Spacing bench, hand copies of the typical deck with the kit's mismatch models and seed 1,
+one run each, the receiver before (build/scratch/sp0, 274 s of CPU) and after
+(build/scratch/sp1, 226 s):
+
+=======================  ======  =====
+figure (ps)              before  after
+=======================  ======  =====
+input_high_error_ps      -9.13   2.45
+line_max_error_ps        29.4    31.6
+max_error_ps             20.3    34.0
+=======================  ======  =====
+
+The line input's high time, which every complement phase carries, moved from 9.1 ps to
+2.5 ps off T/2, so the receiver no longer adds a common error of its own size. The largest
+phase error grew, because in this sample the old receiver's short high time happened to
+offset the line stages' own errors (ph4_n 20.3 ps before, 34.0 ps after). Those stay for the
+stage servos. The seed is not claimed to match a sample of README's run.
+
+Spacing bench without mismatch at typical, the row duty_spacing (build/runs/spacing_duty at
+47%, 235 s of CPU including 33 s of a 53% run stopped because it ran beside it, and
+build/runs/spacing_duty53, 182 s): 1.80 ps at 47% and 7.31 ps at 53% against 1.34 and
+5.29 ps before, still met (at most 15 ps). At 53% the line input's high time is 4.3 ps long,
+the corrector's residual at finite gain, and the largest error is on a complement phase.
 
 Model bench at typical (build/runs/model, 263 s of CPU), whose wake deck now carries the
 reference stage between the receiver and line_p/line_n: rx_wake_ns 3.95, rx_settle_ns 20.7,
 relock 38 cycles (39 in README's run), bandwidth 6.76 to 10.26 MHz. The wake fit still reads
 the receiver's edges and settling.
 
-Not run: the loop at any corner or duty, interp, and the spacing bench's ten samples. The
-receiver's change moves all of them, and their rows (lock, static_phase_error,
-model_agreement, interp_dnl, phase_spacing) still stand on README's run.
+Not run: the loop at any corner or duty, interp at any corner, the spacing bench's ten
+samples, and the model bench at slow and fast. The receiver's change moves all of them, and
+their rows (lock_typical, lock_corners, static_phase_error, model_agreement, interp_dnl,
+interp_monotonic, phase_spacing, bandwidth, relock) still stand on README's run.
 
