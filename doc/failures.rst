@@ -1907,3 +1907,130 @@ starts the 47% and 53% runs). Model figures come from the fit of the named run.
   logic_failures    0        0      0
   CPU s             237      179    266
   ================  =======  =====  =====
+
+Receiver duty loop on the line input (dll_rx, dll_top, bench rx)
+----------------------------------------------------------------
+
+The receiver's duty corrector now senses line_p/line_n, the reference stage's outputs, through
+two new ports (sense_p, sense_n) instead of its own outputs, so one loop corrects the receiver
+and the reference stage together and the reference stage has no servo. Bench ``rx`` now times
+the duty at the line input with the reference stage, the first line stage, the PFD's and the
+guard's converters, the guard's samplers, the dummy gates and the wire that dll_top puts there,
+for 47, 50 and 53% input duty at 400, 533 and 600 MHz. Every figure below is a schematic
+figure. Hand decks were built from the deck that ``signoff sim`` wrote (build/scratch/h1 with
+the corners' model lines swapped in by hand, build/scratch/h2 for the range).
+
+The sense pair is 28/1.8 um (50 um2), about 0.78 mV of sigma Vos at 3.9 mV um a device. The
+first stage's loads are 1 by 77 um rppd (about 0.15 mV at the input). The second stage's
+4 um2 pair is divided by a first-stage gain of about 4 and adds about 0.7 mV, so the whole
+corrector is near 1.1 mV (about 2.5 ps of high time at 533 MHz). These are estimates from the
+kit's mismatch parameters, not a Monte Carlo run of the corrector.
+
+* **Sense pair at 6 uA on 60 kohm rings.** Bench ``rx``, typical (build/runs/rx_a1_typ),
+  sense pair 20/2.5 um on 60 kohm loads, second pair 4/1 um, 384 fF across the averaging
+  pair: rx_duty 0.213%, and the wake reached 30.9 ns at 600 MHz. A hand deck at 533 MHz and
+  53% showed the duty ringing with a period of about 24 ns. The first stage's pole (60 kohm
+  on the second pair's gates and the wide drains) had come close to the loop's crossover.
+  The same run voided its figures because the cycle loop measured past the end of the run,
+  so the loop now stops 1.3 periods before the end.
+* **First stage out of headroom at slow.** Hand decks, 533 MHz, 53%, first stage 30 kohm at
+  12.5 uA a side: 50.13% at typical and well damped, but 50.56% at slow. The sense pair's
+  drain sat 0.17 V above its source at 125 C and its gain fell to about 2. With 20 kohm
+  (0.25 V drop) the drain has 0.29 V and the duty reached 50.19% at slow.
+* **Gain spread between the corners.** The three gain stages (sense pair, second pair, offset
+  pair) run near weak inversion, where each gain falls with temperature, and the loop gain
+  also falls with the period because a fixed time shift is a smaller duty at 400 MHz. The
+  loop is about four times faster at fast and 600 MHz than at slow and 400 MHz, and the duty
+  is sampled once a cycle, which adds about a period of delay. Hand decks at 533 MHz and 53%
+  traded the averaging capacitor against this: 294 fF settled slowly at slow (50.8% after
+  28 ns, and at 400 MHz and 47% the duty crept from 46% to 49.6% over 45 ns), 150 fF rang at
+  fast (45.7%, 52.4%, 49.2% before settling). A 40/1.25 um sense pair with a 4/2 um second
+  pair rang at fast with 216 fF (47.0%, then 51.4%). The kept corrector uses 216 fF with the
+  28/1.8 um sense pair and the 4/1 um second pair.
+* **Settling time of the bench.** The first kept runs gave each rate 30 ns after en before
+  the six measured cycles. At slow, 400 MHz and 47% the duty was still drifting (49.55%
+  measured against about 49.66% settled in a longer hand deck), so the runs at 400 MHz now
+  get 36 ns and those at 600 MHz 28 ns.
+* **Bench over its CPU budget.** Nine runs with a 20 ps step cap took 199 and 222 s at
+  typical (build/runs/rx2_typical, build/runs/rx3_typical, on a machine with eight runs at
+  once) against 200 s. A hand deck at 533 MHz and 53% gave 27.2 s with a 20 ps cap and
+  21.4 s with 30 ps, with the settled duty within 0.02% (40 ps left 0.1% of cycle-to-cycle
+  scatter). The bench now caps the step at 30 ps and averages the last five cycles.
+* **Crossing found ahead of its start.** Bench ``rx``, fast, with the 30 ps cap
+  (build/runs/rx4_fast): right after en, with line_p and line_n still together, a measure
+  with TD returned a falling crossing 0.27 ns before its start, the same rising edge came
+  back as the next one, and the period divided by zero. Five runs gave 97% and the figures
+  were void. Such a cycle is now dropped and the count restarts from the next rising
+  crossing.
+
+Bench ``rx`` with the kept corrector and bench (build/runs/rx5_typical, rx5_slow, rx5_fast),
+against the bench before (README's run of e7a2bb8, receiver output at 533 MHz only). Duty
+errors are the worst of 47, 50 and 53% input at each rate, in %. rx_wake is taken at
+533 MHz as before, and the worst wake over all nine runs is printed beside it:
+
+======================  ===============  ===============  ===============
+figure                  typical          slow             fast
+======================  ===============  ===============  ===============
+duty error, 400 MHz     0.187            0.396            0.114
+duty error, 533 MHz     0.143            0.275            0.100
+duty error, 600 MHz     0.101            0.245            0.087
+rx_duty before / now    0.142 / 0.187    0.182 / 0.396    0.145 / 0.114
+rx_wake before / now    10.3 / 10.5 ns   21.7 / 18.2 ns   12.1 / 17.9 ns
+wake, all nine runs     14.2 ns          24.4 ns          17.9 ns
+CPU s of the bench      143              146              146
+======================  ===============  ===============  ===============
+
+The old bench took 161 s at typical in this session (build/runs/rx_base_typ).
+The receiver draws 0.577 mW at typical against 0.562 mW, from the two stages that now take
+25 uA each. The worst case is 400 MHz with a 47% clock at slow, where the loop gain is
+lowest, with 0.1% to spare. With about 1.1 mV of corrector offset (about 0.13% at the line
+input) a mismatch sample can come close to the limit there, and the rx bench has no
+mismatch samples.
+
+Correction range, hand decks with a 35% and a 65% clock (±375 ps of high time at 400 MHz,
+±250 ps at 600 MHz), 34 ns after en. The residual grew about in proportion to the input error, so the offset
+pair was not at its limit in any of them, and at slow and 400 MHz the duty was still moving
+toward 50%. These are lower bounds on the range.
+
+=========  =========================  =================
+corner     400 MHz                    600 MHz
+=========  =========================  =================
+typical    -356 / +357 ps             -242 / +241 ps
+slow       at least -308 / +314 ps    -230 / +229 ps
+fast       -370 / +369 ps             -245 / +244 ps
+=========  =========================  =================
+
+Spacing bench, hand copies of the typical deck with the kit's mismatch models and seed 1,
+one run each, the receiver before (build/scratch/sp0, 274 s of CPU) and after
+(build/scratch/sp1, 226 s):
+
+=======================  ======  =====
+figure (ps)              before  after
+=======================  ======  =====
+input_high_error_ps      -9.13   2.45
+line_max_error_ps        29.4    31.6
+max_error_ps             20.3    34.0
+=======================  ======  =====
+
+The line input's high time, which every complement phase carries, moved from 9.1 ps to
+2.5 ps off T/2, so the receiver no longer adds a common error of its own size. The largest
+phase error grew, because in this sample the old receiver's short high time happened to
+offset the line stages' own errors (ph4_n 20.3 ps before, 34.0 ps after). Those stay for the
+stage servos. The seed is not claimed to match a sample of README's run.
+
+Spacing bench without mismatch at typical, the row duty_spacing (build/runs/spacing_duty at
+47%, 235 s of CPU including 33 s of a 53% run stopped because it ran beside it, and
+build/runs/spacing_duty53, 182 s): 1.80 ps at 47% and 7.31 ps at 53% against 1.34 and
+5.29 ps before, still met (at most 15 ps). At 53% the line input's high time is 4.3 ps long,
+the corrector's residual at finite gain, and the largest error is on a complement phase.
+
+Model bench at typical (build/runs/model, 263 s of CPU), whose wake deck now carries the
+reference stage between the receiver and line_p/line_n: rx_wake_ns 3.95, rx_settle_ns 20.7,
+relock 38 cycles (39 in README's run), bandwidth 6.76 to 10.26 MHz. The wake fit still reads
+the receiver's edges and settling.
+
+Not run: the loop at any corner or duty, interp at any corner, the spacing bench's ten
+samples, and the model bench at slow and fast. The receiver's change moves all of them, and
+their rows (lock_typical, lock_corners, static_phase_error, model_agreement, interp_dnl,
+interp_monotonic, phase_spacing, bandwidth, relock) still stand on README's run.
+

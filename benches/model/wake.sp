@@ -27,6 +27,8 @@ ren en_s en 100
 * BLOCKS
 xbias en vctl ifast islow vmid vtail vcp vlo vhi vdd 0 dll_bias
 @RX@
+XCw_rx_p rx_p 0 cap_cmim w=2u l=2u
+XCw_rx_n rx_n 0 cap_cmim w=2u l=2u
 xdiv ref en clk_ctrl vdd 0 dll_div4
 
 * REFERENCE STAGE AND LINE
