@@ -14,6 +14,7 @@ import loop_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 FREF_MHZ = 533.333      # the rate of the compared response, the settled window and the power
 WAKE_MHZ = 600.0        # the rate of the wake, before the rate step
@@ -80,7 +81,10 @@ def compile_logic(workdir, band, code):
     if not any(os.path.basename(path) == "dll_logic.sv" for path in sources):
         raise LoopError("rtl/dll_logic.sv is missing")
     target = os.path.join(workdir, "loop_logic.vvp")
-    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", target,
+    # The clock gates are kit cells. Icarus cannot take their timing checks, so specify is off.
+    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_VERILOG)
+    command = ["iverilog", "-g2012", "-gno-specify", "-s", "loop_logic", "-o", target,
+               "-l", os.path.join(cells, "sg13g2_stdcell.v"), "-l", os.path.join(cells, "sg13g2_udp.v"),
                f"-Ploop_logic.BAND={band}", f"-Ploop_logic.CODE={code}", "-Ploop_logic.BOOST_OFF=1",
                os.path.join(ROOT, "benches", "loop_logic.sv"), *sources]
     done = subprocess.run(command, cwd=workdir, capture_output=True, text=True)

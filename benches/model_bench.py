@@ -613,7 +613,11 @@ def compile_bench(workdir):
     if not rtl:
         raise FitError("no RTL in rtl/")
     binary = Path(workdir) / "model_tb.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + files + rtl + [str(BENCH)],
+    # The clock gates are kit cells. Icarus cannot take their timing checks, so specify is off.
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    libraries = ["-l", str(cells / "sg13g2_stdcell.v"), "-l", str(cells / "sg13g2_udp.v")]
+    result = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(binary)] + libraries
+                            + files + rtl + [str(BENCH)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise FitError("iverilog failed: " + result.stderr.strip()[-400:])

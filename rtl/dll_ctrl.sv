@@ -44,6 +44,7 @@ module dll_ctrl (
   localparam int LOCK_SPAN       = 1;   // code spread allowed while lock is declared
   localparam int LOSS_SPAN       = 3;   // code step from the lock reference that loses lock
   localparam int RANGE_DECISIONS = 8;   // answers pushing past an end of the code range
+  localparam int MAX_RESTARTS    = 4;   // restarts without a lock before cal_fail
   localparam logic [5:0] FAIL_CODE = 6'd57;   // x of about 0.9 in band 7
   localparam logic [2:0] TOP_BAND  = 3'd7;
 
@@ -70,6 +71,7 @@ module dll_ctrl (
   logic [5:0] lock_reference;
   logic       guard_bad_last;
   logic       guard_seen_bad;
+  logic [2:0] restarts;                 // since reset or the last lock
 
   // TRACKER STEP
   logic       decision;
@@ -145,6 +147,7 @@ module dll_ctrl (
       lock_reference <= 6'd0;
       guard_bad_last <= 1'b0;
       guard_seen_bad <= 1'b0;
+      restarts       <= 3'd0;
     end else begin
       preload_taken <= 1'b0;
 
@@ -216,7 +219,13 @@ module dll_ctrl (
             else if (decision && range_count != 4'hf)
               range_count <= range_count + 4'd1;
 
-            if (restart) begin
+            // A search that keeps restarting without a lock (no ph4 edges, a comparator stuck
+            // low, a line longer than half a period at its shortest delay) ends in cal_fail.
+            if (restart && restarts == 3'(MAX_RESTARTS)) begin
+              state    <= S_FAIL;
+              cal_fail <= 1'b1;
+            end else if (restart) begin
+              restarts  <= restarts + 3'd1;
               state     <= S_PRESET;
               count     <= 3'(PRESET_CYCLES - 1);
               band      <= 3'd0;
@@ -241,9 +250,11 @@ module dll_ctrl (
             end else if (state == S_TRACK) begin
               // Lock detection
               guard_seen_bad <= guard_seen_bad | guard_bad;
+              // A new reference starts a new window, so lock always takes four whole windows
               if (distance > 7'(LOCK_SPAN) || (decision && pinned)) begin
                 lock_reference <= next_code;
                 stable_windows <= 3'd0;
+                window_count   <= 4'(WINDOW_CYCLES - 1);
               end else if (window_end) begin
                 guard_seen_bad <= 1'b0;
                 if (guard_seen_bad || guard_bad) begin
@@ -252,6 +263,7 @@ module dll_ctrl (
                   state     <= S_LOCKED;
                   locked    <= 1'b1;
                   searching <= 1'b0;
+                  restarts  <= 3'd0;
                 end else begin
                   stable_windows <= stable_windows + 3'd1;
                 end
@@ -263,6 +275,7 @@ module dll_ctrl (
                 locked         <= 1'b0;
                 stable_windows <= 3'd0;
                 lock_reference <= next_code;
+                window_count   <= 4'(WINDOW_CYCLES - 1);
                 guard_seen_bad <= 1'b0;
               end else if (window_end && distance > 7'(LOCK_SPAN)) begin
                 lock_reference <= (next_code > lock_reference) ? lock_reference + 6'd1

@@ -43,6 +43,7 @@ module dll_regs (
   logic [3:0] index;
   logic [7:0][2:0] icp_table;
 
+  logic [6:0] pi_target;
   logic       write_data;
   logic       table_item;
   logic [2:0] table_band;
@@ -51,9 +52,37 @@ module dll_regs (
   assign table_item = index[3];
   assign table_band = index[2:0];
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // CLOCK GATES
+  // Both groups hold still while locked: the settings change only on a write or a taken
+  // preload, and pi_code only until it reaches its target.
+  logic settings_clk;
+  logic trim_clk;
+
+  dll_clock_gate settings_gate (
+    .clk       (clk),
+    .enable    (we || preload_taken),
+    .gated_clk (settings_clk)
+  );
+
+  dll_clock_gate trim_gate (
+    .clk       (clk),
+    .enable    (pi_code != pi_target),
+    .gated_clk (trim_clk)
+  );
+
+  // TRIM
+  // A write sets the target only. pi_code then counts toward it by one code a cycle and
+  // never wraps, so the interpolator changes its phase pair only where the leaving phase
+  // has no weight, and dqs_clk never jumps.
+  always_ff @(posedge trim_clk or negedge rst_n)
+    if (!rst_n)                   pi_code <= 7'd0;
+    else if (pi_code < pi_target) pi_code <= pi_code + 7'd1;
+    else if (pi_code > pi_target) pi_code <= pi_code - 7'd1;
+
+  // SETTINGS
+  always_ff @(posedge settings_clk or negedge rst_n) begin
     if (!rst_n) begin
-      pi_code       <= 7'd0;
+      pi_target     <= 7'd0;
       index         <= 4'd0;
       preload_code  <= 6'd0;
       preload_band  <= 3'd0;
@@ -63,7 +92,7 @@ module dll_regs (
       icp_table     <= ICP_RESET;
     end else begin
       if (we && addr == A_TRIM)
-        pi_code <= wdata[6:0];
+        pi_target <= wdata[6:0];
       if (we && addr == A_INDEX)
         index <= wdata[3:0];
 
@@ -92,7 +121,7 @@ module dll_regs (
   always_comb begin
     rdata = 8'h00;
     case (addr)
-      A_TRIM:   rdata = {1'b0, pi_code};
+      A_TRIM:   rdata = {1'b0, pi_target};
       A_STATUS: rdata = {locked, cal_fail, searching, 2'b00, band};
       A_INDEX:  rdata = {4'h0, index};
       A_DATA: begin

@@ -53,12 +53,53 @@ module logic_tb;
   localparam real RELOCK_PS     = 20.0;
   localparam int  RELOCK_CYCLES = 64;      // reference cycles, from the specification
   localparam int  RELOCK_HOLD   = 32;      // reference cycles the error must stay within
+  localparam int  LOCK_WHOLE_CYCLES = 64;  // four 16-cycle windows after the last reference code
+  localparam int  MAX_RELEASES  = 5;       // first release and four restarts before cal_fail
+  localparam int  TRIM_TOGGLES  = 40;      // clk_ctrl cycles of alternating trim writes
 
   integer failures = 0;
   integer checks = 0;
   real    period_ps;
   real    null_ps;                         // phase error where the model's PFD moves no charge
   string  case_name;
+
+  // LOCK REFERENCE
+  // The bench keeps its own reference code by the lock rule: a code more than 1 LSB from it,
+  // or a held pump, starts a new reference. Lock must come four whole windows after that.
+  int         cycle_count = 0;
+  int         reference_cycle = 0;
+  int         lock_distance = -1;          // cycles from the last new reference to the rise of locked
+  logic [5:0] bench_reference = '0;
+  logic       locked_before = 1'b0;
+
+  always @(posedge clk_ctrl) begin
+    #1;
+    cycle_count++;
+    if (!dut.cp_en || dac_code > bench_reference + 6'd1 || bench_reference > dac_code + 6'd1) begin
+      bench_reference = dac_code;
+      reference_cycle = cycle_count;
+    end
+    if (locked && !locked_before && lock_distance < 0)
+      lock_distance = cycle_count - reference_cycle;
+    locked_before = locked;
+  end
+
+  // TRIM STEPS
+  // pi_code may move by one code a cycle at most, and never wraps from 0x7F to 0x00.
+  int         trim_jumps = 0;
+  int         trim_largest = 0;
+  logic [6:0] trim_last = '0;
+
+  always @(posedge clk_ctrl) begin
+    #1;
+    if (dut.pi_code !== trim_last) begin
+      int move;
+      move = (dut.pi_code > trim_last) ? dut.pi_code - trim_last : trim_last - dut.pi_code;
+      if (move > 1) trim_jumps++;
+      if (move > trim_largest) trim_largest = move;
+    end
+    trim_last = dut.pi_code;
+  end
 
   // CHECKS
   task automatic check(input string name, input bit ok, input string detail);
@@ -150,6 +191,8 @@ module logic_tb;
     ok = locked;
     check({name, "_locks"}, ok, $sformatf("locked after %0d clk_ctrl cycles, band %0d code %0d",
                                           cycles, band, dac_code));
+    check({name, "_whole_windows"}, lock_distance >= LOCK_WHOLE_CYCLES,
+          $sformatf("locked %0d clk_ctrl cycles after the last new reference code", lock_distance));
   endtask
 
   // CASES
@@ -307,6 +350,36 @@ module logic_tb;
     check("ph4_lost_never_locked", lock_seen == 0, $sformatf("%0d cycles locked", lock_seen));
     check("ph4_lost_code_at_0", top_code <= 1, $sformatf("highest code %0d", top_code));
     check("ph4_lost_restarts", restarts >= 2, $sformatf("%0d releases of the pump", restarts));
+    check("ph4_lost_cal_fail", cal_fail && restarts <= MAX_RELEASES,
+          $sformatf("cal_fail %0b after %0d releases of the pump", cal_fail, restarts));
+  endtask
+
+  // A comparator stuck low holds the code at 0, as lost ph4 edges do. An offset of 2 V keeps
+  // it low over the whole vctl range.
+  task automatic case_comp_stuck_low();
+    int lock_seen, releases;
+    comp_offset_mv = 2000.0;
+    reset_dut();
+    lock_seen = 0;
+    releases = 0;
+    fork
+      begin : count_releases
+        forever begin
+          @(posedge dut.cp_en);
+          releases++;
+        end
+      end
+      begin
+        repeat (3000) begin
+          @(posedge clk_ctrl);
+          if (locked) lock_seen++;
+        end
+        disable count_releases;
+      end
+    join
+    check("comp_stuck_never_locked", lock_seen == 0, $sformatf("%0d cycles locked", lock_seen));
+    check("comp_stuck_cal_fail", cal_fail && releases <= MAX_RELEASES,
+          $sformatf("cal_fail %0b after %0d releases of the pump", cal_fail, releases));
   endtask
 
   task automatic case_ph4_lost_locked();
@@ -341,6 +414,8 @@ module logic_tb;
     int edges, preset_edge, cp_edge, boost_edges, cycles, settled_edges, relock;
     logic [2:0] saved_band;
     logic [5:0] saved_code;
+    logic [2:0] released_band;
+    logic [5:0] released_code;
     realtime wake_time, last_outside;
     int clock_edges_asleep;
 
@@ -399,7 +474,11 @@ module logic_tb;
           #1;
           edges++;
           if (!dut.preset && preset_edge == 0) preset_edge = edges;
-          if (dut.cp_en && cp_edge == 0) cp_edge = edges;
+          if (dut.cp_en && cp_edge == 0) begin
+            cp_edge = edges;
+            released_band = band;
+            released_code = dac_code;
+          end
           if (boost) boost_edges++;
         end
       end
@@ -424,8 +503,9 @@ module logic_tb;
         disable relock_watch;
       end
     join
-    check("wake_codes_restored", band == saved_band,
-          $sformatf("band %0d against %0d", band, saved_band));
+    check("wake_codes_restored", cp_edge > 0 && released_band == saved_band && released_code == saved_code,
+          $sformatf("band %0d code %0d at the pump's release, saved %0d and %0d",
+                    released_band, released_code, saved_band, saved_code));
     check("wake_preset_edge", preset_edge == 5, $sformatf("preset fell on clk_ctrl edge %0d", preset_edge));
     check("wake_cp_en_edge", cp_edge == 6, $sformatf("cp_en rose on clk_ctrl edge %0d", cp_edge));
     if (boost_off)
@@ -433,7 +513,10 @@ module logic_tb;
     else
       check("wake_boost_cycles", boost_edges == 12, $sformatf("boost high on %0d edges", boost_edges));
     check("wake_relocks", locked, $sformatf("locked %0d clk_ctrl cycles after the wake", cycles));
-    if (!boost_off)
+    if (boost_off)
+      check("wake_relock_no_boost", relock >= 0 && relock <= RELOCK_CYCLES,
+            $sformatf("within %.0f ps after %0d reference cycles", RELOCK_PS, relock));
+    else
       check("wake_relock_cycles", relock >= 0 && relock <= RELOCK_CYCLES,
             $sformatf("within %.0f ps after %0d reference cycles", RELOCK_PS, relock));
   endtask
@@ -443,6 +526,7 @@ module logic_tb;
     logic [7:0] value;
     logic [2:0] start_band;
     logic [7:0] trims [4];
+    logic [2:0] table_value;
     int unlocked;
 
     trims[0] = 8'h55;
@@ -464,11 +548,21 @@ module logic_tb;
       end
       begin
         foreach (trims[i]) begin
+          int start, arrival;
+          start = dut.pi_code;
           write_register(A_TRIM, trims[i]);
           read_register(A_TRIM, value);
-          check("registers_trim", value == trims[i] && dut.pi_code == trims[i][6:0],
-                $sformatf("wrote %02h, read %02h, pi_code %02h", trims[i], value, dut.pi_code));
-          wait_cycles(40);
+          arrival = 0;
+          while (dut.pi_code != trims[i][6:0] && arrival < 200) begin
+            @(posedge clk_ctrl);
+            #1;
+            arrival++;
+          end
+          check("registers_trim", value == trims[i] && dut.pi_code == trims[i][6:0] &&
+                arrival <= magnitude(real'(trims[i][6:0]) - real'(start)) + 1,
+                $sformatf("wrote %02h, read %02h, pi_code %02h from %02h after %0d cycles",
+                          trims[i], value, dut.pi_code, start, arrival));
+          wait_cycles(10);
         end
         disable hold_watch;
       end
@@ -492,9 +586,13 @@ module logic_tb;
       read_item(I_ICP0 + 8'(b), value);
       check("registers_icp_reset", value == 8'(ICP_TABLE[3*b +: 3]), $sformatf("band %0d reads %0d", b, value));
     end
-    write_item(I_ICP0 + 8'(start_band), 8'd2);
+    // The written value is the complement of the reset value, so it always differs from it
+    table_value = ~ICP_TABLE[3*start_band +: 3];
+    write_item(I_ICP0 + 8'(start_band), 8'(table_value));
     #1;
-    check("registers_icp_write", icp == 3'd2, $sformatf("icp %0d after writing 2", icp));
+    read_item(I_ICP0 + 8'(start_band), value);
+    check("registers_icp_write", icp == table_value && value == 8'(table_value),
+          $sformatf("icp %0d, read %0d after writing %0d", icp, value, table_value));
     write_item(I_ICP0 + 8'(start_band), 8'(ICP_TABLE[3*start_band +: 3]));
     write_item(I_THRESHOLD, 8'd50);
     read_item(I_THRESHOLD, value);
@@ -503,6 +601,28 @@ module logic_tb;
     check("registers_control_reset", value == 8'd0, $sformatf("read %0d", value));
     read_item(I_PRELOAD_BAND, value);
     check("registers_preload_reset", value == 8'd0, $sformatf("read %02h", value));
+    check("registers_trim_steps", trim_jumps == 0,
+          $sformatf("%0d moves of pi_code over one code, largest %0d", trim_jumps, trim_largest));
+  endtask
+
+  // Writes of 0x00 and 0x7F on alternate cycles must not drag pi_code across the period
+  task automatic case_trim_toggle();
+    bit ok;
+    lock_from_reset("trim_toggle", ok);
+    wait_cycles(10);
+    @(negedge clk_ctrl);
+    addr = A_TRIM;
+    we = 1'b1;
+    for (int i = 0; i < TRIM_TOGGLES; i++) begin
+      wdata = (i % 2 == 0) ? 8'h7f : 8'h00;
+      @(negedge clk_ctrl);
+    end
+    we = 1'b0;
+    wait_cycles(140);
+    check("trim_toggle_steps", trim_jumps == 0,
+          $sformatf("%0d moves of pi_code over one code, largest %0d", trim_jumps, trim_largest));
+    check("trim_toggle_target", dut.pi_code == 7'h00, $sformatf("pi_code %02h after the last write of 00",
+                                                             dut.pi_code));
   endtask
 
   // WATCHDOG
@@ -549,6 +669,8 @@ module logic_tb;
     else if (case_name == "standby")          case_standby(1'b0);
     else if (case_name == "standby_no_boost") case_standby(1'b1);
     else if (case_name == "registers")        case_registers();
+    else if (case_name == "trim_toggle")      case_trim_toggle();
+    else if (case_name == "comp_stuck_low")   case_comp_stuck_low();
     else $fatal(1, "logic_tb: unknown case %s", case_name);
 
     $display("checks = %0d", checks);

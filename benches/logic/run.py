@@ -7,7 +7,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-RTL = ["rtl/dll_ctrl.sv", "rtl/dll_regs.sv", "rtl/dll_logic.sv"]
+RTL = ["rtl/dll_clock_gate.sv", "rtl/dll_ctrl.sv", "rtl/dll_regs.sv", "rtl/dll_logic.sv"]
+KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL_LIST = "model/dll_model.f"
 BENCH = "benches/logic/logic_tb.sv"
 RESET_BENCH = "benches/logic/reset_tb.sv"
@@ -23,11 +24,13 @@ CASES = [
     "short_line",
     "ph4_lost",
     "ph4_lost_locked",
+    "comp_stuck_low",
     "comp_p10",
     "comp_m10",
     "standby",
     "standby_no_boost",
     "registers",
+    "trim_toggle",
 ]
 
 CHECK_LINE = re.compile(r"^check (\S+) (PASS|FAIL)( .*)?$")
@@ -116,8 +119,20 @@ def run(command, work):
     return log, result.returncode
 
 
+def kit_cells():
+    """The kit's cell models as Icarus libraries, so only the cells the RTL instances are read."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
+    files = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
+    for path in files:
+        if not path.is_file():
+            raise RunError(f"{path}: missing")
+    return [item for path in files for item in ("-l", str(path))]
+
+
 def compile_bench(work, output, sources):
-    log, code = run(["iverilog", "-g2012", "-o", str(output)] + sources, work)
+    # Icarus cannot take the cells' timing checks, so their specify blocks are skipped
+    command = ["iverilog", "-g2012", "-gno-specify", "-o", str(output)] + kit_cells() + sources
+    log, code = run(command, work)
     if code != 0 or not output.exists():
         raise RunError(f"compilation of {output.name} failed:\n{log}")
 
