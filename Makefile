@@ -4,7 +4,7 @@ BENCH ?= line
 PYTHON ?= python3
 VENV := build/venv
 
-.PHONY: all loop bench model logic test unit signoff loop-behavioural clean
+.PHONY: all loop bench model logic logic-power test unit signoff loop-behavioural clean
 
 all: test
 
@@ -23,6 +23,10 @@ model:
 # self-checking logic bench and reset test in Icarus
 logic:
 	$(PYTHON) benches/logic/run.py
+
+# clock and leakage power of the logic synthesised onto the kit's cells, with and without gating
+logic-power:
+	$(PYTHON) scripts/logic_power.py
 
 # measurement scripts against their own cases
 # pytest comes from the interpreter when it has it, otherwise from a private venv
