@@ -82,18 +82,30 @@ Cconv3 conv3 0 5f
 Cconv4 conv4 0 5f
 
 * CODE RAMP
-* Code i is applied at tshift + i*pitch with pitch = 2T + T/128, so every code's output edge
-* keeps the same place against its code change. Bit k toggles every 2^k pitches. tshift is
-* set from the output edge of the last search run.
-.param pitch={2*per+per/128}
+* Codes are applied in eight blocks of 16, one block an octant. The first two codes of each
+* octant are held for 2T + T/128 and every other code for T + T/128, because the newly
+* selected pair's bank takes more than a period to settle there. The measured edge of every
+* code then keeps the same place against its code change. Bits 0 to 3 repeat their pattern
+* every block and bits 4 to 6 toggle at block ends. tshift is set from the output edge of
+* the last search run.
+.param pitch={per+per/128}
+.param block={16*pitch+2*per}
 .param tcode=40p
-Vc0 src0 0 PULSE(0 {vdd} {tshift+pitch} {tcode} {tcode} {pitch-tcode} {2*pitch})
-Vc1 src1 0 PULSE(0 {vdd} {tshift+2*pitch} {tcode} {tcode} {2*pitch-tcode} {4*pitch})
-Vc2 src2 0 PULSE(0 {vdd} {tshift+4*pitch} {tcode} {tcode} {4*pitch-tcode} {8*pitch})
-Vc3 src3 0 PULSE(0 {vdd} {tshift+8*pitch} {tcode} {tcode} {8*pitch-tcode} {16*pitch})
-Vc4 src4 0 PULSE(0 {vdd} {tshift+16*pitch} {tcode} {tcode} {16*pitch-tcode} {32*pitch})
-Vc5 src5 0 PULSE(0 {vdd} {tshift+32*pitch} {tcode} {tcode} {32*pitch-tcode} {64*pitch})
-Vc6 src6 0 PULSE(0 {vdd} {tshift+64*pitch} {tcode} {tcode} {64*pitch-tcode} {128*pitch})
+Vc0 src0 0 PWL(0 0 {tcode} 0
++ {pitch+per} 0 {pitch+per+tcode} {vdd} {2*pitch+2*per} {vdd} {2*pitch+2*per+tcode} 0 {3*pitch+2*per} 0 {3*pitch+2*per+tcode} {vdd} {4*pitch+2*per} {vdd} {4*pitch+2*per+tcode} 0
++ {5*pitch+2*per} 0 {5*pitch+2*per+tcode} {vdd} {6*pitch+2*per} {vdd} {6*pitch+2*per+tcode} 0 {7*pitch+2*per} 0 {7*pitch+2*per+tcode} {vdd} {8*pitch+2*per} {vdd} {8*pitch+2*per+tcode} 0
++ {9*pitch+2*per} 0 {9*pitch+2*per+tcode} {vdd} {10*pitch+2*per} {vdd} {10*pitch+2*per+tcode} 0 {11*pitch+2*per} 0 {11*pitch+2*per+tcode} {vdd} {12*pitch+2*per} {vdd} {12*pitch+2*per+tcode} 0
++ {13*pitch+2*per} 0 {13*pitch+2*per+tcode} {vdd} {14*pitch+2*per} {vdd} {14*pitch+2*per+tcode} 0 {15*pitch+2*per} 0 {15*pitch+2*per+tcode} {vdd} {block} {vdd} {block+tcode} 0) r={tcode} td={tshift}
+Vc1 src1 0 PWL(0 0 {tcode} 0
++ {2*pitch+2*per} 0 {2*pitch+2*per+tcode} {vdd} {4*pitch+2*per} {vdd} {4*pitch+2*per+tcode} 0 {6*pitch+2*per} 0 {6*pitch+2*per+tcode} {vdd} {8*pitch+2*per} {vdd} {8*pitch+2*per+tcode} 0
++ {10*pitch+2*per} 0 {10*pitch+2*per+tcode} {vdd} {12*pitch+2*per} {vdd} {12*pitch+2*per+tcode} 0 {14*pitch+2*per} 0 {14*pitch+2*per+tcode} {vdd} {block} {vdd} {block+tcode} 0) r={tcode} td={tshift}
+Vc2 src2 0 PWL(0 0 {tcode} 0
++ {4*pitch+2*per} 0 {4*pitch+2*per+tcode} {vdd} {8*pitch+2*per} {vdd} {8*pitch+2*per+tcode} 0 {12*pitch+2*per} 0 {12*pitch+2*per+tcode} {vdd} {block} {vdd} {block+tcode} 0) r={tcode} td={tshift}
+Vc3 src3 0 PWL(0 0 {tcode} 0
++ {8*pitch+2*per} 0 {8*pitch+2*per+tcode} {vdd} {block} {vdd} {block+tcode} 0) r={tcode} td={tshift}
+Vc4 src4 0 PULSE(0 {vdd} {tshift+block} {tcode} {tcode} {block-tcode} {2*block})
+Vc5 src5 0 PULSE(0 {vdd} {tshift+2*block} {tcode} {tcode} {2*block-tcode} {4*block})
+Vc6 src6 0 PULSE(0 {vdd} {tshift+4*block} {tcode} {tcode} {4*block-tcode} {8*block})
 Rc0 src0 code0 1k
 Rc1 src1 code1 1k
 Rc2 src2 code2 1k
@@ -119,9 +131,11 @@ option noopiter
 * Vectors made before the first analysis sit in the constant plot and outlive every transient.
 let per = 1.876173e-9
 let lsb = per/128
-let pitch = 2*per + lsb
+let pitch = per + lsb
+let block = 16*pitch + 2*per
 let target = pitch - 0.15e-9
 let lead = 16
+let threshold = 44
 let vc = vector(2)
 let dl = vector(2)
 let tnext = 0
@@ -138,24 +152,67 @@ let dr = -1
 let df = -1
 let searchok = 1
 let converged = 0
+let vnow = 0
+let bnow = 0
+let dnow = 0
+let below = -1
+let above = 8
+let dabove = 0
+let chosen = -1
+let stage = 0
+let secants = 0
+let wlo = 0
+let whi = 0
+let vsupply = 0
+let vth = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let vb0 = 0
+let vb1 = 0
+let vb2 = 0
 
-* LINE AT HALF A PERIOD
-* Secant search on vctl for ph4 at T/2 behind the line input, mean of rising and falling edges
-* in the fourth cycle. Two end points, then up to four secant steps, ending early once within
-* 0.02 ps. The line input is the reference stage's output, so the first stage sees the edges
-* that it sees in the loop.
+* WINDOW AND SEARCH THRESHOLD
+* The DAC's tap k lies at vlo + k (vhi - vlo)/63. The logic's search climbs from band 0 and
+* steps the band while the tracked code passes the threshold (44 at reset), so it stops in
+* the first band whose line reaches T/2 at or below tap 44.
 op
-let vc[0] = v(vlo)
-let vc[1] = v(vhi)
+let wlo = v(vlo)
+let whi = v(vhi)
+let vsupply = v(vdd)
+let vth = wlo + threshold*(whi - wlo)/63
 destroy
 save v(line_p) v(line_n) v(ph4_p) v(ph4_n) v(dqs_clk) v(vddut)
+
+* LINE RUNS
+* Each run holds code 0 for 10.4 ns at one band and vctl, and takes the line's delay as the
+* mean of the rising and falling edges of ph4 behind the line input in the fourth cycle.
+* Stage 0 brackets the search's band at tap 44, starting from band 1 and walking until one
+* band falls short of T/2 and the next reaches it. Stage 1 runs that band at vlo. Stage 2
+* is a secant search on vctl for T/2 from those two points, up to four steps, ending early
+* within 0.02 ps. The line input is the reference stage's output, so the first stage sees the
+* edges that it sees in the loop.
+let bnow = 1
 let k = 0
-while k < 6
-  if k < 2
-    let vnow = vc[k]
-  else
+while k < 14
+  if stage = 0
+    let vnow = vth
+  end
+  if stage = 1
+    let vnow = wlo
+  end
+  if stage = 2
     let vnow = tnext
   end
+  let bit0 = bnow - 2*floor(bnow/2)
+  let bit1 = floor(bnow/2) - 2*floor(bnow/4)
+  let bit2 = floor(bnow/4)
+  let vb0 = bit0*vsupply
+  let vb1 = bit1*vsupply
+  let vb2 = bit2*vsupply
+  alter Vb0 dc = $&vb0
+  alter Vb1 dc = $&vb1
+  alter Vb2 dc = $&vb2
   alter Vctl dc = $&vnow
   tran 20p 10.4n
   let ind = v(line_p) - v(line_n)
@@ -172,41 +229,73 @@ while k < 6
     let searchok = 0
   end
 
-  * ALIGNMENT EDGE
-  * Every search run holds code 0, so the last one, which is at the final setting, also
-  * gives the output edge that places the code ramp.
+  * Every run holds code 0, so the last one, which is at the final setting, also gives the
+  * output edge that places the code ramp.
   let half = 0.5*v(vddut)[0]
   let tbeg = 10.4e-9 - per
   let tedge = -1
   meas tran tedge when v(dqs_clk)=$&half rise=last from=$&tbeg to=10.4e-9
   let tfirst = tedge
-
   let dr = tout - tin
   let df = toutf - tinf
-  if k < 2
-    let dl[k] = (dr + df)/2
-  else
-    let tnext = vnow
-    let dfinal = (dr + df)/2
-  end
+  let dnow = (dr + df)/2
+  let dshow = dnow*1e12
+  echo line run $&k band $&bnow vctl $&vnow V delay $&dshow ps
   destroy
-  if k > 1
+
+  if stage = 2
     let vc[0] = vc[1]
     let dl[0] = dl[1]
     let vc[1] = vnow
-    let dl[1] = dfinal
-    if abs(dfinal - per/2) < 0.02e-12
+    let dl[1] = dnow
+    let secants = secants + 1
+    if abs(dnow - per/2) < 0.02e-12
       let converged = 1
     end
+    if (converged = 1) | (secants = 4)
+      let stage = 3
+    end
   end
+  if stage = 1
+    let vc[0] = wlo
+    let dl[0] = dnow
+    let vc[1] = vth
+    let dl[1] = dabove
+    let stage = 2
+  end
+  if stage = 0
+    if dnow >= per/2
+      let above = bnow
+      let dabove = dnow
+    else
+      let below = bnow
+    end
+    if above = below + 1
+      let chosen = above
+      let bnow = above
+      let stage = 1
+    else
+      if dnow >= per/2
+        let bnow = bnow - 1
+      else
+        let bnow = bnow + 1
+      end
+    end
+    if (bnow > 7) | (bnow < 0) | (searchok = 0)
+      let stage = 3
+    end
+  end
+
   * a search that has converged repeats its point, and the secant step is then zero
-  let tnext = vc[1]
-  if abs(dl[1] - dl[0]) > 1e-16
-    let tnext = vc[1] + (per/2 - dl[1])*(vc[1] - vc[0])/(dl[1] - dl[0])
+  if stage = 2
+    let tnext = vc[1]
+    if abs(dl[1] - dl[0]) > 1e-16
+      let tnext = vc[1] + (per/2 - dl[1])*(vc[1] - vc[0])/(dl[1] - dl[0])
+    end
   end
   let k = k + 1
-  if converged = 1
-    let k = 6
+  if stage = 3
+    let k = 14
   end
 end
 let vfinal = vc[1]
@@ -215,74 +304,141 @@ if tfirst < 0
   let searchok = 0
 end
 
+* A figure needs the search's band, and the line at T/2 within 0.5 ps with vctl in the window.
+let lineok = 0
+if (searchok = 1) & (chosen >= 0) & (secants > 0)
+  if (abs(dl[1] - per/2) <= 0.5e-12) & (vfinal >= wlo) & (vfinal <= whi)
+    let lineok = 1
+  end
+end
+
 * Code 0's measured edge comes lead periods after the alignment edge, when the receiver's duty
 * corrector has done most of its settling from the operating point.
 let tshift = tfirst - target + lead*per
-let tstop = tshift + 129*pitch + 0.3e-9
+let tstop = tshift + 8*block + pitch + per + 0.3e-9
 
 * CODE RAMP RUN
-alterparam vctl_set = $&vfinal
-alterparam tshift = $&tshift
-reset
-save v(dqs_clk) v(vddut)
-tran 20p $&tstop
-let half = 0.5*v(vddut)[0]
-let place = vector(129)
-let found = 0
-let i = 0
-while i < 129
-  let tbeg = tshift + i*pitch + target - per/2
-  let tend = tbeg + per
-  let tedge = -1
-  meas tran tedge when v(dqs_clk)=$&half rise=1 from=$&tbeg to=$&tend
-  if tedge > tbeg
-    let place[i] = tedge - tshift - i*pitch
-    let found = found + 1
-  end
-  let i = i + 1
-end
-
-* STEPS
-* Step i runs from code i to code i + 1. The ramp ends with code 0 again, one period on,
-* and step 127 ends there rather than at the first code 0, which comes only lead periods
-* after the operating point.
-let step = vector(128)
-let i = 0
-while i < 128
-  let s = place[i+1] - place[i] + lsb
-  if s > per/2
-    let s = s - per
-  end
-  if s < -per/2
-    let s = s + per
-  end
-  let step[i] = s
-  let i = i + 1
-end
-let error = abs(step/lsb - 1)
-let dnl = vecmax(error)
-let monotonic = 1
-if vecmin(step) <= 0
-  let monotonic = 0
-end
-let smin = vecmin(step)*1e12
-let smax = vecmax(step)*1e12
-let pmin = vecmin(place)*1e9
-let pmax = vecmax(place)*1e9
-
-echo line set to $&dline ps at vctl $&vfinal V
-if (found = 129) & (searchok = 1)
-  echo monotonic = $&monotonic
-  echo dnl_lsb = $&dnl
-  echo steps from $&smin to $&smax ps, edges $&pmin to $&pmax ns after their code change
+if lineok = 1
+  alterparam band = $&chosen
+  alterparam vctl_set = $&vfinal
+  alterparam tshift = $&tshift
+  reset
+  save v(dqs_clk) v(vddut) v(band0) v(band1) v(band2)
+  tran 20p $&tstop
+  let half = 0.5*v(vddut)[0]
+  let bandrun = (v(band0)[0] + 2*v(band1)[0] + 4*v(band2)[0])/vsupply
+  let place = vector(129)
+  let found = 0
   let i = 0
-  while i < 128
-    let sp = step[i]*1e12
-    echo step $&i $&sp
+  while i < 129
+    * start and length of code i, and its edge a period before the next code change
+    let blocks = floor(i/16)
+    let j = i - 16*blocks
+    let start = tshift + blocks*block + j*pitch
+    let held = pitch
+    if j >= 1
+      let start = start + per
+    end
+    if j >= 2
+      let start = start + per
+    end
+    if j <= 1
+      let held = pitch + per
+    end
+    let tbeg = start + held - pitch + target - per/2
+    let tend = tbeg + per
+    let tedge = -1
+    meas tran tedge when v(dqs_clk)=$&half rise=1 from=$&tbeg to=$&tend
+    if tedge > tbeg
+      let place[i] = tedge - start - (held - pitch)
+      let found = found + 1
+    end
     let i = i + 1
   end
+
+  * STEPS
+  * Step i runs from code i to code i + 1. The ramp ends with code 0 again, one period on,
+  * and step 127 ends there rather than at the first code 0, which comes only lead periods
+  * after the operating point.
+  let step = vector(128)
+  let i = 0
+  while i < 128
+    let s = place[i+1] - place[i] + lsb
+    if s > per/2
+      let s = s - per
+    end
+    if s < -per/2
+      let s = s + per
+    end
+    let step[i] = s
+    let i = i + 1
+  end
+  let error = abs(step/lsb - 1)
+  let dnl = vecmax(error)
+  let monotonic = 1
+  if vecmin(step) <= 0
+    let monotonic = 0
+  end
+  let smin = vecmin(step)*1e12
+  let smax = vecmax(step)*1e12
+  let pmin = vecmin(place)*1e9
+  let pmax = vecmax(place)*1e9
+
+  * PULSE WIDTHS
+  * Every high and low time of dqs_clk from code 0 to the end of the ramp, code changes
+  * included. The scan stops two periods before the end, so every edge that it asks for exists.
+  let highmin = per
+  let lowmin = per
+  let pulses = 0
+  let trise = -1
+  meas tran trise when v(dqs_clk)=$&half rise=1 from=$&tshift
+  let tlast = tstop - 2*per
+  while (trise > 0) & (trise < tlast)
+    let tfall = -1
+    meas tran tfall when v(dqs_clk)=$&half fall=1 from=$&trise
+    let trisenext = -1
+    meas tran trisenext when v(dqs_clk)=$&half rise=1 from=$&tfall
+    if (tfall > trise) & (trisenext > tfall)
+      if tfall - trise < highmin
+        let highmin = tfall - trise
+      end
+      if trisenext - tfall < lowmin
+        let lowmin = trisenext - tfall
+      end
+      let pulses = pulses + 1
+      let trise = trisenext
+    else
+      let trise = -1
+    end
+  end
+  let pulsemin = highmin
+  if lowmin < highmin
+    let pulsemin = lowmin
+  end
+  let pulsepct = 100*pulsemin/per
+  let highps = highmin*1e12
+  let lowps = lowmin*1e12
+end
+
+echo line set to $&dline ps at vctl $&vfinal V in band $&chosen, window $&wlo to $&whi V
+if lineok = 0
+  echo interp bench: the line did not reach T/2 within 0.5 ps inside the window in the band of the search
 else
-  echo interp bench: only $&found of 129 edges found, or a search edge missing
+  if (found = 129) & (pulses > 100) & (abs(bandrun - chosen) < 0.1)
+    echo monotonic = $&monotonic
+    echo dnl_lsb = $&dnl
+    echo min_pulse_pct = $&pulsepct
+    echo shortest high $&highps ps and low $&lowps ps over $&pulses cycles, ramp in band $&bandrun
+    echo steps from $&smin to $&smax ps, edges $&pmin to $&pmax ns after their code change
+    let i = 0
+    while i < 128
+      let sp = step[i]*1e12
+      echo step $&i $&sp
+      let i = i + 1
+    end
+  else
+    echo interp bench: only $&found of 129 edges found, or $&pulses cycles scanned
+  end
 end
 .endc
 .end

@@ -1,9 +1,10 @@
 Control logic
 =============
 
-The control logic is synthesisable SystemVerilog in three files: ``dll_ctrl`` (sequencer,
-band search, comparator tracking, lock detection, standby), ``dll_regs`` (register block)
-and ``dll_logic`` (top, with the synchronisers). It runs on clk_ctrl, a quarter of the
+The control logic is synthesisable SystemVerilog in four files: ``dll_ctrl`` (sequencer,
+band search, comparator tracking, lock detection, standby), ``dll_regs`` (register block),
+``dll_clock_gate`` (a wrapper around the kit's clock gate ``sg13g2_lgcp_1``) and
+``dll_logic`` (top, with the synchronisers). It runs on clk_ctrl, a quarter of the
 reference, and talks to the analog blocks through the ports of ``dll_top``. The
 asynchronous inputs comp, guard[2:0] and standby each pass a two-flop synchroniser, and
 the deassertion of rst_n passes its own two flops.
@@ -62,7 +63,7 @@ Ports
      - releases the PFD (through its own flip-flop on ref_n) and the pump
    * - pi_code[6:0]
      - out
-     - interpolator trim code from the register block
+     - interpolator trim code, one code a clk_ctrl cycle toward the TRIM register
    * - locked, cal_fail
      - out
      - lock flag and calibration failure flag
@@ -91,7 +92,7 @@ writes.
    * - 0
      - TRIM
      - RW
-     - [6:0] pi_code
+     - [6:0] target of pi_code
      - 0
    * - 1
      - STATUS
@@ -160,6 +161,37 @@ table holds the per-cycle gain near 0.094 at typical with the line's measured ga
 band and the pump's current per code (schematic, benches ``line`` and ``cp``). They are
 localparams in one place at the top of ``dll_regs``. A threshold of 44 is x of about 0.7.
 
+A write to TRIM sets a target, and pi_code counts toward it by one code every clk_ctrl
+cycle. The interpolator therefore changes its phase pair only between neighbouring codes,
+where the phase that leaves the pair has no weight, and dqs_clk never jumps or glitches on
+a trim write. pi_code never wraps: a move from 0x7F to 0x00 walks through every code and
+takes 127 cycles, a little under 1 us at 533 MHz. TRIM reads back the target.
+
+Clock gating
+------------
+
+Two groups of registers hold still while the loop is locked, and each is clocked through
+its own ``sg13g2_lgcp_1``. The kit's cell is instanced by name inside ``dll_clock_gate``.
+The benches compile the kit's Verilog models of the cells as Icarus libraries, with
+specify blocks skipped because Icarus cannot take the cells' timing checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - gated clock
+     - registers
+     - enable
+   * - settings
+     - TRIM target, INDEX, preload code, band and armed bit, threshold, control, pump table
+     - a register write or a taken preload
+   * - trim
+     - pi_code
+     - pi_code differs from its target
+
+The sequencer, the synchronisers and the reset chain stay on the free clock. The tracker's
+timers, the code and the lock reference move in lock.
+
 Start-up and band search
 ------------------------
 
@@ -180,6 +212,11 @@ Start-up and band search
 * In band 7 a code above 57 (x of about 0.9) during the search sets cal_fail. The loop keeps
   running, the code is still tracked for read-back, and cal_fail holds until reset, also
   through standby.
+* A restart request (below) after four restarts without a lock between them sets cal_fail
+  in place of a fifth restart, and the search stops there. A code held at 0 by lost ph4
+  edges or a comparator stuck low, and a line longer than half a period at its shortest
+  delay, would otherwise restart the search forever. The count clears when lock is
+  declared.
 
 Lock and loss of lock
 ---------------------
@@ -188,8 +225,10 @@ Lock and loss of lock
   locked to 3T/2 gives 010. A wrong pattern in two successive clk_ctrl cycles restarts the
   search.
 * Lock is declared when the tracked code has stayed within plus or minus 1 LSB of one
-  reference code over four 16-cycle windows with a correct guard pattern throughout. Lock
-  never relies on dither, so a settled noiseless loop locks.
+  reference code over four whole 16-cycle windows with a correct guard pattern throughout.
+  A new reference code restarts the window count, so lock comes exactly 64 cycles after
+  the last new reference at the earliest. Lock never relies on dither, so a settled
+  noiseless loop locks.
 * A code at either end of the range is out of range: comp still high at code 63, or still
   low at code 0, for eight tracker answers in a row. It blocks lock. During the search a
   code held at 63 steps the band (sets cal_fail in band 7), and a code held at 0 (for
@@ -276,8 +315,8 @@ The reset test (``benches/logic/reset_tb.sv``) drives X on standby, comp and gua
 rst_n first with no clock and then with the clock running, releases it, and counts every
 output bit that is X or Z at any sample (34 bits).
 
-``python3 benches/logic/run.py`` compiles both with ``iverilog -g2012``, runs every case on
-every set, and prints ``failures`` (failed checks) and ``reset_unknown_outputs``. It exits
+``python3 benches/logic/run.py`` compiles both with ``iverilog -g2012 -gno-specify`` and the
+kit's cell models as libraries, runs every case on every set, and prints ``failures`` (failed checks) and ``reset_unknown_outputs``. It exits
 non-zero and prints no figure when a compilation or a run fails, or a summary is missing or
 garbled.
 
@@ -288,6 +327,10 @@ garbled.
    * - case
      - what is checked
      - covers
+   * - every case that locks from reset
+     - locked rises at least 64 cycles after the last new reference code, counted by the
+       bench from dac_code and cp_en by the lock rule
+     - four whole windows
    * - offset_m30, offset_0, offset_p30
      - static phase offset of -30, 0 and +30 ps on the noiseless loop: locked rises and
        holds for 1500 cycles, error within 5 ps of the model's null point, no cal_fail
@@ -305,32 +348,54 @@ garbled.
        code held at 63, never locked, cal_fail still set after standby and wake
      - R5
    * - ph4_lost, ph4_lost_locked
-     - no ph4 edges from the start: code stays at 0, never locked, the search restarts.
-       ph4 lost while locked: locked falls
+     - no ph4 edges from the start: code stays at 0, never locked, the search restarts,
+       cal_fail rises after at most five releases of the pump. ph4 lost while locked:
+       locked falls
      - R5
+   * - comp_stuck_low
+     - comparator offset of 2 V, so comp never rises: never locked, cal_fail after at most
+       five releases of the pump
+     - restarts without end
    * - comp_p10, comp_m10
      - comparator offset of +10 and -10 mV: locked rises and holds, error within 5 ps
      - comparator offset
    * - standby, standby_no_boost
      - bias_en, dac_en and cp_en low and the clock stopped in standby, codes held,
-       bias_en up with the pin, preset falls on edge 5, cp_en on edge 6, boost for 12 cycles
-       (none when disabled), relock within 20 ps in at most 64 reference cycles, locked
-       again
+       bias_en up with the pin, band and DAC code at the pump's release equal to those
+       saved, preset falls on edge 5, cp_en on edge 6, boost for 12 cycles (none when
+       disabled), relock within 20 ps in at most 64 reference cycles with and without
+       boost, locked again
      - finding 7
    * - registers
-     - trim writes while locked (read-back and pi_code, lock and band held), status and
-       code read-back, reset values of the threshold, control, preload and pump table,
-       writes of the table and threshold
+     - trim writes while locked (read-back of the target, pi_code at the target within
+       one cycle a code, lock and band held), status and code read-back, reset values of
+       the threshold, control, preload and pump table, a table write of the complement of
+       the entry's reset value, a threshold write, pi_code never moving more than one code
+       a cycle
      - register map
+   * - trim_toggle
+     - TRIM written 0x7F and 0x00 on alternate cycles for 40 cycles while locked: pi_code
+       never moves more than one code a cycle and ends at 0x00
+     - trim steps
 
 Results
 -------
 
-Every case passes on all three sets (237 checks, ``failures = 0``), and the reset test
+Every case passes on all three sets (291 checks, ``failures = 0``), and the reset test
 leaves no output unknown (``reset_unknown_outputs = 0``). These are model figures with
-typed-in parameters, not fitted to a corner. Relock after standby took 31 reference cycles
-(typical set), 29 (fast set) and 33 (slow set) to come within 20 ps and stay there for 32
-cycles. The whole run takes about 23 s of CPU.
+typed-in parameters, not fitted to a corner. Relock after standby took 22 reference cycles
+(typical set), 22 (fast set) and 24 (slow set) to come within 20 ps and stay there for 32
+cycles, with boost and without it. Lock came exactly 64 cycles after the last new reference
+code in every case that locks from reset, and lost ph4 edges and the stuck comparator each
+ended in cal_fail after five releases of the pump. The whole run takes about 21 s of CPU.
+
+The same bench on the logic before these repairs fails ``whole_windows`` in 10 cases (lock
+56 cycles after the last new reference), ``ph4_lost_cal_fail`` and ``comp_stuck_cal_fail``
+(no cal_fail after 86 releases in 3000 cycles), ``registers_trim_steps`` and
+``trim_toggle_steps`` (a move of 127 codes in one cycle). A logic that clears the DAC code
+on a wake fails ``wake_codes_restored`` on every set and ``wake_relock_no_boost`` on two (93
+and 127 reference cycles), and one that ignores pump-table writes fails
+``registers_icp_write`` on every set.
 
 The deliberate test bug ``logic_guard_pattern`` (the guard check flags only 111) fails the
 harmonic case on every set (9 failed checks).

@@ -104,6 +104,21 @@ step is compared with the model's response to the same sequence; the settled win
 error and the power are taken at 533 MHz at the end of the run. What is not met or not built is
 listed in `signoff/pending`, which every sign-off run prints.
 
+The power row waits for the logic on transistors. Until then the logic's share is an estimate
+from `make logic-power`: Yosys maps `rtl/` onto the kit's typical cells (1.2 V, 25 °C), and
+the clock energy of each flip-flop and clock gate comes from the Liberty (clock pin internal
+energy in its holding states at a 0.1 ns clock edge, plus the pin's capacitance charged to
+1.2 V) at 133 MHz. The logic maps to 821 cells with 127 flip-flops, 59 of them behind the two
+clock gates, which stay closed while locked. It leaves out the clock tree's own buffers and
+the logic's data toggling (the tracker's timers and the dithering code).
+
+| block, typical, locked at 533 MHz | power | source |
+|---|---|---|
+| analog (loop bench) | 6.53 mW | schematic |
+| logic clock, gated | 0.279 mW | estimate, Liberty |
+| logic clock, without gating | 0.510 mW | estimate, Liberty |
+| logic leakage | 0.15 µW | estimate, Liberty |
+
 ![line range](doc/line_bands.png) ![rate step at typical](doc/lock_typical.png)
 
 The two plots are drawn by `scripts/plots.py` (it needs matplotlib) from the run folders of the
@@ -120,6 +135,7 @@ after the rate step at typical on transistors beside the model's response to the
 | `make bench BENCH=line CORNER=slow` | one block bench at one corner while designing |
 | `make model CORNER=slow` | the model bench at one corner: block fits, bandwidth, relock and the logic cases with that corner's fit |
 | `make logic` | the self-checking logic bench and the reset test in Icarus |
+| `make logic-power` | the logic synthesised onto the kit's cells with Yosys, printing cell and flip-flop counts and the clock and leakage power with and without gating |
 | `make loop-behavioural` | a bench-only behavioural loop used to set the loop arithmetic; it never enters the IP |
 
 The project needs the `signoff` command, which is the project's sign-off. Its last line is the
@@ -135,7 +151,7 @@ that; `.ci/run` installs `python3`, `python3-pytest`, `python3-venv` and `make`)
 | path | contents |
 |---|---|
 | `analog/` | one subcircuit a block, `dll_line` and `dll_top` as parents |
-| `rtl/` | the control logic: `dll_logic` (top), `dll_ctrl` (sequencer), `dll_regs` (registers) |
+| `rtl/` | the control logic: `dll_logic` (top), `dll_ctrl` (sequencer), `dll_regs` (registers), `dll_clock_gate` (the kit's clock gate) |
 | `model/` | the real-number model, one module a block, read from a parameter file |
 | `benches/` | one ngspice deck a bench; `model_bench.py` (benches `model` and `loop`), `loop_run.py` and `loop_figures.py` (the transistor loop), `logic/` (the logic bench) |
 | `benches/dev/` | the behavioural loop (development aid only) |
