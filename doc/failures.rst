@@ -1645,3 +1645,89 @@ and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
+
+Logic repairs and the interpolator bench
+----------------------------------------
+
+Logic
+~~~~~
+
+Every logic figure below is a model figure from ``python3 benches/logic/run.py`` on its
+three typed-in parameter sets, and each failing case was run once on the logic before the
+repair (or on a deliberate mutant for a check that had no repair behind it).
+
+* **A trim write jumped the interpolator over phases** (design review 25). Case
+  ``trim_toggle`` (TRIM written 0x7F and 0x00 on alternate cycles) on the logic before:
+  40 moves of pi_code over one code, the largest 127 codes in one cycle, and
+  ``registers_trim_steps`` counted 4 such moves in the ordinary trim writes. The register
+  block copied wdata into pi_code on one edge. TRIM now holds a target, and pi_code counts
+  toward it by one code a cycle without wrapping. Both checks pass on every set.
+* **A search that never locks never ended** (review 26). Cases ``ph4_lost`` and
+  ``comp_stuck_low`` (a 2 V comparator offset) on the logic before: 86 releases of the pump
+  in 3000 cycles and no cal_fail. A code held at 0 restarted the search with no count. A
+  restart request after four restarts without a lock between them now sets cal_fail, and
+  both cases end in cal_fail after five releases.
+* **Lock after a partial window** (review 27). On the logic before, lock rose 56 cycles
+  after the last new reference code in 10 cases (``whole_windows``), because the window
+  counter ran on from the release and the first window after a new reference was partial.
+  A new reference now restarts the window counter, and lock comes exactly 64 cycles after
+  it in every case that locks from reset.
+* **Checks that could not fail** (review 27). The wake check read the band only, the
+  pump-table write wrote 2 into band 1's entry, whose reset value is 2, and relock without
+  boost had no bound. The wake check now compares band and DAC code at the pump's release,
+  the table write uses the complement of the entry's reset value and reads it back, and
+  relock without boost must stay within the 64 reference cycles of relock with boost
+  (22 to 24 cycles on the three sets). A mutant that clears the DAC code on a wake failed
+  ``wake_codes_restored`` on every set and ``wake_relock_no_boost`` on two (93 and 127
+  reference cycles). A mutant that ignores table writes failed ``registers_icp_write`` on
+  every set.
+* **The kit's cell models in Icarus.** Compiling ``sg13g2_stdcell.v`` for the clock gate
+  stopped at "sorry: ifnone with an edge-sensitive path is not supported" in other cells'
+  specify blocks. Every bench that compiles the logic (logic, model, loop) now reads the
+  kit's Verilog as libraries (``-l``), so only ``sg13g2_lgcp_1`` and its latch primitive are
+  elaborated, with ``-gno-specify``. No behavioural model of the gate was needed. The
+  model bench's Icarus cases (cold start at 400, 533 and 600 MHz with both wakes, and the
+  calibration that cannot succeed at 400 MHz) gave the same results on the logic before and
+  after with the logic bench's typed-in sets. The model bench itself (with fits at a
+  corner) and the loop bench were not rerun.
+
+Power estimate (``make logic-power``, Yosys onto the kit's typical Liberty, estimate): 821
+cells and 127 flip-flops, 59 of them behind the two gates. The flip-flop takes 30.1 fJ of
+clock energy a cycle and the gate 22.6 fJ, so the clock draws 0.510 mW at 133 MHz without
+gating and 0.279 mW with the gates closed in lock. Leakage is 0.15 uW.
+
+Interpolator bench
+~~~~~~~~~~~~~~~~~~
+
+The bench held band 2 at every corner, always took its last secant point as the line's
+setting, and printed a figure whatever the line reached (review 28). It now brackets the
+band that the logic's search ends in: the search steps the band while the tracked code
+passes the threshold (44 at reset), so the bench runs the line at DAC tap 44 (vlo + 44
+(vhi - vlo)/63) and takes the first band that reaches T/2 there, starting from band 1 and
+walking until one band falls short and the next reaches it. The secant search then runs in
+that band from vlo and tap 44, and no figure is printed unless the line came within 0.5 ps
+of T/2 with vctl inside [vlo, vhi]. At typical the search's band is band 1 (970.7 ps at
+tap 44 against T/2 = 938.1 ps, band 0 short), not the band 2 the bench used. A new own row,
+``interp_min_pulse``, takes dqs_clk's shortest high or low time over the whole ramp as a
+share of the period, at least 40%.
+
+Profile of the bench before (a hand deck at typical, 20 ns at the final vctl, schematic):
+1142 time points at the 20 ps step cap, 3.8 Newton iterations a point, and an operating
+point of 1633 iterations (about 6 s of CPU, one for every line run and one for the ramp).
+The ramp of 129 codes at 2T + T/128 a code is 546 ns, about 400 s of the 541 s that the
+whole bench took in ``build/runs/interp_base_typ`` (DNL 0.3136 LSB, band 2).
+
+* **One period a code and a 50 ps step cap.** Hand deck at typical: DNL 1.21 LSB and not
+  monotonic in 270 s. The line runs moved by 0.13 ps for a 12 uV step of vctl, and the
+  output's crossings were interpolated across whole edges. Not kept.
+* **One period a code, 20 ps cap.** Hand deck of codes 0 to 39 in band 2 against the run
+  before: codes 1, 17 and 33 landed 3.3 to 4.8 ps early. The first unit on a newly selected
+  pair's bank takes more than a period to settle, which the failure note on code changes
+  above measured at about 3 ns.
+* **Code 16k + 1 held 2T + T/128.** Hand deck at typical in band 2: DNL 0.273 LSB in 341 s.
+  Codes 48 and 112 sat 2.0 and 1.7 ps early and the other first codes of an octant 0.6 to
+  0.9 ps early.
+* **Codes 16k and 16k + 1 held 2T + T/128 (kept).** Hand deck at typical in band 2: DNL
+  0.300 LSB against 0.314, monotonic, every edge within 1.1 ps of the run before (codes 11,
+  47, 75 and 111 the furthest), step differences 0.39 ps rms, in 378 s against 541 s. The
+  ramp is 144 periods instead of 258.

@@ -60,3 +60,18 @@ def test_missing_simulator_prints_no_figure(tmp_path):
                             env={"PATH": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_kit_cells_are_libraries(monkeypatch, tmp_path):
+    folder = tmp_path / logic_run.KIT_VERILOG
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_stdcell.v").write_text("")
+    (folder / "sg13g2_udp.v").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert logic_run.kit_cells() == ["-l", str(folder / "sg13g2_stdcell.v"), "-l", str(folder / "sg13g2_udp.v")]
+
+
+def test_missing_kit_cells_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(logic_run.RunError):
+        logic_run.kit_cells()
