@@ -1731,3 +1731,23 @@ whole bench took in ``build/runs/interp_base_typ`` (DNL 0.3136 LSB, band 2).
   0.300 LSB against 0.314, monotonic, every edge within 1.1 ps of the run before (codes 11,
   47, 75 and 111 the furthest), step differences 0.39 ps rms, in 378 s against 541 s. The
   ramp is 144 periods instead of 258.
+
+``signoff sim`` of bench ``interp`` at each corner with the kept bench (runs
+``build/runs/interp_v3_*``, schematic figures), against README's run of e7a2bb8 (band 2 at
+every corner, CPU from that run's notes):
+
+================================  ===============  ===============  ===============
+figure                            typical          slow             fast
+================================  ===============  ===============  ===============
+band of the search                1                0                2
+line at T/2 = 938.087 ps          938.083 ps       938.087 ps       938.086 ps
+interp_dnl before / after (LSB)   0.314 / 0.252    0.375 / 0.341    0.254 / 0.313
+interp_monotonic                  1                1                1
+interp_min_pulse (%)              47.1             44.8             49.0
+CPU s before / after              501 / 430        472 / 394        590 / 511
+================================  ===============  ===============  ===============
+
+Typical and slow now run in another band than before, so only the band 2 hand deck above
+compares like with like there. Fast stays in band 2, and its DNL rose by 0.06 LSB with the
+shorter holds. The CPU stays well above the 250 s aimed at, because the ramp still needs
+144 periods and every line run an operating point of its own.
