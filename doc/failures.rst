@@ -1752,9 +1752,9 @@ compares like with like there. Fast stays in band 2, and its DNL rose by 0.06 LS
 shorter holds. The CPU stays well above the 250 s aimed at, because the ramp still needs
 144 periods and every line run an operating point of its own.
 
-A hand deck of the bench before (deck of 3ea1752 under the fast corner's header, band 2, 636 s) gave
-DNL 0.2535 LSB, as in README's run. Against it the kept bench's edges at fast differ by up
-to 1.5 ps (code 37) and its steps by 0.46 ps rms, scattered over the octants rather than
-gathered at their boundaries as the settling errors above were. We have not separated how
-much of that is the shorter hold and how much is the step placement of two different runs.
-The 0.5 LSB row is met at every corner either way.
+A hand deck of the bench before (deck of 3ea1752 under the fast corner's header, band 2, 636
+s) gave DNL 0.2535 LSB, as in README's run. Against it the kept bench's edges at fast differ
+by up to 1.5 ps (code 37) and its steps by 0.46 ps rms, scattered over the octants rather
+than gathered at their boundaries as the settling errors above were. We have not separated
+how much of that is the shorter hold and how much is the step placement of two different
+runs. The 0.5 LSB row is met at every corner either way.
