@@ -1685,11 +1685,12 @@ repair (or on a deliberate mutant for a check that had no repair behind it).
   stopped at "sorry: ifnone with an edge-sensitive path is not supported" in other cells'
   specify blocks. Every bench that compiles the logic (logic, model, loop) now reads the
   kit's Verilog as libraries (``-l``), so only ``sg13g2_lgcp_1`` and its latch primitive are
-  elaborated, with ``-gno-specify``. No behavioural model of the gate was needed. The
-  model bench's Icarus cases (cold start at 400, 533 and 600 MHz with both wakes, and the
-  calibration that cannot succeed at 400 MHz) gave the same results on the logic before and
-  after with the logic bench's typed-in sets. The model bench itself (with fits at a
-  corner) and the loop bench were not rerun.
+  elaborated, with ``-gno-specify``. No behavioural model of the gate was needed. The model
+  bench with the new logic (``signoff sim`` at each corner, model figures) gave bandwidth
+  6.759 to 10.21, 4.92 to 6.21 and 9.87 to 11.4 MHz, relock 39, 45 and 34 cycles and
+  model_logic_failures 0 at typical, slow and fast, as in README's run, in 239, 181 and 245
+  s of CPU. The loop bench was not rerun; its logic compiles and takes the preload (band 2,
+  code 28) in Icarus alone.
 
 Power estimate (``make logic-power``, Yosys onto the kit's typical Liberty, estimate): 821
 cells and 127 flip-flops, 59 of them behind the two gates. The flip-flop takes 30.1 fJ of
