@@ -1689,7 +1689,7 @@ repair (or on a deliberate mutant for a check that had no repair behind it).
   bench with the new logic (``signoff sim`` at each corner, model figures) gave bandwidth
   6.759 to 10.21, 4.92 to 6.21 and 9.87 to 11.4 MHz, relock 39, 45 and 34 cycles and
   model_logic_failures 0 at typical, slow and fast, as in README's run, in 239, 181 and 245
-  s of CPU. The loop bench was not rerun; its logic compiles and takes the preload (band 2,
+  s of CPU. The loop bench was not rerun. Its logic compiles and takes the preload (band 2,
   code 28) in Icarus alone.
 
 Power estimate (``make logic-power``, Yosys onto the kit's typical Liberty, estimate): 821
