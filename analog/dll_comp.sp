@@ -4,21 +4,25 @@
 XCK clkn clk en vdd vss sg13g2_nand2_1 $ smallest cell, holds the latch in reset while en is low
 
 * PREAMPLIFIER BIAS
-XMPR pr pr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long so the reference gate drop is stable
-XRR pr rr vss rppd w=0.5u l=115u b=0 $ about 60 kohm sets 10 uA
+XMPR pr pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ the tail's unit, so the mirror copies 1 to 1
+XRR pr rr vss rppd w=0.5u l=130u b=0 $ about 68 kohm sets 11 uA at typical and 9 uA at slow and cold
 XMNR rr en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drops a few mV at 10 uA
 XMPRU pr en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only holds the idle bias gate at vdd
 
 * PREAMPLIFIER
 * A continuous PMOS pair ahead of the latch keeps the latch kickback off vctl and divides
-* the latch offset by its gain of about 6.
-XMPT pt pr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as MPR, 10 uA tail
-XMPA ca vctl pt pt sg13_lv_pmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ 8 um2 for a sigma offset near 2 mV
-XMPB cb dac pt pt sg13_lv_pmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ same as MPA
-* The cascodes have their gates at vss, which leaves the pair 0.15 V at a 0.25 V input.
+* the latch offset by its gain.
+* Headroom at vhi (0.52 V at 1.14 V), slow and -40 C, from hand operating points: the pair
+* needs 0.45 V of gate-source voltage at 5 uA and the tail keeps 95% of its current with
+* 0.17 V across it, 0.62 V in all against vdd - vhi = 0.62 V. The pair and tail they
+* replace (8/1 and 2/2) needed 0.53 V and about 0.3 V.
+XMPT pt pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ W/L 32, weak enough inversion to stay in saturation with 0.17 V
+XMPA ca vctl pt pt sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ W/L 64 for a low gate drop, 16 um2 for a sigma offset near 0.8 mV
+XMPB cb dac pt pt sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MPA
+* The cascodes have their gates at vss, which leaves the pair least room at vlo.
 XMCA pa vss ca ca sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ small, only isolates the pair from the latch kick
 XMCB pb vss cb cb sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as MCA
-XRA pa vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, 5 uA puts the latch inputs near 0.25 V and the gain near 6
+XRA pa vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, 5 uA puts the latch inputs near 0.25 V
 XRB pb vss vss rppd w=0.5u l=96u b=0 $ same as XRA
 
 * STRONGARM LATCH

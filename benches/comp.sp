@@ -1,5 +1,9 @@
 Clocked comparator: decision, offset, kickback and power
 
+* vhi_run = 1 runs only the decision at vhi (0.4575 of vdd, where dll_bias puts it).
+.param vhi_run=0
+.csparam vhi_run={vhi_run}
+
 * SUPPLIES
 * The bench clock inverter has its own supply, so that the power figure is the comparator's.
 Vdd vdd 0 {vdd}
@@ -30,6 +34,14 @@ Rv vctl_src vctl 1k
 XCloop vctl vss cap_cmim w=36.5u l=36.5u
 Cvctl vctl vss 100f
 
+* MISMATCH PROBE
+* Two equal unit diodes on equal resistors differ only in a mismatch sample. They hang on
+* the bench supply, out of the power figure.
+Rpa vddck proba 20k
+XPA proba proba vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Rpb vddck probb 20k
+XPB probb probb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * DEVICE UNDER TEST
 Xcomp clk en dac vctl comp vdd vss dll_comp
 * controller synchroniser input
@@ -41,8 +53,43 @@ option reltol=1e-4
 op
 let vs = v(vdd)
 set vsup = "$&vs"
+let skew = abs(v(proba) - v(probb))
+set skew = "$&skew"
 setplot const
 let vsup = $vsup
+* A sample run measures only the offset, the figure of the sampled row.
+let sample = $skew gt 1e-6
+
+if vhi_run > 0
+
+* DECISION AT VHI, +5 MV THEN -5 MV
+let vhi = 0.4575*vsup
+let vp = vhi + 0.005
+let vm = vhi - 0.005
+alter @vdac[pwl] = [ 0 $&vhi 1n $&vhi 2n $&vhi 3n $&vhi 4n $&vhi 5n $&vhi ]
+alter @vctl[pwl] = [ 0 $&vp 30n $&vp 30.1n $&vm 60n $&vm 61n $&vm 62n $&vm 63n $&vm 64n $&vm 65n $&vm 66n $&vm 67n $&vm 68n $&vm ]
+tran 20p 60n
+meas tran v1 find v(comp) at=29n
+meas tran v2 find v(comp) at=59n
+let h = v(vdd)[0]/2
+let ok = (v1 gt h) * (v2 lt h)
+let tk = -1
+let tq = -1
+meas tran tk when v(clk)=$&h rise=1 td=30.2n
+meas tran tq when v(comp)=$&h cross=1 td=30.2n
+let tvhi = -1
+if tk > 0 & tq > tk
+  let tvhi = (tq - tk)*1e12
+end
+set ok = "$&ok"
+set tvhi = "$&tvhi"
+setplot const
+echo "decision_at_vhi = $ok"
+echo "decision_at_vhi_ps = $tvhi"
+
+else
+
+if const.sample = 0
 
 * DECISION AT THREE COMMON MODES, +5 MV THEN -5 MV
 tran 20p 180n
@@ -82,17 +129,19 @@ else
   echo "decision time: only $nchange of 3 output changes measured"
 end
 
+end
+
 * OFFSET BY A SLOW RAMP AT 0.4 V
-* vctl ramps 0.39 to 0.41 V and back, 0.25 mV a clock cycle. The first 30 ns after each
+* vctl ramps 0.39 to 0.41 V and back, 0.5 mV a clock cycle. The first 30 ns after each
 * turn are skipped, while the output latch still holds its earlier state.
 * The altered waveforms keep the point counts of the netlist's own.
 alter @vdac[pwl] = [ 0 0.4 1n 0.4 2n 0.4 3n 0.4 4n 0.4 5n 0.4 ]
-alter @vctl[pwl] = [ 0 0.39 600n 0.41 1200n 0.39 1201n 0.39 1202n 0.39 1203n 0.39 1204n 0.39 1205n 0.39 1206n 0.39 1207n 0.39 1208n 0.39 1209n 0.39 ]
-tran 20p 1200n
+alter @vctl[pwl] = [ 0 0.39 300n 0.41 600n 0.39 601n 0.39 602n 0.39 603n 0.39 604n 0.39 605n 0.39 606n 0.39 607n 0.39 608n 0.39 609n 0.39 ]
+tran 20p 600n
 let hv = v(vdd)[0]/2
 let idx = vector(length(time))
-let up = (v(comp) gt hv) * (time gt 30n) * (time lt 600n)
-let dn = (v(comp) lt hv) * (time gt 630n)
+let up = (v(comp) gt hv) * (time gt 30n) * (time lt 300n)
+let dn = (v(comp) lt hv) * (time gt 330n)
 let iup = vecmin(up*idx + (1 - up)*1e9)
 let idn = vecmin(dn*idx + (1 - dn)*1e9)
 let offup = -1
@@ -108,6 +157,8 @@ if iup < length(time) & idn < length(time)
   echo "offset_mv = $off"
   echo "hysteresis_mv = $hyst"
 end
+
+if const.sample = 0
 
 * KICKBACK AND POWER
 * vctl floats on the loop capacitor at the tap voltage, held only through 1 Gohm (a time
@@ -126,5 +177,8 @@ set pw = "$&pw"
 setplot const
 echo "kickback_mv = $kick"
 echo "power_uw = $pw"
+end
+
+end
 .endc
 .end

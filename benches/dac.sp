@@ -1,6 +1,10 @@
 DAC ladder, selection tree and preset follower
 
 .param vinit=0
+* vhi_run = 1 runs only the rise to code 63, with the window ends where dll_bias puts them
+* (0.182 and 0.4575 of vdd), for the row at vhi.
+.param vhi_run=0
+.csparam vhi_run={vhi_run}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -8,9 +12,9 @@ Vss vss 0 0
 
 * WINDOW ENDS
 * Bench sources stand in for dll_bias, through an output resistance like its own.
-Vlo vlo_src 0 0.25
+Vlo vlo_src 0 {vhi_run ? 0.182*vdd : 0.25}
 Rlo vlo_src vlo 1k
-Vhi vhi_src 0 0.55
+Vhi vhi_src 0 {vhi_run ? 0.4575*vdd : 0.55}
 Rhi vhi_src vhi 1k
 
 * CODE, ENABLE AND PRESET
@@ -19,7 +23,9 @@ Vc1 c1 0 dc 0
 Vc2 c2 0 dc 0
 Vc3 c3 0 dc 0
 Vc4 c4 0 dc 0
-Vc5 c5 0 dc 0
+Vc5 c5s 0 dc 0
+* Zero until the ripple run, which steps bit 5 with preset low.
+Vstep c5 c5s pulse(0 0 1n 40p 40p 1u 2u)
 Rc0 c0 code0 1k
 Rc1 c1 code1 1k
 Rc2 c2 code2 1k
@@ -163,8 +169,42 @@ set vsup = "$&vs"
 * The amplifier idles at an eighth of its tail while en is high and preset is low.
 let iidle = abs(i(vdd))*1e6
 set iidle = "$&iidle"
+let wlsb = (v(vhi) - v(vlo))/63
+set wlsb = "$&wlsb"
 setplot const
 let vsup = $vsup
+let wlsb = $wlsb
+
+if vhi_run > 0
+
+* RISE TO CODE 63 AT VHI
+let bit = 0
+while bit < 6
+  alter vc$&bit dc = $&vsup
+  let bit = bit + 1
+end
+tran 50p 30n
+let n = length(time) - 1
+let tgt = v(dac)[n]
+let off = (v(vctl)[n] - tgt)*1000
+let miss = abs(v(vctl) - tgt) - const.wlsb
+let bad = miss gt 0
+let idx = vector(length(time))
+let last = vecmax(bad*idx)
+let t = (time[n] - 2.02e-9)*1e9
+if last < n
+  let t = (time[last] + (time[last+1] - time[last])*miss[last]/(miss[last] - miss[last+1]) - 2.02e-9)*1e9
+end
+let vtop = v(dac)[n]
+set off = "$&off"
+set t = "$&t"
+set vtop = "$&vtop"
+setplot const
+echo "top_tap_v = $vtop"
+echo "offset_at_vhi_mv = $off"
+echo "settle_at_vhi_ns = $t"
+
+else
 
 * TAPS THROUGH THE TREE
 * en is low here, so the follower is off and each operating point sees only the ladder
@@ -324,6 +364,29 @@ if ipre_ua < 0
   echo "preset current not measured"
 end
 
+* TAP RIPPLE WITH PRESET LOW
+* Code 15 steps to 47 at 1 ns with preset held low, as in tracking. The ladder and tree
+* settle within about 15 ns, so the window from 20 ns holds only what the follower adds.
+alterparam vinit=0.33
+reset
+alter @vpre[pulse] = [ 0 0 2n 40p 40p 1u 2u ]
+let bit = 0
+while bit < 6
+  let vb = (bit lt 4)*vsup
+  alter vc$&bit dc = $&vb
+  let bit = bit + 1
+end
+alter @vstep[pulse] = [ 0 $&vsup 1n 40p 40p 1u 2u ]
+tran 50p 40n
+let after = time gt 20n
+let vmax = vecmax(v(dac)*after)
+let vmin = vecmin(v(dac)*after + (1 - after)*10)
+let ripple = (vmax - vmin)/const.lsb
+set ripple = "$&ripple"
+setplot const
+echo "tap_ripple_lsb = $ripple"
+alter @vstep[pulse] = [ 0 0 1n 40p 40p 1u 2u ]
+
 * WAKE WITH THE BIAS, CODE 32, FROM EACH RAIL
 let wake_lo = -1
 let wake_hi = -1
@@ -363,6 +426,8 @@ if wake_lo > 0 & wake_hi > 0
   echo "wake_ns = $&wake"
 else
   echo "wake: vctl not within 1 LSB of the tap by 100 ns"
+end
+
 end
 .endc
 .end

@@ -1645,3 +1645,52 @@ and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
+
+DAC follower and comparator headroom
+------------------------------------
+
+With preset low the follower's output switch is open, and fo carries only about 0.1 pF of
+drains. Closed around that load, the idle amplifier ran a limit cycle of about 4.6 ns. The
+comparator's headroom near vhi was budgeted by hand operating points of single devices at
+the slow process, -40 C and 1.14 V, where vdd - vhi is 0.62 V. All figures are schematic
+figures. Hand decks are copies of the bench deck with the control part cut to the named case.
+
+* **Tap ripple with preset low.** Hand deck of bench ``dac``, typical, code 15 stepped to 47
+  with preset low: the tap moved 29.5 mV peak to peak (6.7 LSB) from 10 to 30 ns after the
+  step, and fo 0.24 V. The ladder and tree alone (en low) settle the tap within about 15 ns
+  of such a step, with a tail of about 5 ns, so the row's window starts 19 ns after the step.
+* **fo parked on the tap.** With the output stage switched off by preset and fo tied to the
+  tap through a small transmission gate, the limit cycle stopped (14 mV peak to peak from 10
+  to 30 ns), but the tap now crept for more than 20 ns. It charged the floating sources of
+  the output cascodes through fo. Not kept.
+* **Input parked instead (kept).** The inverting input (fi) is switched: to fo through a
+  transmission gate while preset is high, and to the tap while preset is low. Switches in
+  the sources of the output mirror devices (MP4S, MN4S, with quarter-size dummies under MP3
+  and MN2) turn the output stage off with preset low. The reference, the cascode gates and
+  the idle tail stay on with en. The hand deck gave 2.7 mV from 10 to 30 ns, the same as
+  with en low, so what remains is the tree's own settling.
+* **Slow switch drivers.** The nand2_1 and inv_1 that drove fon and fonb now also drive the
+  output-stage switches (about 0.2 pF of PMOS gate). At slow and -40 C vctl only began to
+  move 1.7 ns after preset. An inv_2 for fon and an inv_4 for fonb replaced them.
+* **Follower at vhi.** Hand decks of bench ``dac`` with the window ends at 0.182 and 0.4575
+  of vdd (as dll_bias sets them), slow, -40 C, 1.14 V, 0 V to code 63: 11.1 ns before the
+  change and 15.6 ns after it, against 10 ns. In both the loop rings with a period of about
+  2 ns while vctl nears the top tap. The input pair's source sits at 1.05 to 1.1 V, so the
+  tail has 0.04 to 0.09 V, and fo runs up to 0.2 V away from vctl through the output switch,
+  whose halves both have little gate drive at 0.51 V. The kept design adds the feedback
+  gate's resistance to that loop. A PMOS of the follower's pair (32/0.3) needs 0.60 V of
+  gate-source voltage at 112 uA there, 0.59 V at 32/0.13 and 0.56 V at 64/0.13, so no
+  PMOS pair at useful current fits 0.62 V with its tail. An NMOS pair has even less room at
+  0.52 V. The row dac_settle_at_vhi is pending.
+* **Comparator headroom (kept).** The old pair (8/1, 5 uA) needed 0.53 V of gate-source
+  voltage at slow and -40 C, and its 2/2 tail kept only half its current with the 0.09 V
+  left. The pair is now 32/0.5 (16 um2, 0.45 V at 5 uA) and the tail and its reference
+  16/0.5 (95% of the current with 0.17 V across it), 0.62 V in all. The reference
+  resistor went from 115 to 130 um so that the wider reference device keeps about 10 uA.
+
+A sample run of bench ``comp`` measures only the offset. signoff passes a sample run the
+kit's mismatch sections and nothing else a deck can read, so the deck carries two equal unit
+NMOS diodes on equal resistors, on the bench supply, and takes a run whose two diode voltages
+differ by more than 1 uV as a sample. The offset ramp now runs at 0.5 mV a cycle over 600 ns
+instead of 0.25 mV over 1200 ns. The at-vhi rows pass the deck parameter vhi_run = 1, which
+runs only the case at vhi.
