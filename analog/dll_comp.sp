@@ -13,15 +13,15 @@ XMPRU pr en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 * A continuous PMOS pair ahead of the latch keeps the latch kickback off vctl and divides
 * the latch offset by its gain.
 * Headroom at vhi (0.52 V at 1.14 V), slow and -40 C, from hand operating points: the pair
-* needs 0.45 V of gate-source voltage at 5 uA and the tail keeps 95% of its current with
-* 0.17 V across it, 0.62 V in all against vdd - vhi = 0.62 V. The pair and tail they
-* replace (8/1 and 2/2) needed 0.53 V and about 0.3 V.
+* needs 0.44 V of gate-source voltage at 5 uA, which leaves the tail 0.18 V, and the tail
+* then carries 92% of its current at 0.3 V. The pair and tail they replace (8/1 and 2/2)
+* needed 0.53 V and about 0.3 V.
 XMPT pt pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ W/L 32, weak enough inversion to stay in saturation with 0.17 V
 XMPA ca vctl pt pt sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ W/L 64 for a low gate drop, 16 um2 for a sigma offset near 0.8 mV
 XMPB cb dac pt pt sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MPA
 * The cascodes have their gates at vss, which leaves the pair least room at vlo.
-XMCA pa vss ca ca sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ small, only isolates the pair from the latch kick
-XMCB pb vss cb cb sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as MCA
+XMCA pa vss ca ca sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ wide for a low gate drop, which leaves the pair 0.13 V at vlo, slow and cold
+XMCB pb vss cb cb sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ same as MCA
 XRA pa vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, 5 uA puts the latch inputs near 0.25 V
 XRB pb vss vss rppd w=0.5u l=96u b=0 $ same as XRA
 

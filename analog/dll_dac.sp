@@ -241,6 +241,8 @@ XEN fonx en preset vdd vss sg13g2_nand2_1 $ smallest cell, drives one inverter
 XEI fon fonx vdd vss sg13g2_inv_2 $ drives the NMOS switch gates, about 60 fF
 XEF fonb fon vdd vss sg13g2_inv_4 $ drives the PMOS switch gates, about 0.2 pF, within 0.1 ns
 XEB enb en vdd vss sg13g2_inv_1 $ smallest cell, drives two pull-down gates
+XEP park enb preset vdd vss sg13g2_nor2_1 $ smallest cell, high while en is high and preset low
+XEPB parkb park vdd vss sg13g2_inv_1 $ smallest cell, drives one small switch gate
 
 * FOLLOWER REFERENCE
 * The reference, the cascode gates and an eighth of the tail stay on while en is high, so
@@ -269,45 +271,50 @@ XCP vcp vdd cap_cmim w=18u l=18u $ 0.5 pF, the PMOS cascodes kick less
 * carries 225 uA, which slews the 2.5 pF on vctl at 0.15 to 0.2 V/ns. The inverting input
 * is the amplifier's own output, before the switch, so vctl carries no gate while the pump
 * holds it.
+* Headroom at vhi (0.52 V at 1.14 V), slow and -40 C, from hand operating points: MP1 and
+* MP2 need 0.60 V of gate-source voltage at 112 uA, which leaves the tail and its switch
+* about 0.02 V of the 0.62 V. The budget is not met, and no PMOS pair at this current fits
+* it (0.56 V at 64/0.13). At vhi the loop rings and settles in 11.6 ns.
 XMPT ts pb tsw vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ four fingers of MPB, 200 uA for slew
 XMPTS tsw fonb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ preset switch, as wide as the tail
 XMPTI ts pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half a finger of MPB, 25 uA idle tail
-XMP1 d1 fi ts ts sg13_lv_pmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ weak inversion keeps the source 0.15 V under vdd at a 0.55 V input
+XMP1 d1 fo ts ts sg13_lv_pmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ weak inversion keeps the source 0.15 V under vdd at a 0.55 V input
 XMP2 d2 dac ts ts sg13_lv_pmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MP1
 XMN1 n1 d1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ two mirror units, 100 uA a side at balance
 XMN1C d1 vcn n1 vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ cascode, short for a fast mirror node, wide so that MN4C keeps out of triode with fo at vlo
-XMN2 n2 d2 n2s vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ same as MN1
-XMN2S n2s en vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ a quarter of MN4S, so MN2 and MN4 drop the same
+XMN2 n2 d2 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ same as MN1
 XMN2C d2 vcn n2 vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MN1C
 
 * OUTPUT MIRRORS
 XMN3 n3 d1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ one to one from MN1
 XMN3C p3x vcn n3 vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MN1C
 XRS p3 p3x vss rppd w=1u l=2.5u b=0 $ 0.8 kohm drops MN3C's drain toward fo at the bottom of the window, so MN3 and MN4 see closer drain voltages at code 0
-XMP3 m3 p3 m3s vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ two mirror units at 100 uA
-XMP3S m3s enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ a quarter of MP4S, so MP3 and MP4 drop the same
+XMP3 m3 p3 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ two mirror units at 100 uA
 XMP3C p3 vcp m3 vdd sg13_lv_pmos w=16u l=0.3u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ cascode, short for a fast mirror node
-XMP4 m4 p3 m4s vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u $ four times MP3, sources 400 uA
-XMP4S m4s fonb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8 ad=21.76p as=21.76p pd=133.44u ps=133.44u $ output stage switch, about 20 mV at 400 uA
-XMP4C fo vcp m4 vdd sg13_lv_pmos w=64u l=0.3u ng=8 ad=21.76p as=21.76p pd=133.44u ps=133.44u $ four times MP3C
-XMN4 n4 d2 n4s vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u $ four times MN2, sinks 400 uA
-XMN4S n4s fon vss vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ output stage switch, about 10 mV at 400 uA
-XMN4C fo vcn n4 vss sg13_lv_nmos w=128u l=0.3u ng=16 ad=43.52p as=43.52p pd=266.88u ps=266.88u $ four times MN2C
+XMP4 m4 p3 vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u $ four times MP3, sources 400 uA
+XMP4C fp vcp m4 vdd sg13_lv_pmos w=64u l=0.3u ng=8 ad=21.76p as=21.76p pd=133.44u ps=133.44u $ four times MP3C
+XMN4 n4 d2 vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u $ four times MN2, sinks 400 uA
+XMN4C fn vcn n4 vss sg13_lv_nmos w=128u l=0.3u ng=16 ad=43.52p as=43.52p pd=266.88u ps=266.88u $ four times MN2C
 
 * DISABLE
 XMND1 d1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only discharges a mirror gate in standby
 XMND2 d2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only discharges a mirror gate
 XMPD3 p3 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only charges a mirror gate
 
+* OUTPUT STAGE SWITCHES
+* With preset low the output stage is cut off at the cascode drains and fo is parked on the
+* tap, so the pair stays balanced and no loop is closed. In standby fo is left to float, as
+* a tap tied to it there made the operating points of a sleeping block fail to converge. Closed around only the drains on fo
+* (about 0.1 pF), the idle amplifier ran a 4.6 ns limit cycle that moved the tap by 5 LSB.
+* Cut at the mirror sources instead, the cascodes' floating sources loaded the tap for 20 ns.
+XMPO fo fonb fp vdd sg13_lv_pmos w=64u l=0.13u ng=8 ad=21.76p as=21.76p pd=133.44u ps=133.44u $ about 20 mV at 400 uA, in series with the cascode
+XMNO fo fon fn vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ about 10 mV at 400 uA, in series with the cascode
+XMPP fp fon vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the cut drain at vdd, so no node floats
+XMNP fn fonb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the cut drain at vss
+XMNK fo park dac vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ park switch, small to keep its drain off the tap
+XMPK fo parkb dac vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ park switch, PMOS half for the top of the window
+
 * OUTPUT SWITCH
-* With preset low the output stage is off and the inverting input is parked on the tap, so
-* the pair stays balanced and no loop is closed. Closed around only the drains on fo (about
-* 0.1 pF), the idle amplifier ran a 4.6 ns limit cycle that moved the tap by 5 LSB. Parking
-* fo itself on the tap made the tap charge the output cascodes' floating sources, a 10 ns tail.
-XMNF fi fon fo vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ feedback switch, under 1 kohm with MPF into the 80 fF input gate
-XMPF fi fonb fo vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ feedback switch, PMOS half for the top of the window
-XMNK fi fonb dac vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ park switch, small to keep its drain off the tap
-XMPK fi fon dac vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ park switch, PMOS half for the top of the window
 XMNS fo fon vctl vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ about 100 ohm at the bottom of the window
 XMPS fo fonb vctl vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ about 100 ohm at the top of the window
 

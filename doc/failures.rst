@@ -1651,46 +1651,60 @@ DAC follower and comparator headroom
 
 With preset low the follower's output switch is open, and fo carries only about 0.1 pF of
 drains. Closed around that load, the idle amplifier ran a limit cycle of about 4.6 ns. The
-comparator's headroom near vhi was budgeted by hand operating points of single devices at
-the slow process, -40 C and 1.14 V, where vdd - vhi is 0.62 V. All figures are schematic
-figures. Hand decks are copies of the bench deck with the control part cut to the named case.
+headroom near vhi was budgeted from hand operating points of single devices at the slow
+process, -40 C and 1.14 V, where vdd - vhi is 0.62 V. All figures are schematic figures.
+Hand decks are copies of the bench deck with the control part cut to the named case, and
+the at-vhi cases use the window ends where dll_bias puts them (0.182 and 0.4575 of vdd).
 
 * **Tap ripple with preset low.** Hand deck of bench ``dac``, typical, code 15 stepped to 47
   with preset low: the tap moved 29.5 mV peak to peak (6.7 LSB) from 10 to 30 ns after the
   step, and fo 0.24 V. The ladder and tree alone (en low) settle the tap within about 15 ns
   of such a step, with a tail of about 5 ns, so the row's window starts 19 ns after the step.
-* **fo parked on the tap.** With the output stage switched off by preset and fo tied to the
-  tap through a small transmission gate, the limit cycle stopped (14 mV peak to peak from 10
-  to 30 ns), but the tap now crept for more than 20 ns. It charged the floating sources of
-  the output cascodes through fo. Not kept.
-* **Input parked instead (kept).** The inverting input (fi) is switched: to fo through a
-  transmission gate while preset is high, and to the tap while preset is low. Switches in
-  the sources of the output mirror devices (MP4S, MN4S, with quarter-size dummies under MP3
-  and MN2) turn the output stage off with preset low. The reference, the cascode gates and
-  the idle tail stay on with en. The hand deck gave 2.7 mV from 10 to 30 ns, the same as
-  with en low, so what remains is the tree's own settling.
+* **Output stage cut at the mirror sources, fo parked on the tap.** Switches under MP4 and
+  MN4 (with quarter-size dummies under MP3 and MN2) and a small transmission gate from fo
+  to the tap stopped the limit cycle (14 mV peak to peak from 10 to 30 ns), but the tap then
+  crept for more than 20 ns, because it charged the cascodes' floating sources through fo.
+  Not kept.
+* **Same switches, the inverting input parked instead.** MP1's gate went to fo through a
+  transmission gate during preset and to the tap otherwise. Ripple 2.7 mV from 10 to 30 ns,
+  the same as with en low. Bench ``dac`` (``signoff sim``): settle_ns 6.92, 7.65 and 6.52 ns
+  and tap_ripple_lsb 0.071, 0.074 and 0.050 (typical, slow, fast), but settle_at_vhi_ns
+  15.6 ns against 11.1 ns before, because the feedback gate, weak at 0.51 V, added to the
+  loop. The bench's first operating point needed ngspice's transient fallback and the 64 tap
+  points took about 60 s more, so the typical run took 254 s of CPU. Not kept.
 * **Slow switch drivers.** The nand2_1 and inv_1 that drove fon and fonb now also drive the
   output-stage switches (about 0.2 pF of PMOS gate). At slow and -40 C vctl only began to
-  move 1.7 ns after preset. An inv_2 for fon and an inv_4 for fonb replaced them.
-* **Follower at vhi.** Hand decks of bench ``dac`` with the window ends at 0.182 and 0.4575
-  of vdd (as dll_bias sets them), slow, -40 C, 1.14 V, 0 V to code 63: 11.1 ns before the
-  change and 15.6 ns after it, against 10 ns. In both the loop rings with a period of about
-  2 ns while vctl nears the top tap. The input pair's source sits at 1.05 to 1.1 V, so the
-  tail has 0.04 to 0.09 V, and fo runs up to 0.2 V away from vctl through the output switch,
-  whose halves both have little gate drive at 0.51 V. The kept design adds the feedback
-  gate's resistance to that loop. A PMOS of the follower's pair (32/0.3) needs 0.60 V of
-  gate-source voltage at 112 uA there, 0.59 V at 32/0.13 and 0.56 V at 64/0.13, so no
-  PMOS pair at useful current fits 0.62 V with its tail. An NMOS pair has even less room at
-  0.52 V. The row dac_settle_at_vhi is pending.
+  move 1.7 ns after preset. An inv_2 for fon and an inv_4 for fonb replaced them (kept).
+* **Output stage cut at the cascode drains (kept).** XMPO and XMNO sit between the output
+  cascodes and fo, and small devices hold the cut drains at the rails while preset is low,
+  so every node of the stage rests on a conducting channel. fo is parked on the tap while en
+  is high and preset low (the pair stays balanced and no loop is closed), and floats in
+  standby. A park that stayed on in standby made three of 16 tap operating points fall back
+  to a transient operating point, in the sleeping second DAC of the wake case. Hand deck of
+  the tap sweep (16 codes, typical): 40.6 s against 28.8 s with the old DAC on the same
+  machine. Ripple 5.3 mV from 10 to 30 ns (fo adds about 0.1 pF to the tap while parked).
+  Follower at vhi: 11.6 ns.
+* **Follower at vhi.** Slow, -40 C, 1.14 V, 0 V to code 63: 11.1 ns before any change,
+  against 10 ns. The loop rings with a period of about 2 ns while vctl nears the top tap.
+  The input pair's source sits at 1.05 to 1.1 V, so the tail has 0.04 to 0.09 V, and fo
+  runs up to 0.2 V away from vctl through the output switch, whose halves both have little
+  gate drive at 0.51 V. An output switch twice as wide gave 14.9 ns (not kept). A PMOS of
+  the follower's pair (32/0.3) needs 0.60 V of gate-source voltage at 112 uA there, 0.59 V
+  at 32/0.13 and 0.56 V at 64/0.13, so no PMOS pair at this current fits 0.62 V with its
+  tail, and an NMOS pair has even less room at 0.52 V. A pair at a quarter of the current
+  with a larger output ratio would fit, but lowers the mirror poles against the 2.5 pF load,
+  and it was not tried. The row dac_settle_at_vhi is pending.
 * **Comparator headroom (kept).** The old pair (8/1, 5 uA) needed 0.53 V of gate-source
-  voltage at slow and -40 C, and its 2/2 tail kept only half its current with the 0.09 V
-  left. The pair is now 32/0.5 (16 um2, 0.45 V at 5 uA) and the tail and its reference
-  16/0.5 (95% of the current with 0.17 V across it), 0.62 V in all. The reference
-  resistor went from 115 to 130 um so that the wider reference device keeps about 10 uA.
+  voltage at slow and -40 C, and its 2/2 tail kept only about half its current with what
+  was left. The pair is now 32/0.5 (16 um2) and the tail and its reference 16/0.5. Hand
+  operating point with both inputs at vhi: pair 0.44 V, tail 0.18 V, and the tail current
+  92% of its value at 0.3 V. The cascodes went from 2 to 8 um, so that the wider pair, whose
+  source now sits lower, keeps 0.13 V (0.07 V with 2 um cascodes) at vlo. The reference
+  resistor went from 115 to 130 um, so that the wider reference device keeps about 10 uA.
 
 A sample run of bench ``comp`` measures only the offset. signoff passes a sample run the
-kit's mismatch sections and nothing else a deck can read, so the deck carries two equal unit
-NMOS diodes on equal resistors, on the bench supply, and takes a run whose two diode voltages
-differ by more than 1 uV as a sample. The offset ramp now runs at 0.5 mV a cycle over 600 ns
-instead of 0.25 mV over 1200 ns. The at-vhi rows pass the deck parameter vhi_run = 1, which
-runs only the case at vhi.
+kit's mismatch sections and nothing else that a deck can read, so the deck carries two equal
+unit NMOS diodes on equal resistors on the bench supply, and takes a run whose two diode
+voltages differ by more than 1 uV as a sample. The offset ramp now runs at 0.5 mV a cycle
+over 600 ns instead of 0.25 mV over 1200 ns. The at-vhi rows pass the deck parameter
+vhi_run = 1, which runs only the case at vhi.
