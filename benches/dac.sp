@@ -18,14 +18,23 @@ Vhi vhi_src 0 {vhi_run ? 0.4575*vdd : 0.55}
 Rhi vhi_src vhi 1k
 
 * CODE, ENABLE AND PRESET
-Vc0 c0 0 dc 0
-Vc1 c1 0 dc 0
-Vc2 c2 0 dc 0
-Vc3 c3 0 dc 0
-Vc4 c4 0 dc 0
-Vc5 c5s 0 dc 0
+* Vcount runs 0 to 63 in the tap sweep, and each B source adds that count's bit to its code
+* source, so that one DC sweep steps every code from the last solution.
+Vcount count 0 dc 0
+Vc0 c0s 0 dc 0
+Vc1 c1s 0 dc 0
+Vc2 c2s 0 dc 0
+Vc3 c3s 0 dc 0
+Vc4 c4s 0 dc 0
+Vc5 c5r 0 dc 0
 * Zero until the ripple run, which steps bit 5 with preset low.
-Vstep c5 c5s pulse(0 0 1n 40p 40p 1u 2u)
+Vstep c5s c5r pulse(0 0 1n 40p 40p 1u 2u)
+Bc0 c0 c0s v = {vdd}*(floor(v(count)/1 + 0.01) - 2*floor(v(count)/2 + 0.01))
+Bc1 c1 c1s v = {vdd}*(floor(v(count)/2 + 0.01) - 2*floor(v(count)/4 + 0.01))
+Bc2 c2 c2s v = {vdd}*(floor(v(count)/4 + 0.01) - 2*floor(v(count)/8 + 0.01))
+Bc3 c3 c3s v = {vdd}*(floor(v(count)/8 + 0.01) - 2*floor(v(count)/16 + 0.01))
+Bc4 c4 c4s v = {vdd}*(floor(v(count)/16 + 0.01) - 2*floor(v(count)/32 + 0.01))
+Bc5 c5 c5s v = {vdd}*(floor(v(count)/32 + 0.01) - 2*floor(v(count)/64 + 0.01))
 Rc0 c0 code0 1k
 Rc1 c1 code1 1k
 Rc2 c2 code2 1k
@@ -207,28 +216,11 @@ echo "settle_at_vhi_ns = $t"
 else
 
 * TAPS THROUGH THE TREE
-* en is low here, so the follower is off and each operating point sees only the ladder
-* and tree. With the idle amplifier running, many points needed gmin stepping.
+* en is low here, so the follower is off and each point sees only the ladder and tree.
+* Separate operating points for the 64 codes took about 60% of the bench's time.
 alter ven dc = 0
-let taps = vector(64)
-let k = 0
-while k < 64
-  let rest = k
-  let bit = 0
-  while bit < 6
-    let b = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    let vb = b*vsup
-    alter vc$&bit dc = $&vb
-    let bit = bit + 1
-  end
-  op
-  let vk = v(dac)
-  set vk = "$&vk"
-  setplot const
-  let taps[k] = $vk
-  let k = k + 1
-end
+dc vcount 0 63 1
+let taps = v(dac)
 let lsb = (taps[63] - taps[0])/63
 let dnl = 0
 let inl = 0
@@ -253,6 +245,9 @@ echo "lsb_mv = $&lsb_mv"
 echo "monotonic = $&mono"
 echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
+set lsb = "$&lsb"
+setplot const
+let lsb = $lsb
 alter ven dc = $&vsup
 
 * STANDBY AND LEAKAGE

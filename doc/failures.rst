@@ -1702,6 +1702,15 @@ the at-vhi cases use the window ends where dll_bias puts them (0.182 and 0.4575 
   source now sits lower, keeps 0.13 V (0.07 V with 2 um cascodes) at vlo. The reference
   resistor went from 115 to 130 um, so that the wider reference device keeps about 10 uA.
 
+* **Bench CPU.** With the kept DAC the ``dac`` bench took 268 s of CPU at typical on the
+  shared machine (282 s with the at-vhi run), where the bench before this work took 197 s.
+  The 64 tap operating points held more than half of it. They are now one DC sweep of a
+  count source whose bits B sources add to the code sources, so each code starts from the
+  solution of the one before. Hand deck, typical: 149 s, with every settling, offset,
+  ripple and wake figure the same to the digits printed, lsb_mv 4.41496 against 4.41495, and
+  dnl_lsb 0.00005 against 0.00023. standby_na moved from 3.4 to 4.3 nA, an operating point
+  with floating nodes in a sleeping block, where gmin sets the last nA.
+
 A sample run of bench ``comp`` measures only the offset. signoff passes a sample run the
 kit's mismatch sections and nothing else that a deck can read, so the deck carries two equal
 unit NMOS diodes on equal resistors on the bench supply, and takes a run whose two diode
