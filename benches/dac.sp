@@ -175,7 +175,8 @@ option reltol=1e-4 noopiter
 op
 let vs = v(vdd)
 set vsup = "$&vs"
-* The amplifier idles at an eighth of its tail while en is high and preset is low.
+* While en is high and preset low, the amplifier idles on an eighth of its tail with its
+* output stage cut off.
 let iidle = abs(i(vdd))*1e6
 set iidle = "$&iidle"
 let wlsb = (v(vhi) - v(vlo))/63
@@ -383,6 +384,7 @@ echo "tap_ripple_lsb = $ripple"
 alter @vstep[pulse] = [ 0 0 1n 40p 40p 1u 2u ]
 
 * WAKE WITH THE BIAS, CODE 32, FROM EACH RAIL
+* 60 ns covers the slow corner's wake (38 ns) with room to spare.
 let wake_lo = -1
 let wake_hi = -1
 foreach start 0 1
@@ -392,7 +394,7 @@ foreach start 0 1
   reset
 * The first DAC shares no net with the wake circuit, so it rests in standby here.
   alter ven dc = 0
-  tran 50p 100n
+  tran 50p 60n
   let n = length(time) - 1
   let tgt = v(wdac)[n]
   let wlsb = (v(wvhi)[n] - v(wvlo)[n])/63
@@ -420,7 +422,7 @@ if wake_lo > 0 & wake_hi > 0
   echo "wake_from_vdd_ns = $&wake_hi"
   echo "wake_ns = $&wake"
 else
-  echo "wake: vctl not within 1 LSB of the tap by 100 ns"
+  echo "wake: vctl not within 1 LSB of the tap by 60 ns"
 end
 
 end

@@ -1709,7 +1709,10 @@ the at-vhi cases use the window ends where dll_bias puts them (0.182 and 0.4575 
   solution of the one before. Hand deck, typical: 149 s, with every settling, offset,
   ripple and wake figure the same to the digits printed, lsb_mv 4.41496 against 4.41495, and
   dnl_lsb 0.00005 against 0.00023. standby_na moved from 3.4 to 4.3 nA, an operating point
-  with floating nodes in a sleeping block, where gmin sets the last nA.
+  with floating nodes in a sleeping block, where gmin sets the last nA. The two wake runs
+  now end at 60 ns instead of 100 ns (the slowest wake is 38 ns at slow), with the same
+  wake_ns to the digits printed. Run to run, the CPU time of one deck on the shared machine
+  moved by up to 15%.
 
 A sample run of bench ``comp`` measures only the offset. signoff passes a sample run the
 kit's mismatch sections and nothing else that a deck can read, so the deck carries two equal
@@ -1717,3 +1720,27 @@ unit NMOS diodes on equal resistors on the bench supply, and takes a run whose t
 voltages differ by more than 1 uV as a sample. The offset ramp now runs at 0.5 mV a cycle
 over 600 ns instead of 0.25 mV over 1200 ns. The at-vhi rows pass the deck parameter
 vhi_run = 1, which runs only the case at vhi.
+
+``signoff sim`` of benches ``dac`` and ``comp`` with the kept blocks and benches, against
+README's run of e7a2bb8 and the DAC and comparator notes above (before / after):
+
+=========================  ===================  ===================  ===================
+figure                     typical              slow                 fast
+=========================  ===================  ===================  ===================
+dac.settle_ns              6.54 / 6.18          8.21 / 7.98          6.14 / 5.87
+dac.tap_ripple_lsb         6.7 (hand) / 0.150   not run / 0.224      not run / 0.099
+dac.offset_mv              1.62 / 1.21          2.14 / 1.79          1.57 / 1.33
+dac.wake_ns                29.75 / 28.38        40.19 / 37.78        21.43 / 21.14
+dac.idle_ua                180 / 132            146 / 107            230 / 168
+comp.decision_ok           1 / 1                1 / 1                1 / 1
+comp.decision_ps           654 / 653            957 / 968            446 / 446
+comp.offset_mv             -0.19 / 0.06         -0.17 / 0.42         -0.20 / -0.83
+=========================  ===================  ===================  ===================
+
+At slow, -40 C and 1.14 V (the at-vhi rows): dac.settle_at_vhi_ns 11.1 (hand deck) /
+11.57, and comp.decision_at_vhi 1 (1003 ps). The old comparator, run by bench ``comp`` at
+that point, decided right at 0.25, 0.4 and 0.55 V (1049 ps). The new comparator's kickback
+is 0.14, 0.13 and 0.21 mV and its power 32.6, 27.0 and 41.2 uW (typical, slow, fast). comp.offset_mv over ten fixed-seed samples at
+typical: -3.77 to 4.57 mV (sigma 2.63 mV). The idle current before is that of the DAC
+notes above, not of README's run.
+
