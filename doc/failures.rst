@@ -1744,3 +1744,8 @@ is 0.14, 0.13 and 0.21 mV and its power 32.6, 27.0 and 41.2 uW (typical, slow, f
 typical: -3.77 to 4.57 mV (sigma 2.63 mV). The idle current before is that of the DAC
 notes above, not of README's run.
 
+
+Bench ``model`` (``signoff sim``) with the kept blocks, against README's run of e7a2bb8:
+bandwidth_min 6.758 and 4.914 MHz (6.76 and 4.92), bandwidth_max 10.21 and 6.196 MHz
+(10.2 and 6.21), relock 39 and 46 cycles (39 and 45) and model_logic_failures 0 and 0 at
+typical and slow. The model bench at fast, the loop bench and the crossings were not run.
