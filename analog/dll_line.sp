@@ -17,13 +17,16 @@ XRDP vdd dum_p vss rppd w=1u l=29.5u b=0 $ 8 kOhm, same 0.4 V swing and Miller g
 XRDN vdd dum_n vss rppd w=1u l=29.5u b=0 $ 8 kOhm, same 0.4 V swing and Miller gain as the stage input
 
 * WIRE LOAD
-XCW1P ph1_p vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, about 100 um of route to the next stage and the taps
-XCW1N ph1_n vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, equal on every phase
-XCW2P ph2_p vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, equal on every phase
-XCW2N ph2_n vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, equal on every phase
-XCW3P ph3_p vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, equal on every phase
-XCW3N ph3_n vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, equal on every phase
-XCW4P ph4_p vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, equal on every phase
-XCW4N ph4_n vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, equal on every phase
+* 0.18 fF/um of Metal2 and Metal3 on the U-folded floor plan in doc/blocks.rst. Every phase
+* carries 125 um: a 30 um hop to its next stage (ph4 to the PFD's converter), 80 um to the
+* interpolator and a 15 um branch to the guard's row (ph4 ends at the dummy input there).
+XCW1P ph1_p vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
+XCW1N ph1_n vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
+XCW2P ph2_p vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
+XCW2N ph2_n vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
+XCW3P ph3_p vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
+XCW3N ph3_n vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
+XCW4P ph4_p vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
+XCW4N ph4_n vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um
 
 .ends dll_line

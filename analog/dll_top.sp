@@ -44,15 +44,15 @@ Xpi ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n pi0 pi1 pi2 pi3 pi4 pi5 pi6
 + bias_en vtail dqs_clk vdd vss dll_pi
 
 * WIRE LOADS
-* Estimated for a block about 150 um across, until the parent is drawn.
-XCw_vctl vctl vss cap_cmim w=4u l=4u $ 24 fF, vctl across the block
-XCw_ref ref vss cap_cmim w=2u l=2u $ 6 fF, ref to the divider
-XCw_ref_line ref_line vss cap_cmim w=2u l=2u $ 6 fF, line input converter to the guard
-XCw_rx_p rx_p vss cap_cmim w=2u l=2u $ 6 fF, receiver to the reference stage
-XCw_rx_n rx_n vss cap_cmim w=2u l=2u $ 6 fF, receiver to the reference stage
-XCw_line_p line_p vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, reference stage to the first stage and the PFD, as on every phase
-XCw_line_n line_n vss cap_cmim w=1.5u l=1.5u $ 3.4 fF, reference stage to the first stage and the PFD, as on every phase
-XCw_up up vss cap_cmim w=2u l=2u $ 6 fF, PFD to pump
-XCw_dn dn vss cap_cmim w=2u l=2u $ 6 fF, PFD to pump
-XCw_clk clk_ctrl vss cap_cmim w=4u l=4u $ 24 fF, divider to the logic's clock tree
+* 0.18 fF/um of Metal2 and Metal3 on the U-folded floor plan in doc/blocks.rst.
+XCw_line_p line_p vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um: 30 um to the first stage, 30 um to the PFD's converter, 65 um to the guard's converter, as ph4
+XCw_line_n line_n vss cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um, twin of line_p
+XCw_rx_p rx_p vss cap_cmim w=2.14u l=2.14u $ 7.2 fF, 40 um, receiver to the reference stage
+XCw_rx_n rx_n vss cap_cmim w=2.14u l=2.14u $ 7.2 fF, 40 um, receiver to the reference stage
+XCw_ref ref vss cap_cmim w=2.14u l=2.14u $ 7.2 fF, 40 um, receiver to the divider
+XCw_ref_line ref_line vss cap_cmim w=1.5u l=1.5u $ 3.6 fF, 20 um, within the guard's row
+XCw_up up vss cap_cmim w=1.85u l=1.85u $ 5.4 fF, 30 um, PFD to pump
+XCw_dn dn vss cap_cmim w=1.85u l=1.85u $ 5.4 fF, 30 um, PFD to pump
+XCw_vctl vctl vss cap_cmim w=3.9u l=3.9u $ 23.4 fF, 130 um, pump to bias, DAC and comparator
+XCw_clk clk_ctrl vss cap_cmim w=3.9u l=3.9u $ 23.4 fF, 130 um, divider to the logic's clock tree
 .ends

@@ -93,6 +93,9 @@ set num_threads=1
 * the lock point.
 set xtrtol=7
 save xdll.line_p xdll.line_n xdll.ph4_p xdll.ph4_n xdll.ref guard0 guard1 guard2 vdd vsupply#branch cp_en bias_en preset boost xdll.vctl
+* Static currents of every device on the IP's supply, summed by block after the run, so that
+* no source sits inside the IP.
+$power_saves
 tran $step $stop
 rusage all
 set wr_singlescale
@@ -110,6 +113,7 @@ let bias_en = v(bias_en)
 let preset = v(preset)
 let boost = v(boost)
 let vctl = v(xdll.vctl)
-wrdata loop.txt line_in ph4 ref guard0 guard1 guard2 supply isupply cp_en bias_en preset boost vctl
+$power_lets
+wrdata loop.txt line_in ph4 ref guard0 guard1 guard2 supply isupply cp_en bias_en preset boost vctl $power_columns
 .endc
 .end

@@ -16,6 +16,19 @@ MIN_STEP_PS = 20.0       # a smaller initial step is too close to the settled of
 COLUMNS = ("time", "line_in", "ph4", "ref", "guard0", "guard1", "guard2", "supply", "isupply", "cp_en")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 KIT_DEVICES = ("cap_cmim", "rppd", "rhigh", "rsil", "sg13_")
+BLOCK_PREFIX = "iblock_"  # column of one block's supply current
+POWER_BLOCKS = {          # figure name: first-level instances of dll_top
+    "rx": ("xrx",),
+    "refstage": ("xstage0", "xmlp", "xmln"),
+    "line": ("xline",),
+    "bias": ("xbias",),
+    "pfd": ("xpfd",),
+    "pump": ("xcp",),
+    "guard": ("xguard", "xrefline"),
+    "dac": ("xdac", "xcomp"),
+    "pi": ("xpi",),
+    "div": ("xdiv",),
+}
 
 
 class MeasureError(Exception):
@@ -34,8 +47,9 @@ def read_table(path):
         missing = [name for name in COLUMNS if name not in header]
         if missing:
             raise MeasureError(f"{path}: no column {', '.join(missing)}")
-        index = {name: header.index(name) for name in COLUMNS}
-        table = {name: [] for name in COLUMNS}
+        wanted = COLUMNS + tuple(name for name in header if name.startswith(BLOCK_PREFIX))
+        index = {name: header.index(name) for name in wanted}
+        table = {name: [] for name in wanted}
         for number, line in enumerate(handle, start=2):
             fields = line.split()
             if len(fields) != len(header):
@@ -46,7 +60,7 @@ def read_table(path):
                 raise MeasureError(f"{path}:{number}: not a number") from None
             if any(math.isnan(value) or math.isinf(value) for value in values):
                 raise MeasureError(f"{path}:{number}: not a finite number")
-            for name in COLUMNS:
+            for name in wanted:
                 table[name].append(values[index[name]])
     if len(table["time"]) < 100:
         raise MeasureError(f"{path}: only {len(table['time'])} rows")
@@ -152,9 +166,10 @@ def measure(table, step=None):
             voltage = 0.5 * (table["supply"][k] + table["supply"][k - 1])
             energy += current * voltage * (time[k] - time[k - 1])
     power = energy / (stop - start)
+    blocks = block_power(table, start, stop)
 
     locked = spread <= BAND_PS and pattern_ok
-    return {
+    figures = {
         "locked": 1 if locked else 0,
         "phase_error_ps": abs(mean),
         "phase_error_signed_ps": mean,
@@ -164,8 +179,29 @@ def measure(table, step=None):
         "release_ns": release * 1e9,
         "cycles_before_step": before,
         "analog_power_mw": power * 1e3,
+        **{f"power_{name}_mw": value * 1e3 for name, value in blocks.items()},
         "response": response,
     }
+    if blocks:
+        figures["power_residual_mw"] = (power - sum(blocks.values())) * 1e3
+    return figures
+
+
+def block_power(table, start, stop):
+    """Mean power (W) of each block's iblock_ column from start to stop: the static currents
+    of its devices on the supply, so the charge of its capacitances is left out."""
+    time, found = table["time"], {}
+    for column in table:
+        if not column.startswith(BLOCK_PREFIX):
+            continue
+        energy = 0.0
+        for k in range(1, len(time)):
+            if time[k - 1] >= start:
+                current = 0.5 * (table[column][k] + table[column][k - 1])
+                voltage = 0.5 * (table["supply"][k] + table["supply"][k - 1])
+                energy += current * voltage * (time[k] - time[k - 1])
+        found[column[len(BLOCK_PREFIX):]] = energy / (stop - start)
+    return found
 
 
 # STEP RESPONSE AGAINST THE MODEL
@@ -321,6 +357,92 @@ def count_mos(texts, top):
         return memo[name]
 
     return count(top.lower(), frozenset())
+
+
+def _library(texts):
+    """{name: (ports, instance lines)} of every .subckt in texts, names lowercased."""
+    library = {}
+    for text in texts:
+        ports, joined = {}, []
+        for raw in text.splitlines():
+            line = raw.split("$", 1)[0].rstrip() if " $" in raw or raw.startswith("$") else raw.rstrip()
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                joined.append(line.strip())
+        for line in joined:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                ports[words[1]] = [word for word in words[2:] if "=" not in word]
+        for name, instances in subcircuits(text).items():
+            library[name] = (ports[name], [[word.lower() for word in words] for words in instances])
+    return library
+
+
+def supply_probes(texts, top, instance, supply="vdd"):
+    """{block: [(sign, vector)]} of every device in top whose drain, source or resistor end is
+    on its supply port, where instance is top's name in the bench. sign * vector is the
+    device's static current drawn from the supply."""
+    library = _library(texts)
+    if top.lower() not in library:
+        raise MeasureError(f"no subcircuit {top}")
+    ports, _ = library[top.lower()]
+    if supply not in ports:
+        raise MeasureError(f"{top} has no port {supply}")
+    blocks = {name: [] for name in POWER_BLOCKS}
+    owner = {first: name for name, firsts in POWER_BLOCKS.items() for first in firsts}
+
+    def walk(name, path, nets, block, seen):
+        if name in seen:
+            raise MeasureError(f"{name} instantiates itself")
+        for words in library[name][1]:
+            if words[0][0] != "x":
+                continue
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            target = _target(words)
+            local = [nets.get(node, f"{path}.{node}") for node in nodes]
+            here = f"{path}.{words[0]}"
+            group = block or owner.get(words[0], "other")
+            if target in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                sign = 1 if target.endswith("nmos") else -1  # the kit reports a PMOS as an NMOS
+                for terminal, node in (("ide", local[0]), ("ise", local[2])):
+                    if node == supply:
+                        blocks.setdefault(group, []).append((sign, f"@n.{here}.n{target}[{terminal}]"))
+            elif target == "rppd":
+                for sign, node in ((-1, local[0]), (1, local[1])):
+                    if node == supply:
+                        blocks.setdefault(group, []).append((sign, f"@n.{here}.nr1[v]/@n.{here}.nr1[r_dc]"))
+            elif target.startswith(KIT_DEVICES):
+                continue
+            elif target in library:
+                inner = library[target][0]
+                if len(inner) != len(local):
+                    raise MeasureError(f"{here} gives {len(local)} nodes to {target}, which has {len(inner)}")
+                walk(target, here, dict(zip(inner, local)), group, seen | {name})
+            else:
+                raise MeasureError(f"{name} uses {target}, which no netlist defines")
+
+    walk(top.lower(), instance.lower(), {port: port if port == supply else f"{instance}.{port}" for port in ports},
+         None, frozenset())
+    if not any(blocks.values()):
+        raise MeasureError(f"no device of {top} draws from {supply}")
+    return {name: probes for name, probes in blocks.items() if probes}
+
+
+def probe_commands(probes, width=6):
+    """ngspice save commands, let commands that sum each block's current, and the column names."""
+    saves, lets = [], []
+    for name, terms in probes.items():
+        vectors = sorted({part for _, vector in terms for part in re.findall(r"@[^/\s]+", vector)})
+        for k in range(0, len(vectors), width):
+            saves.append("save " + " ".join(vectors[k:k + width]))
+        column = BLOCK_PREFIX + name
+        lets.append(f"let {column} = 0 * time")
+        for k in range(0, len(terms), width):
+            chunk = " ".join(f"{'+' if sign > 0 else '-'} {vector}" for sign, vector in terms[k:k + width])
+            lets.append(f"let {column} = {column} {chunk}")
+    columns = " ".join(BLOCK_PREFIX + name for name in probes)
+    return "\n".join(saves), "\n".join(lets), columns
 
 
 # LOGS

@@ -133,11 +133,14 @@ def write_deck(workdir, logic, duty, cycles, step_ps=STEP_PS):
     netlist_text = read_with_includes(netlist)
     cells = os.path.join(workdir, "loop_kit_cells.spice")
     kit_cells(template, netlist_text, cells)
+    parents = [read_with_includes(os.path.join(ROOT, "analog", name)) for name in ("dll_line.sp", "dll_top.sp")]
+    saves, lets, columns = loop_figures.probe_commands(
+        loop_figures.supply_probes([netlist_text, *parents], "dll_top", "xdll"))
     # ngspice lowercases the d_cosim argument, so the logic's image is named relative to the
     # run folder, where ngspice runs: a path with capitals would not be found.
     deck = string.Template(template).substitute(
         header=header, netlist=netlist, kit_cells=cells, root=ROOT, logic=os.path.basename(logic),
-        step=f"{step_ps}p", stop=f"{stop_ns:.3f}n",
+        step=f"{step_ps}p", stop=f"{stop_ns:.3f}n", power_saves=saves, power_lets=lets, power_columns=columns,
         clock_p=pwl_text(edges, EDGE_PS * 1e-12, 0.4, 0.8), clock_n=pwl_text(edges, EDGE_PS * 1e-12, 0.8, 0.4))
     path = os.path.join(workdir, "loop.sp")
     with open(path, "w") as handle:
@@ -248,6 +251,7 @@ def run(workdir, params_path, fit_dict, step_ps=STEP_PS):
         "model_settled_offset_ps": comparison["model_settled_offset_ps"],
         "phase_spread_ps": figures["phase_spread_ps"],
         "analog_power_mw": figures["analog_power_mw"],
+        **{name: value for name, value in figures.items() if name.startswith("power_")},
         "model_error_pct": comparison["model_error_pct"],
         "model_gain_error_pct": comparison["model_gain_error_pct"],
         "gain_per_cycle": comparison["gain_per_cycle"],

@@ -164,3 +164,28 @@ current. The CMOS reference ref is taken from the converter in phase with ck.
 The bias is held on in these figures, so the receiver's wake follows the bias's own
 settling after bias_en. The supported input duty range is 47 to 53%, benched at 533 MHz.
 Wider ranges have not been simulated.
+
+Floor plan for wire loads
+-------------------------
+
+Until the line is drawn, the wire capacitors in ``dll_line`` and ``dll_top`` follow planned
+route lengths at 0.18 fF/µm, the upper end of the kit's 0.17 to 0.18 fF/µm on Metal2 and
+Metal3. We assumed a stage cell of 40 µm by 30 µm and this floor plan:
+
+* The reference stage, stage 1 and stage 2 form the lower row, left to right. Stage 3 and
+  stage 4 form the upper row above stages 2 and 1, running back to the left, so the line is
+  folded into a U of 120 µm by 60 µm.
+* The PFD's twin converters fill the free corner above the reference stage. line_p/line_n
+  and ph4 each reach them over 30 µm, and the PFD's edge cells and the pump sit beside them
+  (30 µm of up and dn).
+* The eight phases leave on the upper edge. Every phase carries a 30 µm hop to its next
+  stage (ph4 to the PFD's converter), 80 µm to the interpolator and a 15 µm branch to the
+  guard's row, 125 µm in all, matched by length. The ph4 dummy input and the guard's line
+  input converter sit in the guard's row.
+* line_p/line_n carry 125 µm as well: 30 µm to stage 1, 30 µm to the PFD's converter and
+  65 µm to the guard's converter.
+* The receiver sits left of the reference stage (40 µm to it and to the divider). vctl and
+  clk_ctrl each cross the block (130 µm).
+
+A stage output moves about 1.1 ps per fF, so the phases and the line input are held equal
+in length rather than short.

@@ -462,3 +462,92 @@ def test_cycles_after_step(monkeypatch, ratio, expected):
 def test_cycles_after_step_unsettled_model(monkeypatch):
     monkeypatch.setattr(loop_run, "model_response", lambda *args: [-2.0 * k for k in range(args[4])])
     assert loop_run.cycles_after_step("folder", "params") == loop_run.MAX_CYCLES
+
+
+# POWER BY BLOCK
+
+POWER_NETLIST = (ROOT / "tests" / "cases" / "loop" / "power" / "blocks.sp").read_text()
+
+
+def test_supply_probes_known_answer():
+    probes = loop_figures.supply_probes([POWER_NETLIST], "dll_top", "xdll")
+    assert probes == {
+        "rx": [(-1, "@n.xdll.xrx.xr1.nr1[v]/@n.xdll.xrx.xr1.nr1[r_dc]"),
+               (1, "@n.xdll.xrx.xr2.nr1[v]/@n.xdll.xrx.xr2.nr1[r_dc]")],
+        "pi": [(1, "@n.xdll.xpi.xmf.nsg13_lv_nmos[ide]"),
+               (-1, "@n.xdll.xpi.xinv.xp0.nsg13_lv_pmos[ise]")],
+        "other": [(-1, "@n.xdll.xextra.xp0.nsg13_lv_pmos[ise]"),
+                  (1, "@n.xdll.xms.nsg13_lv_nmos[ide]")],
+    }
+
+
+def test_supply_probes_split_files_and_other_port():
+    first, second = POWER_NETLIST.split(".subckt dll_top")
+    probes = loop_figures.supply_probes([first, ".subckt dll_top" + second], "dll_top", "xdll", supply="vss")
+    assert (1, "@n.xdll.xrx.xmi.nsg13_lv_nmos[ise]") in probes["rx"]
+    assert all(vector.endswith("[ise]") or "nr1" in vector or "pmos[ide]" in vector
+               for terms in probes.values() for _, vector in terms)
+
+
+@pytest.mark.parametrize("broken", [
+    lambda text: text.replace(".subckt dll_top", ".subckt dll_topx"),
+    lambda text: text.replace(".subckt cmos a y vdd vss", ".subckt cmos a y vdd"),
+    lambda text: text.replace("cmos\n.ends", "cmosx\n.ends"),
+    lambda text: text.replace(".subckt dll_top in out vdd vss", ".subckt dll_top in out vcc vss"),
+])
+def test_supply_probes_broken(broken):
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.supply_probes([broken(POWER_NETLIST)], "dll_top", "xdll")
+
+
+def test_probe_commands():
+    probes = {"rx": [(-1, "@n.a.r.nr1[v]/@n.a.r.nr1[r_dc]"), (1, "@n.a.m.nsg13_lv_nmos[ide]")],
+              "pi": [(-1, "@n.b.p.nsg13_lv_pmos[ise]")]}
+    saves, lets, columns = loop_figures.probe_commands(probes, width=2)
+    saved = " ".join(line.split(" ", 1)[1] for line in saves.splitlines())
+    assert sorted(saved.split()) == sorted(["@n.a.r.nr1[v]", "@n.a.r.nr1[r_dc]", "@n.a.m.nsg13_lv_nmos[ide]",
+                                            "@n.b.p.nsg13_lv_pmos[ise]"])
+    assert all(line.startswith("save ") and len(line.split()) <= 3 for line in saves.splitlines())
+    assert lets.splitlines() == [
+        "let iblock_rx = 0 * time",
+        "let iblock_rx = iblock_rx - @n.a.r.nr1[v]/@n.a.r.nr1[r_dc] + @n.a.m.nsg13_lv_nmos[ide]",
+        "let iblock_pi = 0 * time",
+        "let iblock_pi = iblock_pi - @n.b.p.nsg13_lv_pmos[ise]",
+    ]
+    assert columns == "iblock_rx iblock_pi"
+
+
+def add_block_columns(folder, currents):
+    """Append constant block currents (mA) as iblock_ columns to a synthesised loop.txt."""
+    lines = (folder / "loop.txt").read_text().splitlines()
+    lines[0] += "".join(f" iblock_{name}" for name in currents)
+    lines[1:] = [line + "".join(f" {value * 1e-3:.9e}" for value in currents.values()) for line in lines[1:]]
+    (folder / "loop.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("currents", [{"rx": 1.0, "pi": 0.25}, {"pi": 0.25, "rx": 1.0}])
+def test_block_power_known_answer(tmp_path, capsys, currents):
+    synthesise({"offset_ps": 0, "supply_ma": 2.0}, tmp_path)
+    add_block_columns(tmp_path, currents)
+    status, figures = run(tmp_path, capsys)
+    assert status == 0
+    assert figures["analog_power_mw"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["power_rx_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["power_pi_mw"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["power_residual_mw"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_block_power_absent(tmp_path, capsys):
+    synthesise({"offset_ps": 0}, tmp_path)
+    status, figures = run(tmp_path, capsys)
+    assert status == 0
+    assert not any(name.startswith("power_") for name in figures)
+
+
+def test_block_power_garbled(tmp_path, capsys):
+    synthesise({"offset_ps": 0}, tmp_path)
+    add_block_columns(tmp_path, {"rx": 1.0})
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    lines[600] = lines[600].rsplit(" ", 1)[0] + " nan"
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
+    assert loop_figures.main(["--dir", str(tmp_path)]) == 1
