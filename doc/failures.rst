@@ -1645,3 +1645,89 @@ and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
+
+Wire loads and power by block
+-----------------------------
+
+The wire capacitors of ``dll_line`` and ``dll_top`` were 3.4 fF for about 100 µm of route,
+five times below the kit's 0.17 to 0.18 fF/µm on Metal2 and Metal3. They now follow the
+U-folded floor plan in ``blocks.rst`` at 0.18 fF/µm: 22.5 fF (125 µm) on each of the eight
+phases and on line_p/line_n, 7.2 fF on rx_p/rx_n and ref, 5.4 fF on up and dn, 3.6 fF on
+ref_line and 23.4 fF on vctl and clk_ctrl. All figures below are schematic figures with
+these estimated wire loads.
+
+* **Line range with the new loads.** Bench ``line`` (runs ``build/runs/line_t`` and
+  ``line_s``). range_high falls from 1068 to 880 MHz at typical and from 836 to 690 MHz at
+  slow, range_low from 273 to 258 MHz at typical and from 278 to 259 MHz at slow, and
+  line_band7_margin moves from 0.616 to 0.556 (typical) and 0.598 to 0.524 (slow). All four
+  line rows stay met. The fast corner was not rerun.
+* **Lock point moved at slow.** Bench ``loop`` at each corner (runs
+  ``build/runs/loop_t``, ``loop_s`` and ``loop_f``). The settled error is +6.76, -22.27 and
+  +8.28 ps at typical, slow and fast (positive is ph4 late), against 5.33, 15.3 and 7.92 ps
+  before. The model puts the lock point at +4.98, +3.42 and +4.48 ps, so it does not predict
+  the shift. line_p and ph4 carry the same wire and the same gate loads. We suspect the
+  drive, which was not checked by a run: the reference stage is driven by the receiver's
+  fast edges and stage 4 by stage 3, whose edges the heavier phase wire slows, most at slow.
+  This is not fixed. Matching the reference stage's input (rx_p/rx_n) to a phase's load is
+  the first thing to try. Slow has 7.7 ps left against the 30 ps limit.
+* **Sensitivity to an unequal load on the PFD's inputs.** Hand deck of the typical loop
+  run with 10 fF more on each side of ph4 than on line_p/line_n (32.5 fF against
+  22.5 fF, ``build/scratch/ph4_10f``, the product unchanged). The settled error moves from
+  +6.76 to +5.19 ps, so ph4 locks 0.16 ps/fF earlier, and the loop still locks (spread
+  1.1 ps, model_gain 14.7%). A stage output moves about 1.1 ps per fF, but the loop takes
+  that up, and only the change of ph4's edge into its converter is left. The design review's
+  20 ps for a 120 µm straight row is therefore high by about a factor of six for the lock
+  point at typical. Equal wiring is still kept, because the guard's sampling and the phase spacing see
+  the stage delay itself.
+* **Power split by block without a source in the IP.** The loop bench saves the static
+  terminal currents of every device whose drain, source or resistor end is on the IP's
+  vdd (``ide``/``ise`` of the PSP devices, ``v``/``r_dc`` of rppd), found by walking the
+  netlist from ``dll_top``, and sums them by first-level instance. A plain 0 V meter per
+  block would have put ideal sources inside the IP. On a small hand deck the PSP's static
+  current reads about 4% above the terminal current when the gate switches at 1 GHz
+  with 50 ps edges, and exact at DC, and the kit reports a PMOS's currents with the
+  NMOS's sign, so each PMOS term is negated. In the loop the blocks sum to within 1.4% of the
+  current through Vsupply (the residual figure is -0.09, -0.07 and -0.12 mW at typical,
+  slow and fast), which is good enough for a budget table.
+
+Power at 533 MHz in lock from the loop runs above (mW, schematic figures):
+
+==================================  =======  =======  =======
+block                               typical  slow     fast
+==================================  =======  =======  =======
+receiver and duty corrector         0.555    0.446    0.715
+reference stage                     0.770    0.611    1.001
+four stages and the ph4 dummy       3.119    2.472    4.061
+bias                                0.403    0.323    0.516
+PFD                                 0.352    0.298    0.420
+pump                                0.547    0.444    0.706
+guard and its converter             0.334    0.272    0.419
+DAC and comparator                  0.252    0.192    0.337
+interpolator and its buffer         0.238    0.193    0.302
+divider                             0.049    0.043    0.057
+sum of blocks                       6.618    5.294    8.533
+through Vsupply (analog_power_mw)   6.528    5.220    8.414
+==================================  =======  =======  =======
+
+The pump (0.55 against 0.38 mW) and the PFD (0.35 against 0.28 mW) draw more than the
+architecture's table estimated, and the four stages and the reference stage are as
+estimated. The logic's power is not in the table.
+
+Loop figures with the new wire loads, against README's run of e7a2bb8 (before / after):
+
+======================  ===============  ===============  ===============
+figure                  typical          slow             fast
+======================  ===============  ===============  ===============
+locked                  1 / 1            1 / 1            1 / 1
+static_phase_error, ps  5.33 / 6.76      15.3 / 22.27     7.92 / 8.28
+model_agreement, %      7.30 / 6.77      5.93 / 4.99      7.29 / 6.92
+model_gain, %           18.5 / 15.8      4.13 / 1.59      14.6 / 15.1
+analog power, mW        6.53 / 6.53      5.23 / 5.22      8.40 / 8.41
+loop ngspice CPU, s     449 / 443        452 / 536        462 / 600
+======================  ===============  ===============  ===============
+
+The Newton iterations hardly moved (63,088, 63,431 and 65,076), and the slow and fast runs
+shared the machine at a load of 7 to 8, so most of their CPU rise is the machine's. Saving
+the 350 current vectors did not slow the typical run. ``signoff sim`` also starts the 47%
+and 53% duty runs with every loop corner. They were stopped to keep one ngspice run at a
+time, and the two at typical were rerun by hand from their decks (below).
