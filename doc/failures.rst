@@ -1656,11 +1656,11 @@ phases and on line_p/line_n, 7.2 fF on rx_p/rx_n and ref, 5.4 fF on up and dn, 3
 ref_line and 23.4 fF on vctl and clk_ctrl. All figures below are schematic figures with
 these estimated wire loads.
 
-* **Line range with the new loads.** Bench ``line`` (runs ``build/runs/line_t`` and
-  ``line_s``). range_high falls from 1068 to 880 MHz at typical and from 836 to 690 MHz at
-  slow, range_low from 273 to 258 MHz at typical and from 278 to 259 MHz at slow, and
-  line_band7_margin moves from 0.616 to 0.556 (typical) and 0.598 to 0.524 (slow). All four
-  line rows stay met. The fast corner was not rerun.
+* **Line range with the new loads.** Bench ``line`` (runs ``build/runs/line_t``,
+  ``line_s`` and ``line_f``). range_high falls from 1068, 836 and 1218 MHz to 880, 690 and
+  1023 MHz at typical, slow and fast, range_low from 273, 278 and 297 MHz to 258, 259 and
+  283 MHz, and line_band7_margin moves from 0.616, 0.598 and 0.659 to 0.556, 0.524 and
+  0.608. All four line rows stay met at every corner (174, 145 and 157 s of CPU).
 * **Lock point moved at slow.** Bench ``loop`` at each corner (runs
   ``build/runs/loop_t``, ``loop_s`` and ``loop_f``). The settled error is +6.76, -22.27 and
   +8.28 ps at typical, slow and fast (positive is ph4 late), against 5.33, 15.3 and 7.92 ps
@@ -1677,8 +1677,8 @@ these estimated wire loads.
   1.1 ps, model_gain 14.7%). A stage output moves about 1.1 ps per fF, but the loop takes
   that up, and only the change of ph4's edge into its converter is left. The design review's
   20 ps for a 120 µm straight row is therefore high by about a factor of six for the lock
-  point at typical. Equal wiring is still kept, because the guard's sampling and the phase spacing see
-  the stage delay itself.
+  point at typical. Equal wiring is still kept, because the guard's sampling and the phase
+  spacing see the stage delay itself.
 * **Power split by block without a source in the IP.** The loop bench saves the static
   terminal currents of every device whose drain, source or resistor end is on the IP's
   vdd (``ide``/``ise`` of the PSP devices, ``v``/``r_dc`` of rppd), found by walking the
@@ -1730,4 +1730,29 @@ The Newton iterations hardly moved (63,088, 63,431 and 65,076), and the slow and
 shared the machine at a load of 7 to 8, so most of their CPU rise is the machine's. Saving
 the 350 current vectors did not slow the typical run. ``signoff sim`` also starts the 47%
 and 53% duty runs with every loop corner. They were stopped to keep one ngspice run at a
-time, and the two at typical were rerun by hand from their decks (below).
+time, and the two at typical were rerun by hand from the decks that it wrote
+(``build/scratch/duty_0.47`` and ``duty_0.53``, figures by ``loop_figures.py --step-ns
+130``). duty_phase_error is 4.78 and 9.43 ps at 47% and 53% against 3.33 and 7.94 ps
+before, still met, in 503 and 476 s of ngspice CPU.
+
+* **Slow corner loses its margin at 600 MHz.** Bench ``model``, slow (run
+  ``build/runs/model_s``). With the wire loads the line's shortest half period at slow is
+  725 ps (bench ``line``, band 0 at vlo) against 598 ps before. A 600 MHz lock sits in band 0
+  at 840 ps, and the late wake, which moves the line 170 ps slower during standby, cannot
+  be absorbed in band 0, so the check wake_late_relock_600 fails (no lock after 3000
+  cycles) and model_logic_failures is 1. The same fit locks 400 MHz in band 2 at pump code
+  1 with a gain of 0.060 a cycle, so bandwidth_min is 3.95 MHz against 4. Both rows were
+  met before and now stand in ``signoff/pending``. The estimates were not shortened to
+  pass. The stages need speed back at slow, and the pump table
+  needs retuning for the slower line.
+* **Fast corner over the bandwidth limit at 600 MHz.** Bench ``model``, fast (run
+  ``build/runs/model_f``). The slower line locks 600 MHz at fast in band 0, where the pump
+  table gives code 5, and the model's gain of 0.134 a cycle is 13.7 MHz against 12.
+  bandwidth_max was met before (11.4 MHz) and now stands in ``signoff/pending``. The pump
+  table needs retuning once the line's speed at slow is restored.
+
+Bench ``model`` with the new fits (runs ``build/runs/model_t``, ``model_s`` and
+``model_f``): relock is 37, 49 and 34 cycles at typical, slow and fast against 39, 45 and
+34, and the bandwidth spans 6.68 to 9.84, 3.95 to 5.58 and 8.92 to 13.7 MHz against 6.76 to
+10.2, 4.92 to 6.21 and 9.87 to 11.4 MHz before. The three runs took 253, 179 and 246 s of
+CPU (user time of ``signoff sim``).
