@@ -2251,3 +2251,114 @@ Bench ``model`` (``signoff sim``) with the kept blocks, against README's run of 
 bandwidth_min 6.758 and 4.914 MHz (6.76 and 4.92), bandwidth_max 10.21 and 6.196 MHz
 (10.2 and 6.21), relock 39 and 46 cycles (39 and 45) and model_logic_failures 0 and 0 at
 typical and slow. The model bench at fast, the loop bench and the crossings were not run.
+
+Wire loads and power by block
+-----------------------------
+
+The wire capacitors of ``dll_line`` and ``dll_top`` were 3.4 fF for about 100 µm of route,
+five times below the kit's 0.17 to 0.18 fF/µm on Metal2 and Metal3. They now follow the
+U-folded floor plan in ``blocks.rst`` at 0.18 fF/µm: 22.5 fF (125 µm) on each of the eight
+phases and on line_p/line_n, 7.2 fF on rx_p/rx_n and ref, 5.4 fF on up and dn, 3.6 fF on
+ref_line and 23.4 fF on vctl and clk_ctrl. All figures below are schematic figures with
+these estimated wire loads.
+
+* **Line range with the new loads.** Bench ``line`` (runs ``build/runs/line_t``,
+  ``line_s`` and ``line_f``). range_high falls from 1068, 836 and 1218 MHz to 880, 690 and
+  1023 MHz at typical, slow and fast, range_low from 273, 278 and 297 MHz to 258, 259 and
+  283 MHz, and line_band7_margin moves from 0.616, 0.598 and 0.659 to 0.556, 0.524 and
+  0.608. All four line rows stay met at every corner (174, 145 and 157 s of CPU).
+* **Lock point moved at slow.** Bench ``loop`` at each corner (runs
+  ``build/runs/loop_t``, ``loop_s`` and ``loop_f``). The settled error is +6.76, -22.27 and
+  +8.28 ps at typical, slow and fast (positive is ph4 late), against 5.33, 15.3 and 7.92 ps
+  before. The model puts the lock point at +4.98, +3.42 and +4.48 ps, so it does not predict
+  the shift. line_p and ph4 carry the same wire and the same gate loads. We suspect the
+  drive, which was not checked by a run: the reference stage is driven by the receiver's
+  fast edges and stage 4 by stage 3, whose edges the heavier phase wire slows, most at slow.
+  This is not fixed. Matching the reference stage's input (rx_p/rx_n) to a phase's load is
+  the first thing to try. Slow has 7.7 ps left against the 30 ps limit.
+* **Sensitivity to an unequal load on the PFD's inputs.** Hand deck of the typical loop
+  run with 10 fF more on each side of ph4 than on line_p/line_n (32.5 fF against
+  22.5 fF, ``build/scratch/ph4_10f``, the product unchanged). The settled error moves from
+  +6.76 to +5.19 ps, so ph4 locks 0.16 ps/fF earlier, and the loop still locks (spread
+  1.1 ps, model_gain 14.7%). A stage output moves about 1.1 ps per fF, but the loop takes
+  that up, and only the change of ph4's edge into its converter is left. The design review's
+  20 ps for a 120 µm straight row is therefore high by about a factor of six for the lock
+  point at typical. Equal wiring is still kept, because the guard's sampling and the phase
+  spacing see the stage delay itself.
+* **Power split by block without a source in the IP.** The loop bench saves the static
+  terminal currents of every device whose drain, source or resistor end is on the IP's
+  vdd (``ide``/``ise`` of the PSP devices, ``v``/``r_dc`` of rppd), found by walking the
+  netlist from ``dll_top``, and sums them by first-level instance. A plain 0 V meter per
+  block would have put ideal sources inside the IP. On a small hand deck the PSP's static
+  current reads about 4% above the terminal current when the gate switches at 1 GHz
+  with 50 ps edges, and exact at DC, and the kit reports a PMOS's currents with the
+  NMOS's sign, so each PMOS term is negated. In the loop the blocks sum to within 1.4% of the
+  current through Vsupply (the residual figure is -0.09, -0.07 and -0.12 mW at typical,
+  slow and fast), which is good enough for a budget table.
+
+Power at 533 MHz in lock from the loop runs above (mW, schematic figures):
+
+==================================  =======  =======  =======
+block                               typical  slow     fast
+==================================  =======  =======  =======
+receiver and duty corrector         0.555    0.446    0.715
+reference stage                     0.770    0.611    1.001
+four stages and the ph4 dummy       3.119    2.472    4.061
+bias                                0.403    0.323    0.516
+PFD                                 0.352    0.298    0.420
+pump                                0.547    0.444    0.706
+guard and its converter             0.334    0.272    0.419
+DAC and comparator                  0.252    0.192    0.337
+interpolator and its buffer         0.238    0.193    0.302
+divider                             0.049    0.043    0.057
+sum of blocks                       6.618    5.294    8.533
+through Vsupply (analog_power_mw)   6.528    5.220    8.414
+==================================  =======  =======  =======
+
+The pump (0.55 against 0.38 mW) and the PFD (0.35 against 0.28 mW) draw more than the
+architecture's table estimated, and the four stages and the reference stage are as
+estimated. The logic's power is not in the table.
+
+Loop figures with the new wire loads, against README's run of e7a2bb8 (before / after):
+
+======================  ===============  ===============  ===============
+figure                  typical          slow             fast
+======================  ===============  ===============  ===============
+locked                  1 / 1            1 / 1            1 / 1
+static_phase_error, ps  5.33 / 6.76      15.3 / 22.27     7.92 / 8.28
+model_agreement, %      7.30 / 6.77      5.93 / 4.99      7.29 / 6.92
+model_gain, %           18.5 / 15.8      4.13 / 1.59      14.6 / 15.1
+analog power, mW        6.53 / 6.53      5.23 / 5.22      8.40 / 8.41
+loop ngspice CPU, s     449 / 443        452 / 536        462 / 600
+======================  ===============  ===============  ===============
+
+The Newton iterations hardly moved (63,088, 63,431 and 65,076), and the slow and fast runs
+shared the machine at a load of 7 to 8, so most of their CPU rise is the machine's. Saving
+the 350 current vectors did not slow the typical run. ``signoff sim`` also starts the 47%
+and 53% duty runs with every loop corner. They were stopped to keep one ngspice run at a
+time, and the two at typical were rerun by hand from the decks that it wrote
+(``build/scratch/duty_0.47`` and ``duty_0.53``, figures by ``loop_figures.py --step-ns
+130``). duty_phase_error is 4.78 and 9.43 ps at 47% and 53% against 3.33 and 7.94 ps
+before, still met, in 503 and 476 s of ngspice CPU.
+
+* **Slow corner loses its margin at 600 MHz.** Bench ``model``, slow (run
+  ``build/runs/model_s``). With the wire loads the line's shortest half period at slow is
+  725 ps (bench ``line``, band 0 at vlo) against 598 ps before. A 600 MHz lock sits in band 0
+  at 840 ps, and the late wake, which moves the line 170 ps slower during standby, cannot
+  be absorbed in band 0, so the check wake_late_relock_600 fails (no lock after 3000
+  cycles) and model_logic_failures is 1. The same fit locks 400 MHz in band 2 at pump code
+  1 with a gain of 0.060 a cycle, so bandwidth_min is 3.95 MHz against 4. Both rows were
+  met before and now stand in ``signoff/pending``. The estimates were not shortened to
+  pass. The stages need speed back at slow, and the pump table
+  needs retuning for the slower line.
+* **Fast corner over the bandwidth limit at 600 MHz.** Bench ``model``, fast (run
+  ``build/runs/model_f``). The slower line locks 600 MHz at fast in band 0, where the pump
+  table gives code 5, and the model's gain of 0.134 a cycle is 13.7 MHz against 12.
+  bandwidth_max was met before (11.4 MHz) and now stands in ``signoff/pending``. The pump
+  table needs retuning once the line's speed at slow is restored.
+
+Bench ``model`` with the new fits (runs ``build/runs/model_t``, ``model_s`` and
+``model_f``): relock is 37, 49 and 34 cycles at typical, slow and fast against 39, 45 and
+34, and the bandwidth spans 6.68 to 9.84, 3.95 to 5.58 and 8.92 to 13.7 MHz against 6.76 to
+10.2, 4.92 to 6.21 and 9.87 to 11.4 MHz before. The three runs took 253, 179 and 246 s of
+CPU (user time of ``signoff sim``).
