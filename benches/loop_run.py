@@ -128,10 +128,10 @@ def pwl_text(edges, edge_s, low, high):
     return "\n".join(lines)
 
 
-def write_deck(workdir, logic, duty, cycles, step_ps=STEP_PS):
+def write_deck(workdir, logic, duty, cycles, step_ps=STEP_PS, wake_mhz=WAKE_MHZ):
     header = _environment_file("SIGNOFF_HEADER")
     netlist = _environment_file("SIGNOFF_NETLIST")
-    edges = clock_edges(duty, WAKE_MHZ, FREF_MHZ, RATE_STEP_CYCLES, cycles + 2)
+    edges = clock_edges(duty, wake_mhz, FREF_MHZ, RATE_STEP_CYCLES, cycles + 2)
     stop_ns = (edges[-1][0] + edges[-1][2]) * 1e9
     with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
         template = handle.read()
@@ -226,9 +226,53 @@ def cycles_after_step(workdir, params_path):
     return min(MAX_CYCLES, settled + loop_figures.WINDOW_CYCLES + SPARE_CYCLES)
 
 
+def run_duty(workdir, duty, step_ps=STEP_PS):
+    """Settled phase error with an uneven clock: woken at 533 MHz, no rate step and no model,
+    because only the settled window is judged there. Exit non-zero, printing none, on a failure."""
+    start = cpu_seconds()
+    try:
+        workdir = os.path.abspath(workdir)
+        os.makedirs(workdir, exist_ok=True)
+        logic = compile_logic(workdir, START_BAND, START_CODE)
+        cycles = loop_figures.WINDOW_CYCLES + SPARE_CYCLES
+        deck, netlists = write_deck(workdir, logic, duty, cycles, step_ps, wake_mhz=FREF_MHZ)
+        texts = [read_with_includes(path) for path in netlists]
+        devices = loop_figures.count_mos(texts, "dll_top")
+        text, cpu = simulate(workdir, deck)
+        counts = loop_figures.solver_counts(os.path.join(workdir, "run.log"))
+        band, icp, code = released_state(text)
+        figures = loop_figures.measure(loop_figures.read_table(os.path.join(workdir, "loop.txt")))
+    except (LoopError, loop_figures.MeasureError, OSError) as error:
+        raise SystemExit(f"loop: {error}") from None
+    printed = {
+        "locked": figures["locked"],
+        "phase_error_ps": figures["phase_error_ps"],
+        "phase_spread_ps": figures["phase_spread_ps"],
+        "analog_power_mw": figures["analog_power_mw"],
+        "release_ns": figures["release_ns"],
+        "start_band": band,
+        "start_icp": icp,
+        "start_dac_code": code,
+        "device_count": devices,
+        **counts,
+        "cpu_s": cpu,
+        "bench_cpu_s": cpu_seconds() - start,
+    }
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
 def run(workdir, step_ps=STEP_PS):
     """Fit the model for the preloaded band, run the loop at this corner and print its figures;
     exit non-zero, printing none, on a failure."""
+    try:
+        duty = _duty()
+    except LoopError as error:
+        raise SystemExit(f"loop: {error}") from None
+    if abs(duty - 0.5) > 1e-9:
+        run_duty(workdir, duty, step_ps)
+        return
     fit_start = cpu_seconds()
     try:
         workdir = os.path.abspath(workdir)
@@ -238,7 +282,7 @@ def run(workdir, step_ps=STEP_PS):
         fit_cpu = cpu_seconds() - fit_start
         logic = compile_logic(workdir, START_BAND, START_CODE)
         cycles = cycles_after_step(workdir, params_path)
-        deck, netlists = write_deck(workdir, logic, _duty(), cycles, step_ps)
+        deck, netlists = write_deck(workdir, logic, duty, cycles, step_ps)
         texts = [read_with_includes(path) for path in netlists]
         devices = loop_figures.count_mos(texts, "dll_top")
 

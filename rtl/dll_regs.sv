@@ -24,7 +24,7 @@ module dll_regs (
   // RESET VALUES FROM THE MEASURED LINE GAIN
   // Pump code falls as the band rises because the line gain grows with the band.
   // Band 7 first, band 0 last
-  localparam logic [23:0] ICP_RESET = {3'd0, 3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd4};
+  localparam logic [23:0] ICP_RESET = {3'd0, 3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2};
   localparam logic [5:0] THRESHOLD_RESET = 6'd44;   // x about 0.7
 
   // ADDRESSES

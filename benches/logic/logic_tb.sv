@@ -43,7 +43,7 @@ module logic_tb;
   localparam logic [7:0] I_THRESHOLD    = 8'd3;
   localparam logic [7:0] I_CONTROL      = 8'd4;
   localparam logic [7:0] I_ICP0         = 8'd8;
-  localparam logic [23:0] ICP_TABLE = {3'd0, 3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd4};   // pump code reset values, band 7 first
+  localparam logic [23:0] ICP_TABLE = {3'd0, 3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2};   // pump code reset values, band 7 first
 
   // LIMITS
   localparam int  LOCK_TIMEOUT  = 6000;    // clk_ctrl cycles from reset to locked
