@@ -1,7 +1,7 @@
 .subckt dll_cp up dn en icp0 icp1 icp2 boost vcp vctl vdd vss
 
 * LOOP CAPACITOR
-XCL vctl vss cap_cmim w=36.5u l=36.5u $ 2 pF, sets the per-cycle gain with the pump current
+XCL vctl vss cap_cmim w=37.6u l=37.6u $ 2.1 pF, sets the per-cycle gain with the pump current, bandwidth_max at fast with code 0
 
 * ENABLE AND BOOST INVERTERS
 XIEP en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the 1.5 pF of wake kick capacitors in about 5 ns

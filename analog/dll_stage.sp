@@ -31,11 +31,11 @@ XS2N cap2n band2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.3
 * INTERPOLATOR (d3)
 XM3P out_n fast_p tail3 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ fast pair, sees fast edges so its offset costs little time
 XM3N out_p fast_n tail3 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ matched to XM3P
-XM3T tail3 ifast vss vss sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ 10 unit mirror fingers, (1 - x) 250 uA, the output node carries the heaviest load
+XM3T tail3 ifast vss vss sg13_lv_nmos w=24u l=0.5u ng=12 ad=4.08p as=4.76p pd=28.08u ps=32.76u $ 12 unit mirror fingers, (1 - x) 300 uA, the output node carries the heaviest load with its 125 um of route
 XM4P out_n slow_p tail4 vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u $ 12 um2 for sigma Vos 1.6 mV on the slow edge, W/L 12 still steers on 0.4 V with less drain load than a wider pair, gate cap is part of band 0
 XM4N out_p slow_n tail4 vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u $ matched to XM4P
-XM4T tail4 islow vss vss sg13_lv_nmos w=20u l=0.5u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ 10 unit mirror fingers, x 250 uA
-XR3P vdd out_p vss rppd w=1u l=5.7u b=0 $ 1.6 kOhm, 0.4 V swing at the summed 250 uA
-XR3N vdd out_n vss rppd w=1u l=5.7u b=0 $ 1.6 kOhm, 0.4 V swing at the summed 250 uA
+XM4T tail4 islow vss vss sg13_lv_nmos w=24u l=0.5u ng=12 ad=4.08p as=4.76p pd=28.08u ps=32.76u $ 12 unit mirror fingers, x 300 uA
+XR3P vdd out_p vss rppd w=1u l=4.65u b=0 $ 1.33 kOhm, 0.4 V swing at the summed 300 uA
+XR3N vdd out_n vss rppd w=1u l=4.65u b=0 $ 1.33 kOhm, 0.4 V swing at the summed 300 uA
 
 .ends dll_stage

@@ -278,3 +278,128 @@ Repairs after the first loop
    * - Duty cycle
      - Duty-cycle corrector in the receiver (finding 16).
      - bench ``rx`` (row rx_duty)
+
+Review of the second integration
+--------------------------------
+
+The whole sign-off run of the second integration and a reading of its netlists, benches,
+logic and model gave findings 19 to 34. Each is kept with its failing case, severity, fix and
+the row or run that covers it. Figures are those of the whole run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 19
+     - Complement phases 4.9 to 64.5 ps from k·T/8 over ten fixed-seed samples: each stage
+       adds 6 to 10 ps σ of high-time error from its 0.8 µm² pairs, the receiver's corrector
+       sensed its own output through a 2 µm² pair, and the line summed the errors.
+     - high
+     - A duty servo beside each of the four line stages (``dll_servo``), and the
+       receiver's corrector sensing the line input through a 50 µm² pair.
+     - bench ``spacing`` (row phase_spacing, ten samples, with each stage's high-time
+       error and each servo's current printed), bench ``servo``, bench ``rx``.
+   * - 20
+     - With preset low the DAC follower ran a 4.6 ns limit cycle and moved the
+       comparator's tap by 25 to 34 mV.
+     - high
+     - Output stage cut at the cascode drains with preset low, follower output parked on
+       the tap while idle, biases kept on with en.
+     - bench ``dac`` (row dac_tap_ripple, at most 0.5 LSB, every corner).
+   * - 21
+     - The loop bench's output loads were wired output first on the IP's supply.
+     - high
+     - Loads output first on the bench's supply; power split by block from the devices'
+       currents on vdd.
+     - bench ``loop`` (analog power and ``power_BLOCK_mw`` figures).
+   * - 22
+     - Wire loads at 0.034 fF/µm, five times low, and a straight row putting the PFD's
+       inputs about 120 µm apart.
+     - high
+     - Estimates at 0.18 fF/µm on the U-folded floor plan of ``doc/blocks.rst``: 125 µm
+       on line_p/line_n and on every phase.
+     - bench ``loop`` at every corner; a typical run with 10 fF more on ph4 moved the
+       phase error by 1.6 ps (notes in ``doc/failures.rst``).
+   * - 23
+     - PMOS tails and input pairs out of headroom near vhi at slow and -40 °C.
+     - medium
+     - Comparator pair and tail resized, pump amplifier pairs with their wells at their
+       sources and tails on their own diode. The follower's pair is still short.
+     - rows comp_decision_at_vhi, pump_match_at_vhi and dac_settle_at_vhi (slow, -40 °C,
+       1.14 V); the last is pending.
+   * - 24
+     - The replica set a swing 8.7% (typical) to 9.1% (slow, -40 °C) smaller than the
+       stages'.
+     - medium
+     - Replica built as one unit of the stage pair at its current density with a load of
+       eight stage-load segments.
+     - bench ``bias`` (row bias_swing_match, at most 3%, at -40 and 125 °C at 1.14 V).
+   * - 25
+     - A trim write moved pi_code by up to 127 codes in one clk_ctrl cycle.
+     - high
+     - TRIM is a target and pi_code steps one code a cycle toward it.
+     - bench ``logic`` (checks registers_trim_steps, trim_toggle_steps), bench ``interp``
+       (row interp_min_pulse).
+   * - 26
+     - A search that never locks restarted forever without cal_fail.
+     - medium
+     - cal_fail after four restarts without a lock between them.
+     - bench ``logic`` (checks ph4_lost_cal_fail, comp_stuck_cal_fail).
+   * - 27
+     - Logic checks that could not fail: the wake check read the band only, the pump-table
+       write equalled its reset value, and lock could follow a partial first window.
+     - medium
+     - Checks on the restored DAC code, a table write of the complement of its reset
+       value, relock bounded without boost, lock after four whole windows.
+     - bench ``logic`` (checks wake_codes_restored, registers_icp_write,
+       wake_relock_no_boost, whole_windows), each shown to fail on the old logic or a
+       mutant.
+   * - 28
+     - pump_offset took its errors in one order, pump_charge_gain ran one sign at vmid,
+       interp never checked that the line reached T/2, rx_duty was timed one stage before
+       the line input.
+     - medium
+     - Each phase error from its own reset; both signs at vlo, vmid and vhi; no interp
+       figure unless the line is within 0.5 ps of T/2 inside [vlo, vhi] in the search's
+       band; rx_duty at the line input with the top's loads at 400, 533 and 600 MHz.
+     - benches ``pfdcp``, ``cp``, ``interp`` and ``rx``.
+   * - 29
+     - The loop bench failed in a folder whose path has capitals.
+     - medium
+     - The logic's image named relative to the run folder.
+     - ``.ci/run`` on a clean clone under a path with capitals.
+   * - 30
+     - Two duty loops on the line input would fight.
+     - high
+     - One loop: the receiver's corrector senses line_p/line_n; the reference stage has
+       no servo.
+     - bench ``rx`` at 400, 533 and 600 MHz with 47, 50 and 53% input (row rx_duty).
+   * - 31
+     - ±40 ps of servo range does not fit 15 µA.
+     - medium
+     - 50 µA a stage, range benched at the fast corner.
+     - bench ``servo`` (row servo_range, fast).
+   * - 32
+     - A held analog servo state leaks to a rail in standby.
+     - high
+     - The servo holds nothing and starts from zero at each wake; the eight phases are
+       judged 64 reference cycles after en. It settles slower than the 20 ns aimed at.
+     - bench ``servo`` (rows servo_wake_spacing and servo_settling, the latter pending),
+       the model bench's wake deck with the line.
+   * - 33
+     - Powering the follower only during preset would break dac_settling.
+     - medium
+     - Biases on with en; only the output stage is switched with preset.
+     - bench ``dac`` (row dac_settling).
+   * - 34
+     - A W/L of 4 on the tails does not give headroom at vhi: the PMOS input pairs'
+       gate-source voltage is the limit.
+     - medium
+     - Gate-source plus saturation voltage budgeted beside each input stage against
+       vdd - vhi = 0.62 V at slow and -40 °C.
+     - as finding 23.
