@@ -2362,3 +2362,37 @@ Bench ``model`` with the new fits (runs ``build/runs/model_t``, ``model_s`` and
 34, and the bandwidth spans 6.68 to 9.84, 3.95 to 5.58 and 8.92 to 13.7 MHz against 6.76 to
 10.2, 4.92 to 6.21 and 9.87 to 11.4 MHz before. The three runs took 253, 179 and 246 s of
 CPU (user time of ``signoff sim``).
+
+Integration of the second review's repairs
+------------------------------------------
+
+The blocks above were merged into one tree and the model bench was run at each corner on it
+(runs ``build/runs/m1_CORNER`` to ``m4_CORNER`` of that tree). Figures are model figures
+fitted to schematic blocks.
+
+* **Pump table after the gain fix and the wire loads.** With the corrected pump fit, the wire
+  loads, the new pump and the new replica together (runs ``m1``), band 0 at code 4 gave
+  14.1 MHz at fast and 600 MHz against 12, and slow failed four logic checks. Band 0 at code
+  2 (runs ``m2``) gave 7.3 to 8.0, 4.46 to 4.88 and 9.6 to 10.7 MHz at typical, slow and
+  fast, but the slow failures stayed.
+* **Late wake at slow and 600 MHz.** The four failed checks at slow (runs ``m1`` and ``m2``)
+  are wake_late_relock_600, wake_late_no_fail_600 and then the early wake, which starts
+  from the sticky cal_fail that the late one left. The trace shows the phase settling
+  within 5.4 ps while vctl sits below vlo: the late start (line 169 ps slower) needs a
+  delay of 698 ps from band 0 before the shift, and band 0 reaches 725 ps at vlo at slow
+  with the wire loads. The tracked code therefore sits at 0, the logic restarts four times
+  and sets cal_fail, as it now must. Fix: the stage's output gate runs 300 µA on 1.33 kOhm
+  (12 mirror fingers, the same 0.4 V swing) instead of 250 µA on 1.6 kOhm, because the
+  output node carries the 125 µm route. Band 0 at vlo at slow is now 663 ps (bench
+  ``line``, run ``line_s12``), range_high 754 MHz at slow, 969 at typical and 1127 at
+  fast, and the four checks pass (run ``m3_slow``). The five stages draw about 0.3 mW more.
+* **bandwidth_max at fast after the faster stage.** Run ``m3_fast`` gave 12.03 MHz in band 6
+  at 400 MHz, already at code 0, and 12.04 MHz in band 2 at 533 MHz. The loop capacitor
+  went from 2.0 to 2.1 pF (37.6 µm a side); runs ``m4`` give 4.66 to 5.14 MHz at slow and
+  10.8 to 11.4 MHz at fast, relock 56 and 35 cycles. The model fault's patch was redrawn
+  for the new capacitor.
+* **Duty runs of the loop bench.** The runs at 47% and 53% duty are judged only on their
+  settled phase error, but each refitted the model and ran the 600 MHz wake and the rate
+  step. They now wake at 533 MHz and end after the settled window, without a model: at 47%
+  on the merged tree (run ``duty47``) the phase error is 6.75 ps in 344 s of CPU against
+  about 600 s before.
