@@ -271,10 +271,12 @@ XCP vcp vdd cap_cmim w=18u l=18u $ 0.5 pF, the PMOS cascodes kick less
 * carries 225 uA, which slews the 2.5 pF on vctl at 0.15 to 0.2 V/ns. The inverting input
 * is the amplifier's own output, before the switch, so vctl carries no gate while the pump
 * holds it.
-* Headroom at vhi (0.52 V at 1.14 V), slow and -40 C, from hand operating points: MP1 and
-* MP2 need 0.60 V of gate-source voltage at 112 uA, which leaves the tail and its switch
-* about 0.02 V of the 0.62 V. The budget is not met, and no PMOS pair at this current fits
-* it (0.56 V at 64/0.13). At vhi the loop rings and settles in 11.6 ns.
+* Headroom at vhi (0.52 V at 1.14 V), slow and -40 C. MP1 and MP2 need 0.60 V of
+* gate-source voltage at their full 112 uA, which would leave the tail and its switch about
+* 0.02 V of the 0.62 V, and no PMOS pair at this current fits (0.56 V at 64/0.13). Settled
+* at the top tap, the pair's source sits at 1.05 V, so the pair takes 0.54 V, the tail 0.08 V
+* and its switch 0.01 V. The tail is in triode there and the pair runs below its preset
+* current. The switched cap on fo (below) keeps the loop settling within 9 ns in that state.
 XMPT ts pb tsw vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ four fingers of MPB, 200 uA for slew
 XMPTS tsw fonb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ preset switch, as wide as the tail
 XMPTI ts pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ half a finger of MPB, 25 uA idle tail
@@ -317,5 +319,17 @@ XMPK fo parkb dac vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * OUTPUT SWITCH
 XMNS fo fon vctl vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ about 100 ohm at the bottom of the window
 XMPS fo fonb vctl vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ about 100 ohm at the top of the window
+
+* OUTPUT COMPENSATION
+* Near vhi the output switch has little gate drive, so fo sees the 2.5 pF on vctl only
+* through several hundred ohms and the loop rang with a period of about 2 ns. A cap on fo
+* makes fo the dominant pole there. It is switched in with the output switch, because fo
+* parked on the tap with the cap on it slowed the tap's settling after a code step to a
+* time constant of about 8 ns. The cap rests at vss in idle and standby, so preset draws
+* C times vctl from vctl at turn-on (under 0.1 pC).
+XMNC fo fon cx vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ as the output switch
+XMPC fo fonb cx vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ as the output switch
+XCFO cx vss cap_cmim w=10u l=10u $ about 0.15 pF, middle of the 8 to 12 um range that settles fastest at vhi
+XMNH cx fonb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only holds the cap at vss while it is switched out
 
 .ends
