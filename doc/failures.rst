@@ -1749,3 +1749,66 @@ Bench ``model`` (``signoff sim``) with the kept blocks, against README's run of 
 bandwidth_min 6.758 and 4.914 MHz (6.76 and 4.92), bandwidth_max 10.21 and 6.196 MHz
 (10.2 and 6.21), relock 39 and 46 cycles (39 and 45) and model_logic_failures 0 and 0 at
 typical and slow. The model bench at fast, the loop bench and the crossings were not run.
+
+DAC follower input stage at vhi
+-------------------------------
+
+The row dac_settle_at_vhi read 11.57 ns against 10 ns (bench ``dac`` at slow, -40 C and
+1.14 V, run ``v0``). The attempts below used hand decks, copies of the decks of run ``v0``
+(the at-vhi case, 9 to 12 s of CPU a run) and of run ``cfo_s`` cut to the tap ripple case
+(9 s). The hand deck of the at-vhi case showed the loop ringing with a period of about 2 ns for more than 8 ns. fo swung
+from 0.45 to 0.69 V around a tap at 0.51 V, the pair's source followed it up to 1.11 V,
+and through MP2's gate the tap itself was kicked up to 80 mV above its value. vctl trailed
+fo through the output switch, whose halves have little gate drive at 0.51 V. All figures
+are schematic figures at slow, -40 C and 1.14 V unless a corner is named.
+
+* **Lower current density in the pair.** MP1 and MP2 at 64/0.3: 18.99 ns. The wider
+  gates kick the tap harder. At 16/0.3: 13.62 ns, and at 32/0.13: 13.13 ns. Not kept.
+* **Wider preset tail switch.** XMPTS at 64 um: 11.55 ns. Its drop is only about 10 mV of
+  the tail's headroom. Not kept.
+* **Cap on the tap.** 0.15 and 0.3 pF from the tap to vss: 11.07 and 12.20 ns, because the
+  kicked tap then recovers more slowly. Not kept.
+* **Cap on fo.** 0.15 to 0.6 pF from fo to vss made fo the dominant pole. Settling at vhi
+  was 10.71, 10.77, 9.60, 9.70, 9.78 and 10.03 ns for 10, 12, 14, 15, 16 and 20 um
+  squares. Bench ``dac`` at slow with the 14 um cap (run ``cfo_s``): settle_at_vhi 9.60 ns
+  and settle_ns 8.32 ns, but tap_ripple_lsb 2.12 against 0.5. fo is parked on the tap while
+  preset is low, so the cap loaded the tap and its settling after a code step slowed to a
+  time constant of about 8 ns. Stronger park switches gave 1.97 LSB. Not kept.
+* **Cap behind the output stage switches.** Equal caps from fp to vdd and from fn to vss,
+  which rest at the rails while the stage is cut: 10.85 to 12.35 ns for 9 to 14 um squares,
+  because XMPO and XMNO sit between them and fo. Not kept.
+* **Switched cap on fo, floating when off.** A transmission gate as large as the output
+  switch connects the cap to fo with preset. With the cap node left floating when off,
+  0.3 pF gave 9.21 ns but doubled the CPU of the run, and 0.6 pF lost the operating point
+  (top tap at 0.22 V, 192 s of CPU). Not kept.
+* **Switched cap on fo, held at vss when off (kept).** The same gate (8/0.13 NMOS, 16/0.13
+  PMOS) and a 0.5 um NMOS that holds the cap node at vss while the gate is off. The best
+  range is flat from 8 to 12 um squares (9.01, 9.02 and 9.05 ns), with 10.20 ns at 6 um and
+  9.24 ns at 16 um. The 10 um cap (about 0.15 pF) is kept. Turning preset on draws under
+  0.1 pC from vctl into the empty cap. This was not run on its own, but settle_down_ns,
+  which starts with vctl at vdd, moved by under 0.03 ns at every corner.
+
+The budget of design review findings 23 and 34 is still not met by the follower's pair.
+Settled at the top tap, the pair's source sits at 1.05 V, so the pair takes 0.54 V, the tail
+0.08 V and the tail switch 0.01 V. The tail is in triode and the pair runs below its preset
+current. The row is met by compensating the loop in that state, not by a pair that fits
+0.62 V with a saturated tail. The pending entry for dac_settle_at_vhi was removed.
+
+``signoff sim`` of bench ``dac`` with the kept follower (runs ``tg_s``, ``tg_t`` and
+``tg_f``), against the runs before this work (``dac_s5``, ``dac_t5``, ``dac_f5``):
+
+==========================  ====================  ====================  ====================
+figure                      typical               slow                  fast
+==========================  ====================  ====================  ====================
+dac.settle_ns               6.18 / 6.36           7.98 / 8.36           5.87 / 5.89
+dac.tap_ripple_lsb          0.150 / 0.179         0.224 / 0.284         0.099 / 0.117
+dac.offset_mv               1.21 / 1.21           1.79 / 1.79           1.33 / 1.33
+dac.wake_ns                 28.38 / 28.44         37.74 / 37.83         21.14 / 21.18
+dac.idle_ua                 132 / 132             107 / 107             168 / 168
+dac.standby_na              4.3 / 4.4             70.5 / 73.7           5.7 / 5.8
+dac.settle_at_vhi_ns        5.22 / 5.59           11.57 / 9.02          5.66 / 6.00
+dac.offset_at_vhi_mv        -0.46 / -0.46         -0.36 / -0.20         -0.51 / -0.51
+==========================  ====================  ====================  ====================
+
+The at-vhi point runs at -40 C and 1.14 V at every corner, and only the slow one is a row.
+CPU of the three runs: 159, 129 and 119 s (typical, slow, fast).
