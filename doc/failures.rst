@@ -1812,3 +1812,11 @@ dac.offset_at_vhi_mv        -0.46 / -0.46         -0.36 / -0.20         -0.51 / 
 
 The at-vhi point runs at -40 C and 1.14 V at every corner, and only the slow one is a row.
 CPU of the three runs: 159, 129 and 119 s (typical, slow, fast).
+
+Bench ``model`` (``signoff sim``) with the kept follower, runs ``model_t2`` and
+``model_s2`` against ``model_t1`` and ``model_s1``: bandwidth_min 6.758 and 4.914 MHz,
+bandwidth_max 10.21 and 6.196 MHz, relock 39 and 46 cycles and model_logic_failures 0 and 0
+at typical and slow, each the same as before. The follower's fitted dac_tau_ns moved from
+8.700 to 8.704 ns (typical) and from 11.221 to 11.277 ns (slow). CPU 221 and 199 s. The
+model bench at fast, the loop bench and bench ``comp`` (whose comparator is unchanged) were
+not run.
