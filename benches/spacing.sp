@@ -12,11 +12,26 @@ Eight-phase spacing at 533 MHz, line set to half a period through the receiver
 Vdd vdd 0 {vdd}
 
 * BIAS AND CONTROL VOLTAGE
-Ven en_src 0 {vdd}
+* The setting run closes a bench loop on vctl. The line input delayed by exactly half a
+* period in a matched lossless line is compared with ph4, only while ph2 is high, and the
+* difference pumps vctl until ph4 rises half a period after the line input. It moves no
+* charge once the two edges align, and it starts 15 ns into the run, once the line has
+* woken. Vctl gives the operating point and the start through 1 Mohm, which leaks nothing
+* over a run. The search runs start awake; the setting run wakes from standby at 1 ns
+* (Vawake low), as the IP does, so the servos start at zero correction.
+Vawake awake 0 {vdd}
+Vwake wake 0 PWL(0 0 1n 0 1.05n {vdd})
+Ben en_src 0 V = {min(v(awake) + v(wake), vdd)}
 Ren en_src en 1k
 Vctl vctl_src 0 0.3
-Rctl vctl_src vctl 10k
-Cctl vctl 0 2p
+Rctl vctl_src vctl 1meg
+Cctl vctl 0 20p
+Vloop loop_on 0 0
+Bline lref 0 V = {tanh((v(line_p) - v(line_n))/10m)}
+Rline lref lsrc 1k
+Tline lsrc 0 lhalf 0 z0=1k td={per/2}
+Rhalf lhalf 0 1k
+Bloop vctl 0 I = {1m*v(loop_on)*(time > 15n ? 1 : 0)*(1 + tanh((v(ph2_p) - v(ph2_n))/10m))*(2*v(lhalf) - tanh((v(ph4_p) - v(ph4_n))/10m))}
 Xbias en vctl ifast islow vmid vtail vcp vlo vhi vdd 0 dll_bias
 
 * BAND
@@ -96,169 +111,177 @@ let per = 1.876173e-9
 let half = per/2
 let tmeas = 0.5e-9 + 3*per
 let tstop = tmeas + 1.5*per
-let lead = 16
-let last = 0
-let longs = 0
-let slope = 0
-let need = 1
-let tine = -1
-let tinfe = -1
-let drift = 0
+let periods = 34
 let vsup = 0
 let wlo = 0
 let whi = 0
 let vth = 0
 let xth = 0
 let xlock = 0
+let vlock = 0
 let band = 0
-let mode = 0
-let runs = 0
-let done = 0
 let ok = 1
-let va = 0
-let fa = 0
-let vb = 0
-let fb = 0
-let vnow = 0
+let done = 0
+let runs = 0
 let fnow = 0
 let delay = -1
 let high = 0
-let own = vector(8)
-let own_worst = 0
-let xsearch = 0.7
-let xm = 0
-let vm = 0
-let a = 0
-let b = 0
-let ifs = 0
-let isl = 0
-let b0 = 0
-let b1 = 0
-let b2 = 0
+let drift = 0
 let tin = -1
 let tinf = -1
+let tine = -1
+let tinfe = -1
 let tfrom = 0
 let tcross = -1
 let found = 0
+let need = 1
+let xsearch = 0.7
+let nsweep = 13
+let vsweep = vector(13)
+let xsweep = vector(13)
+let own = vector(8)
+let own_worst = 0
 let place = vector(8)
 let expect = vector(8)
 let error = vector(8)
+let hightime = vector(4)
+let correction = vector(4)
 let k = 0
 while k < 8
   let expect[k] = (k + 1)*per/8
   let k = k + 1
 end
 
-* WINDOW
+* WINDOW AND x OVER IT
+* One sweep of vctl over the window gives x, the slow share of stage 1's tail currents,
+* at every setting: the search threshold comes from it and so does x at the setting.
 op
 let vsup = v(vdd)
 let wlo = v(vlo)
 let whi = v(vhi)
 destroy
-
-* SEARCH THRESHOLD
-* vctl at x = xsearch by bisection on the tail currents of stage 1, where the logic steps
-* the band during its search.
-let a = wlo
-let b = whi
+let vstep = (whi - wlo)/(nsweep - 1)
+save @n.xline.xstage1.xm3t.nsg13_lv_nmos[ids] @n.xline.xstage1.xm4t.nsg13_lv_nmos[ids]
+dc Vctl $&wlo $&whi $&vstep
+let ifs = @n.xline.xstage1.xm3t.nsg13_lv_nmos[ids]
+let isl = @n.xline.xstage1.xm4t.nsg13_lv_nmos[ids]
+let xs = isl/(ifs + isl)
 let k = 0
-while k < 9
-  let vm = (a + b)/2
-  alter Vctl dc = $&vm
-  op
-  let ifs = @n.xline.xstage1.xm3t.nsg13_lv_nmos[ids]
-  let isl = @n.xline.xstage1.xm4t.nsg13_lv_nmos[ids]
-  let xm = isl/(ifs + isl)
-  destroy
-  if xm < xsearch
-    let a = vm
-  else
-    let b = vm
-  end
+while k < nsweep
+  let xsweep[k] = xs[k]
+  let vsweep[k] = wlo + k*vstep
   let k = k + 1
 end
-let vth = (a + b)/2
-let xth = xm
+destroy
 
-* Only the line input and the phases are timed.
-save v(line_p) v(line_n) v(ph1_p) v(ph1_n) v(ph2_p) v(ph2_n) v(ph3_p) v(ph3_n) v(ph4_p) v(ph4_n)
+* SEARCH THRESHOLD
+* vctl at x = xsearch, where the logic steps the band during its search.
+let vth = whi
+let xth = xsweep[nsweep - 1]
+let k = nsweep - 1
+while k > 0
+  if (xsweep[k - 1] < xsearch) & (xsweep[k] >= xsearch)
+    let vth = vsweep[k - 1] + (xsearch - xsweep[k - 1])*vstep/(xsweep[k] - xsweep[k - 1])
+    let xth = xsearch
+  end
+  let k = k - 1
+end
 
-* BAND AND VCTL SEARCH
-* Mode 0 checks band b at the threshold, from band 0 up, as the logic's search does. Mode 1
-* takes a second point 50 mV lower, and mode 2 runs secant steps on the delay of ph4 behind
-* the line input, both rising, until it is within 0.1 ps of T/2. The search runs time only
-* the rising edges, which the receiver's duty corrector hardly moves.
-* Mode 3 repeats the final setting with 16 more periods ahead of the timed cycle, because
-* the corrector takes 10 to 22 ns to settle from the operating point and the complement
-* phases follow it. Its settling also moves ph4 by a few ps, so one more secant step is
-* taken at the same slope when ph4 is more than 0.5 ps from T/2. The last run gives every
-* figure.
+* Only the line input, the phases and the servos' offset currents are kept.
+save v(line_p) v(line_n) v(ph1_p) v(ph1_n) v(ph2_p) v(ph2_n) v(ph3_p) v(ph3_n) v(ph4_p) v(ph4_n) v(vctl)
+save @n.xline.xservo1.xc1.nsg13_lv_nmos[ids] @n.xline.xservo1.xc2.nsg13_lv_nmos[ids]
+save @n.xline.xservo2.xc1.nsg13_lv_nmos[ids] @n.xline.xservo2.xc2.nsg13_lv_nmos[ids]
+save @n.xline.xservo3.xc1.nsg13_lv_nmos[ids] @n.xline.xservo3.xc2.nsg13_lv_nmos[ids]
+save @n.xline.xservo4.xc1.nsg13_lv_nmos[ids] @n.xline.xservo4.xc2.nsg13_lv_nmos[ids]
+
+* BAND SEARCH
+* Band b is checked at the threshold from band 0 up, as the logic's search does: the first
+* band in which ph4 rises at least half a period after the line input is kept.
+alter Vctl dc = $&vth
 while done = 0
-  if mode = 0
-    let vnow = vth
-  end
-  if mode = 1
-    let vnow = vb - 0.05
-  end
-  if mode = 2
-    let slope = (fb - fa)/(vb - va)
-    let vnow = vb - fb/slope
-  end
   let b0 = vsup*(band % 2)
   let b1 = vsup*(floor(band/2) % 2)
   let b2 = vsup*(floor(band/4) % 2)
   alter Vb0 dc = $&b0
   alter Vb1 dc = $&b1
   alter Vb2 dc = $&b2
-  alter Vctl dc = $&vnow
   tran 20p $&tstop
-  if last = 0
-    let runs = runs + 1
-  end
-
-  * CROSSINGS
-  * Phase k (ph1_p to ph4_p, then ph1_n to ph4_n) is the k-th eighth of a period after the
-  * line input's rising crossing. Each crossing is looked for from a quarter period early.
+  let runs = runs + 1
   let ind = v(line_p) - v(line_n)
+  let d4 = v(ph4_p) - v(ph4_n)
   let tin = -1
+  let tcross = -1
   meas tran tin when ind=0 rise=1 from=$&tmeas
+  if tin > tmeas
+    let tfrom = tin + half - per/4
+    meas tran tcross when d4=0 rise=1 from=$&tfrom
+  end
+  destroy
+  if tcross < tin
+    let ok = 0
+    let done = 1
+  else
+    if tcross - tin >= half
+      let done = 1
+    else
+      if band < 7
+        let band = band + 1
+      else
+        let ok = 0
+        let done = 1
+      end
+    end
+  end
+end
+
+* SETTING RUN
+* The bench loop sets vctl while the receiver's corrector and the four servos settle after
+* the wake. Every figure comes from the cycle after the last of these periods.
+if ok
+  let tmeas = 0.5e-9 + periods*per
+  let tstop = tmeas + 1.5*per
+  alter Vawake dc = 0
+  alter Vloop dc = 1
+  tran 20p $&tstop
+  let runs = runs + 1
+  let ind = v(line_p) - v(line_n)
   let d1 = v(ph1_p) - v(ph1_n)
   let d2 = v(ph2_p) - v(ph2_n)
   let d3 = v(ph3_p) - v(ph3_n)
   let d4 = v(ph4_p) - v(ph4_n)
   let found = 0
+  let tin = -1
   let tinf = -1
+  meas tran tin when ind=0 rise=1 from=$&tmeas
   if tin > tmeas
     meas tran tinf when ind=0 fall=1 from=$&tin
     let k = 0
     while k < 8
       let tfrom = tin + expect[k] - per/4
       let tcross = -1
-      if (k = 3) | (last = 1)
-        if k = 0
-          meas tran tcross when d1=0 rise=1 from=$&tfrom
-        end
-        if k = 1
-          meas tran tcross when d2=0 rise=1 from=$&tfrom
-        end
-        if k = 2
-          meas tran tcross when d3=0 rise=1 from=$&tfrom
-        end
-        if k = 3
-          meas tran tcross when d4=0 rise=1 from=$&tfrom
-        end
-        if k = 4
-          meas tran tcross when d1=0 fall=1 from=$&tfrom
-        end
-        if k = 5
-          meas tran tcross when d2=0 fall=1 from=$&tfrom
-        end
-        if k = 6
-          meas tran tcross when d3=0 fall=1 from=$&tfrom
-        end
-        if k = 7
-          meas tran tcross when d4=0 fall=1 from=$&tfrom
-        end
+      if k = 0
+        meas tran tcross when d1=0 rise=1 from=$&tfrom
+      end
+      if k = 1
+        meas tran tcross when d2=0 rise=1 from=$&tfrom
+      end
+      if k = 2
+        meas tran tcross when d3=0 rise=1 from=$&tfrom
+      end
+      if k = 3
+        meas tran tcross when d4=0 rise=1 from=$&tfrom
+      end
+      if k = 4
+        meas tran tcross when d1=0 fall=1 from=$&tfrom
+      end
+      if k = 5
+        meas tran tcross when d2=0 fall=1 from=$&tfrom
+      end
+      if k = 6
+        meas tran tcross when d3=0 fall=1 from=$&tfrom
+      end
+      if k = 7
+        meas tran tcross when d4=0 fall=1 from=$&tfrom
       end
       if tcross > tfrom
         let place[k] = tcross - tin
@@ -268,94 +291,64 @@ while done = 0
     end
 
     * The line input's high time three periods earlier shows whether the corrector has settled.
-    if last = 1
-      let tfrom = tin - 3*per - per/4
-      let tine = -1
-      let tinfe = -1
-      meas tran tine when ind=0 rise=1 from=$&tfrom
-      if tine > tfrom
-        meas tran tinfe when ind=0 fall=1 from=$&tine
+    let tfrom = tin - 3*per - per/4
+    let tine = -1
+    let tinfe = -1
+    meas tran tine when ind=0 rise=1 from=$&tfrom
+    if tine > tfrom
+      meas tran tinfe when ind=0 fall=1 from=$&tine
+    end
+    if tinfe > tine
+      let drift = (tinf - tin - tinfe + tine)*1e12
+    else
+      let found = 0
+    end
+
+    * SERVO CURRENTS
+    * Each servo's offset current, out_p's side less out_n's, averaged over the timed period.
+    let tto = tin + per
+    let k = 0
+    while k < 4
+      let ic = 0
+      if k = 0
+        let ic = @n.xline.xservo1.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo1.xc2.nsg13_lv_nmos[ids]
       end
-      if tinfe > tine
-        let drift = (tinf - tin - tinfe + tine)*1e12
-      else
+      if k = 1
+        let ic = @n.xline.xservo2.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo2.xc2.nsg13_lv_nmos[ids]
+      end
+      if k = 2
+        let ic = @n.xline.xservo3.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo3.xc2.nsg13_lv_nmos[ids]
+      end
+      if k = 3
+        let ic = @n.xline.xservo4.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo4.xc2.nsg13_lv_nmos[ids]
+      end
+      let iavg = 1
+      meas tran iavg avg ic from=$&tin to=$&tto
+      if iavg = 1
         let found = 0
       end
+      let correction[k] = iavg*1e6
+      let k = k + 1
     end
+    let vlock = v(vctl)[length(v(vctl)) - 1]
   end
   destroy
-  if (found < need) | (tinf < tin)
+  if (found < 8) | (tinf < tin)
     let ok = 0
-    let done = 1
-  else
-    let delay = place[3]
-    let fnow = delay - half
-  end
-
-  * NEXT STEP
-  if done = 0
-    if last = 1
-      if (abs(fnow) > 0.5e-12) & (longs < 1) & (abs(slope) > 0)
-        let vnow = vnow - fnow/slope
-      else
-        let done = 1
-      end
-      let longs = longs + 1
-    end
-    if mode = 2
-      if abs(fnow) < 0.1e-12
-        let mode = 3
-      else
-        let va = vb
-        let fa = fb
-        let vb = vnow
-        let fb = fnow
-      end
-    end
-    if mode = 1
-      let va = vnow
-      let fa = fnow
-      let mode = 2
-    end
-    if mode = 0
-      if fnow >= 0
-        let vb = vnow
-        let fb = fnow
-        let mode = 1
-      else
-        if band < 7
-          let band = band + 1
-        else
-          let ok = 0
-          let done = 1
-        end
-      end
-    end
-  end
-  if (runs >= 12) & (mode < 3) & (done = 0)
-    if abs(fnow) > 0.5e-12
-      let ok = 0
-      let done = 1
-    else
-      let mode = 3
-    end
-  end
-  if (mode = 3) & (last = 0)
-    let last = 1
-    let need = 8
-    let tmeas = tin - per/4 + lead*per
-    let tstop = tmeas + 1.5*per
   end
 end
 
 * x AT THE SETTING
-let vlock = vnow
-alter Vctl dc = $&vlock
-op
-let ifs = @n.xline.xstage1.xm3t.nsg13_lv_nmos[ids]
-let isl = @n.xline.xstage1.xm4t.nsg13_lv_nmos[ids]
-let xlock = isl/(ifs + isl)
-destroy
+if ok
+  let k = 1
+  let xlock = xsweep[0]
+  while k < nsweep
+    if (vsweep[k - 1] <= vlock) & (vsweep[k] > vlock)
+      let xlock = xsweep[k - 1] + (vlock - vsweep[k - 1])*(xsweep[k] - xsweep[k - 1])/vstep
+    end
+    let k = k + 1
+  end
+end
 
 * FIGURES
 if ok
@@ -372,7 +365,15 @@ if ok
     let k = k + 1
   end
   let own_worst = vecmax(abs(own))
-  let residual = fnow*1e12
+
+  * A stage's high time after its servo: its complement phase less its true phase.
+  let k = 0
+  while k < 4
+    let hightime[k] = (place[k + 4] - place[k] - half)*1e12
+    let k = k + 1
+  end
+  let delay = place[3]
+  let residual = (delay - half)*1e12
   let dline = delay*1e12
   echo band = $&band
   echo vctl_v = $&vlock
@@ -401,6 +402,22 @@ if ok
   echo error_ph3_n_ps = $&e
   let e = error[7]
   echo error_ph4_n_ps = $&e
+  let e = hightime[0]
+  echo stage1_high_error_ps = $&e
+  let e = hightime[1]
+  echo stage2_high_error_ps = $&e
+  let e = hightime[2]
+  echo stage3_high_error_ps = $&e
+  let e = hightime[3]
+  echo stage4_high_error_ps = $&e
+  let e = correction[0]
+  echo servo1_current_ua = $&e
+  let e = correction[1]
+  echo servo2_current_ua = $&e
+  let e = correction[2]
+  echo servo3_current_ua = $&e
+  let e = correction[3]
+  echo servo4_current_ua = $&e
 else
   echo spacing bench: no setting found, band $&band, run $&runs
 end
