@@ -166,6 +166,8 @@ dc Vctl $&wlo $&whi $&vstep
 let ifs = @n.xline.xstage1.xm3t.nsg13_lv_nmos[ids]
 let isl = @n.xline.xstage1.xm4t.nsg13_lv_nmos[ids]
 let xs = isl/(ifs + isl)
+* The sweep may end one point short of whi by rounding.
+let nsweep = length(xs)
 let k = 0
 while k < nsweep
   let xsweep[k] = xs[k]

@@ -1645,3 +1645,92 @@ and vctl 0.2 mV apart. The twelve runs took
 2543 s together (212 s a run), still above the 150 s aimed at. Eleven operating points
 remain, and the two long runs of 16 periods, which the corrector's settling needs, hold 64%
 of the time points (4462 of 7012 in the hand deck at 53%).
+
+Duty servo
+----------
+
+Every line stage now has a duty servo (``analog/dll_servo.sp``) on its output pair, and the
+reference stage has none. All figures are schematic figures. Hand decks were built from the
+deck and cells that ``signoff sim`` wrote and run alone with ngspice; the rest are
+``signoff sim`` runs named by their ``--out`` folder under ``build/runs``.
+
+The design that was asked for averages out_p and out_n and injects its current into the
+same loads. We did not build it, because the injected current moves out_p against out_n as
+well as moving the crossings. On 1.6 kOhm a current that moves the high time by 1 ps shifts
+the pair by about 1.4 mV, while 1 ps of duty moves the averages by only 0.43 mV, so a loop
+that nulls the averages removes about a quarter of the error. The kept servo slices the
+stage outputs first with a pair that switches fully, so its levels do not move with the
+correction, and averages the slicer's outputs.
+
+Circuit, as kept (typical, currents from the quarter-unit mirrors):
+
+==================  ==========================================  =========
+part                devices                                     current
+==================  ==========================================  =========
+slicer              8/2 um pair, 96 kOhm loads 1 um wide        6 uA
+average             270 fF across the slicer's outputs
+sense amplifier     20/2 um pair (40 um2), 60 kOhm loads        6 uA
+second stage        2/0.5 um pair, 100 kOhm loads               6 uA
+offset pair         4/0.25 um pair into the stage's loads       31 uA
+bias                mirrors behind 160 kOhm and 63 fF from vtail
+==================  ==========================================  =========
+
+Attempts, in order:
+
+* **Plain slicer, servo v1.** Hand deck of one stage between a driving stage and a load
+  stage at typical, ideal bias references, 8 uA drawn from out_p: -14.5 ps of high time
+  without the servo and -2.2 ps with it, so the loop gain was about 5. Started from an
+  operating point with the clock held static, the slicer's average sat at -452 mV and the
+  servo stayed saturated for more than 50 ns.
+* **More gain, servo v2.** Slicer swing 0.6 V, 540 fF, 120 kOhm in the sense amplifier and
+  a 50 uA offset tail: the same deck gave -0.9 ps for 8 uA and -2.2 ps for 20 uA (loop gain
+  about 15), settling within 1 ps in about 40 ns with 10% overshoot. The servo bench then
+  read a range of 88 ps at typical, twice what is needed, so the offset tail went to 31 uA,
+  which also brings the servo inside its 50 uA.
+* **Resistor matching.** A hand deck of eight rppd pairs with mismatch gave a spread of
+  0.25% for 0.5 x 190 um and 0.07% for 1 x 380 um. The slicer's loads are 1 um wide, which
+  keeps their share under 0.5 ps of high time.
+* **Larger slicer, servo v3.** 16 um2 for 1 mV of sigma Vos (1.3 ps on edges of 1.55 V/ns
+  differential). Spacing hand deck, sample 1, started from the operating point: the
+  receiver's first cycles (line input high time 130 to 166 ps short) drove servo 1 into
+  saturation, and stage 1 stayed 37 to 43 ps long for 50 ns.
+* **Kept, servo v4.** 270 fF (about 50 ns) and 60 kOhm, so that a saturated servo recovers
+  twice as fast, and the mirrors behind an RC of about 10 ns, so that at a wake the servo
+  turns on after the stages have settled. The spacing bench's setting run now wakes from
+  standby. Spacing hand decks with 44 periods: sample 1 9.26 ps, sample 2 6.63 ps (60.7
+  and 27.1 ps without servos).
+
+Open points of the kept servo:
+
+* Settling misses 20 ns. Bench ``servo`` (runs servo_t, servo_s, servo_f): 59.6, 72.7 and
+  48.4 ns from en until ph4's high time stays within 1 ps. ph4's high time rings after the
+  bias wake (6 ps at typical) and then creeps to its final value with a time constant of
+  about 25 ns, so the loop is slower than its gain and averaging suggest, and we have not
+  found why. It holds nothing over standby, and the phases meet 15 ps 64 cycles after en at
+  every corner. A faster servo needs more current in the amplifier or the logic's stepped
+  code.
+* The residual high-time error of a stage is larger than the devices explain. In spacing
+  sample 4, stage 3 stays 20.7 ps short while servo 3 returns only 0.5 uA, so the servo
+  senses that stage as balanced. A slicer whose 6 uA tail cannot follow the crossing (the
+  tail node slews at about 40 mV/ns against 0.8 V/ns at the gates) would make its average
+  depend on the edge shape rather than on the crossing alone. This is not checked yet.
+* A servo that is saturated recovers in about 50 ns, so a clock that stops without
+  standby costs a relock.
+
+Bench ``spacing``. The search needed 19 operating points, five short runs and two long
+runs, and the servos' settling would have added to the long runs. It now takes one
+operating point, one sweep of vctl over the window (13 points) for x, one short run a band
+from band 0 up at x = 0.7, and one setting run of 34 periods. The setting run wakes the IP
+from standby at 1 ns and closes a bench loop on vctl from 15 ns: the line input delayed by
+exactly T/2 in a matched lossless line is compared with ph4 while ph2 is high, which aligns
+the rising edges and moves no charge once they agree. The bench prints each stage's high
+time after its servo and each servo's half-differential current. Two earlier forms of the
+loop were not kept: line rising against ph4 falling, with 9 mA and 2 mA of gain, rang at 11
+and 25 ns periods because ph4's falling edge follows servo 4, and the start from the
+operating point let the receiver's first cycles saturate the servos.
+
+Bench ``line``. With the servos in, the run from an operating point with the clock held
+static started every servo saturated, and band 7 at vhi at slow lost its ph4 crossing. The
+clock now starts at its mean, so every stage is balanced at the operating point, and the
+timed input edges are found by time instead of by count, because the balanced start
+wanders about zero.
