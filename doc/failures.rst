@@ -1734,3 +1734,53 @@ static started every servo saturated, and band 7 at vhi at slow lost its ph4 cro
 clock now starts at its mean, so every stage is balanced at the operating point, and the
 timed input edges are found by time instead of by count, because the balanced start
 wanders about zero.
+
+Results with the kept servo (``signoff sim``, schematic figures):
+
+* phase_spacing, run sp_fin2, typical, ten fixed-seed samples: 8.29, 12.46, 4.40, 12.30,
+  7.28, 8.42, 12.52, 11.10, 9.10 and 4.42 ps, all met (4.9 to 64.5 ps before). Every sample
+  took band 0. duty_spacing in the same run: 2.60 ps at 47% and 6.44 ps at 53%. The twelve
+  runs took 1224 s of CPU (102 s a run, against 172 to 243 s before).
+* With 34 periods the servos have not quite settled in every sample: hand decks of 44
+  periods gave 9.26 ps for sample 1 and 6.63 ps for sample 2. Ten more periods cost about
+  15 s a run, which would take the bench past 120 s.
+* Stage high times after the servos, the same run: 2 to 21 ps, worst in stage 3 of sample
+  4 (-20.7 ps) and sample 7 (-8.3 ps with servo 3 at -15 uA). The complement phases stay
+  within 15 ps because each stage's error no longer adds to the next.
+
+==============  ==========  ==========  ==========
+bench servo     typical     slow        fast
+==============  ==========  ==========  ==========
+settle_ns       59.6        72.7        48.4
+phase_error_ps  8.03        14.91       6.03
+range_ps        65.0        86.2        59.5
+vctl (V)        0.318       0.182       0.391
+CPU s           79          75          83
+==============  ==========  ==========  ==========
+
+Runs servo_t, servo_s and servo_f. At slow, band 1 needs vctl 0.182 V, below the window's
+vlo of 0.21 V, and the rising phases there sit 14.4 ps (ph1) to 1.2 ps (ph4) off, a pattern
+of unequal stage delays at that setting rather than of the servos. The bench keeps band 1 at
+every corner, so slow should move to band 0.
+
+Bench ``line`` with the servos (runs line_f6, line_s6, line_t6):
+
+=================  ==================  =====================  ===================
+row                typical             slow                   fast
+=================  ==================  =====================  ===================
+range_low (MHz)    246.7 / 273         not measured / 278     258.9 / 297
+range_high (MHz)   691.2 / 1068        not measured / 836     767.1 / 1218
+band_overlap (%)   98.4 / 100          not measured / 98.6    99.3 / 100
+=================  ==================  =====================  ===================
+
+Figures with the servos / before. At slow, band 6 and band 7 at vhi and band 7 halfway to
+vhi give no ph4 crossing after the timed input edge. A hand deck of band 7 at vhi (from
+line_s6) shows the swing falling along the line, from 0.49 V at ph1 to 0.30 V at ph4, with
+ph4 rising at 0.47 ns and not falling again within the run. The same deck with the servos'
+tails switched off and their devices left in place gives the same picture, so the cause is
+the load the servos add to each stage output (slicer gates and offset-pair drains), not
+their loop. The range rows at slow are pending until the slicer's load comes down or the
+bench gives the line time to settle. range_high fell from 1068 to 691 MHz at typical and
+from 1218 to 767 MHz at fast for the same reason, so slow, which was 836 MHz, is likely
+below 600 MHz. Not run with the servos: benches interp, loop and model, so interp_dnl,
+static_phase_error and the loop rows are not verified with them.
