@@ -1664,16 +1664,16 @@ correction, and averages the slicer's outputs.
 
 Circuit, as kept (typical, currents from the quarter-unit mirrors):
 
-==================  ==========================================  =========
-part                devices                                     current
-==================  ==========================================  =========
-slicer              8/2 um pair, 96 kOhm loads 1 um wide        6 uA
+==================  ============================================  =========
+part                devices                                       current
+==================  ============================================  =========
+slicer              8/2 um pair, 96 kOhm loads 1 um wide          6 uA
 average             270 fF across the slicer's outputs
-sense amplifier     20/2 um pair (40 um2), 60 kOhm loads        6 uA
-second stage        2/0.5 um pair, 100 kOhm loads               6 uA
-offset pair         4/0.25 um pair into the stage's loads       31 uA
+sense amplifier     20/2 um pair (40 um2), 60 kOhm loads          6 uA
+second stage        2/0.5 um pair, 100 kOhm loads                 6 uA
+offset pair         4/0.25 um pair into the stage's loads         31 uA
 bias                mirrors behind 160 kOhm and 63 fF from vtail
-==================  ==========================================  =========
+==================  ============================================  =========
 
 Attempts, in order:
 
