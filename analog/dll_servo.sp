@@ -12,8 +12,12 @@ XRB vtail vbias vss rppd w=0.5u l=316u b=0 $ 160 kohm, no DC current flows
 XCB vbias vss cap_cmim w=6.5u l=6.5u $ 63 fF
 
 * SLICER AND AVERAGE
-XS1 sl_n out_p tail_s vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 16 um2, sigma Vos 1 mV is 1.3 ps of high time on 1.55 V/ns edges, the on side's gate is bootstrapped by the tail
-XS2 sl_p out_n tail_s vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ twin of XS1
+* Each stage output carries one 4 um2 slicer gate and one 2 um cascode drain of the servo.
+* Sense offset budget, sigma at the output: 2 mV from the slicer pair and 0.1% of the
+* slicer's loads, and the amplifier's 0.6 mV divided by the slicer's gain, so about
+* 2.7 ps of high time a stage.
+XS1 sl_n out_p tail_s vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 4 um2 for a quarter of the gate load of 16 um2, sigma Vos 2 mV is 2.6 ps of high time on 1.55 V/ns edges
+XS2 sl_p out_n tail_s vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ twin of XS1
 XST tail_s vbias vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ quarter unit, 6 uA
 XRSP vdd sl_p vss rppd w=1u l=380u b=0 $ 96 kohm, 0.6 V at the full 6 uA, 0.64 mV of average per ps of high time, 1 um wide for 0.1% matching
 XRSN vdd sl_n vss rppd w=1u l=380u b=0 $ twin of XRSP
@@ -34,8 +38,12 @@ XRFP vdd a2_p vss rppd w=0.5u l=197u b=0 $ 100 kohm, 0.3 V drop leaves the offse
 XRFN vdd a2_n vss rppd w=0.5u l=197u b=0 $ twin of XRFP
 
 * OFFSET CURRENT
-* A long high time on out_p raises a2_p and pulls more current from out_p's load.
-XC1 out_p a2_p tail_c vss sg13_lv_nmos w=4u l=0.25u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ small drain on the stage output, steers fully on 0.25 V
-XC2 out_n a2_n tail_c vss sg13_lv_nmos w=4u l=0.25u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ twin of XC1
-XCT tail_c vbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 1.25 units, 31 uA, about +-55 ps of high time at typical
+* A long high time on out_p raises a2_p and pulls more current from out_p's load. The
+* cascodes keep the output edges off a2, where the pair's own gate-drain capacitance
+* would feed them back into the stage.
+XK1 out_p vdd k_p vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ gate on vdd, small drain on the stage output
+XK2 out_n vdd k_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twin of XK1
+XC1 k_p a2_p tail_c vss sg13_lv_nmos w=4u l=0.25u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ steers fully on 0.25 V
+XC2 k_n a2_n tail_c vss sg13_lv_nmos w=4u l=0.25u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ twin of XC1
+XCT tail_c vbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 1.25 units, 31 uA, 44 ps of range at fast, 49 uA for the whole servo
 .ends dll_servo

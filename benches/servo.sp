@@ -32,7 +32,7 @@ Bloop vctl 0 I = {1m*v(loop_on)*(time > 3n ? 1 : 0)*(1 + tanh((v(ph2_p) - v(ph2_
 Xbias en vctl ifast islow vmid vtail vcp vlo vhi vdd 0 dll_bias
 
 * BAND
-* Band 1 reaches half a period at 533 MHz at every corner.
+* Band 1, or band 0 when the setting run finds band 1 too slow.
 Vb0 band0 0 {vdd}
 Vb1 band1 0 0
 Vb2 band2 0 0
@@ -76,9 +76,10 @@ XMI4P 0 ph4_p 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=1
 XMI4N 0 ph4_n 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
 * FORCED OFFSET
-* After the timed cycle a known current is drawn from ph2_p, more than servo 2 can return,
-* so its largest correction shows in stage 2's high time.
-Iforce ph2_p 0 PWL(0 0 {ten+(cycles+2)*per} 0 {ten+(cycles+2)*per+1n} {iforce})
+* After the timed cycle a known current is drawn from line_p, which shortens stage 1's input
+* high time by more than servo 1 can return, so its largest correction shows in stage 1's
+* high time less its input's.
+Iforce line_p 0 PWL(0 0 {ten+(cycles+2)*per} 0 {ten+(cycles+2)*per+1n} {iforce})
 
 .control
 set num_threads=1
@@ -89,7 +90,6 @@ let per = 1.876173e-9
 let half = per/2
 let ten = 2e-9
 let cycles = 64
-let ifrc = 60e-6
 let tforce = ten + (cycles + 2)*per
 let trange = tforce + 16*per
 let tset = 1e-9 + 36*per
@@ -98,6 +98,10 @@ let vstart = 0
 let last = -1
 let kk = 0
 let vlock = 0
+let band = 1
+let vlow = 0
+let tries = 0
+let tfall = -1
 let xlock = 0
 let tin = -1
 let tinf = -1
@@ -123,26 +127,38 @@ while k < 8
 end
 
 * SETTING RUN
-* From the middle of the window, awake from the operating point.
+* From the middle of the window, awake from the operating point. Band 1 first, and band 0
+* when band 1 would need a vctl below vlo.
 op
 let vstart = v(vmid)
+let vlow = v(vlo)
 destroy
-alter Vctl dc = $&vstart
-save v(line_p) v(line_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(vctl)
-alter Vloop dc = 1
-tran 20p $&tset
-let ind = v(line_p) - v(line_n)
-let d4 = v(ph4_p) - v(ph4_n)
-let tin = -1
-let tcross = -1
-let tfrom = tset - 2.5*per
-meas tran tin when ind=0 rise=1 from=$&tfrom
-if tin > tfrom
-  let tfrom = tin + half - per/4
-  meas tran tcross when d4=0 rise=1 from=$&tfrom
+let tries = 0
+while tries < 2
+  alter Vctl dc = $&vstart
+  save v(line_p) v(line_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(vctl)
+  alter Vloop dc = 1
+  tran 20p $&tset
+  let ind = v(line_p) - v(line_n)
+  let d4 = v(ph4_p) - v(ph4_n)
+  let tin = -1
+  let tcross = -1
+  let tfrom = tset - 2.5*per
+  meas tran tin when ind=0 rise=1 from=$&tfrom
+  if tin > tfrom
+    let tfrom = tin + half - per/4
+    meas tran tcross when d4=0 rise=1 from=$&tfrom
+  end
+  let vlock = v(vctl)[length(v(vctl)) - 1]
+  destroy
+  let tries = tries + 1
+  if (vlock < vlow) & (tries < 2)
+    alter Vb0 dc = 0
+    let band = 0
+  else
+    let tries = 2
+  end
 end
-let vlock = v(vctl)[length(v(vctl)) - 1]
-destroy
 if tcross < tin
   let ok = 0
 end
@@ -154,7 +170,7 @@ if ok
   alter Vloop dc = 0
   alter Vctl dc = $&vlock
   save v(line_p) v(line_n) v(ph1_p) v(ph1_n) v(ph2_p) v(ph2_n) v(ph3_p) v(ph3_n) v(ph4_p) v(ph4_n)
-  save @n.xline.xservo2.xc1.nsg13_lv_nmos[ids] @n.xline.xservo2.xc2.nsg13_lv_nmos[ids]
+  save @n.xline.xservo1.xc1.nsg13_lv_nmos[ids] @n.xline.xservo1.xc2.nsg13_lv_nmos[ids]
   let tstop = trange + 1.5*per
   tran 20p $&tstop
   let ind = v(line_p) - v(line_n)
@@ -162,7 +178,7 @@ if ok
   let d2 = v(ph2_p) - v(ph2_n)
   let d3 = v(ph3_p) - v(ph3_n)
   let d4 = v(ph4_p) - v(ph4_n)
-  let ic2 = (@n.xline.xservo2.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo2.xc2.nsg13_lv_nmos[ids])/2
+  let ic1 = (@n.xline.xservo1.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo1.xc2.nsg13_lv_nmos[ids])/2
 
   * SETTLING
   * ph4's high time against T/2 in each cycle after en, the last taken as its final value.
@@ -238,33 +254,39 @@ if ok
       let k = k + 1
     end
 
-    * Stage 2's high time and servo 2's half differential current before the force.
-    let e0 = (place[5] - place[1] - half)*1e12
+    * Stage 1's high time, less its input's, and servo 1's half differential current
+    * before the force.
+    let e0 = (place[4] - place[0] - (tinf - tin))*1e12
     let tto = tin + per
     let d0 = 1
-    meas tran d0 avg ic2 from=$&tin to=$&tto
+    meas tran d0 avg ic1 from=$&tin to=$&tto
   end
 
   * RANGE
-  * The stage's high time moves by s per uA of net offset current, so the largest current
-  * servo 2 can return gives its range in time.
+  * Servo 1 saturates against the forced input error, so the change of its correction
+  * (stage 1's high time less its input's) scaled to its full current is its range.
   let tfrom = trange
-  let tcross = -1
+  let tin = -1
   let tinf = -1
+  let tcross = -1
+  let tfall = -1
   let d3 = 1
-  meas tran tcross when d2=0 rise=1 from=$&tfrom
-  if tcross > tfrom
-    meas tran tinf when d2=0 fall=1 from=$&tcross
+  meas tran tin when ind=0 rise=1 from=$&tfrom
+  if tin > tfrom
+    meas tran tinf when ind=0 fall=1 from=$&tin
+    meas tran tcross when d1=0 rise=1 from=$&tin
+  end
+  if tcross > tin
+    meas tran tfall when d1=0 fall=1 from=$&tcross
     let tto = tcross + per
-    meas tran d3 avg ic2 from=$&tcross to=$&tto
+    meas tran d3 avg ic1 from=$&tcross to=$&tto
   end
   destroy
-  if (found < 8) | (tinf < tcross) | (d0 = 1) | (d3 = 1) | (last >= cycles - 1)
+  if (found < 8) | (tinf < tin) | (tfall < tcross) | (d0 = 1) | (d3 = 1) | (last >= cycles - 1)
     let ok = 0
   else
-    let e3 = (tinf - tcross - half)*1e12
-    let slope = (e3 - e0)/((d3 + ifrc/2 - d0)*1e6)
-    let range = abs(slope*d3*1e6)
+    let e3 = (tfall - tcross - (tinf - tin))*1e12
+    let range = abs((e3 - e0)*d3/(d3 - d0))
     let kk = last + 1
     let settle = (trise[kk] - ten)*1e9
   end
@@ -275,6 +297,7 @@ if ok
   let error = (place - expect)*1e12
   let worst = vecmax(abs(error))
   echo vctl_v = $&vlock
+  echo band = $&band
   echo setting_residual_ps = $&residual
   echo settle_ns = $&settle
   echo ph4_high_error_ps = $&final
@@ -295,10 +318,10 @@ if ok
   echo error_ph3_n_ps = $&e
   let e = error[7]
   echo error_ph4_n_ps = $&e
-  echo stage2_high_error_ps = $&e0
-  echo stage2_forced_high_error_ps = $&e3
+  echo stage1_correction_ps = $&e0
+  echo stage1_forced_correction_ps = $&e3
   let e = d3*1e6
-  echo servo2_full_current_ua = $&e
+  echo servo1_full_current_ua = $&e
   echo range_ps = $&range
 else
   echo servo bench: no figures, setting residual $&residual ps

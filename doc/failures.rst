@@ -1784,3 +1784,115 @@ bench gives the line time to settle. range_high fell from 1068 to 691 MHz at typ
 from 1218 to 767 MHz at fast for the same reason, so slow, which was 836 MHz, is likely
 below 600 MHz. Not run with the servos: benches interp, loop and model, so interp_dnl,
 static_phase_error and the loop rows are not verified with them.
+
+Second pass: the line's range with the servo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first aim of this pass was to bring the servo's load on the stage outputs down until
+range_low, range_high, band_overlap and line_band7_margin are met again at slow. All
+figures are schematic figures at 533 MHz (servo and spacing benches) or 400 MHz (line
+bench). Hand decks were taken from the decks that ``signoff sim`` wrote and run alone.
+
+* **Plain average, correction into the fast gate loads.** The slicer was replaced by the
+  receiver corrector's 100 kOhm rppd average, and the offset pair was moved to the stage's
+  fast gate nodes through two new dll_stage ports, so the correction moves the crossings
+  upstream of the interpolator rather than the output levels. Load on an output: one
+  averaging resistor's end (about 9.5 fF by the kit's rppd model). The line bench at slow
+  (run line_s7) still lost ph4's crossing in band 7 at vhi. Hand decks of that one point
+  showed why: with the servos' tails off, or with the offset pair's inputs tied together,
+  ph4 crossed (1.36 ns), and with the loop closed it did not. The fast edges reached a2
+  through the offset pair's gate-drain capacitance (35 mV an edge) and came back as a
+  current on the fast node. A 50 fF capacitor on a2 did not help; a cascode with its gate
+  on vdd did.
+* **The same with cascodes, kept for this pass's line figures.** Runs line_s8, line_t8 and
+  line_f8: all four rows met at every corner (range_high 742, 937 and 1066 MHz). Servo
+  bench at 37.5 uA (runs servo_s9, servo_t9, servo_f10): range 42.9 ps at fast. The
+  spacing bench, though, missed phase_spacing: samples 1 to 5 and 10 gave 6.64, 34.39,
+  8.76, 13.85, 6.08 and 4.08 ps (hand decks from run sp_10). In sample 2 stages 2 to 4
+  stayed 17 to 31 ps short while their servos were inside their range. The interpolator
+  pair does not switch fully on the fast swing (about 0.41 V needed at 250 uA), so a
+  correction at the fast node also moves the output levels, and the average counts that
+  shift as duty. This design was not kept.
+* **Scaled copy of the offset in the average (not built).** On a purely resistive output a
+  correction current only shifts the level of out_p. The average then sees its own
+  correction and no change of shape, so a copy that cancels the shift exactly also
+  removes all of the loop's gain. The slicer is needed.
+* **Kept: a quarter-area slicer and a cascoded offset pair.** The slicer pair is 4/1 um
+  (4 um2, W/L kept at 4) instead of 8/2 um, and the offset pair drives the stage outputs
+  through 2/0.13 um cascodes with their gates on vdd, so the outputs see the slicer's
+  gates and two small drains. Offset budget of the sense path: 2 mV sigma from the
+  slicer (2.6 ps of high time on 1.55 V/ns edges) and 0.6 mV from the 40 um2 amplifier
+  pair. dll_stage keeps its ports, and the reference stage is unchanged.
+
+Results of the kept servo (``signoff sim`` runs unless marked as hand decks):
+
+=================  ===================  ===================  ===================
+figure             typical              slow                 fast
+=================  ===================  ===================  ===================
+range_low (MHz)    271.6 (273)          303.7 (278)          286.5 (297)
+range_high (MHz)   887.6 (1068)         703.0 (836)          986.3 (1218)
+band_overlap (%)   99.96 (100)          97.61 (98.6)         100.45 (100)
+band7 margin       0.591                0.594                0.620
+line CPU (s)       217                  201                  267
+=================  ===================  ===================  ===================
+
+Runs line_t12, line_s12 and line_f12; figures in parentheses are those of the line
+without servos. All four rows are met at every corner, and range_high at slow keeps 17%
+over its 600 MHz limit for the layout.
+
+==============  ==========  ==========  ==========
+bench servo     typical     slow        fast
+==============  ==========  ==========  ==========
+settle_ns       59.7        80.3        48.4
+phase_error_ps  7.13        7.95        7.03
+range_ps        46.8        5.6         43.9
+vctl (V)        0.392       0.305       0.455
+CPU s           83          73          81
+==============  ==========  ==========  ==========
+
+Runs servo_t12, servo_s12 and servo_f12. The bench now finds the servo's range with servo 1:
+a current drawn from line_p shortens stage 1's input high time past what servo 1 can
+return, and the range is the change of stage 1's high time less its input's, scaled to
+the servo's full current. The former force into ph2_p no longer gives a clean slope,
+because the average of the outputs sees a forced level shift as duty. At slow servo 1 did
+not reach its full current (-11.2 uA), so 5.6 ps there is not its range, and servo_range is
+judged at fast only. The setting run falls back to band 0 when band 1 needs a vctl below
+vlo. With the lighter servo band 1 fits the window at every corner (0.305 V at slow against
+a vlo of 0.21 V), so the fallback did not trigger.
+
+Settling still misses 20 ns. A hand deck of the servo bench at typical (from servo_t12)
+shows ph4's high time within 1.6 ps 17 ns after en. It then drifts by 1.5 ps while the
+servo's bias comes up through its 10 ns filter and comes back inside 1 ps only at 60 ns.
+Hand decks of the averaging design show the same pattern, and with its offset pair
+held balanced the high time settled in 20.3 ns. The remaining time is the servo's own loop,
+not the line's wake.
+
+Spacing bench, hand decks built from the decks of run sp_10 with the kept cells, typical,
+ten fixed seeds (schematic figures):
+
+=========  ==========  ============================  ==========================  =====
+run        max error   stage high time error (ps)    servo current (uA)          CPU s
+=========  ==========  ============================  ==========================  =====
+sample 1   9.85        -14.5, -0.5, 4.7, 5.1         -3.6, -0.2, 3.2, 9.1        88
+sample 2   11.60       14.2, 8.9, 11.4, -1.2         7.8, 5.6, 4.5, 11.1         103
+sample 3   5.59        0.1, -2.1, -4.9, 0.9          0.7, -1.6, 5.9, -4.7        114
+sample 4   11.57       8.0, 1.9, -19.9, -9.1         2.8, 2.2, -1.8, -5.9        130
+sample 5   11.36       0.8, -8.1, -18.7, 2.5         1.2, 4.1, -7.5, -6.2        101
+sample 6   4.83        -5.2, -9.1, -0.1, 0.4         -0.4, 1.7, -5.0, -7.5       108
+sample 7   8.92        -11.4, -10.7, -9.6, 6.4       -8.7, -1.1, -16.4, -5.6     115
+sample 8   13.61       -3.3, -16.0, -5.7, 8.0        7.5, -5.0, -7.6, -5.0       115
+sample 9   8.95        -4.4, -0.8, 0.7, 8.5          -4.1, -0.5, -5.2, -3.8      107
+sample 10  7.16        0.8, -2.3, -0.4, -5.4         1.4, -4.9, 5.8, -4.1        91
+47% duty   1.44        -1.1, -0.5, -0.1, 0.2         -0.7, -0.4, 0.0, 0.3        102
+53% duty   4.21        1.1, 0.0, -0.4, -0.4          0.7, 0.6, 0.5, 0.5          95
+=========  ==========  ============================  ==========================  =====
+
+phase_spacing is met in all ten samples (4.83 to 13.61 ps, against 4.40 to 12.52 ps with
+the 16 um2 slicer), and duty_spacing at 47% and 53%. The quarter-area slicer costs about
+1 ps at the worst sample. Sample 4 took 130 s of CPU, over the bench's budget of 120 s a
+run, and samples 3, 7 and 8 took 114 to 115 s. The twelve runs took 1269 s against 1224 s
+before. These figures come from hand decks. ``signoff sim`` was not run on the spacing bench
+with the kept servo, because it starts every sample at once.
+
+Not run with the kept servo: benches interp, loop, model, rx and stage, so interp_dnl,
+static_phase_error and the loop rows are not verified with it.
