@@ -2467,3 +2467,254 @@ at typical and slow, each the same as before. The follower's fitted dac_tau_ns m
 8.700 to 8.704 ns (typical) and from 11.221 to 11.277 ns (slow). CPU 221 and 199 s. The
 model bench at fast, the loop bench and bench ``comp`` (whose comparator is unchanged) were
 not run.
+
+Duty servo
+----------
+
+Every line stage now has a duty servo (``analog/dll_servo.sp``) on its output pair, and the
+reference stage has none. All figures are schematic figures. Hand decks were built from the
+deck and cells that ``signoff sim`` wrote and run alone with ngspice; the rest are
+``signoff sim`` runs named by their ``--out`` folder under ``build/runs``.
+
+The design that was asked for averages out_p and out_n and injects its current into the
+same loads. We did not build it, because the injected current moves out_p against out_n as
+well as moving the crossings. On 1.6 kOhm a current that moves the high time by 1 ps shifts
+the pair by about 1.4 mV, while 1 ps of duty moves the averages by only 0.43 mV, so a loop
+that nulls the averages removes about a quarter of the error. The kept servo slices the
+stage outputs first with a pair that switches fully, so its levels do not move with the
+correction, and averages the slicer's outputs.
+
+Circuit, as kept (typical, currents from the quarter-unit mirrors):
+
+==================  ============================================  =========
+part                devices                                       current
+==================  ============================================  =========
+slicer              8/2 um pair, 96 kOhm loads 1 um wide          6 uA
+average             270 fF across the slicer's outputs
+sense amplifier     20/2 um pair (40 um2), 60 kOhm loads          6 uA
+second stage        2/0.5 um pair, 100 kOhm loads                 6 uA
+offset pair         4/0.25 um pair into the stage's loads         31 uA
+bias                mirrors behind 160 kOhm and 63 fF from vtail
+==================  ============================================  =========
+
+Attempts, in order:
+
+* **Plain slicer, servo v1.** Hand deck of one stage between a driving stage and a load
+  stage at typical, ideal bias references, 8 uA drawn from out_p: -14.5 ps of high time
+  without the servo and -2.2 ps with it, so the loop gain was about 5. Started from an
+  operating point with the clock held static, the slicer's average sat at -452 mV and the
+  servo stayed saturated for more than 50 ns.
+* **More gain, servo v2.** Slicer swing 0.6 V, 540 fF, 120 kOhm in the sense amplifier and
+  a 50 uA offset tail: the same deck gave -0.9 ps for 8 uA and -2.2 ps for 20 uA (loop gain
+  about 15), settling within 1 ps in about 40 ns with 10% overshoot. The servo bench then
+  read a range of 88 ps at typical, twice what is needed, so the offset tail went to 31 uA,
+  which also brings the servo inside its 50 uA.
+* **Resistor matching.** A hand deck of eight rppd pairs with mismatch gave a spread of
+  0.25% for 0.5 x 190 um and 0.07% for 1 x 380 um. The slicer's loads are 1 um wide, which
+  keeps their share under 0.5 ps of high time.
+* **Larger slicer, servo v3.** 16 um2 for 1 mV of sigma Vos (1.3 ps on edges of 1.55 V/ns
+  differential). Spacing hand deck, sample 1, started from the operating point: the
+  receiver's first cycles (line input high time 130 to 166 ps short) drove servo 1 into
+  saturation, and stage 1 stayed 37 to 43 ps long for 50 ns.
+* **Kept, servo v4.** 270 fF (about 50 ns) and 60 kOhm, so that a saturated servo recovers
+  twice as fast, and the mirrors behind an RC of about 10 ns, so that at a wake the servo
+  turns on after the stages have settled. The spacing bench's setting run now wakes from
+  standby. Spacing hand decks with 44 periods: sample 1 9.26 ps, sample 2 6.63 ps (60.7
+  and 27.1 ps without servos).
+
+Open points of the kept servo:
+
+* Settling misses 20 ns. Bench ``servo`` (runs servo_t, servo_s, servo_f): 59.6, 72.7 and
+  48.4 ns from en until ph4's high time stays within 1 ps. ph4's high time rings after the
+  bias wake (6 ps at typical) and then creeps to its final value with a time constant of
+  about 25 ns, so the loop is slower than its gain and averaging suggest, and we have not
+  found why. It holds nothing over standby, and the phases meet 15 ps 64 cycles after en at
+  every corner. A faster servo needs more current in the amplifier or the logic's stepped
+  code.
+* The residual high-time error of a stage is larger than the devices explain. In spacing
+  sample 4, stage 3 stays 20.7 ps short while servo 3 returns only 0.5 uA, so the servo
+  senses that stage as balanced. A slicer whose 6 uA tail cannot follow the crossing (the
+  tail node slews at about 40 mV/ns against 0.8 V/ns at the gates) would make its average
+  depend on the edge shape rather than on the crossing alone. This is not checked yet.
+* A servo that is saturated recovers in about 50 ns, so a clock that stops without
+  standby costs a relock.
+
+Bench ``spacing``. The search needed 19 operating points, five short runs and two long
+runs, and the servos' settling would have added to the long runs. It now takes one
+operating point, one sweep of vctl over the window (13 points) for x, one short run a band
+from band 0 up at x = 0.7, and one setting run of 34 periods. The setting run wakes the IP
+from standby at 1 ns and closes a bench loop on vctl from 15 ns: the line input delayed by
+exactly T/2 in a matched lossless line is compared with ph4 while ph2 is high, which aligns
+the rising edges and moves no charge once they agree. The bench prints each stage's high
+time after its servo and each servo's half-differential current. Two earlier forms of the
+loop were not kept: line rising against ph4 falling, with 9 mA and 2 mA of gain, rang at 11
+and 25 ns periods because ph4's falling edge follows servo 4, and the start from the
+operating point let the receiver's first cycles saturate the servos.
+
+Bench ``line``. With the servos in, the run from an operating point with the clock held
+static started every servo saturated, and band 7 at vhi at slow lost its ph4 crossing. The
+clock now starts at its mean, so every stage is balanced at the operating point, and the
+timed input edges are found by time instead of by count, because the balanced start
+wanders about zero.
+
+Results with the kept servo (``signoff sim``, schematic figures):
+
+* phase_spacing, run sp_fin2, typical, ten fixed-seed samples: 8.29, 12.46, 4.40, 12.30,
+  7.28, 8.42, 12.52, 11.10, 9.10 and 4.42 ps, all met (4.9 to 64.5 ps before). Every sample
+  took band 0. duty_spacing in the same run: 2.60 ps at 47% and 6.44 ps at 53%. The twelve
+  runs took 1224 s of CPU (102 s a run, against 172 to 243 s before).
+* With 34 periods the servos have not quite settled in every sample: hand decks of 44
+  periods gave 9.26 ps for sample 1 and 6.63 ps for sample 2. Ten more periods cost about
+  15 s a run, which would take the bench past 120 s.
+* Stage high times after the servos, the same run: 2 to 21 ps, worst in stage 3 of sample
+  4 (-20.7 ps) and sample 7 (-8.3 ps with servo 3 at -15 uA). The complement phases stay
+  within 15 ps because each stage's error no longer adds to the next.
+
+==============  ==========  ==========  ==========
+bench servo     typical     slow        fast
+==============  ==========  ==========  ==========
+settle_ns       59.6        72.7        48.4
+phase_error_ps  8.03        14.91       6.03
+range_ps        65.0        86.2        59.5
+vctl (V)        0.318       0.182       0.391
+CPU s           79          75          83
+==============  ==========  ==========  ==========
+
+Runs servo_t, servo_s and servo_f. At slow, band 1 needs vctl 0.182 V, below the window's
+vlo of 0.21 V, and the rising phases there sit 14.4 ps (ph1) to 1.2 ps (ph4) off, a pattern
+of unequal stage delays at that setting rather than of the servos. The bench keeps band 1 at
+every corner, so slow should move to band 0.
+
+Bench ``line`` with the servos (runs line_f6, line_s6, line_t6):
+
+=================  ==================  =====================  ===================
+row                typical             slow                   fast
+=================  ==================  =====================  ===================
+range_low (MHz)    246.7 / 273         not measured / 278     258.9 / 297
+range_high (MHz)   691.2 / 1068        not measured / 836     767.1 / 1218
+band_overlap (%)   98.4 / 100          not measured / 98.6    99.3 / 100
+=================  ==================  =====================  ===================
+
+Figures with the servos / before. At slow, band 6 and band 7 at vhi and band 7 halfway to
+vhi give no ph4 crossing after the timed input edge. A hand deck of band 7 at vhi (from
+line_s6) shows the swing falling along the line, from 0.49 V at ph1 to 0.30 V at ph4, with
+ph4 rising at 0.47 ns and not falling again within the run. The same deck with the servos'
+tails switched off and their devices left in place gives the same picture, so the cause is
+the load the servos add to each stage output (slicer gates and offset-pair drains), not
+their loop. The range rows at slow are pending until the slicer's load comes down or the
+bench gives the line time to settle. range_high fell from 1068 to 691 MHz at typical and
+from 1218 to 767 MHz at fast for the same reason, so slow, which was 836 MHz, is likely
+below 600 MHz. Not run with the servos: benches interp, loop and model, so interp_dnl,
+static_phase_error and the loop rows are not verified with them.
+
+Second pass: the line's range with the servo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first aim of this pass was to bring the servo's load on the stage outputs down until
+range_low, range_high, band_overlap and line_band7_margin are met again at slow. All
+figures are schematic figures at 533 MHz (servo and spacing benches) or 400 MHz (line
+bench). Hand decks were taken from the decks that ``signoff sim`` wrote and run alone.
+
+* **Plain average, correction into the fast gate loads.** The slicer was replaced by the
+  receiver corrector's 100 kOhm rppd average, and the offset pair was moved to the stage's
+  fast gate nodes through two new dll_stage ports, so the correction moves the crossings
+  upstream of the interpolator rather than the output levels. Load on an output: one
+  averaging resistor's end (about 9.5 fF by the kit's rppd model). The line bench at slow
+  (run line_s7) still lost ph4's crossing in band 7 at vhi. Hand decks of that one point
+  showed why: with the servos' tails off, or with the offset pair's inputs tied together,
+  ph4 crossed (1.36 ns), and with the loop closed it did not. The fast edges reached a2
+  through the offset pair's gate-drain capacitance (35 mV an edge) and came back as a
+  current on the fast node. A 50 fF capacitor on a2 did not help; a cascode with its gate
+  on vdd did.
+* **The same with cascodes, kept for this pass's line figures.** Runs line_s8, line_t8 and
+  line_f8: all four rows met at every corner (range_high 742, 937 and 1066 MHz). Servo
+  bench at 37.5 uA (runs servo_s9, servo_t9, servo_f10): range 42.9 ps at fast. The
+  spacing bench, though, missed phase_spacing: samples 1 to 5 and 10 gave 6.64, 34.39,
+  8.76, 13.85, 6.08 and 4.08 ps (hand decks from run sp_10). In sample 2 stages 2 to 4
+  stayed 17 to 31 ps short while their servos were inside their range. The interpolator
+  pair does not switch fully on the fast swing (about 0.41 V needed at 250 uA), so a
+  correction at the fast node also moves the output levels, and the average counts that
+  shift as duty. This design was not kept.
+* **Scaled copy of the offset in the average (not built).** On a purely resistive output a
+  correction current only shifts the level of out_p. The average then sees its own
+  correction and no change of shape, so a copy that cancels the shift exactly also
+  removes all of the loop's gain. The slicer is needed.
+* **Kept: a quarter-area slicer and a cascoded offset pair.** The slicer pair is 4/1 um
+  (4 um2, W/L kept at 4) instead of 8/2 um, and the offset pair drives the stage outputs
+  through 2/0.13 um cascodes with their gates on vdd, so the outputs see the slicer's
+  gates and two small drains. Offset budget of the sense path: 2 mV sigma from the
+  slicer (2.6 ps of high time on 1.55 V/ns edges) and 0.6 mV from the 40 um2 amplifier
+  pair. dll_stage keeps its ports, and the reference stage is unchanged.
+
+Results of the kept servo (``signoff sim`` runs unless marked as hand decks):
+
+=================  ===================  ===================  ===================
+figure             typical              slow                 fast
+=================  ===================  ===================  ===================
+range_low (MHz)    271.6 (273)          303.7 (278)          286.5 (297)
+range_high (MHz)   887.6 (1068)         703.0 (836)          986.3 (1218)
+band_overlap (%)   99.96 (100)          97.61 (98.6)         100.45 (100)
+band7 margin       0.591                0.594                0.620
+line CPU (s)       217                  201                  267
+=================  ===================  ===================  ===================
+
+Runs line_t12, line_s12 and line_f12; figures in parentheses are those of the line
+without servos. All four rows are met at every corner, and range_high at slow keeps 17%
+over its 600 MHz limit for the layout.
+
+==============  ==========  ==========  ==========
+bench servo     typical     slow        fast
+==============  ==========  ==========  ==========
+settle_ns       59.7        80.3        48.4
+phase_error_ps  7.13        7.95        7.03
+range_ps        46.8        5.6         43.9
+vctl (V)        0.392       0.305       0.455
+CPU s           83          73          81
+==============  ==========  ==========  ==========
+
+Runs servo_t12, servo_s12 and servo_f12. The bench now finds the servo's range with servo 1:
+a current drawn from line_p shortens stage 1's input high time past what servo 1 can
+return, and the range is the change of stage 1's high time less its input's, scaled to
+the servo's full current. The former force into ph2_p no longer gives a clean slope,
+because the average of the outputs sees a forced level shift as duty. At slow servo 1 did
+not reach its full current (-11.2 uA), so 5.6 ps there is not its range, and servo_range is
+judged at fast only. The setting run falls back to band 0 when band 1 needs a vctl below
+vlo. With the lighter servo band 1 fits the window at every corner (0.305 V at slow against
+a vlo of 0.21 V), so the fallback did not trigger.
+
+Settling still misses 20 ns. A hand deck of the servo bench at typical (from servo_t12)
+shows ph4's high time within 1.6 ps 17 ns after en. It then drifts by 1.5 ps while the
+servo's bias comes up through its 10 ns filter and comes back inside 1 ps only at 60 ns.
+Hand decks of the averaging design show the same pattern, and with its offset pair
+held balanced the high time settled in 20.3 ns. The remaining time is the servo's own loop,
+not the line's wake.
+
+Spacing bench, hand decks built from the decks of run sp_10 with the kept cells, typical,
+ten fixed seeds (schematic figures):
+
+=========  ==========  ============================  ==========================  =====
+run        max error   stage high time error (ps)    servo current (uA)          CPU s
+=========  ==========  ============================  ==========================  =====
+sample 1   9.85        -14.5, -0.5, 4.7, 5.1         -3.6, -0.2, 3.2, 9.1        88
+sample 2   11.60       14.2, 8.9, 11.4, -1.2         7.8, 5.6, 4.5, 11.1         103
+sample 3   5.59        0.1, -2.1, -4.9, 0.9          0.7, -1.6, 5.9, -4.7        114
+sample 4   11.57       8.0, 1.9, -19.9, -9.1         2.8, 2.2, -1.8, -5.9        130
+sample 5   11.36       0.8, -8.1, -18.7, 2.5         1.2, 4.1, -7.5, -6.2        101
+sample 6   4.83        -5.2, -9.1, -0.1, 0.4         -0.4, 1.7, -5.0, -7.5       108
+sample 7   8.92        -11.4, -10.7, -9.6, 6.4       -8.7, -1.1, -16.4, -5.6     115
+sample 8   13.61       -3.3, -16.0, -5.7, 8.0        7.5, -5.0, -7.6, -5.0       115
+sample 9   8.95        -4.4, -0.8, 0.7, 8.5          -4.1, -0.5, -5.2, -3.8      107
+sample 10  7.16        0.8, -2.3, -0.4, -5.4         1.4, -4.9, 5.8, -4.1        91
+47% duty   1.44        -1.1, -0.5, -0.1, 0.2         -0.7, -0.4, 0.0, 0.3        102
+53% duty   4.21        1.1, 0.0, -0.4, -0.4          0.7, 0.6, 0.5, 0.5          95
+=========  ==========  ============================  ==========================  =====
+
+phase_spacing is met in all ten samples (4.83 to 13.61 ps, against 4.40 to 12.52 ps with
+the 16 um2 slicer), and duty_spacing at 47% and 53%. The quarter-area slicer costs about
+1 ps at the worst sample. Sample 4 took 130 s of CPU, over the bench's budget of 120 s a
+run, and samples 3, 7 and 8 took 114 to 115 s. The twelve runs took 1269 s against 1224 s
+before. These figures come from hand decks. ``signoff sim`` was not run on the spacing bench
+with the kept servo, because it starts every sample at once.
+
+Not run with the kept servo: benches interp, loop, model, rx and stage, so interp_dnl,
+static_phase_error and the loop rows are not verified with it.
