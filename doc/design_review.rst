@@ -300,8 +300,11 @@ the row or run that covers it. Figures are those of the whole run named in the R
        adds 6 to 10 ps σ of high-time error from its 0.8 µm² pairs, the receiver's corrector
        sensed its own output through a 2 µm² pair, and the line summed the errors.
      - high
-     - A duty servo beside each of the four line stages (``dll_servo``), and the
-       receiver's corrector sensing the line input through a 50 µm² pair.
+     - A duty servo beside each of the four line stages (``dll_servo``): a 4 µm² slicer on
+       the stage output, averaged and amplified, and an offset pair behind cascodes into the
+       stage's output loads. The receiver's corrector senses the line input through a
+       50 µm² pair. A first servo with a 16 µm² slicer loaded each output so heavily that
+       range_high fell to 691 MHz at typical and ph4 lost its crossing at slow in band 7.
      - bench ``spacing`` (row phase_spacing, ten samples, with each stage's high-time
        error and each servo's current printed), bench ``servo``, bench ``rx``.
    * - 20
@@ -329,9 +332,12 @@ the row or run that covers it. Figures are those of the whole run named in the R
      - PMOS tails and input pairs out of headroom near vhi at slow and -40 °C.
      - medium
      - Comparator pair and tail resized, pump amplifier pairs with their wells at their
-       sources and tails on their own diode. The follower's pair is still short.
+       sources and tails on their own diode. The follower's pair still leaves its tail in
+       triode at vhi (0.54 V of pair and 0.08 V of tail in 0.62 V); its settling there is
+       held by a compensation capacitor switched in with preset, and an input stage that
+       fits the budget stands in ``signoff/pending`` (follower_headroom).
      - rows comp_decision_at_vhi, pump_match_at_vhi and dac_settle_at_vhi (slow, -40 °C,
-       1.14 V); the last is pending.
+       1.14 V).
    * - 24
      - The replica set a swing 8.7% (typical) to 9.1% (slow, -40 °C) smaller than the
        stages'.
@@ -388,7 +394,8 @@ the row or run that covers it. Figures are those of the whole run named in the R
      - A held analog servo state leaks to a rail in standby.
      - high
      - The servo holds nothing and starts from zero at each wake; the eight phases are
-       judged 64 reference cycles after en. It settles slower than the 20 ns aimed at.
+       judged 64 reference cycles after en. It settles in 48 to 80 ns, slower than the
+       20 ns aimed at, so servo_settling stands in ``signoff/pending``.
      - bench ``servo`` (rows servo_wake_spacing and servo_settling, the latter pending),
        the model bench's wake deck with the line.
    * - 33
