@@ -300,13 +300,14 @@ the row or run that covers it. Figures are those of the whole run named in the R
        adds 6 to 10 ps σ of high-time error from its 0.8 µm² pairs, the receiver's corrector
        sensed its own output through a 2 µm² pair, and the line summed the errors.
      - high
-     - A duty servo beside each of the four line stages (``dll_servo``): a 4 µm² slicer on
-       the stage output, averaged and amplified, and an offset pair behind cascodes into the
-       stage's output loads. The receiver's corrector senses the line input through a
-       50 µm² pair. A first servo with a 16 µm² slicer loaded each output so heavily that
-       range_high fell to 691 MHz at typical and ph4 lost its crossing at slow in band 7.
-     - bench ``spacing`` (row phase_spacing, ten samples, with each stage's high-time
-       error and each servo's current printed), bench ``servo``, bench ``rx``.
+     - The receiver's corrector senses the line input through a 50 µm² pair. A duty servo
+       beside each line stage (a 4 µm² slicer on the stage output, averaged and amplified,
+       and an offset pair behind cascodes into the stage's loads) met the row in all ten
+       samples, but its load slowed band 0 at slow past what the late wake needs, so it is
+       not in the line yet (``signoff/pending``, servo). A first servo with a 16 µm²
+       slicer had cut range_high to 691 MHz at typical.
+     - bench ``spacing`` (row phase_spacing, ten samples, pending, with each stage's
+       high-time error printed), bench ``rx``.
    * - 20
      - With preset low the DAC follower ran a 4.6 ns limit cycle and moved the
        comparator's tap by 25 to 34 mV.
@@ -388,16 +389,17 @@ the row or run that covers it. Figures are those of the whole run named in the R
    * - 31
      - ±40 ps of servo range does not fit 15 µA.
      - medium
-     - 50 µA a stage, range benched at the fast corner.
-     - bench ``servo`` (row servo_range, fast).
+     - 50 µA a stage; the servo of the second pass gave 43.9 ps at fast on the 1.6 kOhm
+       loads and 40.1 ps on the faster stage's 1.33 kOhm loads.
+     - open with the servo (``signoff/pending``, servo).
    * - 32
      - A held analog servo state leaks to a rail in standby.
      - high
-     - The servo holds nothing and starts from zero at each wake; the eight phases are
-       judged 64 reference cycles after en. It settles in 48 to 80 ns, slower than the
-       20 ns aimed at, so servo_settling stands in ``signoff/pending``.
-     - bench ``servo`` (rows servo_wake_spacing and servo_settling, the latter pending),
-       the model bench's wake deck with the line.
+     - The servo holds nothing and starts from zero at each wake; it settled in 48 to
+       80 ns, slower than the 20 ns aimed at, with the eight phases within 15 ps 64
+       cycles after en.
+     - open with the servo (``signoff/pending``, servo); the model bench's wake deck
+       carries the reference stage and dll_line.
    * - 33
      - Powering the follower only during preset would break dac_settling.
      - medium

@@ -2718,3 +2718,17 @@ with the kept servo, because it starts every sample at once.
 
 Not run with the kept servo: benches interp, loop, model, rx and stage, so interp_dnl,
 static_phase_error and the loop rows are not verified with it.
+* **Duty servos not kept in the line.** With the servo of the second pass in dll_line (its
+  4 µm² slicer gate and a cascode drain on every stage output) and the faster output gate
+  above, the line bench at slow gives range_high 660 MHz (run ``line_srv_s``), so band 0 at
+  vlo takes 757 ps, against 663 ps without the servos and the 698 ps that the late wake at
+  600 MHz needs from band 0. The model bench at slow then stopped on its own rate deck
+  (run ``m7_slow``): in bands 6 and 7 at 533 and 600 MHz ph4 no longer crossed within the
+  deck's window. The servo bench on the same tree gave servo_range 40.1 ps at fast, with no
+  margin, because the faster output gate's 1.33 kOhm loads turn the same offset current
+  into less time. The servos met phase_spacing in all ten samples (4.8 to 13.6 ps, hand
+  decks of the second pass), but they cost rows that were met (the model's logic cases and
+  bandwidth at slow) and would leave no speed for the drawn line, so dll_line carries none
+  for now. The servo's cell and bench stay out of the tree until a sense path that loads the
+  stage outputs far less is found; the spacing bench keeps its faster setting loop and its
+  per-stage high-time figures.
