@@ -154,11 +154,12 @@ writes.
      - ICP0 to ICP7
      - RW
      - [2:0] pump code for band (index - 8)
-     - 5, 2, 1, 1, 1, 0, 0, 0
+     - 2, 1, 1, 1, 1, 0, 0, 0
 
 The pump table and the search threshold reset to values taken from the line gain. The
-table holds the per-cycle gain near 0.094 at typical with the line's measured gain per
-band and the pump's current per code (schematic, benches ``line`` and ``cp``). They are
+table was set from the line's measured gain per band and the pump's current per code
+(schematic, benches ``line`` and ``cp``), then lowered at band 0 by the model at fast,
+where 600 MHz locks in band 0, until bandwidth_max held with the 2.1 pF loop capacitor. They are
 localparams in one place at the top of ``dll_regs``. A threshold of 44 is x of about 0.7.
 
 A write to TRIM sets a target, and pi_code counts toward it by one code every clk_ctrl
