@@ -1,7 +1,7 @@
 .subckt dll_cp up dn en icp0 icp1 icp2 boost vcp vctl vdd vss
 
 * LOOP CAPACITOR
-XCL vctl vss cap_cmim w=37.6u l=37.6u $ 2.1 pF, sets the per-cycle gain with the pump current, bandwidth_max at fast with code 0
+XCL vctl vss cap_cmim w=36.5u l=36.5u $ 2 pF, sets the per-cycle gain with the pump current
 
 * ENABLE AND BOOST INVERTERS
 XIEP en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the 1.5 pF of wake kick capacitors in about 5 ns
@@ -24,11 +24,11 @@ XKF vcpf en cap_cmim w=10u l=10u $ 0.15 pF, a quarter of a volt onto XCF
 * CODE REFERENCE
 * The code sets the current into the source diode, so the output devices never switch.
 * Every group has a source switch of its own width, so all groups drop the same voltage.
-XR0 vbp vcpf r0 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ two units, base current
+XR0 vbp vcpf r0 vss sg13_lv_nmos w=3.6u l=0.5u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u $ 1.8 units, base current, sets code 0 for bandwidth_max at fast in the high bands
 XR1 vbp vcpf r1 vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a unit, icp0
 XR2 vbp vcpf r2 vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one unit, icp1
 XR3 vbp vcpf r3 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ two units, icp2
-XS0 r0 en rs vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same width as its group, equal drop
+XS0 r0 en rs vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u $ same width as its group, equal drop
 XS1 r1 icp0 rs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same width as its group, equal drop
 XS2 r2 icp1 rs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same width as its group, equal drop
 XS3 r3 icp2 rs vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same width as its group, equal drop

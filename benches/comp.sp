@@ -31,7 +31,7 @@ Cdac dac vss 30f
 * Driven through Rv onto the loop capacitor, except in the kickback run, where Rv opens.
 Vctl vctl_src 0 dc 0.4 pwl(0 0.255 30n 0.255 30.1n 0.245 60n 0.245 60.1n 0.405 90n 0.405 90.1n 0.395 120n 0.395 120.1n 0.555 150n 0.555 150.1n 0.545 180n 0.545)
 Rv vctl_src vctl 1k
-XCloop vctl vss cap_cmim w=37.6u l=37.6u
+XCloop vctl vss cap_cmim w=36.5u l=36.5u
 Cvctl vctl vss 100f
 
 * MISMATCH PROBE

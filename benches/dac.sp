@@ -51,7 +51,7 @@ Xdac code0 code1 code2 code3 code4 code5 en preset vlo vhi dac vctl vdd vss dll_
 
 * LOADS
 * Loop capacitor, plus estimates of the pump output, the steering pair gate and the wiring.
-XCloop vctl vss cap_cmim w=37.6u l=37.6u
+XCloop vctl vss cap_cmim w=36.5u l=36.5u
 Cvctl vctl vss 100f
 Cdac dac vss 20f
 * Leakage runs hold vctl through a small Rforce. Other runs leave it at 1 Tohm.
@@ -77,7 +77,7 @@ Rw4 wlow wcode4 1k
 Rw5 wvdd wcode5 1k
 Xwbias wen wvctl wfast wslow wvmid wtail wcp wvlo wvhi wvdd vss dll_bias
 Xwdac wcode0 wcode1 wcode2 wcode3 wcode4 wcode5 wen wpre wvlo wvhi wdac wvctl wvdd vss dll_dac
-XWCloop wvctl vss cap_cmim w=37.6u l=37.6u
+XWCloop wvctl vss cap_cmim w=36.5u l=36.5u
 Cwvctl wvctl vss 100f
 Cwdac wdac vss 20f
 

@@ -2387,10 +2387,13 @@ fitted to schematic blocks.
   ``line``, run ``line_s12``), range_high 754 MHz at slow, 969 at typical and 1127 at
   fast, and the four checks pass (run ``m3_slow``). The five stages draw about 0.3 mW more.
 * **bandwidth_max at fast after the faster stage.** Run ``m3_fast`` gave 12.03 MHz in band 6
-  at 400 MHz, already at code 0, and 12.04 MHz in band 2 at 533 MHz. The loop capacitor
-  went from 2.0 to 2.1 pF (37.6 µm a side); runs ``m4`` give 4.66 to 5.14 MHz at slow and
-  10.8 to 11.4 MHz at fast, relock 56 and 35 cycles. The model fault's patch was redrawn
-  for the new capacitor.
+  at 400 MHz, already at code 0, and 12.04 MHz in band 2 at 533 MHz. A 2.1 pF loop
+  capacitor (37.6 µm a side) brought them to 11.4 MHz (runs ``m4``, 4.66 to 5.14 MHz at
+  slow), but the whole sign-off run of that tree (``signoff run`` in the integration tree)
+  then gave dac_settle_at_vhi 10.19 ns against 10 at slow, -40 °C and 1.14 V, because the
+  follower drives the loop capacitor. The capacitor went back to 2.0 pF, and the pump's base
+  current (code 0) went from two units to 1.8 (XR0 and its switch 3.6 µm wide), which lowers
+  code 0 by 10%, code 1 by 8% and code 2 by 7%; figures in the runs ``m8`` below.
 * **Duty runs of the loop bench.** The runs at 47% and 53% duty are judged only on their
   settled phase error, but each refitted the model and ran the 600 MHz wake and the rate
   step. They now wake at 533 MHz and end after the settled window, without a model: at 47%

@@ -25,7 +25,7 @@ cis islow 0 0.2p
 
 * LOADS
 * Loop capacitor and its wiring on vctl, starting at ground
-XCL vctl 0 cap_cmim w=37.6u l=37.6u
+XCL vctl 0 cap_cmim w=36.5u l=36.5u
 cvctl vctl 0 84f
 .ic v(vctl)=0
 

@@ -43,7 +43,7 @@ xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n 
 
 * LOADS
 * Loop capacitor and its wiring on vctl, logic clock tree.
-XCL vctl 0 cap_cmim w=37.6u l=37.6u
+XCL vctl 0 cap_cmim w=36.5u l=36.5u
 cvctl vctl 0 84f
 cclk clk_ctrl 0 30f
 cref ref 0 20f
