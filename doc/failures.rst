@@ -2735,3 +2735,10 @@ static_phase_error and the loop rows are not verified with it.
   for now. The servo's cell and bench stay out of the tree until a sense path that loads the
   stage outputs far less is found; the spacing bench keeps its faster setting loop and its
   per-stage high-time figures.
+* **Model fault errored instead of failing.** In the same whole run the planted fault
+  model_loop_cap (the loop capacitor drawn four times too large) was not caught: at slow
+  the model bench stopped with "step response not settled", because a loop at about 1 MHz
+  does not settle within the 160 cycles of its step response, and a bench that stops gives
+  no figure. The step response now runs 480 cycles; the fault then reads bandwidth_min
+  1.33 MHz at slow (a copy with the patch, run ``f_slow``), and the unpatched model bench
+  4.54 MHz (run ``m9_slow``, 4.55 MHz with 160 cycles).
