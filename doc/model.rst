@@ -211,9 +211,9 @@ wake with boost disabled.
 Results
 -------
 
-Model figures fitted to the schematic blocks of each corner (bench ``model``, runs
-``build/runs/model_CORNER_final`` of the tree that retuned the pump table), with the logic's
-reset pump table 4, 1, 1, 1, 1, 0, 0, 0 for bands 0 to 7.
+Model figures fitted to the schematic blocks of each corner (bench ``model`` in the whole
+sign-off run of fee00a9 named in the README), with the logic's reset pump table 2, 1, 1, 1, 1,
+0, 0, 0 for bands 0 to 7, the 2 pF loop capacitor and the pump's base current of 1.8 units.
 
 .. list-table::
    :header-rows: 1
@@ -223,17 +223,17 @@ reset pump table 4, 1, 1, 1, 1, 0, 0, 0 for bands 0 to 7.
      - slow
      - fast
    * - bandwidth_min_mhz (at least 4)
-     - 7.37
-     - 5.56
-     - 11.10
+     - 6.97
+     - 4.54
+     - 10.3
    * - bandwidth_max_mhz (at most 12)
-     - 10.61
-     - 6.52
-     - 12.68
+     - 8.33
+     - 4.92
+     - 11.0
    * - relock_cycles (at most 64)
-     - 39
+     - 40
      - 56
-     - 36
+     - 35
    * - logic_failures (at most 0)
      - 0
      - 0

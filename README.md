@@ -29,29 +29,30 @@ every corner); that is the supported range. The reference stage has no servo of 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit e7a2bb8 in a folder whose
+Every figure below comes from `.ci/run` on a clean clone of commit fee00a9 in a folder whose
 path has capitals, with an empty HOME (its `signoff run signoff/dll.toml` on 8 cores; its
 circuits, benches and logic are those of this tree), each at the corner of its column. The
-whole run took 35 minutes and 199 minutes of CPU (user time). Block and loop figures are schematic figures with estimated wire loads (no
-layout exists yet); bandwidth, relock and the logic cases come from the real-number model
-fitted to that corner's block benches in the same run.
+whole `.ci/run` took 33 minutes (1,987 s) and 194 minutes of CPU (11,617 s of user time); its sign-off verdict was SIGNOFF OPEN, exit 0, with the three planted faults caught. Block and loop figures are
+schematic figures with wire loads estimated from the planned U-folded floor plan (no layout
+exists yet); bandwidth, relock and the logic cases come from the real-number model fitted to
+that corner's block benches in the same run.
 
 | row | limit | typical | slow | fast | bench | source | state |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 273 | 278 | 297 | `line` | schematic | met |
-| range_high | at least 600 MHz | 1068 | 836 | 1218 | `line` | schematic | met |
-| band_overlap | at least 10% | 100 | 98.6 | 100 | `line` | schematic | met |
-| phase_spacing | at most 15 ps, 10 samples | 4.9 to 64.5 |  |  | `spacing` | schematic | not met |
+| range_low | at most 400 MHz | 271 | 273 | 295 | `line` | schematic | met |
+| range_high | at least 600 MHz | 969 | 754 | 1127 | `line` | schematic | met |
+| band_overlap | at least 10% | 100 | 97.8 | 100 | `line` | schematic | met |
+| phase_spacing | at most 15 ps, 10 samples | 5.6 to 26.4 (two over 15) |  |  | `spacing` | schematic | not met |
 | interp_monotonic | 1 | 1 | 1 | 1 | `interp` | schematic | met |
-| interp_dnl | at most 0.5 LSB | 0.314 | 0.375 | 0.254 | `interp` | schematic | met |
+| interp_dnl | at most 0.5 LSB | 0.259 | 0.341 | 0.275 | `interp` | schematic | met |
 | lock_typical | 1 | 1 |  |  | `loop` | schematic | met |
 | lock_corners | 1 | 1 | 1 | 1 | `loop` | schematic | met |
-| static_phase_error | at most 30 ps | 5.33 | 15.3 | 7.92 | `loop` | schematic | met |
-| power | at most 8 mW | 6.53 analog |  |  | `loop` | schematic | not judged (logic power not in) |
-| model_agreement | at most 20% | 7.30 | 5.93 | 7.29 | `loop` | model and schematic | met |
-| bandwidth_min | at least 4 MHz | 6.76 | 4.92 | 9.87 | `model` | model | met |
-| bandwidth_max | at most 12 MHz | 10.2 | 6.21 | 11.4 | `model` | model | met |
-| relock | at most 64 cycles | 39 | 45 | 34 | `model` | model | met |
+| static_phase_error | at most 30 ps | 8.52 | 9.94 | 7.77 | `loop` | schematic | met |
+| power | at most 8 mW | 7.26 analog |  |  | `loop` | schematic | not judged (logic power not in) |
+| model_agreement | at most 20% | 5.73 | 4.62 | 8.63 | `loop` | model and schematic | met |
+| bandwidth_min | at least 4 MHz | 6.97 | 4.54 | 10.3 | `model` | model | met |
+| bandwidth_max | at most 12 MHz | 8.33 | 4.92 | 11.0 | `model` | model | met |
+| relock | at most 64 cycles | 40 | 56 | 35 | `model` | model | met |
 | random_jitter | at most 2.5 ps rms |  |  |  | `jitter` | estimate | not built |
 | logic_bench | 0 | 0 |  |  | `logic` | model and RTL | met |
 | logic_reset | 0 | 0 |  |  | `logic` | RTL | met |
@@ -61,42 +62,53 @@ fitted to that corner's block benches in the same run.
 
 | own row | typical | slow | fast | state |
 |---|---|---|---|---|
-| bias_steering_sum (%), worst of -40 and 125 °C at 1.14 V | 2.77 | 2.69 | 3.17 | met |
-| bias_settling (ns) | 12.5 | 19.3 | 12.9 | met |
-| line_band7_margin (-) | 0.616 | 0.598 | 0.659 | met |
-| pump_match (%) | 0.408 | 0.673 | 0.337 | met |
-| pfd_sense (-) | 1 | 1 | 1 | met |
-| pfd_release_early (-) | 1 | 1 | 1 | met |
-| pfd_release_late (-) | 1 | 1 | 1 | met |
-| pfd_track (-) | 1 | 1 | 1 | met |
+| bias_steering_sum (%), worst of -40 and 125 °C at 1.14 V | 4.18 | 4.41 | 4.05 | met |
+| bias_settling (ns) | 16.5 | 16.7 | 16.8 | met |
+| bias_swing_match (%), worst of -40 and 125 °C at 1.14 V | 1.00 | 1.38 | 0.953 | met |
+| line_band7_margin (-) | 0.599 | 0.565 | 0.648 | met |
+| pump_match (%) | 0.341 | 0.519 | 0.275 | met |
+| pump_match_at_vhi (%), -40 °C, 1.14 V |  | 0.0376 |  | met |
+| pfd_sense, pfd_release_early, pfd_release_late, pfd_track (-) | 1 | 1 | 1 | met |
 | pfd_reset_width (ps) | 262 | 371 | 188 | met |
-| guard_correct (-) | 0 | 0 | 0 | met |
-| guard_false (-) | 2 | 2 | 2 | met |
-| dac_settling (ns) | 6.54 | 8.21 | 6.14 | met |
+| guard_correct / guard_false (-) | 0 / 2 | 0 / 2 | 0 / 2 | met |
+| dac_settling (ns) | 6.36 | 8.36 | 5.89 | met |
+| dac_tap_ripple (LSB) | 0.179 | 0.284 | 0.117 | met |
+| dac_settle_at_vhi (ns), -40 °C, 1.14 V |  | 9.02 |  | met |
 | comp_decision (-) | 1 | 1 | 1 | met |
-| divider_ratio (-) | 4 | 4 | 4 | met |
-| divider_start (-) | 1 | 1 | 1 | met |
+| comp_decision_at_vhi (-), -40 °C, 1.14 V |  | 1 |  | met |
+| comp_offset (mV), 10 samples | -3.77 to 4.57 | | | met |
+| divider_ratio / divider_start (-) | 4 / 1 | 4 / 1 | 4 / 1 | met |
 | pump_release (-) | 0 | 0 | 0 | met |
-| pump_offset (ps) | 5.91 | 6.85 | 5.33 | not met |
-| pump_charge_gain (-), worst of both signs at vlo, vmid and vhi | 0.959 | 0.871 | 1.075 | not met |
-| pump_ripple (mV) | 1.45 | 1.42 | 1.82 | met |
+| pump_offset (ps) | 6.10 | 5.36 | 4.93 | not met |
+| pump_charge_gain (-), worst of both signs at vlo, vmid and vhi | 1.08 | 1.17 | 1.10 | not met |
+| pump_ripple (mV) | 1.47 | 1.32 | 1.83 | met |
 | model_logic_failures (-) | 0 | 0 | 0 | met |
-| model_gain (%) | 18.5 | 4.13 | 14.6 | met |
-| rx_duty (%) | 0.142 | 0.182 | 0.145 | met |
-| rx_wake (ns) | 10.3 | 21.7 | 12.1 | met |
-| duty_phase_error (ps), 47% / 53% | 3.33 / 7.94 | | | met |
-| duty_spacing (ps), 47% / 53% | 1.34 / 5.29 | | | met |
+| model_gain (%) | 2.09 | 10.6 | 0.716 | met |
+| rx_duty (%), 47, 50 and 53% at 400, 533 and 600 MHz | 0.161 | 0.305 | 0.108 | met |
+| rx_wake (ns) | 10.5 | 18.1 | 17.9 | met |
+| interp_min_pulse (%) | 47.1 | 45.1 | 48.8 | met |
+| duty_phase_error (ps), 47% / 53% | 6.69 / 12.1 | | | met |
+| duty_spacing (ps), 47% / 53% | 2.79 / 4.57 | | | met |
 
-The loop runs with 1,030 MOS devices and a 20 ps step (83 steps a cycle at 600 MHz). The logic's
+The receiver's duty corrector now senses the line input after the reference stage, so the
+complement phases no longer carry the receiver's own offset, and eight of the ten mismatch
+samples meet phase_spacing (six missed before). Each stage still adds its own duty error. A
+duty servo beside each stage met the row in all ten samples in its own runs, but its slicer
+loaded every stage output enough to cost the line its speed at slow, so it is not in the line
+yet (see `doc/failures.rst`, sections "Duty servo" and "Integration of the second review's
+repairs", and `signoff/pending`).
+
+The loop runs with 1,050 MOS devices and a 20 ps step (83 steps a cycle at 600 MHz). The logic's
 XSPICE bridges make ngspice cut its truncation tolerance (trtol) from 7 to 1 for the whole
-circuit, so the deck sets it back to 7 (`set xtrtol=7`) and caps the step at 20 ps, which keeps
-the lock point within 0.32 ps of runs with the tighter tolerance or a 15 ps cap. After the rate
-step the run lasts as many 533 MHz cycles as the corner's model takes to settle, plus the
-32-cycle window and 8 spare cycles, at most 80 (72 at typical, 80 at slow and 65 at fast). In
-the run above the loop took 449, 452 and 462 s of ngspice CPU at typical, slow and fast, and
-405 and 415 s at 47% and 53% duty. Its output loads (the logic's inputs and clock tree, the
+circuit, so the deck sets it back to 7 (`set xtrtol=7`) and caps the step at 20 ps. After the
+rate step the run lasts as many 533 MHz cycles as the corner's model takes to settle, plus the
+32-cycle window and 8 spare cycles, at most 80. In the run above the loop bench took 715, 719
+and 735 s of CPU at typical, slow and fast (606, 613 and 614 s of it ngspice, the rest the
+fit of the preloaded band), on a machine with all 8 cores busy. The runs at 47% and 53% duty
+are judged on their settled phase error alone, so they wake at 533 MHz, run no rate step and
+fit no model (about 450 s each). Its output loads (the logic's inputs and clock tree, the
 strobe's first buffer) sit on the bench's own supply, so the analog power is the IP's alone:
-6.53, 5.23 and 8.40 mW at typical, slow and fast.
+7.26, 5.87 and 9.24 mW at typical, slow and fast.
 
 The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
 the register port, releases standby at 600 MHz, and lets the logic run the wake on transistors
@@ -105,20 +117,44 @@ step is compared with the model's response to the same sequence; the settled win
 error and the power are taken at 533 MHz at the end of the run. What is not met or not built is
 listed in `signoff/pending`, which every sign-off run prints.
 
-The power row waits for the logic on transistors. Until then the logic's share is an estimate
-from `make logic-power`: Yosys maps `rtl/` onto the kit's typical cells (1.2 V, 25 °C), and
-the clock energy of each flip-flop and clock gate comes from the Liberty (clock pin internal
-energy in its holding states at a 0.1 ns clock edge, plus the pin's capacitance charged to
-1.2 V) at 133 MHz. The logic maps to 821 cells with 127 flip-flops, 59 of them behind the two
-clock gates, which stay closed while locked. It leaves out the clock tree's own buffers and
-the logic's data toggling (the tracker's timers and the dithering code).
+### Power by block
 
-| block, typical, locked at 533 MHz | power | source |
+The loop bench splits the IP's supply power by block from the static currents of every device
+with a terminal on vdd, summed by instance (no source sits inside the IP). The split below is
+from the typical run above, in lock at 533 MHz; the blocks add to within 1.3% of the supply's
+figure. The logic's share is an estimate from `make logic-power`: Yosys maps `rtl/` onto the
+kit's typical cells (1.2 V, 25 °C), and the clock energy of each flip-flop and clock gate comes
+from the Liberty at 133 MHz (clock pin internal energy at a 0.1 ns edge plus the pin's
+capacitance charged to 1.2 V). The logic maps to 821 cells with 127 flip-flops, 59 of them
+behind two kit clock gates (sg13g2_lgcp_1) that stay closed while locked. That estimate
+leaves out the clock tree's buffers and the data toggling, so the table carries the plan's
+0.70 mW for the logic with its clock tree beside it. The power row itself waits for the logic
+on transistors.
+
+| block, typical, locked at 533 MHz | mW | source |
 |---|---|---|
-| analog (loop bench) | 6.53 mW | schematic |
-| logic clock, gated | 0.279 mW | estimate, Liberty |
-| logic clock, without gating | 0.510 mW | estimate, Liberty |
-| logic leakage | 0.15 µW | estimate, Liberty |
+| receiver and its duty corrector | 0.629 | schematic |
+| reference stage | 0.898 | schematic |
+| four stages and the ph4 dummy | 3.629 | schematic |
+| bias | 0.416 | schematic |
+| PFD | 0.361 | schematic |
+| pump | 0.563 | schematic |
+| guard and its converter | 0.353 | schematic |
+| DAC and comparator | 0.205 | schematic |
+| interpolator and buffer | 0.253 | schematic |
+| divider | 0.049 | schematic |
+| analog, from the supply | 7.263 | schematic |
+| logic clock, gated | 0.279 | estimate, Liberty |
+| logic clock, without gating | 0.510 | estimate, Liberty |
+| total with the gated clock | 7.54 | schematic and estimate |
+| total with the plan's 0.70 mW for the logic and its tree | 7.96 | schematic and plan |
+
+Against 8 mW the margin is 0.46 mW with the gated clock estimate and 0.04 mW with the plan's
+allowance for the clock tree, so the 0.4 mW of margin that the plan asks for is not shown yet.
+The stages' output gates went from 250 to 300 µA to carry the estimated routes at slow, and
+the replica now sets the stages' own 0.4 V swing (0.374 V before at typical), which raised
+the tails with it. Most of the rise of the analog power from 6.53 to 7.26 mW comes from these
+two changes, and 0.07 mW from the receiver's larger corrector.
 
 ![line range](doc/line_bands.png) ![rate step at typical](doc/lock_typical.png)
 
