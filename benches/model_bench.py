@@ -42,6 +42,10 @@ DRIFT_PS = 130.0
 STANDBY_VCTL_V = 0.0
 COMP_SYSTEMATIC_MV = 0.0
 RELOCK_WINDOW_PS = 20.0
+# Drift in standby moves the line between two temperatures inside the range, so each corner's
+# line can only have been on one side of it when locked. The first wake leaves the corner's
+# line by the shift and the second returns to it, so at slow the early wake goes first.
+FIRST_WAKE = {"typical": "late", "slow": "early", "fast": "late"}
 LOCK_WINDOW_PS = 20.0
 STEP_START_PS = 150.0
 STEP_CYCLES = 480
@@ -595,6 +599,15 @@ def wake_shift_ps(fit, band, vctl):
     return DRIFT_PS + offset_mv * delay_slope_ps_per_mv(fit, band, vctl)
 
 
+def first_wake(corner):
+    """Sign of the first wake at a corner; a missing or unknown corner has no order."""
+    if not corner:
+        raise FitError("SIGNOFF_CORNER is not set, so the wake order is unknown")
+    if corner not in FIRST_WAKE:
+        raise FitError(f"no wake order for corner {corner}")
+    return FIRST_WAKE[corner]
+
+
 def fit_gain(errors):
     """Per-cycle gain a of e[n+1] - e_end = (1 - a)(e[n] - e_end), from the stretch of a step
     response between 90% and 10% of its first deviation."""
@@ -770,7 +783,7 @@ def model_step_response(workdir, params_path, fref_mhz, band, dac_code, cycles,
 
 # MODEL MODE
 
-def model_figures(workdir, params_path, fit):
+def model_figures(workdir, params_path, fit, first):
     binary = compile_bench(workdir)
     figures = {}
     failures = 0
@@ -779,7 +792,7 @@ def model_figures(workdir, params_path, fit):
         tag = f"{rate:.0f}"
         # The shift needs the locked band and vctl, so a first run finds them
         probe, _ = run_bench(workdir, binary, params_path, f"probe_{tag}",
-                             ["+mode=cold", f"+fref={rate}", "+shift=0"])
+                             ["+mode=cold", f"+fref={rate}", "+shift=0", f"+first={first}"])
         results = probe["results"]
         if "band" not in results:
             raise FitError(f"cold start at {rate:.0f} MHz did not lock")
@@ -787,7 +800,7 @@ def model_figures(workdir, params_path, fit):
         vctl = results["vctl_v"]
         shift = wake_shift_ps(fit, band, vctl)
         report, trace = run_bench(workdir, binary, params_path, f"cold_{tag}",
-                                  ["+mode=cold", f"+fref={rate}", f"+shift={shift:.3f}"])
+                                  ["+mode=cold", f"+fref={rate}", f"+shift={shift:.3f}", f"+first={first}"])
         failures += len(report["failed"])
         for name in report["failed"]:
             print(f"model: failed check {name}", file=sys.stderr)
@@ -861,8 +874,9 @@ def main(argv):
         print("model: SIGNOFF_DIR is not set to a folder", file=sys.stderr)
         return 1
     try:
+        first = first_wake(os.environ.get("SIGNOFF_CORNER"))
         params_path, fit = fit_corner(workdir)
-        figures = model_figures(workdir, params_path, fit)
+        figures = model_figures(workdir, params_path, fit, first)
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -431,3 +431,46 @@ def test_rx_instance_follows_port_order():
 def test_rx_instance_unknown_port_fails(netlist):
     with pytest.raises(mb.FitError):
         mb.rx_instance(netlist)
+
+
+# WAKE ORDER
+
+@pytest.mark.parametrize("corner,first", [("typical", "late"), ("slow", "early"), ("fast", "late")])
+def test_first_wake_by_corner(corner, first):
+    assert mb.first_wake(corner) == first
+
+
+@pytest.mark.parametrize("corner", [None, "", "Slow", "tt", "nokit"])
+def test_first_wake_unknown_corner_fails(corner):
+    with pytest.raises(mb.FitError):
+        mb.first_wake(corner)
+
+
+def test_missing_corner_stops_before_the_decks(tmp_path, monkeypatch):
+    def no_decks(*arguments, **keywords):
+        raise AssertionError("decks ran without a corner")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(mb, "fit_corner", no_decks)
+    assert mb.main(["model_bench.py", "model"]) == 1
+
+
+def cold_run(workdir, first):
+    binary = mb.compile_bench(workdir)
+    arguments = ["+mode=cold", "+fref=533", "+shift=100"] + ([f"+first={first}"] if first else [])
+    params = Path(mb.ROOT) / "model" / "params_example.txt"
+    return mb.run_bench(workdir, binary, params, f"order_{first}", arguments)
+
+
+@pytest.mark.parametrize("first,order", [("late", ["cold", "wake_late", "wake_early"]),
+                                         ("early", ["cold", "wake_early", "wake_late"])])
+def test_bench_runs_wakes_in_order(tmp_path, first, order):
+    report, trace = cold_run(tmp_path, first)
+    assert report["failed"] == []
+    assert list(trace["samples"]) == order
+
+
+@pytest.mark.parametrize("first", [None, "sideways"])
+def test_bench_without_order_fails(tmp_path, first):
+    with pytest.raises(mb.FitError):
+        cold_run(tmp_path, first)

@@ -23,8 +23,15 @@ rb1 bsrc1 band1 1k
 rb2 bsrc2 band2 1k
 
 * CML CLOCK, 400 MHz, through 2 kOhm like a stage output
-vinp srcp 0 pulse({vdd-0.4} {vdd} 0.2n 40p 40p 1.21n 2.5n)
-vinn srcn 0 pulse({vdd} {vdd-0.4} 0.2n 40p 40p 1.21n 2.5n)
+* Both sides start at their mean, so the operating point leaves every stage balanced and the
+* duty servos start at zero correction (from a static start every servo sits at its limit).
+* The first step is to the high level at the middle of the first high half period, where the
+* running integral of the clock crosses its mean, so the first cycles carry no DC offset into
+* the line. A step at the edge itself left band 7 at vmid 69 ps short of its settled delay at
+* slow in the second cycle. The balanced start wanders about zero, so the timed edges (rising
+* at 2.72 ns, falling at 3.97 ns) are found by time, not by count.
+vinp srcp 0 pwl(0 {vdd-0.2} 0.805n {vdd-0.2} 0.845n {vdd} 1.45n {vdd} 1.49n {vdd-0.4} 2.7n {vdd-0.4} 2.74n {vdd} 3.95n {vdd} 3.99n {vdd-0.4}) r=1.49n
+vinn srcn 0 pwl(0 {vdd-0.2} 0.805n {vdd-0.2} 0.845n {vdd-0.4} 1.45n {vdd-0.4} 1.49n {vdd} 2.7n {vdd} 2.74n {vdd-0.4} 3.95n {vdd-0.4} 3.99n {vdd}) r=1.49n
 rsp srcp in_p 2k
 rsn srcn in_n 2k
 
@@ -76,7 +83,8 @@ set v2 = "$&vh"
 
 * DELAY SWEEP
 * Mean of the rising and falling in-to-ph4 delays of the second cycle, with x at that vctl.
-* A 20 ps step moves the delays by under 1 ps against a 5 ps step.
+* A 40 ps step reads the delays 0.1 to 1.8 ps longer than a 20 ps step (slow, bands 0 and 7)
+* and saves about 15% of the deck's time.
 let b = @BANDS@
 while b lt @BANDS_END@
   let b0 = $vsup * (b % 2)
@@ -98,15 +106,15 @@ while b lt @BANDS_END@
     end
     let k = 3 * b + point
     set index = "$&k"
-    tran 20p 6.0n
+    tran 40p 6.0n
     let ind = v(in_p) - v(in_n)
     let outd = v(ph4_p) - v(ph4_n)
     let xt = i(vms) / (i(vms) + i(vmf))
     let dr = -1
     let df = -1
     let xm = -1
-    meas tran dr trig ind val=0 rise=2 targ outd val=0 rise=1 td=2.7n
-    meas tran df trig ind val=0 fall=2 targ outd val=0 fall=1 td=3.95n
+    meas tran dr trig ind val=0 rise=1 td=2.6n targ outd val=0 rise=1 td=2.74n
+    meas tran df trig ind val=0 fall=1 td=3.85n targ outd val=0 fall=1 td=3.99n
     meas tran xm avg xt from=2.7n to=5.2n
     if (dr gt 0) & (df gt 0)
       let dl = (dr + df) / 2 * 1e12

@@ -23,9 +23,13 @@ rb1 bsrc1 band1 1k
 rb2 bsrc2 band2 1k
 
 * CML CLOCK, period per, through 2 kOhm like a stage output
+* Balanced start as in the delay sweep, first step at the middle of the first high half
+* period, then the edges of a pulse source of period per. From a static start the servos sat
+* at their limits, and from a step at the edge the start's offset kicked them, so that ph4
+* missed its crossings in bands 6 and 7 at vmid at 600 MHz at slow.
 .param per=2.5n
-vinp srcp 0 pulse({vdd-0.4} {vdd} 0.2n 40p 40p {per/2-40p} {per})
-vinn srcn 0 pulse({vdd} {vdd-0.4} 0.2n 40p 40p {per/2-40p} {per})
+vinp srcp 0 pwl(0 {vdd-0.2} {0.18n+per/4} {vdd-0.2} {0.22n+per/4} {vdd} {0.2n+per/2} {vdd} {0.24n+per/2} {vdd-0.4} {0.2n+per} {vdd-0.4} {0.24n+per} {vdd} {0.2n+1.5*per} {vdd} {0.24n+1.5*per} {vdd-0.4}) r={0.24n+per/2}
+vinn srcn 0 pwl(0 {vdd-0.2} {0.18n+per/4} {vdd-0.2} {0.22n+per/4} {vdd-0.4} {0.2n+per/2} {vdd-0.4} {0.24n+per/2} {vdd} {0.2n+per} {vdd} {0.24n+per} {vdd-0.4} {0.2n+1.5*per} {vdd-0.4} {0.24n+1.5*per} {vdd}) r={0.24n+per/2}
 rsp srcp in_p 2k
 rsn srcn in_n 2k
 
@@ -117,7 +121,14 @@ while b lt @BANDS_END@
         let period = 1.6667e-9
       end
       let stop = 0.2e-9 + 2.6 * period
-      tran 20p $&stop
+      let from_rise = 0.1e-9 + period
+      let from_fall = 0.1e-9 + 1.5 * period
+      let from_next = 0.1e-9 + 2 * period
+      set rise_td = "$&from_rise"
+      set fall_td = "$&from_fall"
+      set next_td = "$&from_next"
+      * the delay sweep's step, so that its error cancels in the shift from 400 MHz
+      tran 40p $&stop
       let ind = v(in_p) - v(in_n)
       let outd = v(ph4_p) - v(ph4_n)
       let xt = i(vms) / (i(vms) + i(vmf))
@@ -127,9 +138,9 @@ while b lt @BANDS_END@
       let df = -1
       let xm = -1
       let t3 = -1
-      meas tran tr when ind=0 rise=2
-      meas tran tf when ind=0 fall=2
-      meas tran t3 when ind=0 rise=3
+      meas tran tr when ind=0 rise=1 td=$rise_td
+      meas tran tf when ind=0 fall=1 td=$fall_td
+      meas tran t3 when ind=0 rise=1 td=$next_td
       meas tran dr when outd=0 rise=1 td=$&tr
       meas tran df when outd=0 fall=1 td=$&tf
       meas tran xm avg xt from=$&tf to=$&t3

@@ -49,7 +49,7 @@ module model_tb;
   integer trace;
   integer failures = 0;
   integer checks = 0;
-  string  mode, trace_path, segment;
+  string  mode, trace_path, segment, first_wake;
   real    period_ps, segment_start, shift_ps, held_ps, null_ps, step_mhz;
   integer cycles, preload_band, preload_code, lead_cycles;
 
@@ -243,10 +243,18 @@ module model_tb;
 
     if (mode == "cold") begin
       if (!$value$plusargs("shift=%f", shift_ps)) $fatal(1, "model_tb: no +shift");
+      if (!$value$plusargs("first=%s", first_wake)) $fatal(1, "model_tb: no +first");
+      if (first_wake != "late" && first_wake != "early") $fatal(1, "model_tb: +first=%s", first_wake);
       cold_start(ok);
-      if (ok) begin
+      // Each wake moves the line by the shift, so the first one leaves the corner's line and
+      // the second brings it back. At the slow corner the early wake goes first, because a
+      // line slower than the slow corner's does not exist.
+      if (ok && first_wake == "late") begin
         wake("wake_late", 1.0);
         wake("wake_early", -1.0);
+      end else if (ok) begin
+        wake("wake_early", -1.0);
+        wake("wake_late", 1.0);
       end
     end else if (mode == "calfail") begin
       if (!$value$plusargs("scale=%f", delay_scale)) $fatal(1, "model_tb: no +scale");
