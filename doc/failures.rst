@@ -2742,3 +2742,58 @@ static_phase_error and the loop rows are not verified with it.
   no figure. The step response now runs 480 cycles; the fault then reads bandwidth_min
   1.33 MHz at slow (a copy with the patch, run ``f_slow``), and the unpatched model bench
   4.54 MHz (run ``m9_slow``, 4.55 MHz with 160 cycles).
+
+Model bench with the duty servos
+--------------------------------
+
+The tree of commit 6b48aaf carries a duty servo on every line stage output. Every figure
+below is a model figure fitted to the schematic blocks, or a schematic figure of a hand copy
+of a model deck, as stated. Runs are named by their ``--out`` folder under build/runs.
+
+* **Rate deck lost ph4 from a balanced start at the first edge.** With both clock inputs at
+  their mean at the operating point and the first step to the high level at the first edge
+  (as in bench ``line``), the model bench at slow stopped on its rate deck (run ``m1_slow``):
+  in bands 6 and 7 at vmid at 600 MHz ph4 did not cross after the second rising input edge.
+  A hand copy of that point run for twelve periods showed why. The first half period from
+  the mean leaves a DC offset in the line, whose swing is only 0.3 V peak to peak there, and
+  the offset kicks the servos, whose output then rings by ±0.15 V with a period of about
+  23 ns. ph4 stayed positive for the first 3.8 ns. The same start read band 7 at vmid at
+  400 MHz 69 ps short of its delay at the tenth cycle (1172 against 1241 ps, schematic,
+  hand copy). The clock now steps from its mean at the middle of the first high half
+  period, where the running integral of the clock crosses its mean. The servo then moves by
+  ±0.035 V, and the second cycle at 600 MHz reads 1026 ps against 997 ps settled. Every
+  rate point is found at every corner (runs ``m3_typical``, ``m3_slow``, ``m3_fast``). The
+  line deck at 400 MHz now reads 5 to 196 ps longer at slow than from the start at the
+  edge, most in the high bands at vhi (band 7 at vhi 1872 against 1676 ps, runs ``m2_slow``
+  and ``m1_slow``). Bench ``line`` still starts at the edge, so its band 7 figures may read
+  short in the same way; it was not rerun here.
+* **Late wake at 600 MHz at slow.** With the line's delay multiplied by 1 + s/D in standby
+  the line became slower than the slow corner's, and band 0 at vlo could not reach half a
+  period. The bench now runs the early wake first at slow and the late wake first at typical
+  and fast, from ``SIGNOFF_CORNER`` (no corner, or one it does not know, stops the bench).
+  model_logic_failures is 0 at every corner (runs ``m3_typical``, ``m3_slow``, ``m3_fast``).
+  At fast the second (early) wake leaves the line about 4% faster than the fast corner's
+  line at 600 MHz, because each start is the whole shift.
+* **Bench CPU over its budget.** The fast run took 290 and 293 s of CPU (runs ``m1_fast`` and
+  ``m2_fast``) against 270 s. The servos add about a third to every operating point of the
+  line decks, and each operating point takes dynamic gmin stepping (a hand copy of the rate
+  deck with seven operating points and no transient took 6.3 s at slow, 4.7 s without the
+  servos). noopiter, KLU and other gmin step
+  settings took 6.0 to 8.7 s on the same copy. The line and rate decks now take a 40 ps step
+  instead of 20 ps, which reads the delays 0.1 to 1.8 ps longer (hand copy, slow, bands 0 and
+  7) and moves no bench figure by more than 0.1 MHz or one cycle. The fast run then took
+  256.7 s (run ``m3_fast``), typical 192 s and slow 175 s, with 8 to 11 other jobs on the
+  machine.
+* **Bandwidth and relock at slow.** Run ``m3_slow`` gives bandwidth_min 3.77 MHz (4.54
+  without the servos) and relock 80 cycles (56), both missed. Typical gives 6.89 and 53, fast
+  9.23 and 45, and bandwidth_max is 7.36, 4.18 and 10.3 MHz. The servos make the line
+  slower, so at slow the loop locks in band 0 at DAC code 12 at 600 MHz and in band 1 at
+  400 MHz, where the line's gain is low. Rerunning the logic on the fits of the m3 runs with
+  band 0 at pump code 3 and band 1 at code 2 gives bandwidth_min 4.39 MHz at slow but
+  bandwidth_max 12.02 MHz at fast, both in band 0 at 600 MHz, so no reset pump table meets
+  both. The pump table is not changed. Relock at slow follows the bias wake, which rose
+  from 37.7 to 77.9 ns: each servo's bias hangs on vtail through 160 kOhm and draws charge
+  from it for tens of nanoseconds (vtail 12 mV low at 30 ns in a hand copy of the wake deck
+  at slow, 1 mV without the servos), and the servos ring as they settle, moving ph4's rising
+  and falling delays 76 ps apart at 51 ns. This is the servo's own settling (pending row
+  servo_settling), and the wake deck measures it as it should.

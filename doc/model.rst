@@ -158,6 +158,21 @@ so that both its present ports and a reference converter inside it can be fitted
      - bias and DAC follower (code 32) from bias_en, vctl from ground
      - τ and t_start of the follower (10% to 90% rise)
 
+The line and rate decks drive the line from a balanced start. Both clock inputs sit at
+their mean at the operating point, so every stage is balanced and every duty servo starts
+at zero correction. The clock then steps to its high level at the middle of the first high
+half period, where the running integral of a square wave crosses its mean, so the start
+leaves no DC offset in the line, and the later edges are those of a pulse source of the
+deck's period. The timed edges are found by time, not by count, because the balanced start
+wanders about zero. From a static start every servo sits at its limit, and in bands 6 and
+7 at 533 and 600 MHz at slow ph4 then missed its crossings. A step from the mean at the
+first edge itself kicked the servos as well: at slow it read band 7 at vmid 69 ps short of
+its settled delay at 400 MHz and lost ph4 at 600 MHz. From the mid-period start the
+second cycle reads the mean delay within 5 ps of its value at the tenth cycle in bands 0
+and 7 at vlo and in band 0 at vmid, and within 17 ps in band 7 at vmid (slow). Both
+decks run a 40 ps step, which reads the delays 0.1 to 1.8 ps longer than a 20 ps step and
+saves about 15% of their time.
+
 Two parameters are stated rather than fitted:
 
 * comp_offset_mv is 0. The comparator's input pair is symmetric, so it has no systematic
@@ -192,6 +207,18 @@ All figures are at normal gain unless stated. Rates are 400, 533 and 600 MHz.
   gain at the held point. The figure is the reference cycles from the end of standby
   until the phase error stays within 20 ps of the phase held before standby, worst of the
   three rates, with the line moved late and early.
+
+  Drift in standby moves the line between two temperatures inside the range. A line locked
+  at the slow corner (slow devices, 1.14 V, 125 °C) can therefore only have been faster than
+  that corner's line, and one locked at the fast corner only slower. Each wake moves the line
+  by the shift, the first away from the corner's own line and the second back to it, so the
+  late wake runs first at the typical and fast corners and the early wake runs first at slow.
+  The bench takes the corner from ``SIGNOFF_CORNER`` and stops before its first deck when the
+  variable is missing or names a corner that it does not know. Each start is the whole shift
+  s on the line's delay D, so the second wake leaves the line a factor 1 - (s/D)² from the
+  corner's own, about 4% faster at 600 MHz and 3% at 400 MHz. At slow that is inside the
+  corners. At fast it is that much faster than the fast corner's line, which we keep rather
+  than shorten the early start.
 * Logic failures (logic_failures): failed checks of the cases that the corner bears on,
   run around the logic with this corner's fit. Cold start at each rate (locks, holds lock
   and band for 4000 cycles, settles within 5 ps of e0, guard 000, no cal_fail), wake at
@@ -211,9 +238,10 @@ wake with boost disabled.
 Results
 -------
 
-Model figures fitted to the schematic blocks of each corner (bench ``model`` in the whole
-sign-off run of fee00a9 named in the README), with the logic's reset pump table 2, 1, 1, 1, 1,
-0, 0, 0 for bands 0 to 7, the 2 pF loop capacitor and the pump's base current of 1.8 units.
+Model figures fitted to the schematic blocks of each corner, with the duty servos in the
+line (bench ``model``, runs ``m3_typical``, ``m3_slow`` and ``m3_fast`` of commit 3bee9b3),
+the logic's reset pump table 2, 1, 1, 1, 1, 0, 0, 0 for bands 0 to 7, the 2 pF loop
+capacitor and the pump's base current of 1.8 units.
 
 .. list-table::
    :header-rows: 1
@@ -223,45 +251,58 @@ sign-off run of fee00a9 named in the README), with the logic's reset pump table 
      - slow
      - fast
    * - bandwidth_min_mhz (at least 4)
-     - 6.97
-     - 4.54
-     - 10.3
+     - 6.89
+     - 3.77
+     - 9.23
    * - bandwidth_max_mhz (at most 12)
-     - 8.33
-     - 4.92
-     - 11.0
+     - 7.36
+     - 4.18
+     - 10.3
    * - relock_cycles (at most 64)
-     - 40
-     - 56
-     - 35
+     - 53
+     - 80
+     - 45
    * - logic_failures (at most 0)
      - 0
      - 0
      - 0
    * - per-cycle gain at 400, 533, 600 MHz
-     - 0.116, 0.083, 0.105
-     - 0.084, 0.072, 0.066
-     - 0.180, 0.128, 0.110
+     - 0.109, 0.078, 0.073
+     - 0.057, 0.048, 0.039
+     - 0.142, 0.103, 0.102
    * - band, DAC code and pump code found at 400, 533, 600 MHz
-     - 5/42/0, 1/40/1, 0/40/4
-     - 4/42/1, 0/38/4, 0/30/4
-     - 7/42/0, 2/42/1, 1/40/1
+     - 3/42/1, 0/38/2, 0/28/2
+     - 1/44/1, 0/24/2, 0/12/2
+     - 5/42/0, 1/40/1, 0/38/2
    * - cold start to locked, cycles, at 400, 533, 600 MHz
-     - 4587, 1658, 925
-     - 3855, 862, 733
-     - 6051, 2390, 1657
+     - 3155, 894, 733
+     - 1723, 686, 493
+     - 4618, 1657, 896
    * - bias wake, line delays settled, follower settling, receiver duty settling (ns)
-     - 23.5, 23.4, 28.3, 27.4
-     - 37.7, 60.2, 37.8, 57.6
-     - 19.7, 15.8, 21.2, 17.3
+     - 59.3, 57.5, 27.4, 22.4
+     - 77.9, 77.7, 36.8, 54.2
+     - 42.9, 54.9, 20.5, 22.3
    * - zero-charge error e0, reset width (ps)
-     - 5.8, 252
-     - 6.6, 361
-     - 4.1, 180
+     - 5.4, 253
+     - 5.4, 360
+     - 3.7, 180
    * - cpu_s
-     - 237
-     - 179
-     - 266
+     - 192
+     - 175
+     - 257
+
+Without the servos (whole sign-off run of fee00a9) the same rows read bandwidth_min 6.97,
+4.54 and 10.3 MHz, bandwidth_max 8.33, 4.92 and 11.0 MHz and relock 40, 56 and 35 cycles at
+typical, slow and fast. At slow bandwidth_min and relock are now missed.
+
+The servos' loads make the line slower, most at slow, where band 0 at vlo takes 755 ps in
+the line deck (757 ps in bench ``line``, 663 ps there without the servos). The loop therefore locks lower in the window and in lower bands
+(band 0 at DAC code 12 at 600 MHz, band 1 at 400 MHz), where the line's gain is lower, and
+the per-cycle gain at slow falls to 0.039 to 0.057. With a pump table that moves band 0 to
+code 3 and band 1 to code 2 (a copy of the logic, rerun on the fits of the runs above)
+bandwidth_min at slow becomes 4.39 MHz, but bandwidth_max at fast becomes 12.02 MHz, both in
+band 0 at 600 MHz, so no reset table meets both rows there. The same copy gives relock 73
+cycles at slow.
 
 The CPU figures come from a machine running 8 to 13 other jobs on 8 cores, where the same
 decks took up to 1.8 times their time on a quieter machine (bias deck 21 s against 11 s at
@@ -271,8 +312,8 @@ Band 7 at 400 MHz at fast runs at pump code 0, the lowest, so no pump table brin
 bandwidth_max under 12 MHz there. The model's loop gain follows the transistors' within
 6% at typical, 8.3% at slow and 0.3% at fast (loop bench, band 2 at 533 MHz).
 
-The pump gain a code differs by about 2.1 between the slow and fast corners (0.016 and
-0.034 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The
+The pump gain a code differs by about 2.1 between the slow and fast corners (0.018 and
+0.038 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The
 bandwidth therefore spreads by a factor of about 2.1 over the corners at one rate, which
 leaves little room in the 4 to 12 MHz window for a single pump table.
 
@@ -284,8 +325,17 @@ now buffers vmid onto vctl and carries the gate load of bench ``bias``. With the
 the fifth pass the bias wake was 26 ns at slow and relock 45 cycles there. The deck now
 also carries the reference stage and the line, whose tails load the bias (37.7 ns at slow),
 and at slow the line's delays take 60 ns to settle, because the receiver's duty recovery
-moves the stages' rising and falling delays apart for about 40 ns. Relock at slow is
+moves the stages' rising and falling delays apart for about 40 ns. Relock at slow was
 therefore 56 cycles.
+
+With the duty servos in the line the bias wake is 59 ns at typical and 78 ns at slow. Each
+servo's bias is fed from vtail through 160 kΩ onto 63 fF and its tail gates, and the four
+of them draw charge from vtail for tens of nanoseconds. In a hand copy of the wake deck at
+slow vtail is 12 mV below its final value 30 ns after en with the servos and 1 mV without
+them. The servos also ring as they settle and move ph4's rising and falling delays apart by
+up to 76 ps (979 and 1056 ps at 51 ns), so the line's delays settle at 78 ns, against
+49 ns in the same copy without the servos. The line in band 2 at vmid settles at 1023 ps
+there, against 923 ps without them. Relock at slow is therefore 80 cycles.
 
 Planted fault
 -------------
