@@ -2765,8 +2765,11 @@ of a model deck, as stated. Runs are named by their ``--out`` folder under build
   rate point is found at every corner (runs ``m3_typical``, ``m3_slow``, ``m3_fast``). The
   line deck at 400 MHz now reads 5 to 196 ps longer at slow than from the start at the
   edge, most in the high bands at vhi (band 7 at vhi 1872 against 1676 ps, runs ``m2_slow``
-  and ``m1_slow``). Bench ``line`` still starts at the edge, so its band 7 figures may read
-  short in the same way; it was not rerun here.
+  and ``m1_slow``). At the tenth cycle that point settles at 1893 ps from either start
+  (hand copies), so the start at the edge reads it 217 ps short and the mid-period start
+  21 ps short. Bench ``line`` still starts at the edge, so its band 7 figures at slow
+  (range_low, band_overlap, line_band7_margin) rest on delays read short in the same way.
+  It was not rerun here.
 * **Late wake at 600 MHz at slow.** With the line's delay multiplied by 1 + s/D in standby
   the line became slower than the slow corner's, and band 0 at vlo could not reach half a
   period. The bench now runs the early wake first at slow and the late wake first at typical
@@ -2778,10 +2781,10 @@ of a model deck, as stated. Runs are named by their ``--out`` folder under build
   ``m2_fast``) against 270 s. The servos add about a third to every operating point of the
   line decks, and each operating point takes dynamic gmin stepping (a hand copy of the rate
   deck with seven operating points and no transient took 6.3 s at slow, 4.7 s without the
-  servos). noopiter, KLU and other gmin step
-  settings took 6.0 to 8.7 s on the same copy. The line and rate decks now take a 40 ps step
-  instead of 20 ps, which reads the delays 0.1 to 1.8 ps longer (hand copy, slow, bands 0 and
-  7) and moves no bench figure by more than 0.1 MHz or one cycle. The fast run then took
+  servos). noopiter, KLU and other gmin step settings took 6.0 to 8.7 s on the same copy.
+  The line and rate decks now take a 40 ps step instead of 20 ps, which reads the delays 0.1
+  to 1.8 ps longer (hand copy, slow, bands 0 and 7) and moves no bench figure by more than
+  0.1 MHz or one cycle. The fast run then took
   256.7 s (run ``m3_fast``), typical 192 s and slow 175 s, with 8 to 11 other jobs on the
   machine.
 * **Bandwidth and relock at slow.** Run ``m3_slow`` gives bandwidth_min 3.77 MHz (4.54
@@ -2797,3 +2800,16 @@ of a model deck, as stated. Runs are named by their ``--out`` folder under build
   at slow, 1 mV without the servos), and the servos ring as they settle, moving ph4's rising
   and falling delays 76 ps apart at 51 ns. This is the servo's own settling (pending row
   servo_settling), and the wake deck measures it as it should.
+* **Model gain at slow.** The loop bench with the servos (runs ``l1_typical``, ``l1_slow``,
+  ``l1_fast``, duty 0.5) gives model_gain 4.76, 22.5 and 5.67% (2.09, 10.6 and 0.716% without
+  the servos), so slow is missed: the model's per-cycle gain is 0.0507 against the
+  transistors' 0.0413. model_agreement is 12.9, 12.1 and 25.5%, so fast is missed (8.63%
+  before). static_phase_error is 8.0, 19.7 and 4.6 ps. The model fitted from the line decks
+  with the step at the first edge and a 20 ps step (runs ``m1_slow``, ``m1_fast``) gives
+  22.7% at slow and 8.3% at fast on the same transistor responses, so the decks' new start
+  does not cause the miss. Its cause in the servo-loaded loop is not found yet.
+
+Run: the model bench at typical, slow and fast (m1, m2 and m3), the loop bench once at each
+corner at duty 0.5 (l1), hand copies of the rate and wake decks at slow, and Icarus reruns of
+the logic on the m3 fits with a changed pump table. Not run: the loop bench at 47 and 53%
+duty, bench ``line`` and every other block bench, and the whole sign-off run.

@@ -166,10 +166,11 @@ leaves no DC offset in the line, and the later edges are those of a pulse source
 deck's period. The timed edges are found by time, not by count, because the balanced start
 wanders about zero. From a static start every servo sits at its limit, and in bands 6 and
 7 at 533 and 600 MHz at slow ph4 then missed its crossings. A step from the mean at the
-first edge itself kicked the servos as well: at slow it read band 7 at vmid 69 ps short of
-its settled delay at 400 MHz and lost ph4 at 600 MHz. From the mid-period start the
-second cycle reads the mean delay within 5 ps of its value at the tenth cycle in bands 0
-and 7 at vlo and in band 0 at vmid, and within 17 ps in band 7 at vmid (slow). Both
+first edge itself kicked the servos as well: at slow it read band 7 at 400 MHz 69 ps short
+of its delay at the tenth cycle at vmid and 217 ps short at vhi, and lost ph4 at 600 MHz.
+From the mid-period start the second cycle reads the mean delay within 5 ps of its value at
+the tenth cycle in bands 0 and 7 at vlo and in band 0 at vmid, within 17 ps in band 7 at
+vmid and 21 ps short in band 7 at vhi (slow). Both
 decks run a 40 ps step, which reads the delays 0.1 to 1.8 ps longer than a 20 ps step and
 saves about 15% of their time.
 
@@ -308,9 +309,12 @@ The CPU figures come from a machine running 8 to 13 other jobs on 8 cores, where
 decks took up to 1.8 times their time on a quieter machine (bias deck 21 s against 11 s at
 typical).
 
-Band 7 at 400 MHz at fast runs at pump code 0, the lowest, so no pump table brings
-bandwidth_max under 12 MHz there. The model's loop gain follows the transistors' within
-6% at typical, 8.3% at slow and 0.3% at fast (loop bench, band 2 at 533 MHz).
+At fast, 400 MHz locks in band 5 at pump code 0, the lowest. With the servos the model's
+per-cycle gain is 4.8% above the transistors' at typical, 22.5% at slow (0.0507 against
+0.0413) and 5.7% at fast (loop bench, band 2 at 533 MHz, runs ``l1_typical``, ``l1_slow``
+and ``l1_fast``), against 2.1, 10.6 and 0.7% without them. The line decks' start does not
+cause it: fitted from the decks with the step at the first edge and a 20 ps step, the model
+gives 22.7% at slow.
 
 The pump gain a code differs by about 2.1 between the slow and fast corners (0.018 and
 0.038 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The

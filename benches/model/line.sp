@@ -27,9 +27,9 @@ rb2 bsrc2 band2 1k
 * duty servos start at zero correction (from a static start every servo sits at its limit).
 * The first step is to the high level at the middle of the first high half period, where the
 * running integral of the clock crosses its mean, so the first cycles carry no DC offset into
-* the line. A step at the edge itself left band 7 at vmid 69 ps short of its settled delay at
-* slow in the second cycle. The balanced start wanders about zero, so the timed edges (rising
-* at 2.72 ns, falling at 3.97 ns) are found by time, not by count.
+* the line. A step at the first edge itself read band 7 at slow up to 217 ps short of its
+* settled delay in the second cycle. The balanced start wanders about zero, so the timed edges
+* (rising at 2.72 ns, falling at 3.97 ns) are found by time, not by count.
 vinp srcp 0 pwl(0 {vdd-0.2} 0.805n {vdd-0.2} 0.845n {vdd} 1.45n {vdd} 1.49n {vdd-0.4} 2.7n {vdd-0.4} 2.74n {vdd} 3.95n {vdd} 3.99n {vdd-0.4}) r=1.49n
 vinn srcn 0 pwl(0 {vdd-0.2} 0.805n {vdd-0.2} 0.845n {vdd-0.4} 1.45n {vdd-0.4} 1.49n {vdd} 2.7n {vdd} 2.74n {vdd-0.4} 3.95n {vdd-0.4} 3.99n {vdd}) r=1.49n
 rsp srcp in_p 2k
