@@ -15,9 +15,12 @@ Vss vss 0 0
 * Differential command clock, 0.4 V single-ended swing about 0.6 V, through 50 ohm with 60 ps
 * edges, at 600 MHz through the wake and then at 533 MHz, the step that the model is compared
 * on. Each waveform starts at its mean, so the receiver's coupling capacitors start charged as
-* they would be under a running clock. The PWL is written by loop_run.py from the duty cycle.
-Vck_p ck_p_src 0 $clock_p
-Vck_n ck_n_src 0 $clock_n
+* they would be under a running clock. The waveform is written by loop_run.py from the duty cycle.
+* The sources are B-sources of time rather than PWL sources, because every PWL corner is a
+* breakpoint after which ngspice restarts with a tenth of its step, four times a cycle. That
+* cost 12% of the run's time points, and the edges move by under 1 ps without it.
+Bck_p ck_p_src 0 V = $clock_p
+Bck_n ck_n_src 0 V = $clock_n
 Rck_p ck_p_src ck_p 50
 Rck_n ck_n_src ck_n 50
 Cck_p ck_p 0 100f

@@ -21,6 +21,7 @@ POWER_BLOCKS = {          # figure name: first-level instances of dll_top
     "rx": ("xrx",),
     "refstage": ("xstage0", "xmlp", "xmln"),
     "line": ("xline",),
+    "servo": ("xline.xservo1", "xline.xservo2", "xline.xservo3", "xline.xservo4"),
     "bias": ("xbias",),
     "pfd": ("xpfd",),
     "pump": ("xcp",),
@@ -29,6 +30,9 @@ POWER_BLOCKS = {          # figure name: first-level instances of dll_top
     "pi": ("xpi",),
     "div": ("xdiv",),
 }
+# The servos' offset pairs draw their current through the stages' loads, so a servo is
+# measured at its ground terminals and that current is taken from the block that holds it.
+GROUND_BLOCKS = {"servo": "line"}
 
 
 class MeasureError(Exception):
@@ -379,10 +383,11 @@ def _library(texts):
     return library
 
 
-def supply_probes(texts, top, instance, supply="vdd"):
+def supply_probes(texts, top, instance, supply="vdd", ground="vss"):
     """{block: [(sign, vector)]} of every device in top whose drain, source or resistor end is
     on its supply port, where instance is top's name in the bench. sign * vector is the
-    device's static current drawn from the supply."""
+    device's static current drawn from the supply. A block of GROUND_BLOCKS gets the current
+    that its devices return to the ground port instead, and the block that holds it loses it."""
     library = _library(texts)
     if top.lower() not in library:
         raise MeasureError(f"no subcircuit {top}")
@@ -390,7 +395,18 @@ def supply_probes(texts, top, instance, supply="vdd"):
     if supply not in ports:
         raise MeasureError(f"{top} has no port {supply}")
     blocks = {name: [] for name in POWER_BLOCKS}
-    owner = {first: name for name, firsts in POWER_BLOCKS.items() for first in firsts}
+    owner = {path: name for name, paths in POWER_BLOCKS.items() for path in paths}
+    rails = (supply, ground)
+
+    measured = set()
+
+    def add(group, node, sign, vector):
+        measured.add(group)
+        if node == supply:
+            blocks.setdefault(GROUND_BLOCKS.get(group, group), []).append((sign, vector))
+        elif node == ground and group in GROUND_BLOCKS:
+            blocks.setdefault(group, []).append((-sign, vector))
+            blocks.setdefault(GROUND_BLOCKS[group], []).append((sign, vector))
 
     def walk(name, path, nets, block, seen):
         if name in seen:
@@ -402,16 +418,14 @@ def supply_probes(texts, top, instance, supply="vdd"):
             target = _target(words)
             local = [nets.get(node, f"{path}.{node}") for node in nodes]
             here = f"{path}.{words[0]}"
-            group = block or owner.get(words[0], "other")
+            group = owner.get(here[len(instance) + 1:].lower(), block or "other")
             if target in ("sg13_lv_nmos", "sg13_lv_pmos"):
                 sign = 1 if target.endswith("nmos") else -1  # the kit reports a PMOS as an NMOS
                 for terminal, node in (("ide", local[0]), ("ise", local[2])):
-                    if node == supply:
-                        blocks.setdefault(group, []).append((sign, f"@n.{here}.n{target}[{terminal}]"))
+                    add(group, node, sign, f"@n.{here}.n{target}[{terminal}]")
             elif target == "rppd":
                 for sign, node in ((-1, local[0]), (1, local[1])):
-                    if node == supply:
-                        blocks.setdefault(group, []).append((sign, f"@n.{here}.nr1[v]/@n.{here}.nr1[r_dc]"))
+                    add(group, node, sign, f"@n.{here}.nr1[v]/@n.{here}.nr1[r_dc]")
             elif target.startswith(KIT_DEVICES):
                 continue
             elif target in library:
@@ -422,10 +436,13 @@ def supply_probes(texts, top, instance, supply="vdd"):
             else:
                 raise MeasureError(f"{name} uses {target}, which no netlist defines")
 
-    walk(top.lower(), instance.lower(), {port: port if port == supply else f"{instance}.{port}" for port in ports},
+    walk(top.lower(), instance.lower(), {port: port if port in rails else f"{instance}.{port}" for port in ports},
          None, frozenset())
     if not any(blocks.values()):
         raise MeasureError(f"no device of {top} draws from {supply}")
+    for name in GROUND_BLOCKS:
+        if name in measured and not blocks.get(name):
+            raise MeasureError(f"no device of the {name} block returns its current to {ground}")
     return {name: probes for name, probes in blocks.items() if probes}
 
 

@@ -18,7 +18,7 @@ module loop_logic #(
   localparam logic [7:0] ITEM_CONTROL      = 8'd4;
   localparam logic [7:0] PRELOAD_ARMED     = 8'h80;
 
-  localparam int BENCH_HALF_PS = 250;   // 2 GHz bench clock: the preload has no timing to meet
+  localparam int BENCH_HALF_PS = 100;   // 5 GHz bench clock: the preload has no timing to meet
 
   logic       clk, clk_ctrl, bench_clk;
   logic       handed = 1'b0;

@@ -22,11 +22,15 @@ WAKE_MHZ = 600.0        # the rate of the wake, before the rate step
 STEP_PS = 20             # 83 steps a cycle at 600 MHz, 94 at 533 MHz
 EDGE_PS = 60             # clock transition over its whole 0.4 V swing
 START_BAND = 2
-START_CODE = 28          # leaves ph4 about 150 ps early in band 2 at typical and 533 MHz
-RATE_STEP_CYCLES = 78    # 600 MHz cycles up to the rate step, 51 of them after the pump's release
-RELEASE_CYCLES = 27      # 600 MHz cycles before the logic releases the pump (44 ns)
+DAC_CODES = 64
+DUTY_CODE = 28           # leaves ph4 about 10 ps early in band 2 at typical and 533 MHz
+PROBE_CYCLES = 8         # of each model run that looks for the start code
+RELEASE_CYCLES = 24      # 600 MHz cycles before the logic releases the pump (40 ns)
+LEAD_CYCLES = 30         # from the pump's release to the rate step
+RATE_STEP_CYCLES = RELEASE_CYCLES + LEAD_CYCLES
 MAX_CYCLES = 80          # after the rate step: settling at the slow corner, then the settled window
 SPARE_CYCLES = 8         # after the model's settling and the window
+DUTY_CYCLES = 98         # of a duty run at 533 MHz, 75 of them after the release
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
@@ -108,10 +112,9 @@ def clock_edges(duty, wake_mhz, step_mhz, step_cycles, cycles):
 
 
 def pwl_text(edges, edge_s, low, high):
-    """ngspice PWL of a clock that starts each cycle at its mean and rises from low to high."""
+    """B-source pwl of time for a clock that starts each cycle at its mean and rises from low
+    to high."""
     middle, half = (low + high) / 2, edge_s / 2
-    # Each cycle's mean lies on its rising edge, so only the first is written: every PWL
-    # corner is a breakpoint, after which ngspice restarts with a tenth of its step.
     points = [(edges[0][0], middle)]
     for start, on, period in edges:
         points += [(start + half, high), (start + on - half, high),
@@ -121,17 +124,18 @@ def pwl_text(edges, edge_s, low, high):
     for (first, _), (second, _) in zip(points, points[1:]):
         if second <= first:
             raise LoopError("the clock's edges overlap: the edge is too slow for the duty cycle")
-    lines = ["pwl("]
+    lines = ["pwl(time,"]
     for k in range(0, len(points), 4):
-        lines.append("+ " + " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points[k:k + 4]))
+        chunk = ", ".join(f"{t * 1e12:.3f}p, {v:.4g}" for t, v in points[k:k + 4])
+        lines.append(f"+ {chunk}{',' if k + 4 < len(points) else ''}")
     lines.append("+ )")
     return "\n".join(lines)
 
 
-def write_deck(workdir, logic, duty, cycles, step_ps=STEP_PS, wake_mhz=WAKE_MHZ):
+def write_deck(workdir, logic, duty, cycles, step_ps=STEP_PS, wake_mhz=WAKE_MHZ, wake_cycles=RATE_STEP_CYCLES):
     header = _environment_file("SIGNOFF_HEADER")
     netlist = _environment_file("SIGNOFF_NETLIST")
-    edges = clock_edges(duty, wake_mhz, FREF_MHZ, RATE_STEP_CYCLES, cycles + 2)
+    edges = clock_edges(duty, wake_mhz, FREF_MHZ, wake_cycles, cycles + 2)
     stop_ns = (edges[-1][0] + edges[-1][2]) * 1e9
     with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
         template = handle.read()
@@ -203,21 +207,48 @@ def rate_step_s():
     return RATE_STEP_CYCLES * 1e-6 / WAKE_MHZ
 
 
-def model_response(workdir, params_path, band, code, cycles, before):
+def model_response(workdir, params_path, band, code, cycles, before=None):
+    """The model's phase errors from the release at the wake rate, or with before, from the
+    rate step that many cycles after the release."""
+    step = {} if before is None else {"step_mhz": FREF_MHZ, "cycles_before_step": before}
     try:
-        response = model_bench.model_step_response(workdir, params_path, WAKE_MHZ, band, code, cycles,
-                                                   step_mhz=FREF_MHZ, cycles_before_step=before)
+        response = model_bench.model_step_response(workdir, params_path, WAKE_MHZ, band, code, cycles, **step)
     except model_bench.FitError as error:
         raise LoopError(f"model: {error}") from None
-    if not isinstance(response, (list, tuple)):
+    if not isinstance(response, (list, tuple)) or not response:
         raise LoopError("the model's step response is not a list")
     return list(response)
 
 
-def cycles_after_step(workdir, params_path):
+def start_code(workdir, params_path):
+    """Preload code at which the model starts nearest half a period at the wake rate, so that
+    the loop has settled before the rate step and the compared response is the step's alone.
+    The error at the release rises with the code, so the code is found by bisection."""
+    found = {}
+
+    def error(code):
+        if code not in found:
+            found[code] = model_response(workdir, params_path, START_BAND, code, PROBE_CYCLES)[0]
+        return found[code]
+
+    low, high = 0, DAC_CODES - 1
+    if error(low) >= 0:
+        return low
+    if error(high) <= 0:
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if error(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return low if -error(low) < error(high) else high
+
+
+def cycles_after_step(workdir, params_path, code):
     """Cycles to run after the rate step: the model's settling at this corner, the settled
-    window and a spare, at most MAX_CYCLES. The model settles slower than the transistors."""
-    model = model_response(workdir, params_path, START_BAND, START_CODE, MAX_CYCLES,
+    window and a spare, at most MAX_CYCLES."""
+    model = model_response(workdir, params_path, START_BAND, code, MAX_CYCLES,
                            RATE_STEP_CYCLES - RELEASE_CYCLES)
     try:
         settled = loop_figures.settling_cycle(model)
@@ -233,15 +264,17 @@ def run_duty(workdir, duty, step_ps=STEP_PS):
     try:
         workdir = os.path.abspath(workdir)
         os.makedirs(workdir, exist_ok=True)
-        logic = compile_logic(workdir, START_BAND, START_CODE)
+        logic = compile_logic(workdir, START_BAND, DUTY_CODE)
         cycles = loop_figures.WINDOW_CYCLES + SPARE_CYCLES
-        deck, netlists = write_deck(workdir, logic, duty, cycles, step_ps, wake_mhz=FREF_MHZ)
+        deck, netlists = write_deck(workdir, logic, duty, cycles, step_ps, wake_mhz=FREF_MHZ,
+                                    wake_cycles=DUTY_CYCLES - cycles - 2)
         texts = [read_with_includes(path) for path in netlists]
         devices = loop_figures.count_mos(texts, "dll_top")
         text, cpu = simulate(workdir, deck)
         counts = loop_figures.solver_counts(os.path.join(workdir, "run.log"))
         band, icp, code = released_state(text)
         figures = loop_figures.measure(loop_figures.read_table(os.path.join(workdir, "loop.txt")))
+        loop_figures.settled_value(figures["response"])
     except (LoopError, loop_figures.MeasureError, OSError) as error:
         raise SystemExit(f"loop: {error}") from None
     printed = {
@@ -278,10 +311,11 @@ def run(workdir, step_ps=STEP_PS):
         workdir = os.path.abspath(workdir)
         os.makedirs(workdir, exist_ok=True)
         # The comparison runs in the preloaded band alone, so the fit measures no other line band
-        params_path, _ = model_bench.fit_corner(workdir, band=START_BAND)
+        params_path, fit = model_bench.fit_corner(workdir, band=START_BAND)
         fit_cpu = cpu_seconds() - fit_start
-        logic = compile_logic(workdir, START_BAND, START_CODE)
-        cycles = cycles_after_step(workdir, params_path)
+        preload = start_code(workdir, params_path)
+        logic = compile_logic(workdir, START_BAND, preload)
+        cycles = cycles_after_step(workdir, params_path, preload)
         deck, netlists = write_deck(workdir, logic, duty, cycles, step_ps)
         texts = [read_with_includes(path) for path in netlists]
         devices = loop_figures.count_mos(texts, "dll_top")
@@ -321,6 +355,7 @@ def run(workdir, step_ps=STEP_PS):
         **counts,
         "cpu_s": cpu,
         "fit_cpu_s": fit_cpu,
+        **{f"fit_cpu_{name}_s": value for name, value in fit.get("deck_cpu_s", {}).items()},
         "bench_cpu_s": cpu_seconds() - fit_start,
     }
     with open(os.path.join(workdir, "model_response.json"), "w") as handle:

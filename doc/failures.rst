@@ -2742,3 +2742,172 @@ static_phase_error and the loop rows are not verified with it.
   no figure. The step response now runs 480 cycles; the fault then reads bandwidth_min
   1.33 MHz at slow (a copy with the patch, run ``f_slow``), and the unpatched model bench
   4.54 MHz (run ``m9_slow``, 4.55 MHz with 160 cycles).
+
+Loop bench CPU with the duty servos
+-----------------------------------
+
+With the duty servos back in dll_line (6b48aaf) the loop bench had to come down to 550 s of
+CPU a corner and 330 s a duty run, measuring the same things. All figures are schematic
+figures (model figures where marked). Runs are ``signoff sim signoff/dll.toml loop`` with
+the named ``--out`` folder under ``build/runs``. The ``base`` runs use the bench of
+6b48aaf (``base_slow`` and ``base_fast`` from an export of that commit under
+``build/scratch/base_tree``), the ``a1`` runs the bench as kept. Hand decks are copies of the
+47% duty deck of ``base_t`` run alone in ``build/scratch``. CPU is the ngspice process's
+user and system time (loop.cpu_s) and the fit's (loop.fit_cpu_s), on the shared 8-core
+machine with four to eight other runs. The CI run of fee00a9 gave the typical loop 717 s
+without the servos, against 590 s here with them and 5% more devices (run ``base_t``), so
+CI costs about a quarter more a device and iteration than these runs.
+
+Where the time went (run ``base_t``, servos in, old bench):
+
+* The typical run took 482 s in ngspice and 107 s in the fit, and each duty run 392 s.
+  Device load took 80% of the transient and factoring 13%. Saving the power probes, the
+  bridges and the output took under 3%, so the CPU follows time points times iterations
+  (about 4.1 a point).
+* Time points were spread evenly at 57 a nanosecond through the wake and the lock: 50 from
+  the 20 ps cap and 7 from the clock's PWL corners, four a cycle, after each of which
+  ngspice restarts with a tenth of its step.
+* The fit ran ten decks: the wake deck 35 s, bias 15 s, the band's rate deck 11 s, the
+  follower 9 s, the band's line deck 7 s, the two pfdcp decks 6.5 s each and the three
+  pump decks 11 s (run ``a1_t``, loop.fit_cpu_DECK_s).
+* With the servos in, preload code 28 left ph4 112 ps late at the release at 600 MHz at
+  typical and 269 ps late at slow, and after 51 cycles the loop was still 10 and 26 ps
+  from settled at the rate step. The same code at 533 MHz starts ph4 only 10 ps early, so
+  the duty runs start nearly locked.
+* The duty runs' phase error still drifts by about 0.1 ps a cycle at the end (5.92 ps
+  over cycles 88 to 119 of ``base_t`` at 47%, 6.46 ps over cycles 68 to 99, 7.19 ps over
+  cycles 56 to 87), after a wake that the servos take 60 to 80 ns to settle.
+
+Attempts:
+
+=====================  =====================================  =========  =======  ==========  =========================
+run                    change                                 CPU s      points   iterations  figures
+=====================  =====================================  =========  =======  ==========  =========================
+``base_t``             none                                   482 + 107  15,382   62,945      8.06 ps, 12.6%, 1.34%
+``base_t`` 47 / 53%    none, 120 cycles                       392 / 393  12,768   51,974      5.92 / 11.53 ps
+``h_pwl70``            hand deck, first 70 ns                 139        3,990    15,933      reference
+``h_bsrc70``           clock as a B-source pwl of time        129        3,527    14,601      within 0.7 ps a cycle
+``h_rel70``            reltol 2e-3                            137        3,990    15,619      not kept
+``h_tol70``            B-source, reltol 2e-3, abstol          112        3,526    14,018      not kept
+                       0.1 nA, vntol 10 uV
+``h_klu70``            B-source, KLU (with and without        over 137   --       --          stopped at 1.7 ns
+                       rshunt 1e12)
+``a1_t``               kept: all below                        362 + 101  11,488   48,999      8.12 ps, 13.0%, 0.01%
+``a1_t`` 47 / 53%      kept: 98 cycles                        306 / 302  9,230    39,110      5.91 / 11.46 ps
+=====================  =====================================  =========  =======  ==========  =========================
+
+The typical figures are static_phase_error, model_agreement and model_gain. The hand
+decks ran at once with other helpers' runs, so their CPU compares only roughly and their
+iterations exactly. The tolerances saved 2 to 4% of the iterations, which is within the
+spread of the machine, so they were not kept. KLU now passes the operating point but ran
+about 40 times slower than the default solver, so it stays out.
+
+What was kept:
+
+* The clock sources are B-sources of time (``pwl(time, ...)``) with the same corners, so
+  they set no breakpoints. 12% fewer points and 8% fewer iterations in the hand decks.
+  Cycle by cycle the errors moved by under 0.7 ps and the line input's edges by under 1 ps.
+* The main run's preload code comes from the model at that corner: the code at which the
+  model's error at the release at 600 MHz is nearest zero, by bisection over the 64 codes
+  (eight model runs of 8 cycles, under 3 s). It chose 21, 8 and 26 at typical, slow and
+  fast. The rate step now comes 30 cycles after the release instead of 51. In the last
+  cycle before the step ph4 was 15.4, 19.5 and 5.5 ps late (still falling by about 0.4 ps
+  a cycle at typical and slow), against 10.4, 25.8 and 2.2 ps with code 28 and 51 cycles.
+* The model still misses the transistors' error at the release by 33 ps (typical), 70 ps
+  (slow) and -59 ps (fast), because the servos are still settling then (the fit's
+  phase wake is 59, 78 and 55 ns from en, and the release comes 32 ns after en), so the
+  chosen code does not start the transistors at lock.
+* The logic's preload runs on a 5 GHz bench clock instead of 2 GHz, so standby is released
+  at 2.9 ns instead of 7.25 ns and the pump at 39.3 ns instead of 44.3 ns.
+* The duty runs last 98 cycles at 533 MHz instead of 120, 75 of them after the release
+  instead of 95. At 47% and 53% their phase error moved by -0.01 and -0.07 ps. Cutting
+  them to 90 cycles would have moved it by about +0.35 ps, so they stop at 98. Each duty
+  run now checks that its window has settled before printing.
+* The run after the rate step was not shortened. At typical, ending it 4 cycles earlier
+  moves the phase error by 0.05 ps, but at fast 12 cycles earlier the spread reaches
+  5.9 ps and the loop counts as unlocked, so the 8 spare cycles stay.
+* The power by block now gives the four servos apart from the stages. A servo's offset
+  pair draws its current through the stage's loads, so the servo is measured at its
+  tails' ground terminals and that current is taken from the line's supply probes.
+
+Results, one ``signoff sim`` a corner (typical with its duty runs). Each cell gives the old
+bench on the same tree (``base_t``, ``base_slow``, ``base_fast``), then the kept one
+(``a1_t``, ``a1_slow``, ``a1_fast``):
+
+=============================  =============  =============  =============
+figure                         typical        slow           fast
+=============================  =============  =============  =============
+static_phase_error (ps)        8.06 / 8.12    19.68 / 19.32  4.60 / 3.20
+model_agreement (%)            12.6 / 13.0    10.8 / 13.6    24.1 / 21.2
+model_gain (%)                 1.34 / 0.01    5.84 / 6.62    3.67 / 1.39
+spread in the window (ps)      1.09 / 2.48    2.14 / 2.46    2.91 / 2.17
+locked                         1 / 1          1 / 1          1 / 1
+analog power (mW)              7.51 / 7.51    6.06 / 6.06    9.58 / 9.58
+ngspice CPU (s)                482 / 362      484 / 383      475 / 393
+fit CPU (s)                    107 / 101      88 / 99        116 / 128
+bench CPU (s)                  590 / 465      573 / 484      592 / 523
+simulated (ns)                 268.8 / 228.8  283.8 / 243.8  251.9 / 211.9
+=============================  =============  =============  =============
+
+=================  ===============  ===============
+duty run, typical  47%              53%
+=================  ===============  ===============
+phase error (ps)   5.92 / 5.91      11.53 / 11.46
+spread (ps)        1.25 / 1.77      1.20 / 1.86
+CPU (s)            392 / 306        393 / 302
+=================  ===============  ===============
+
+Before the servos (whole run of fee00a9) the figures were 8.52, 9.94 and 7.77 ps, 5.73,
+4.62 and 8.63%, and 6.69 and 12.1 ps at 47% and 53%. The fast run's phase error differs by
+1.4 ps between the two benches. Both windows hold tracker kicks of 2 to 3 ps, and the
+cause of the difference was not found.
+
+Power by block in lock at 533 MHz, run ``a1_t`` and its corners (static currents of the
+devices on the IP's supply, summed by instance):
+
+==================================  =======  =======  =======  ==============
+block                               typical  slow     fast     typical, fee00a9
+==================================  =======  =======  =======  ==============
+receiver and its duty corrector     0.629    0.508    0.801    0.629
+reference stage                     0.898    0.722    1.152    0.898
+four stages and the ph4 dummy       3.624    2.907    4.652    3.629
+four duty servos                    0.257    0.208    0.331    --
+bias                                0.416    0.336    0.528    0.416
+PFD                                 0.360    0.305    0.433    0.361
+pump                                0.564    0.458    0.726    0.563
+guard and its converter             0.351    0.285    0.440    0.353
+DAC and comparator                  0.204    0.158    0.265    0.205
+interpolator and buffer             0.254    0.207    0.320    0.253
+divider                             0.049    0.043    0.057    0.049
+analog, from the supply             7.512    6.062    9.580    7.263
+==================================  =======  =======  =======  ==============
+
+The blocks add to within 1.3% of the supply's figure at every corner (the residual is -0.09,
+-0.08 and -0.13 mW). The servos draw 0.257 mW at typical, 64 uW each, against the plan's
+0.24 mW for four.
+
+Open points:
+
+* **model_agreement at fast fails with the servos.** Run ``base_fast`` (old bench) gave
+  24.1% and ``a1_fast`` 21.2% against 20, where fee00a9 without servos gave 8.63%. Three
+  cycles after the rate step the transistors' error turns back from -59 to -77 ps and then
+  rests at -15 ps for five cycles; the model has no such turn. The same turn is smaller at
+  typical (a rest at -58 ps for three cycles) and at slow (-62 ps for six cycles), and it
+  comes at the same place with the step 30 or 51 cycles after the release, so it follows
+  the step and not the tracker's 16-cycle rhythm. A servo or receiver transient at the
+  rate change is the likely cause. It is not in the model, and the row is not in
+  signoff/pending yet.
+* **static_phase_error at slow doubled with the servos** (19.3 and 19.7 ps against 9.94),
+  and the window there is still drifting by about 0.15 ps a cycle when the run stops at
+  its 80 cycles after the step.
+* **The lock spread at typical** went from 1.09 to 2.48 ps. The tracker's kick (every 16
+  cycles) falls at another place in the window with the earlier release; the lock rule
+  allows 5 ps.
+* **CPU in CI.** If CI costs a quarter more again, the loop lands at about 580, 605 and
+  655 s and the duty runs at about 380 s, over the budget at every corner. The fit is now
+  20 to 25% of a loop run, and its largest deck (wake, 35 to 43 s) lies in the model
+  bench. A coarser step cap was not tried again, because a 25 ps cap moved the lock point
+  by 1.3 ps at fast in the fourth pass above.
+* Not run: ``signoff run`` whole, the duty runs at slow and fast (started by ``signoff sim``
+  and stopped to keep three runs at once, and no row judges them), and any step cap
+  other than 20 ps.

@@ -372,7 +372,10 @@ EDGE = 60e-12
 
 
 def points(text):
-    pairs = re.findall(r"([-0-9.eE+]+)p ([-0-9.eE+]+)", text)
+    assert text.startswith("pwl(time,") and text.endswith(")")
+    pairs = re.findall(r"([-0-9.eE+]+)p, ([-0-9.eE+]+)", text)
+    numbers = text[len("pwl(time,"):].replace("\n+ ", " ")
+    assert len(re.findall(r"[-0-9.eE+]+", numbers)) == 2 * len(pairs)
     return [(float(t) * 1e-12, float(v)) for t, v in pairs]
 
 
@@ -448,20 +451,59 @@ def test_solver_counts(tmp_path):
 def test_cycles_after_step(monkeypatch, ratio, expected):
     asked = {}
 
-    def model(workdir, params, band, code, cycles, before):
+    def model(workdir, params, band, code, cycles, before=None):
         asked.update(band=band, code=code, cycles=cycles, before=before)
         return [3.0 - 100.0 * ratio ** k for k in range(cycles)]
 
     monkeypatch.setattr(loop_run, "model_response", model)
-    assert loop_run.cycles_after_step("folder", "params") == expected
-    assert asked == {"band": loop_run.START_BAND, "code": loop_run.START_CODE,
-                     "cycles": loop_run.MAX_CYCLES,
+    assert loop_run.cycles_after_step("folder", "params", 19) == expected
+    assert asked == {"band": loop_run.START_BAND, "code": 19, "cycles": loop_run.MAX_CYCLES,
                      "before": loop_run.RATE_STEP_CYCLES - loop_run.RELEASE_CYCLES}
 
 
 def test_cycles_after_step_unsettled_model(monkeypatch):
-    monkeypatch.setattr(loop_run, "model_response", lambda *args: [-2.0 * k for k in range(args[4])])
-    assert loop_run.cycles_after_step("folder", "params") == loop_run.MAX_CYCLES
+    monkeypatch.setattr(loop_run, "model_response", lambda *args, **kwargs: [-2.0 * k for k in range(args[4])])
+    assert loop_run.cycles_after_step("folder", "params", 28) == loop_run.MAX_CYCLES
+
+
+def release_model(slope, zero, asked):
+    """A model whose error at the release rises by slope ps a code and crosses zero at code zero."""
+    def model(workdir, params, band, code, cycles, before=None):
+        assert before is None and band == loop_run.START_BAND
+        asked.append(code)
+        return [slope * (code - zero) - 5.0 * k for k in range(cycles)]
+    return model
+
+
+@pytest.mark.parametrize("zero, expected", [(21.4, 21), (21.6, 22), (-3.0, 0), (70.0, 63), (0.0, 0)],
+                         ids=["below", "above", "all late", "all early", "at zero"])
+def test_start_code(monkeypatch, zero, expected):
+    asked = []
+    monkeypatch.setattr(loop_run, "model_response", release_model(13.0, zero, asked))
+    assert loop_run.start_code("folder", "params") == expected
+    assert len(asked) == len(set(asked)) <= 8
+
+
+def test_start_code_opposite_slope_is_not_a_crossing(monkeypatch):
+    """A model whose error falls with the code has no crossing to bisect: the end codes decide."""
+    monkeypatch.setattr(loop_run, "model_response", release_model(-13.0, 21.4, []))
+    assert loop_run.start_code("folder", "params") == 0
+
+
+def test_start_code_empty_model(monkeypatch, tmp_path):
+    def broken(*args, **kwargs):
+        return []
+    monkeypatch.setattr(loop_run.model_bench, "model_step_response", broken)
+    with pytest.raises(loop_run.LoopError):
+        loop_run.start_code(str(tmp_path), "params")
+
+
+def test_duty_run_length():
+    cycles = loop_figures.WINDOW_CYCLES + loop_run.SPARE_CYCLES
+    edges = loop_run.clock_edges(0.47, loop_run.FREF_MHZ, loop_run.FREF_MHZ,
+                                 loop_run.DUTY_CYCLES - cycles - 2, cycles + 2)
+    assert len(edges) == loop_run.DUTY_CYCLES
+    assert all(period == pytest.approx(1e-6 / loop_run.FREF_MHZ) for _, _, period in edges)
 
 
 # POWER BY BLOCK
@@ -479,6 +521,28 @@ def test_supply_probes_known_answer():
         "other": [(-1, "@n.xdll.xextra.xp0.nsg13_lv_pmos[ise]"),
                   (1, "@n.xdll.xms.nsg13_lv_nmos[ide]")],
     }
+
+
+SERVO_NETLIST = (ROOT / "tests" / "cases" / "loop" / "power" / "servo.sp").read_text()
+
+
+def test_supply_probes_servo_at_ground():
+    """A servo's current, drawn partly through the stage's load, is its tail's current to vss,
+    and the line that holds it loses exactly that."""
+    probes = loop_figures.supply_probes([SERVO_NETLIST], "dll_top", "xdll")
+    tail = "@n.xdll.xline.xservo1.xt.nsg13_lv_nmos[ise]"
+    assert probes["servo"] == [(-1, tail)]
+    assert sorted(probes["line"]) == sorted([
+        (-1, "@n.xdll.xline.xstage1.xrl.nr1[v]/@n.xdll.xline.xstage1.xrl.nr1[r_dc]"),
+        (-1, "@n.xdll.xline.xservo1.xrs.nr1[v]/@n.xdll.xline.xservo1.xrs.nr1[r_dc]"),
+        (1, tail)])
+    assert probes["rx"] == [(-1, "@n.xdll.xrx.xrl.nr1[v]/@n.xdll.xrx.xrl.nr1[r_dc]")]
+
+
+def test_supply_probes_servo_without_ground():
+    broken = SERVO_NETLIST.replace("XT k vdd vss vss", "XT k vdd k vss")
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.supply_probes([broken], "dll_top", "xdll")
 
 
 def test_supply_probes_split_files_and_other_port():
