@@ -222,8 +222,8 @@ def model_response(workdir, params_path, band, code, cycles, before=None):
 
 def start_code(workdir, params_path):
     """Preload code at which the model starts nearest half a period at the wake rate, so that
-    the loop has settled before the rate step and the compared response is the step's alone.
-    The error at the release rises with the code, so the code is found by bisection."""
+    the transistors are close to lock by the rate step. The error at the release rises with
+    the code, so the code is found by bisection."""
     found = {}
 
     def error(code):

@@ -2794,12 +2794,18 @@ run                    change                                 CPU s      points 
                        rshunt 1e12)
 ``a1_t``               kept: all below                        362 + 101  11,488   48,999      8.12 ps, 13.0%, 0.01%
 ``a1_t`` 47 / 53%      kept: 98 cycles                        306 / 302  9,230    39,110      5.91 / 11.46 ps
+``cap25_t``            ``a1_t``'s deck with a 25 ps cap       271        9,281    43,167      7.50 ps, 11.7%, 0.56%
+``cap25_f``            ``a1_fast``'s deck with a 25 ps cap    278        8,695    43,274      3.79 ps, 22.9%, 2.48%
+``cap25_d47``          47% duty deck with a 25 ps cap         229        7,453    34,253      5.27 ps
 =====================  =====================================  =========  =======  ==========  =========================
 
 The typical figures are static_phase_error, model_agreement and model_gain. The hand
 decks ran at once with other helpers' runs, so their CPU compares only roughly and their
 iterations exactly. The tolerances saved 2 to 4% of the iterations, which is within the
-spread of the machine, so they were not kept. KLU now passes the operating point but ran
+spread of the machine, so they were not kept. A 25 ps step cap saves 12 to 13% of the
+iterations, but it moves the phase error by -0.62, +0.59 and -0.64 ps (typical, fast, 47%
+duty) and model_agreement by -1.3 and +1.7 points, as the fourth pass found before the
+servos, so the cap stays at 20 ps. KLU now passes the operating point but ran
 about 40 times slower than the default solver, so it stays out.
 
 What was kept:
@@ -2906,8 +2912,8 @@ Open points:
 * **CPU in CI.** If CI costs a quarter more again, the loop lands at about 580, 605 and
   655 s and the duty runs at about 380 s, over the budget at every corner. The fit is now
   20 to 25% of a loop run, and its largest deck (wake, 35 to 43 s) lies in the model
-  bench. A coarser step cap was not tried again, because a 25 ps cap moved the lock point
-  by 1.3 ps at fast in the fourth pass above.
-* Not run: ``signoff run`` whole, the duty runs at slow and fast (started by ``signoff sim``
-  and stopped to keep three runs at once, and no row judges them), and any step cap
-  other than 20 ps.
+  bench, which this bench calls as it is.
+* Not run: ``signoff run`` whole, and the duty runs at slow and fast (started by
+  ``signoff sim`` and stopped to keep three runs at once, and no row judges them). The
+  25 ps cap was run as hand decks only, and their figures were taken with the bench's own
+  measurement from the ``a1`` runs' model responses.
