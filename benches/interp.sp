@@ -51,7 +51,10 @@ Xstage0 rx_p rx_n ifast islow vtail band0 band1 band2 line_p line_n vdd 0 dll_st
 
 * REFERENCE LOADS
 * Divider on ref. The line input carries the PFD's reference converter, the guard's
-* converter with its samplers, the dummy gates and its wire.
+* converter with its samplers, the dummy gates and its wire. Only a sampler's clock inverter
+* loads ref_line, so each sampler is that inverter alone (the devices of sg13g2_dfrbpq_1's
+* first stage). The three whole flops were 96 of the bench's 709 MOS and moved no step by
+* more than 0.002 ps.
 XCw_ref ref 0 cap_cmim w=2u l=2u
 Xdiv ref en clk_ctrl vdd 0 dll_div4
 Cclk clk_ctrl 0 24f
@@ -59,9 +62,12 @@ Xconvpfd line_n line_p vtail conv0 vdd 0 dll_c2c
 Cconv0 conv0 0 5f
 Xrefline line_p line_n vtail ref_line vdd 0 dll_c2c
 XCw_ref_line ref_line 0 cap_cmim w=2u l=2u
-XG1 g1 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
-XG2 g2 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
-XG3 g3 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
+XG1N g1 ref_line 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ clock input NMOS of the kit flop
+XG1P g1 ref_line vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ clock input PMOS of the kit flop
+XG2N g2 ref_line 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ as XG1N
+XG2P g2 ref_line vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ as XG1P
+XG3N g3 ref_line 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ as XG1N
+XG3P g3 ref_line vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ as XG1P
 XMLP 0 line_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
 XMLN 0 line_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
 XCw_line_p line_p 0 cap_cmim w=1.5u l=1.5u
@@ -125,8 +131,11 @@ Xload dqs_load dqs_clk vdd 0 sg13g2_buf_4
 
 .control
 set num_threads=1
-* Every operating point here fails plain Newton and ends in gmin stepping, so go there at once.
+* Every operating point here fails plain Newton, and gmin stepping takes 1100 to 3000
+* iterations, or fails in fixed steps. Source stepping alone reaches the same point (within
+* 0.2 mV at the converters' balanced inputs) in 220 to 340, so go there at once.
 option noopiter
+option gminsteps=0
 
 * Vectors made before the first analysis sit in the constant plot and outlive every transient.
 let per = 1.876173e-9
@@ -136,6 +145,7 @@ let block = 16*pitch + 2*per
 let target = pitch - 0.15e-9
 let lead = 16
 let threshold = 44
+let slope = 2e-9
 let vc = vector(2)
 let dl = vector(2)
 let tnext = 0
@@ -187,19 +197,26 @@ save v(line_p) v(line_n) v(ph4_p) v(ph4_n) v(dqs_clk) v(vddut)
 * LINE RUNS
 * Each run holds code 0 for 10.4 ns at one band and vctl, and takes the line's delay as the
 * mean of the rising and falling edges of ph4 behind the line input in the fourth cycle.
-* Stage 0 brackets the search's band at tap 44, starting from band 1 and walking until one
-* band falls short of T/2 and the next reaches it. Stage 1 runs that band at vlo. Stage 2
-* is a secant search on vctl for T/2 from those two points, up to four steps, ending early
-* within 0.02 ps. The line input is the reference stage's output, so the first stage sees the
-* edges that it sees in the loop.
-let bnow = 1
+* Stage 0 brackets the search's band at tap 44, starting from band 0 as the logic does and
+* walking until one band falls short of T/2 and the next reaches it. Stage 1 runs that band
+* below tap 44 by the excess delay there over 2 ps/mV, about the line's slope near T/2, but
+* not below vlo. Stage 2 is a secant search on vctl for T/2 from those two points, up to
+* four steps, ending early within 0.1 ps. The line input is the reference stage's output,
+* so the first stage sees the edges that it sees in the loop.
+let bnow = 0
 let k = 0
 while k < 14
   if stage = 0
     let vnow = vth
   end
   if stage = 1
-    let vnow = wlo
+    let vnow = vth - (dabove - per/2)/slope
+    if vnow > vth - 0.005
+      let vnow = vth - 0.005
+    end
+    if vnow < wlo
+      let vnow = wlo
+    end
   end
   if stage = 2
     let vnow = tnext
@@ -249,7 +266,7 @@ while k < 14
     let vc[1] = vnow
     let dl[1] = dnow
     let secants = secants + 1
-    if abs(dnow - per/2) < 0.02e-12
+    if abs(dnow - per/2) < 0.1e-12
       let converged = 1
     end
     if (converged = 1) | (secants = 4)
@@ -257,7 +274,7 @@ while k < 14
     end
   end
   if stage = 1
-    let vc[0] = wlo
+    let vc[0] = vnow
     let dl[0] = dnow
     let vc[1] = vth
     let dl[1] = dabove
@@ -323,6 +340,9 @@ if lineok = 1
   alterparam vctl_set = $&vfinal
   alterparam tshift = $&tshift
   reset
+  * reset drops the options above, so set them again
+  option noopiter
+  option gminsteps=0
   save v(dqs_clk) v(vddut) v(band0) v(band1) v(band2)
   tran 20p $&tstop
   let half = 0.5*v(vddut)[0]
