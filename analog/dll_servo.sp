@@ -46,5 +46,5 @@ XK1 out_p vdd k_p vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XK2 out_n vdd k_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twin of XK1
 XC1 k_p a2_p tail_c vss sg13_lv_nmos w=8u l=0.25u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ steers the tail on the swing of a2
 XC2 k_n a2_n tail_c vss sg13_lv_nmos w=8u l=0.25u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ twin of XC1
-XCT tail_c vbias vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1 ad=0.935p as=0.935p pd=6.18u ps=6.18u $ 1.375 units, 44 ps of range at fast, two units (50 uA at 25 uA a unit) for the whole servo
+XCT tail_c vbias vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1 ad=0.935p as=0.935p pd=6.18u ps=6.18u $ 1.375 units, 40 uA at typical for 44 ps of range at fast; the whole servo draws 56 uA at typical
 .ends dll_servo

@@ -2742,3 +2742,176 @@ static_phase_error and the loop rows are not verified with it.
   no figure. The step response now runs 480 cycles; the fault then reads bandwidth_min
   1.33 MHz at slow (a copy with the patch, run ``f_slow``), and the unpatched model bench
   4.54 MHz (run ``m9_slow``, 4.55 MHz with 160 cycles).
+
+Duty servo on the faster stage
+------------------------------
+
+The servo was taken again on the line with the 300 µA, 1.33 kOhm output gate and the wire
+loads. Its load on a stage output (the 4 µm² slicer gate and one 2/0.13 µm cascode drain)
+is unchanged, and everything behind the slicer was reworked for range and settling. All
+figures are schematic figures at 533 MHz (servo and spacing benches) or 400 MHz (line
+bench). Runs named ``srvN_CORNER``, ``line3_CORNER`` and ``spN_typical`` are ``signoff sim``
+runs in ``build/runs`` of this tree. Variants marked "copy" ran ``signoff sim`` in a copy of
+the tree with only dll_servo.sp changed (``build/var/wt_NAME``). Hand decks are the servo
+bench's own deck and cells cut to its wake run at the vctl that the bench found, 130 ns
+long, 40 to 50 s of CPU each (``build/scratch/h_*``), some with a 3 µA step on line_p at
+70 ns (``build/scratch/s_*``).
+
+Starting point
+~~~~~~~~~~~~~~
+
+==================  ==========  ==========  ==========
+bench servo         typical     slow        fast
+==================  ==========  ==========  ==========
+settle_ns           57.8        76.5        48.4
+phase_error_ps      6.53        7.33        6.23
+range_ps            42.5        1.02        40.1
+CPU s               85          74          86
+==================  ==========  ==========  ==========
+
+Runs ``srv0_typical``, ``srv0_slow`` and ``srv0_fast``. At fast servo 1 reached -20.8 µA,
+about half of its tail current (40.5 µA at 130 ns in deck ``h_f0o``), so the range could only grow
+with the tail current. One servo drew 53.5 µA at typical (deck ``h_t0q``), not the 49 µA of
+its comments, because the 0.5 µm wide quarter-unit mirrors give 6.5 to 6.7 µA and the
+2.5 µm tail 33.7 µA.
+
+Where the slow settling comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hand decks at typical from ``srv0_typical`` show four causes, of which the first dominated.
+
+* **The bias filter.** The 160 kOhm resistor with 63 fF, the resistor's own capacitance and
+  the mirror gates gave vbias a time constant of about 15 ns: 0.416 V 30 ns after en and
+  0.458 V at 45 ns against 0.487 V settled. The loop gain goes with a product of mirror
+  currents, so the servo was in effect open until about 45 ns (servo 4's correction stayed
+  under 0.05 µA until 45 ns while ph4 drifted 1 ps off), and it then corrected with its
+  own slow loop (deck ``h_t0``).
+* **The line's own drift.** With servo 4's offset pair inputs tied (``h_tB``) or its offset
+  tail off (``h_tC``), ph4's high time drifts from +0.3 to -1.0 ps between 20 and 120 ns
+  while vtail settles its last 7 mV. The servos have to follow this.
+* **A low loop gain.** The comments assumed a loop gain of 8. A step deck gives the DC
+  loop gain directly: with only the filter changed, servo 1 leaves 35% of a 4.6 ps step of
+  its input's high time at typical, a gain of 1.9 (``s_tc270r32``). The sense amplifier
+  gave about 3 instead of 5, and the 1.33 kOhm loads give less time per µA than the 1.6 kOhm
+  ones did. With 270 fF, the 40 µm² sense gates and the slicer loads' own 27 fF we estimate
+  the average's time constant at about 60 ns, so the closed loop took about 20 to 25 ns.
+* **Four servos in cascade.** Each servo acts as a high-pass filter on the duty error at its
+  input, and ph4 sees all four. A step at the line input therefore reaches ph4 with an
+  overshoot of the other sign (+3.1 ps after -4.6 ps, ``s_tc270r32``), and any peaking of
+  one loop is raised to the fourth power at ph4. At fast the loop crosses over at about
+  1.8 times its frequency at typical (more mirror current at bcs, a lower thermal voltage),
+  so in a later variant servo 1 overshoots a step by 19% and ph4 rings by ±5 ps with a
+  period of about 24 ns (``s_f9a126``, DC loop gain 3.5 there).
+
+Attempts
+~~~~~~~~
+
+* **Gain from larger loads.** 150 and 200 kOhm on a1 and a2 with smaller currents (deck
+  ``h_t5``): the line oscillated with a 37 ns period. Each end of a 0.5 µm rppd carries
+  about 47 aF per µm of length in the kit's model, so those loads put 14 and 19 fF on a1 and
+  a2 and moved both poles to 5 to 7 ns.
+* **Smaller average, same filter.** 100, 50 and 0 fF across the slicer (decks ``h_tc100``,
+  ``h_tc50``, ``h_tc0``): 52.1, 48.4 and 44.6 ns, because the servo still waited for its
+  bias.
+* **Faster filter.** 1.6 kOhm (``h_tA``): 40.9 ns, but ph4 was 60 ps off in cycle 4 and the
+  settled high times moved by up to 1.7 ps, because vbias then follows the stage edges on
+  vtail. 32 and 16 kOhm without the average cap rang with a 20 ns period (``h_tc0r32``,
+  ``h_tc0r16``). 32 kOhm with 100 fF gave 40.9 ns (``h_tc100r32``).
+* **Range inside two units.** The second stage at an eighth unit on 150 kOhm rang
+  (``s_t6n100``, ``s_t6n150``), and on 100 kOhm with the amplifier's loads at 80 kOhm it
+  settled in about 35 ns at typical (``s_t7a``). 144 kOhm slicer loads (``s_t8a``) did not
+  raise the DC gain within the run.
+* **First candidate.** 32 kOhm filter, 100 fF, 2.65 µm tail, 4/0.25 µm offset pair
+  (runs ``srv1_*``): 35.3, 35.2 and 61.6 ns, range 42.0 ps at fast. Servo 1 reached only
+  -21.8 µA of its tail, because the eighth-unit second stage swings a2 by 0.35 V and the
+  4/0.25 µm pair does not steer fully on it. An 8/0.25 µm pair and a 64 kOhm filter (runs
+  ``srv2_*``) gave 20.2, 22.1 and 63.4 ns and 42.9 ps.
+* **Average capacitance with a 2.75 µm tail** (copies, 64 kOhm filter):
+
+  ================  =======  =======  =======  =======  =======
+  figure            100 fF   150 fF   200 fF   270 fF   400 fF
+  ================  =======  =======  =======  =======  =======
+  settle_ns, fast   63.4     55.9     57.8     46.5     48.4
+  settle_ns, typ             20.2     20.2     20.2
+  settle_ns, slow            22.1              22.1
+  range_ps, fast    44.1     44.2     43.3     42.1     42.5
+  ================  =======  =======  =======  =======  =======
+
+  A larger average leaves servo 1 short of its full current 16 periods after the force.
+  Reading the range after 24 periods gave 43.3 ps at 270 fF but took 98 to 100 s of CPU a
+  run instead of 78 to 80 s, so the bench was left as it was (the 400 fF figure is from
+  that longer window).
+* **Not kept.** 120 kOhm on a2 (copy ``r120``): 40.9 ns at typical and 69.0 ns at fast. A
+  12/0.25 µm offset pair (copy ``xc12``): range 40.6 ps. The amplifier's loads at 60 kOhm
+  with 150 fF (runs ``srv5_*``): 20.2, 22.1 and 42.8 ns but 41.9 ps of range. At 40 kOhm
+  with 100 fF (runs ``srv4_*``): 20.2, 22.1 and 31.5 ns, but 39.1 ps of range, because a1
+  then swings too little to steer the second stage fully. That variant also gave
+  phase_spacing 5.03 to 9.14 ps (run ``sp4_typical``, 964 s of CPU for the twelve runs).
+
+Kept design
+~~~~~~~~~~~
+
+==================  ====================================================  ==================
+part                change                                                current, typical
+==================  ====================================================  ==================
+bias filter         64 kOhm instead of 160 kOhm, about 6 ns
+average             150 fF instead of 270 fF
+slicer              unchanged (4/1 µm pair, 96 kOhm loads)                6.7 µA
+sense amplifier     80 kOhm loads instead of 60 kOhm                      6.5 µA
+second stage        eighth-unit tail (0.5/1.5 µm), 100 kOhm loads         3.5 µA
+offset pair         8/0.25 µm instead of 4/0.25 µm, behind the cascodes
+offset tail         2.75 µm (1.375 units) instead of 2.5 µm               39.7 µA
+whole servo                                                               56.4 µA
+==================  ====================================================  ==================
+
+The currents come from hand deck ``h_tF`` (48 µA at slow, 69 µA at fast). In design units
+of 25 µA the servo holds two units, as before, but it draws 56.4 µA at typical against the
+50 µA budget. About 44 ps of range at fast needs about 40 µA in the offset tail, and no
+sense path of under 10 µA that we tried settled without ringing, so the budget and the range
+margin cannot both be met with this circuit. The DC loop gain is 1.3 at typical (``s_tF``),
+so a servo removes a little more than half of its stage's error.
+
+==================  ==========  ==========  ==========
+bench servo         typical     slow        fast
+==================  ==========  ==========  ==========
+settle_ns           20.2        22.1        55.9
+phase_error_ps      6.03        8.53        3.99
+range_ps            40.7        12.4        44.2
+CPU s               69          63          71
+==================  ==========  ==========  ==========
+
+Runs ``srv3_typical``, ``srv3_slow`` and ``srv3_fast``. servo_range is judged at fast only:
+at slow the 60 µA force leaves servo 1 short of its full current (-8.9 µA), as before.
+servo_settling stays pending. At typical and slow what is left is the line's own wake
+(ph4 4.8 ps off in cycle 7 and 1.1 ps in cycle 10 at typical, deck ``h_tF``). At fast ph4
+rings by up to 3.8 ps with a period of about 26 ns until 56 ns (deck ``h_fF``), which is the
+cascade effect described above. A smaller amplifier gain halves that time but costs range.
+A faster servo at fast needs more phase margin in one loop (a lead in the average or an
+integrating average), or a servo that senses its own stage's error instead of the whole
+line's.
+
+Bench ``line`` (runs ``line3_typical``, ``line3_slow``, ``line3_fast``):
+
+=====================  ==========  ==========  ==========
+row                    typical     slow        fast
+=====================  ==========  ==========  ==========
+range_low (MHz)        272.7       299.4       289.1
+range_high (MHz)       843.1       661.1       965.6
+band_overlap (%)       99.53       96.90       100.41
+line_band7_margin      0.584       0.559       0.626
+CPU s                  196         197         217
+=====================  ==========  ==========  ==========
+
+All four rows are met at every corner. range_high at slow is 661 MHz, against 660 MHz with
+the servo of the second pass, so the reworked servo costs the line no range.
+
+Bench ``spacing`` (run ``sp3_typical``, run alone): phase_spacing is met in all ten samples
+(4.54, 4.70, 7.20, 4.12, 7.76, 6.99, 5.35, 4.30, 4.34 and 7.67 ps, against 4.83 to 13.61 ps
+for the second pass). duty_spacing gives 3.71 ps at 47% and 1.74 ps at 53%. The stages'
+high times after their servos lie between -6.6 and +9.9 ps, with servo currents of -6.7 to
++8.8 µA. The twelve runs took 1,124 s of CPU together (94 s on average). Samples 1, 9 and 10
+rerun alone took 81, 71 and 87 s.
+
+Not run: benches interp, loop, model, rx and stage, so interp_dnl, static_phase_error and
+the loop and model rows are not verified with this servo, and the other helpers' model fit
+has not seen it. Mismatch was run only in the spacing bench at typical.
