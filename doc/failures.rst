@@ -2866,9 +2866,10 @@ whole servo                                                               56.4 �
 
 The currents come from hand deck ``h_tF`` (48 µA at slow, 69 µA at fast). In design units
 of 25 µA the servo holds two units, as before, but it draws 56.4 µA at typical against the
-50 µA budget. About 44 ps of range at fast needs about 40 µA in the offset tail, and no
-sense path of under 10 µA that we tried settled without ringing, so the budget and the range
-margin cannot both be met with this circuit. The DC loop gain is 1.3 at typical (``s_tF``),
+50 µA budget. About 44 ps of range at fast needs about 40 µA in the offset tail, which
+leaves 10 µA for the slicer and both amplifiers against 16.7 µA now. An eighth unit in each
+amplifier with 120 and 150 kOhm loads (deck ``s_t6s100``) already oscillated, so the budget
+and the range margin are not both met with this circuit. The DC loop gain is 1.3 at typical (``s_tF``),
 so a servo removes a little more than half of its stage's error.
 
 ==================  ==========  ==========  ==========
