@@ -6,13 +6,6 @@ xstage2 ph1_p ph1_n ifast islow vtail band0 band1 band2 ph2_p ph2_n vdd vss dll_
 xstage3 ph2_p ph2_n ifast islow vtail band0 band1 band2 ph3_p ph3_n vdd vss dll_stage
 xstage4 ph3_p ph3_n ifast islow vtail band0 band1 band2 ph4_p ph4_n vdd vss dll_stage
 
-* DUTY SERVOS
-* Each holds its stage's output at 50% duty, so duty errors do not add along the line.
-xservo1 ph1_p ph1_n vtail vdd vss dll_servo
-xservo2 ph2_p ph2_n vtail vdd vss dll_servo
-xservo3 ph3_p ph3_n vtail vdd vss dll_servo
-xservo4 ph4_p ph4_n vtail vdd vss dll_servo
-
 * PH4 DUMMY STAGE INPUT
 * ph1 to ph3 each drive a following stage and ph4 does not. A scaled copy of the
 * fast gate input (same pair, a quarter of the current on four times the load)

@@ -4,7 +4,7 @@
 
 * RECEIVER AND LINE
 * The receiver's duty loop senses line_p and line_n, so it corrects the reference stage too
-* and that stage has no servo of its own.
+* and that stage has no duty loop of its own.
 Xrx ck_p ck_n bias_en vtail line_p line_n rx_p rx_n ref vdd vss dll_rx
 
 * REFERENCE STAGE

@@ -24,13 +24,8 @@ rb1 bsrc1 band1 1k
 rb2 bsrc2 band2 1k
 
 * CML CLOCK, 400 MHz, 2 kOhm source like a stage output
-* Both sides start at their mean, so the operating point leaves every stage balanced and
-* the duty servos start at zero correction. The edges keep the times of the plain pulse
-* source before them. The balanced start wanders about zero, so the timed input edges
-* are found by time (rising at 2.72 ns, falling at 3.97 ns), not by count, and ph4 is
-* taken only after them: from the balanced start the first edge can reach ph4 just before.
-vinp srcp 0 pwl(0 {vdd-0.2} 0.2n {vdd-0.2} 0.24n {vdd} 1.45n {vdd} 1.49n {vdd-0.4} 2.7n {vdd-0.4} 2.74n {vdd} 3.95n {vdd} 3.99n {vdd-0.4}) r=1.49n
-vinn srcn 0 pwl(0 {vdd-0.2} 0.2n {vdd-0.2} 0.24n {vdd-0.4} 1.45n {vdd-0.4} 1.49n {vdd} 2.7n {vdd} 2.74n {vdd-0.4} 3.95n {vdd-0.4} 3.99n {vdd}) r=1.49n
+vinp srcp 0 pulse({vdd-0.4} {vdd} 0.2n 40p 40p 1.21n 2.5n)
+vinn srcn 0 pulse({vdd} {vdd-0.4} 0.2n 40p 40p 1.21n 2.5n)
 rsp srcp in_p 2k
 rsn srcn in_n 2k
 
@@ -138,8 +133,8 @@ while k lt npoint
   let outd = v(ph4_p) - v(ph4_n)
   let dr = -1
   let df = -1
-  meas tran dr trig ind val=0 rise=1 td=2.6n targ outd val=0 rise=1 td=2.74n
-  meas tran df trig ind val=0 fall=1 td=3.85n targ outd val=0 fall=1 td=3.99n
+  meas tran dr trig ind val=0 rise=2 targ outd val=0 rise=1 td=2.7n
+  meas tran df trig ind val=0 fall=2 targ outd val=0 fall=1 td=3.95n
   if (dr gt 0) & (df gt 0)
     let dl[k] = (dr + df) / 2 * 1e12
   else

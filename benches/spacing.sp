@@ -18,7 +18,7 @@ Vdd vdd 0 {vdd}
 * charge once the two edges align, and it starts 15 ns into the run, once the line has
 * woken. Vctl gives the operating point and the start through 1 Mohm, which leaks nothing
 * over a run. The search runs start awake; the setting run wakes from standby at 1 ns
-* (Vawake low), as the IP does, so the servos start at zero correction.
+* (Vawake low), as the IP does.
 Vawake awake 0 {vdd}
 Vwake wake 0 PWL(0 0 1n 0 1.05n {vdd})
 Ben en_src 0 V = {min(v(awake) + v(wake), vdd)}
@@ -189,12 +189,8 @@ while k > 0
   let k = k - 1
 end
 
-* Only the line input, the phases and the servos' offset currents are kept.
+* Only the line input, the phases and vctl are kept.
 save v(line_p) v(line_n) v(ph1_p) v(ph1_n) v(ph2_p) v(ph2_n) v(ph3_p) v(ph3_n) v(ph4_p) v(ph4_n) v(vctl)
-save @n.xline.xservo1.xc1.nsg13_lv_nmos[ids] @n.xline.xservo1.xc2.nsg13_lv_nmos[ids]
-save @n.xline.xservo2.xc1.nsg13_lv_nmos[ids] @n.xline.xservo2.xc2.nsg13_lv_nmos[ids]
-save @n.xline.xservo3.xc1.nsg13_lv_nmos[ids] @n.xline.xservo3.xc2.nsg13_lv_nmos[ids]
-save @n.xline.xservo4.xc1.nsg13_lv_nmos[ids] @n.xline.xservo4.xc2.nsg13_lv_nmos[ids]
 
 * BAND SEARCH
 * Band b is checked at the threshold from band 0 up, as the logic's search does: the first
@@ -237,7 +233,7 @@ while done = 0
 end
 
 * SETTING RUN
-* The bench loop sets vctl while the receiver's corrector and the four servos settle after
+* The bench loop sets vctl while the receiver's corrector settles after
 * the wake. Every figure comes from the cycle after the last of these periods.
 if ok
   let tmeas = 0.5e-9 + periods*per
@@ -306,32 +302,6 @@ if ok
       let found = 0
     end
 
-    * SERVO CURRENTS
-    * Each servo's offset current, out_p's side less out_n's, averaged over the timed period.
-    let tto = tin + per
-    let k = 0
-    while k < 4
-      let ic = 0
-      if k = 0
-        let ic = @n.xline.xservo1.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo1.xc2.nsg13_lv_nmos[ids]
-      end
-      if k = 1
-        let ic = @n.xline.xservo2.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo2.xc2.nsg13_lv_nmos[ids]
-      end
-      if k = 2
-        let ic = @n.xline.xservo3.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo3.xc2.nsg13_lv_nmos[ids]
-      end
-      if k = 3
-        let ic = @n.xline.xservo4.xc1.nsg13_lv_nmos[ids] - @n.xline.xservo4.xc2.nsg13_lv_nmos[ids]
-      end
-      let iavg = 1
-      meas tran iavg avg ic from=$&tin to=$&tto
-      if iavg = 1
-        let found = 0
-      end
-      let correction[k] = iavg*1e6
-      let k = k + 1
-    end
     let vlock = v(vctl)[length(v(vctl)) - 1]
   end
   destroy
@@ -368,7 +338,7 @@ if ok
   end
   let own_worst = vecmax(abs(own))
 
-  * A stage's high time after its servo: its complement phase less its true phase.
+  * A stage's high time: its complement phase less its true phase.
   let k = 0
   while k < 4
     let hightime[k] = (place[k + 4] - place[k] - half)*1e12
@@ -412,14 +382,6 @@ if ok
   echo stage3_high_error_ps = $&e
   let e = hightime[3]
   echo stage4_high_error_ps = $&e
-  let e = correction[0]
-  echo servo1_current_ua = $&e
-  let e = correction[1]
-  echo servo2_current_ua = $&e
-  let e = correction[2]
-  echo servo3_current_ua = $&e
-  let e = correction[3]
-  echo servo4_current_ua = $&e
 else
   echo spacing bench: no setting found, band $&band, run $&runs
 end
