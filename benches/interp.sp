@@ -133,7 +133,7 @@ Xload dqs_load dqs_clk vdd 0 sg13g2_buf_4
 set num_threads=1
 * Every operating point here fails plain Newton, and gmin stepping takes 1100 to 3000
 * iterations, or fails in fixed steps. Source stepping alone reaches the same point (within
-* 0.2 mV at the converters' balanced inputs) in 220 to 340, so go there at once.
+* 0.2 mV at the converters' balanced nodes) in 220 to 340, so go there at once.
 option noopiter
 option gminsteps=0
 
@@ -201,7 +201,7 @@ save v(line_p) v(line_n) v(ph4_p) v(ph4_n) v(dqs_clk) v(vddut)
 * walking until one band falls short of T/2 and the next reaches it. Stage 1 runs that band
 * below tap 44 by the excess delay there over 2 ps/mV, about the line's slope near T/2, but
 * not below vlo. Stage 2 is a secant search on vctl for T/2 from those two points, up to
-* four steps, ending early within 0.1 ps. The line input is the reference stage's output,
+* four steps, ending early within 0.02 ps. The line input is the reference stage's output,
 * so the first stage sees the edges that it sees in the loop.
 let bnow = 0
 let k = 0
@@ -266,7 +266,7 @@ while k < 14
     let vc[1] = vnow
     let dl[1] = dnow
     let secants = secants + 1
-    if abs(dnow - per/2) < 0.1e-12
+    if abs(dnow - per/2) < 0.02e-12
       let converged = 1
     end
     if (converged = 1) | (secants = 4)

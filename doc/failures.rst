@@ -2742,3 +2742,113 @@ static_phase_error and the loop rows are not verified with it.
   no figure. The step response now runs 480 cycles; the fault then reads bandwidth_min
   1.33 MHz at slow (a copy with the patch, run ``f_slow``), and the unpatched model bench
   4.54 MHz (run ``m9_slow``, 4.55 MHz with 160 cycles).
+
+Interpolator bench CPU
+----------------------
+
+The ``interp`` bench took 491, 428 and 517 s of CPU at typical, slow and fast in the last CI
+run, against the 300 s aimed at for a block bench, and the duty servos in the line add 56 MOS.
+Every figure below is a schematic figure. Runs named ``build/runs/NAME`` are ``signoff sim``
+runs, and the others are hand decks copied from the deck that such a run wrote, under the
+header of the corner named. CPU is the user time of the run (``/usr/bin/time``) on the shared
+8-core machine, which ran 6 to 13 other simulations at the same time, so the same deck varies
+by about 15% from run to run.
+
+Reference figures with the servos in the line and the bench unchanged:
+
+==========  ======================  ======================  ======================
+figure      typical (``ref_typ``)   slow (hand deck)        fast (hand deck)
+==========  ======================  ======================  ======================
+band        0                       0                       1
+line runs   6                       6                       6
+interp_dnl  0.2204 LSB              0.3818 LSB              0.3527 LSB
+min pulse   47.26%                  45.34%                  49.07%
+CPU s       413                     321                     390
+==========  ======================  ======================  ======================
+
+Against README's figures before the servos (0.259, 0.341 and 0.275 LSB, 47.1, 45.1 and 48.8%)
+the servos lower DNL at typical and raise it at slow and fast, where the worst step lies
+about 1.1 ps further from T/128. The 0.5 LSB row stays met at every corner.
+
+Where the time went, from a hand deck of the unchanged bench at typical with ``rusage`` after
+every analysis (411 s):
+
+* Eight operating points (the window, six line runs and the ramp) by dynamic gmin stepping,
+  about 1560 iterations and 6 to 8 s each, 50 s in all.
+* Six line runs of 10.4 ns, 595 time points and 9 s each. The search walked from band 1 down
+  to band 0, ran band 0 at vlo (590 ps) and then took three secant steps from 8.6 ps off.
+* The code ramp, 313 ns in 18562 time points at 3.96 Newton iterations a point, 305 s, of which
+  device evaluation is 86%. The step is held at the 20 ps cap between the clock's corners,
+  and each corner costs about four more points.
+* The ``reset`` before the ramp drops the options set in the control block, so the ramp's
+  operating point ran plain Newton first (1678 iterations) although the bench sets noopiter.
+
+Attempts, at typical unless said otherwise (hand decks unless a run folder is named; a
+three-block deck runs the ramp for codes 0 to 48 only, at the search's final band and vctl):
+
+* **Operating point.** Window point at typical, slow and fast: dynamic gmin stepping took 1561,
+  1139 and 3041 iterations. Three fixed gmin steps failed at every corner and fell through to
+  source stepping. Source stepping alone took 217, 321 and 335 iterations (1.1 s against 6.6 s
+  at typical), and every node agreed with the dynamic stepping within 1.3 uV at typical, 3 uV
+  at fast and 0.16 mV at slow, the largest at the converters' balanced diode nodes. Kept, and
+  set again after the ``reset``.
+* **KLU.** The steps of a three-block deck came out identical to the digit, and the line run's
+  factor time halved (0.35 against 0.71 s of 7.8 s). With KLU the source stepping met
+  singular matrices at every corner (runs ``a1_typ`` and ``a2_fast``), and at slow it failed
+  (singular matrix at xdut.step0). ngspice then fell back to its transient operating point,
+  that line run found no edges, and the search ended without a figure (run ``a2_slow``).
+  Not kept.
+* **Newton tolerances.** abstol 1e-10, vntol 1e-5 or reltol 2e-3 took the line run from 2306
+  to between 2220 and 2285 iterations and moved its delay by up to 0.003 ps, and chgtol
+  1e-15 took it to 772 time points instead of 595. Not kept, since none gains over 4%.
+* **Step cap of the line runs.** 30, 40 and 50 ps instead of 20 ps moved the line's delay by
+  0.83, 1.85 and 2.56 ps and the alignment edge by 3.8, 18.9 and 23.9 ps. Not kept.
+* **Step cap of the ramp.** Three-block deck at 25 ps: 15.5% fewer time points, but the steps
+  moved by up to 2.3 ps (0.83 ps rms) against the deck at 20 ps. Not kept. At this level the
+  time grid places the ramp's edges, so a change that moves the grid at the measured edges
+  moves single steps by a picosecond or two.
+* **Settling before the ramp.** Three-block decks with code 0 at 8 and 4 periods after the
+  alignment edge instead of 16 (multiples of four, so the divider's phase is the same): step 0
+  moved by -0.58 and +4.74 ps and steps 1 to 7 by up to 0.16 and 0.54 ps, as the receiver's
+  corrector and the servos were still settling. Not kept.
+* **Samplers.** The guard's three sampling flops on ref_line have their data tied high and
+  their outputs unused, so only their clock inverters load ref_line. A three-block deck with
+  each flop replaced by the two devices of its clock inverter had the same time points and
+  moved no step by more than 0.002 ps, with 96 MOS fewer. Kept.
+* **Search.** The search now starts from band 0, as the logic's search does, and runs its
+  second point below tap 44 by the excess delay over 2 ps/mV instead of at vlo, so the secant
+  starts 1.2, 26.7 and 2.5 ps from T/2 at typical, slow and fast instead of 180 to 430 ps.
+  The band, the end within 0.02 ps and the 0.5 ps gate of the figure are unchanged. Kept.
+* **Search ending within 0.1 ps.** This saves a line run at slow and fast (runs
+  ``a3_slow`` and ``a3_fast``). At fast the line was set 0.064 ps longer (vctl 28 uV higher),
+  and although that moves a step by about 1/64 of it, the ramp's steps moved by 0.21 ps rms
+  and step 110 by 1.1 ps, through the time grid. interp_dnl read 0.3459 against 0.3527 LSB
+  and min pulse 49.06 against 49.07%. Not kept, so that the figures stay those of the
+  search's own setting.
+
+The edge times come from ``meas``, which keeps seven digits, so edges late in the ramp are
+resolved to 0.1 ps. Timing each edge from the start of its window instead gave 0.2216 LSB
+over steps 0 to 47, where the bench gives 0.2204 LSB on the same run (three-block decks), so
+the bench's measurement is kept.
+
+``signoff sim`` of bench ``interp`` with the kept bench (runs ``build/runs/a4_typical``,
+``a4_slow`` and ``a4_fast``), against the unchanged bench above:
+
+===============================  ===============  ===============  ===============
+figure                           typical          slow             fast
+===============================  ===============  ===============  ===============
+band of the search               0 / 0            0 / 0            1 / 1
+line runs                        6 / 3            6 / 5            6 / 5
+line at T/2 = 938.087 ps         938.088 / .092   938.087 / .089   938.085 / .084
+interp_dnl (LSB)                 0.2204 / 0.2204  0.3818 / 0.3818  0.3527 / 0.3527
+interp_min_pulse (%)             47.26 / 47.26    45.34 / 45.34    49.07 / 49.07
+interp_monotonic                 1 / 1            1 / 1            1 / 1
+CPU s                            413 / 265        321 / 263        390 / 283
+===============================  ===============  ===============  ===============
+
+The three figures are the same to the digits printed at every corner, and every step is
+within 0.1 ps of the unchanged bench, the resolution of its edge times. The saving is about
+35 s of operating points, one to three line runs and about 10% of the ramp's device time.
+The code ramp is still about 220 s of each run. The last CI run read 491, 428 and 517 s where
+the unchanged bench took 413, 321 and 390 s here, so CI may read these runs 20 to 35% higher.
+Only ``benches/interp.sp`` changed, so no other bench was run.
