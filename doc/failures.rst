@@ -2846,9 +2846,11 @@ interp_monotonic                 1 / 1            1 / 1            1 / 1
 CPU s                            413 / 265        321 / 263        390 / 283
 ===============================  ===============  ===============  ===============
 
-The three figures are the same to the digits printed at every corner, and every step is
-within 0.1 ps of the unchanged bench, the resolution of its edge times. The saving is about
-35 s of operating points, one to three line runs and about 10% of the ramp's device time.
-The code ramp is still about 220 s of each run. The last CI run read 491, 428 and 517 s where
+The three figures are the same to the digits printed at every corner (the shortest low time
+at slow moved by 0.01 ps). At typical and slow every step is within 0.1 ps of the unchanged
+bench, the resolution of its edge times. At fast one step moved by 0.7 ps (0.09 ps rms over
+the 128), through the time grid, with vctl 2 uV from the unchanged bench's. The saving is
+about 40 s of operating points, one to three line runs and about a tenth of the ramp's device
+time. The code ramp is still about 230 s of each run. The last CI run read 491, 428 and 517 s where
 the unchanged bench took 413, 321 and 390 s here, so CI may read these runs 20 to 35% higher.
 Only ``benches/interp.sp`` changed, so no other bench was run.
