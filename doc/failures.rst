@@ -2768,7 +2768,7 @@ CPU s       413                     321                     390
 
 Against README's figures before the servos (0.259, 0.341 and 0.275 LSB, 47.1, 45.1 and 48.8%)
 the servos lower DNL at typical and raise it at slow and fast, where the worst step lies
-about 1.1 ps further from T/128. The 0.5 LSB row stays met at every corner.
+0.6 and 1.1 ps further from T/128. The 0.5 LSB row stays met at every corner.
 
 Where the time went, from a hand deck of the unchanged bench at typical with ``rusage`` after
 every analysis (411 s):
@@ -2850,7 +2850,8 @@ The three figures are the same to the digits printed at every corner (the shorte
 at slow moved by 0.01 ps). At typical and slow every step is within 0.1 ps of the unchanged
 bench, the resolution of its edge times. At fast one step moved by 0.7 ps (0.09 ps rms over
 the 128), through the time grid, with vctl 2 uV from the unchanged bench's. The saving is
-about 40 s of operating points, one to three line runs and about a tenth of the ramp's device
-time. The code ramp is still about 230 s of each run. The last CI run read 491, 428 and 517 s where
-the unchanged bench took 413, 321 and 390 s here, so CI may read these runs 20 to 35% higher.
+about 40 s of operating points, one to three line runs and about a tenth of the ramp's
+device time. The code ramp is still about 230 s of each run. The last CI run read 491, 428
+and 517 s where the unchanged bench took 413, 321 and 390 s here, so CI may read these runs
+20 to 35% higher.
 Only ``benches/interp.sp`` changed, so no other bench was run.
