@@ -2847,6 +2847,17 @@ Attempts
   with 100 fF (runs ``srv4_*``): 20.2, 22.1 and 31.5 ns, but 39.1 ps of range, because a1
   then swings too little to steer the second stage fully. That variant also gave
   phase_spacing 5.03 to 9.14 ps (run ``sp4_typical``, 964 s of CPU for the twelve runs).
+* **Lead in the average (not kept).** The 150 fF capacitor was put between two rppd
+  resistors, one from each side of the slicer, with 30 fF left directly across the pair
+  against the ripple, which places a zero near the loop's crossover. With 17.5 kOhm a side
+  (copy ``z34``) the servo bench gave 20.2, 22.1 and 37.2 ns at typical, slow and fast
+  (29.6 ns at fast in hand deck ``h_fz34``), but 42.1 ps of range, because servo 1 came
+  closer to its full current more slowly. With a 2.85 µm tail as well (copy ``z34t``) it
+  gave 29.7 ns at fast and 43.1 ps. 35 kOhm a side gave 35.3 ns at fast (``h_fz69``),
+  8.7 kOhm a side 40.9 ns and 42.5 ps (copy ``z17``), and 110 kOhm on a2 with either tail
+  46.5 ns (copies ``z34r``, ``z34tr``, 43.9 and 44.9 ps). This is the most promising way
+  toward 20 ns at fast, at a cost of 1 to 2 ps of range or more tail current, so it was
+  recorded and not taken.
 
 Kept design
 ~~~~~~~~~~~
@@ -2869,8 +2880,8 @@ of 25 µA the servo holds two units, as before, but it draws 56.4 µA at typical
 50 µA budget. About 44 ps of range at fast needs about 40 µA in the offset tail, which
 leaves 10 µA for the slicer and both amplifiers against 16.7 µA now. An eighth unit in each
 amplifier with 120 and 150 kOhm loads (deck ``s_t6s100``) already oscillated, so the budget
-and the range margin are not both met with this circuit. The DC loop gain is 1.3 at typical (``s_tF``),
-so a servo removes a little more than half of its stage's error.
+and the range margin are not both met with this circuit. The DC loop gain is 1.3 at typical
+(``s_tF``), so a servo removes a little more than half of its stage's error.
 
 ==================  ==========  ==========  ==========
 bench servo         typical     slow        fast
@@ -2886,10 +2897,10 @@ at slow the 60 µA force leaves servo 1 short of its full current (-8.9 µA), as
 servo_settling stays pending. At typical and slow what is left is the line's own wake
 (ph4 4.8 ps off in cycle 7 and 1.1 ps in cycle 10 at typical, deck ``h_tF``). At fast ph4
 rings by up to 3.8 ps with a period of about 26 ns until 56 ns (deck ``h_fF``), which is the
-cascade effect described above. A smaller amplifier gain halves that time but costs range.
-A faster servo at fast needs more phase margin in one loop (a lead in the average or an
-integrating average), or a servo that senses its own stage's error instead of the whole
-line's.
+cascade effect described above. A smaller amplifier gain or a lead in the average
+shortens that time but costs range. A faster servo at fast needs more phase margin in one
+loop without losing range, or a servo that senses its own stage's error instead of the
+whole line's.
 
 Bench ``line`` (runs ``line3_typical``, ``line3_slow``, ``line3_fast``):
 
