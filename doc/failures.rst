@@ -2855,7 +2855,9 @@ Attempts
   closer to its full current more slowly. With a 2.85 µm tail as well (copy ``z34t``) it
   gave 29.7 ns at fast and 43.1 ps. 35 kOhm a side gave 35.3 ns at fast (``h_fz69``),
   8.7 kOhm a side 40.9 ns and 42.5 ps (copy ``z17``), and 110 kOhm on a2 with either tail
-  46.5 ns (copies ``z34r``, ``z34tr``, 43.9 and 44.9 ps). This is the most promising way
+  46.5 ns (copies ``z34r``, ``z34tr``, 43.9 and 44.9 ps). 100 kOhm on a1 or a 4/0.5 µm
+  second pair gave 39.0 ns and 43.3 ps (copies ``za1``, ``zxf``), and 15 fF instead of 30 fF
+  across the pair 29.7 ns and 42.1 ps (copy ``zc2``). This is the most promising way
   toward 20 ns at fast, at a cost of 1 to 2 ps of range or more tail current, so it was
   recorded and not taken.
 
