@@ -2770,10 +2770,10 @@ CPU s               85          74          86
 ==================  ==========  ==========  ==========
 
 Runs ``srv0_typical``, ``srv0_slow`` and ``srv0_fast``. At fast servo 1 reached -20.8 µA,
-about half of its tail current (40.5 µA at 130 ns in deck ``h_f0o``), so the range could only grow
-with the tail current. One servo drew 53.5 µA at typical (deck ``h_t0q``), not the 49 µA of
-its comments, because the 0.5 µm wide quarter-unit mirrors give 6.5 to 6.7 µA and the
-2.5 µm tail 33.7 µA.
+about half of its tail current (40.5 µA at 130 ns in deck ``h_f0o``), so the range could
+only grow with the tail current. One servo drew 53.5 µA at typical (deck ``h_t0q``), not the
+49 µA of its comments, because the 0.5 µm wide quarter-unit mirrors give 6.5 to 6.7 µA and
+the 2.5 µm tail 33.7 µA.
 
 Where the slow settling comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
