@@ -303,9 +303,10 @@ the row or run that covers it. Figures are those of the whole run named in the R
      - The receiver's corrector senses the line input through a 50 µm² pair. A duty servo
        beside each line stage (a 4 µm² slicer on the stage output, averaged and amplified,
        and an offset pair behind cascodes into the stage's loads) met the row in all ten
-       samples, but its load slowed band 0 at slow past what the late wake needs, so it is
-       not in the line yet (``signoff/pending``, servo). A first servo with a 16 µm²
-       slicer had cut range_high to 691 MHz at typical.
+       samples (4.12 to 7.76 ps in its third pass), but with it in the line the model
+       missed bandwidth_min and relock at slow and the loop missed model_agreement at fast,
+       so it is not in the line yet (``signoff/pending``, servo). A first servo with a
+       16 µm² slicer had cut range_high to 691 MHz at typical.
      - bench ``spacing`` (row phase_spacing, ten samples, pending, with each stage's
        high-time error printed), bench ``rx``.
    * - 20
@@ -390,14 +391,17 @@ the row or run that covers it. Figures are those of the whole run named in the R
      - ±40 ps of servo range does not fit 15 µA.
      - medium
      - 50 µA a stage; the servo of the second pass gave 43.9 ps at fast on the 1.6 kOhm
-       loads and 40.1 ps on the faster stage's 1.33 kOhm loads.
+       loads and 40.1 ps on the faster stage's 1.33 kOhm loads. The third pass gives
+       44.2 ps at fast with a wider offset pair and tail, at 56 µA.
      - open with the servo (``signoff/pending``, servo).
    * - 32
      - A held analog servo state leaks to a rail in standby.
      - high
-     - The servo holds nothing and starts from zero at each wake; it settled in 48 to
-       80 ns, slower than the 20 ns aimed at, with the eight phases within 15 ps 64
-       cycles after en.
+     - The servo holds nothing and starts from zero at each wake. Its third pass (a
+       faster bias filter and a smaller average) settles its stage's high time in 20.2,
+       22.1 and 55.9 ns at typical, slow and fast, with the eight phases within 15 ps 64
+       cycles after en, but the model's wake deck reads ph4's delay settled only 86 ns
+       after en at slow, which takes relock to 90 cycles.
      - open with the servo (``signoff/pending``, servo); the model bench's wake deck
        carries the reference stage and dll_line.
    * - 33

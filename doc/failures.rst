@@ -2871,7 +2871,7 @@ run                    change                                 CPU s      points 
 =====================  =====================================  =========  =======  ==========  =========================
 
 The typical figures are static_phase_error, model_agreement and model_gain. The hand
-decks ran at once with other helpers' runs, so their CPU compares only roughly and their
+decks ran at once with other simulations, so their CPU compares only roughly and their
 iterations exactly. The tolerances saved 2 to 4% of the iterations, which is within the
 spread of the machine, so they were not kept. A 25 ps step cap saves 12 to 13% of the
 iterations, but it moves the phase error by -0.62, +0.59 and -0.64 ps (typical, fast, 47%
@@ -3173,7 +3173,7 @@ high times after their servos lie between -6.6 and +9.9 ps, with servo currents 
 rerun alone took 81, 71 and 87 s.
 
 Not run: benches interp, loop, model, rx and stage, so interp_dnl, static_phase_error and
-the loop and model rows are not verified with this servo, and the other helpers' model fit
+the loop and model rows are not verified with this servo, and the model's fit
 has not seen it. Mismatch was run only in the spacing bench at typical.
 
 Interpolator bench CPU
@@ -3288,3 +3288,42 @@ device time. The code ramp is still about 230 s of each run. The last CI run rea
 and 517 s where the unchanged bench took 413, 321 and 390 s here, so CI may read these runs
 20 to 35% higher.
 Only ``benches/interp.sp`` changed, so no other bench was run.
+
+Duty servo in the line, third integration
+-----------------------------------------
+
+The servo of the third pass (section "Duty servo on the faster stage") was put into dll_line
+with the loop bench's CPU cuts and the model bench's balanced line decks and wake order, in one
+tree, and the model and loop benches were run on it (``signoff sim``, runs ``t1_model_slow``
+and ``t1_loop_fast`` of that tree, schematic blocks, model figures where marked). The servo
+met what it was built for and cost rows that were met:
+
+* phase_spacing is met in all ten samples, 4.12 to 7.76 ps (run ``sp3_typical``), and
+  servo_wake_spacing at every corner. servo_range is 44.2 ps at fast, but each servo draws
+  56.4 µA at typical against its budget of 50 µA, and the four draw 0.257 mW (loop run
+  ``a1_t``, section "Loop bench CPU with the duty servos"), which leaves the power table
+  0.21 mW from 8 mW with the logic's gated estimate, less than the 0.4 mW margin aimed at.
+* At slow the model's wake deck reads the bias settled 62.6 ns after en and ph4's delay
+  86.0 ns after en, against 37.7 ns for both without servos. Relock at slow is therefore
+  90 cycles (600 MHz, early wake) against 64; it was 56 without servos. The servos' own
+  high-time settling (22.1 ns at slow) is not what takes the time, so the delay settles
+  with vtail and the slow part of the servos' correction, and we have not separated the two.
+* bandwidth_min at slow is 3.81 MHz against 4 (model figure). The slicers' load slows
+  band 0 to 755 ps at vlo, so at slow the loop locks low in band 0 at 600 MHz and in band
+  1 at 400 MHz, where the line's gain is lowest. A pump table of band 0 at code 3 and band 1
+  at code 2 gave 4.39 MHz at slow but 12.02 MHz at fast against 12 (a copy of the
+  logic), so no reset table meets both with this line.
+* model_agreement at fast: 24.1% with the unchanged loop bench and 21.2% with the faster
+  one, against 20, with the servo of the second pass (loop runs ``base_fast`` and
+  ``a1_fast``). About three cycles after the rate step the transistors' error turns back
+  from -59 to -77 ps, which the model has no term for. A servo or receiver transient at the
+  rate change is the likely cause; it is not confirmed. With the third pass's servo the
+  row reads 19.2% (run ``t1_loop_fast``: static_phase_error 2.93 ps, duty_phase_error 1.49
+  and 4.85 ps, analog power 9.59 mW with 0.350 mW in the servos), met with little margin.
+
+The servo stays out of dll_line and phase_spacing stays pending with 5.6 to 26.4 ps without
+it, after three recorded design passes of the servo and three integrations. What would let
+it in: a sense path that loads the stage outputs less (the slicers' gates set the speed at
+slow), a servo bias that does not ride on vtail, and a model of the servos' correction at a
+wake and at a rate step. The loop and interpolator benches' CPU cuts, the model's balanced
+line decks and its wake order by corner are kept, because they do not depend on the servo.

@@ -159,13 +159,14 @@ so that both its present ports and a reference converter inside it can be fitted
      - τ and t_start of the follower (10% to 90% rise)
 
 The line and rate decks drive the line from a balanced start. Both clock inputs sit at
-their mean at the operating point, so every stage is balanced and every duty servo starts
-at zero correction. The clock then steps to its high level at the middle of the first high
+their mean at the operating point, so every stage is balanced (and a duty servo on a stage
+would start at zero correction). The clock then steps to its high level at the middle of the first high
 half period, where the running integral of a square wave crosses its mean, so the start
 leaves no DC offset in the line, and the later edges are those of a pulse source of the
 deck's period. The timed edges are found by time, not by count, because the balanced start
-wanders about zero. From a static start every servo sits at its limit, and in bands 6 and
-7 at 533 and 600 MHz at slow ph4 then missed its crossings. A step from the mean at the
+wanders about zero. With the duty servos of ``doc/failures.rst`` in the line, a static start
+left every servo at its limit, and in bands 6 and 7 at 533 and 600 MHz at slow ph4 then
+missed its crossings. A step from the mean at the
 first edge itself kicked the servos as well: at slow it read band 7 at 400 MHz 69 ps short
 of its delay at the tenth cycle at vmid and 217 ps short at vhi, and lost ph4 at 600 MHz.
 From the mid-period start the second cycle reads the mean delay within 5 ps of its value at
