@@ -207,12 +207,14 @@ def rate_step_s():
     return RATE_STEP_CYCLES * 1e-6 / WAKE_MHZ
 
 
-def model_response(workdir, params_path, band, code, cycles, before=None):
+def model_response(workdir, params_path, band, code, cycles, before=None, judged=True):
     """The model's phase errors from the release at the wake rate, or with before, from the
-    rate step that many cycles after the release."""
+    rate step that many cycles after the release. With judged false a run whose logic leaves
+    the band still gives its errors."""
     step = {} if before is None else {"step_mhz": FREF_MHZ, "cycles_before_step": before}
     try:
-        response = model_bench.model_step_response(workdir, params_path, WAKE_MHZ, band, code, cycles, **step)
+        response = model_bench.model_step_response(workdir, params_path, WAKE_MHZ, band, code, cycles,
+                                                   judged=judged, **step)
     except model_bench.FitError as error:
         raise LoopError(f"model: {error}") from None
     if not isinstance(response, (list, tuple)) or not response:
@@ -226,9 +228,12 @@ def start_code(workdir, params_path):
     the code, so the code is found by bisection."""
     found = {}
 
+    # Only the error at the release is used. From a code far from lock the logic may leave
+    # the band (a band step or a restart) within the probe, which does not change that error.
     def error(code):
         if code not in found:
-            found[code] = model_response(workdir, params_path, START_BAND, code, PROBE_CYCLES)[0]
+            found[code] = model_response(workdir, params_path, START_BAND, code, PROBE_CYCLES,
+                                         judged=False)[0]
         return found[code]
 
     low, high = 0, DAC_CODES - 1

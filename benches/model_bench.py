@@ -759,10 +759,11 @@ def read_trace(path):
 
 
 def model_step_response(workdir, params_path, fref_mhz, band, dac_code, cycles,
-                        step_mhz=None, cycles_before_step=0):
+                        step_mhz=None, cycles_before_step=0, judged=True):
     """Phase error of each reference cycle from the PFD's release, with band and DAC code
     preloaded through the register port and boost disabled. With step_mhz, the clock moves to
-    that rate cycles_before_step cycles after the release, and the response starts there."""
+    that rate cycles_before_step cycles after the release, and the response starts there.
+    With judged false the run's own checks (band kept, no boost) do not stop it."""
     binary = compile_bench(workdir)
     tag = f"step_{fref_mhz:.0f}_{band}_{dac_code}"
     arguments = ["+mode=step", f"+fref={fref_mhz}", f"+band={band}", f"+code={dac_code}", f"+cycles={cycles}"]
@@ -772,7 +773,7 @@ def model_step_response(workdir, params_path, fref_mhz, band, dac_code, cycles,
         tag += f"_to_{step_mhz:.0f}"
         arguments += [f"+step_mhz={step_mhz}", f"+lead_cycles={cycles_before_step}"]
     report, trace = run_bench(workdir, binary, params_path, tag, arguments)
-    if report["failed"]:
+    if judged and report["failed"]:
         raise FitError(f"step run failed: {', '.join(report['failed'])}")
     samples = trace["samples"].get("step", [])
     errors = [error for _, error, _ in samples]

@@ -468,8 +468,8 @@ def test_cycles_after_step_unsettled_model(monkeypatch):
 
 def release_model(slope, zero, asked):
     """A model whose error at the release rises by slope ps a code and crosses zero at code zero."""
-    def model(workdir, params, band, code, cycles, before=None):
-        assert before is None and band == loop_run.START_BAND
+    def model(workdir, params, band, code, cycles, before=None, judged=True):
+        assert before is None and band == loop_run.START_BAND and not judged
         asked.append(code)
         return [slope * (code - zero) - 5.0 * k for k in range(cycles)]
     return model

@@ -474,3 +474,25 @@ def test_bench_runs_wakes_in_order(tmp_path, first, order):
 def test_bench_without_order_fails(tmp_path, first):
     with pytest.raises(mb.FitError):
         cold_run(tmp_path, first)
+
+
+# STEP RESPONSE CHECKS
+
+def failed_step_run(monkeypatch):
+    """A step run whose logic left the band: its errors exist and its step_band check failed."""
+    monkeypatch.setattr(mb, "compile_bench", lambda workdir: "bench.vvp")
+    report = {"failed": ["step_band"], "results": {}}
+    trace = {"samples": {"step": [(k, -300.0 + 20.0 * k, 1) for k in range(8)]}, "held": {}}
+    monkeypatch.setattr(mb, "run_bench", lambda *args, **kwargs: (report, trace))
+
+
+def test_step_response_failed_check_stops_a_judged_run(monkeypatch):
+    failed_step_run(monkeypatch)
+    with pytest.raises(mb.FitError, match="step_band"):
+        mb.model_step_response("folder", "params", 600.0, 2, 63, 8)
+
+
+def test_step_response_unjudged_run_gives_its_errors(monkeypatch):
+    failed_step_run(monkeypatch)
+    errors = mb.model_step_response("folder", "params", 600.0, 2, 63, 8, judged=False)
+    assert errors[0] == -300.0 and errors[-1] == -160.0 and len(errors) == 8
