@@ -3327,3 +3327,16 @@ it in: a sense path that loads the stage outputs less (the slicers' gates set th
 slow), a servo bias that does not ride on vtail, and a model of the servos' correction at a
 wake and at a rate step. The loop and interpolator benches' CPU cuts, the model's balanced
 line decks and its wake order by corner are kept, because they do not depend on the servo.
+
+Loop bench: lead before the rate step
+-------------------------------------
+
+The loop bench's rate step came 30 cycles after the pump's release instead of 51 to save CPU
+(section "Loop bench CPU with the duty servos", where the servos were in the line). Without
+the servos the whole sign-off run of 1b32e4d then gave model_agreement 15.7% at slow, against
+4.62% with 51 cycles in the run of fee00a9: the slow loop (per-cycle gain about 0.05) has not
+finished its wake when the rate step comes, and what is left of it is compared with the
+model's response to the step. Loop runs at slow with the lead at 51 and 40 cycles (hand
+copies of the tree, ``signoff sim``): 51 cycles gives model_agreement 3.40%, model_gain 13.3%
+and static_phase_error 10.0 ps in 495 s of CPU; 40 cycles gives 7.66%, 11.3% and 9.53 ps in
+455 s. The lead is back at 51 cycles.

@@ -240,10 +240,10 @@ wake with boost disabled.
 Results
 -------
 
-Model figures fitted to the schematic blocks of each corner, with the duty servos in the
-line (bench ``model``, runs ``m3_typical``, ``m3_slow`` and ``m3_fast`` of commit 3bee9b3),
-the logic's reset pump table 2, 1, 1, 1, 1, 0, 0, 0 for bands 0 to 7, the 2 pF loop
-capacitor and the pump's base current of 1.8 units.
+Model figures fitted to the schematic blocks of each corner (bench ``model`` of the whole
+sign-off run in ``.ci/run`` of commit 1b32e4d), with the logic's reset pump table 2, 1, 1, 1,
+1, 0, 0, 0 for bands 0 to 7, the 2 pF loop capacitor and the pump's base current of 1.8 units.
+The line carries no duty servos.
 
 .. list-table::
    :header-rows: 1
@@ -253,74 +253,51 @@ capacitor and the pump's base current of 1.8 units.
      - slow
      - fast
    * - bandwidth_min_mhz (at least 4)
-     - 6.89
-     - 3.77
-     - 9.23
+     - 6.98
+     - 4.56
+     - 10.2
    * - bandwidth_max_mhz (at most 12)
-     - 7.36
-     - 4.18
-     - 10.3
+     - 8.42
+     - 4.96
+     - 11.1
    * - relock_cycles (at most 64)
-     - 53
-     - 80
-     - 45
+     - 40
+     - 58
+     - 35
    * - logic_failures (at most 0)
      - 0
      - 0
      - 0
    * - per-cycle gain at 400, 533, 600 MHz
-     - 0.109, 0.078, 0.073
-     - 0.057, 0.048, 0.039
-     - 0.142, 0.103, 0.102
+     - 0.124, 0.079, 0.077
+     - 0.075, 0.053, 0.047
+     - 0.157, 0.123, 0.102
    * - band, DAC code and pump code found at 400, 533, 600 MHz
-     - 3/42/1, 0/38/2, 0/28/2
-     - 1/44/1, 0/24/2, 0/12/2
-     - 5/42/0, 1/40/1, 0/38/2
+     - 4/44/1, 1/38/1, 0/36/2
+     - 3/40/1, 0/34/2, 0/24/2
+     - 6/44/0, 2/40/1, 0/44/2
    * - cold start to locked, cycles, at 400, 533, 600 MHz
-     - 3155, 894, 733
-     - 1723, 686, 493
-     - 4618, 1657, 896
+     - 3919, 1626, 861
+     - 3123, 830, 669
+     - 5382, 2389, 992
    * - bias wake, line delays settled, follower settling, receiver duty settling (ns)
-     - 59.3, 57.5, 27.4, 22.4
-     - 77.9, 77.7, 36.8, 54.2
-     - 42.9, 54.9, 20.5, 22.3
+     - 24.3, 20.0, 27.4, 20.7
+     - 40.3, 48.5, 36.8, 45.9
+     - 20.3, 17.4, 20.5, 24.0
    * - zero-charge error e0, reset width (ps)
      - 5.4, 253
      - 5.4, 360
      - 3.7, 180
-   * - cpu_s
-     - 192
-     - 175
-     - 257
 
-Without the servos (whole sign-off run of fee00a9) the same rows read bandwidth_min 6.97,
-4.54 and 10.3 MHz, bandwidth_max 8.33, 4.92 and 11.0 MHz and relock 40, 56 and 35 cycles at
-typical, slow and fast. At slow bandwidth_min and relock are now missed.
+With the wake order by corner, the worst relock at slow is the early wake at 600 MHz, which
+now runs first (58 cycles; the late wake that follows takes 48). With the late wake first,
+the whole sign-off run of fee00a9 gave 56 cycles at slow.
 
-The servos' loads make the line slower, most at slow, where band 0 at vlo takes 755 ps in
-the line deck (757 ps in bench ``line``, 663 ps there without the servos). The loop therefore locks lower in the window and in lower bands
-(band 0 at DAC code 12 at 600 MHz, band 1 at 400 MHz), where the line's gain is lower, and
-the per-cycle gain at slow falls to 0.039 to 0.057. With a pump table that moves band 0 to
-code 3 and band 1 to code 2 (a copy of the logic, rerun on the fits of the runs above)
-bandwidth_min at slow becomes 4.39 MHz, but bandwidth_max at fast becomes 12.02 MHz, both in
-band 0 at 600 MHz, so no reset table meets both rows there. The same copy gives relock 73
-cycles at slow.
-
-The CPU figures come from a machine running 8 to 13 other jobs on 8 cores, where the same
-decks took up to 1.8 times their time on a quieter machine (bias deck 21 s against 11 s at
-typical).
-
-At fast, 400 MHz locks in band 5 at pump code 0, the lowest. With the servos the model's
-per-cycle gain is 4.8% above the transistors' at typical, 22.5% at slow (0.0507 against
-0.0413) and 5.7% at fast (loop bench, band 2 at 533 MHz, runs ``l1_typical``, ``l1_slow``
-and ``l1_fast``), against 2.1, 10.6 and 0.7% without them. The line decks' start does not
-cause it: fitted from the decks with the step at the first edge and a 20 ps step, the model
-gives 22.7% at slow.
-
-The pump gain a code differs by about 2.1 between the slow and fast corners (0.018 and
-0.038 mV a ps of net UP at code 0), while the line's gain differs by about 1.2. The
-bandwidth therefore spreads by a factor of about 2.1 over the corners at one rate, which
-leaves little room in the 4 to 12 MHz window for a single pump table.
+At fast, 400 MHz locks in band 6 at pump code 0, the lowest. The pump gain a code differs
+by about 2.1 between the slow and fast corners (0.018 and 0.038 mV a ps of net UP at code 0),
+while the line's gain differs by about 1.2. The bandwidth therefore spreads by a factor of
+about 2.1 over the corners at one rate, which leaves little room in the 4 to 12 MHz window
+for a single pump table.
 
 The wake deck used to hang vctl and its 2 pF on vmid through 1 kohm. vmid is a tap of the
 38 kohm swing string and drives nothing else in the IP, so the string charged the loop
@@ -328,19 +305,47 @@ capacitor with a time constant of about 20 ns, vref moved with it and the tail c
 took 67 ns to come within 1% at slow. The DAC follower holds vctl in the IP, so the deck
 now buffers vmid onto vctl and carries the gate load of bench ``bias``. With the bias of
 the fifth pass the bias wake was 26 ns at slow and relock 45 cycles there. The deck now
-also carries the reference stage and the line, whose tails load the bias (37.7 ns at slow),
-and at slow the line's delays take 60 ns to settle, because the receiver's duty recovery
-moves the stages' rising and falling delays apart for about 40 ns. Relock at slow was
-therefore 56 cycles.
+also carries the reference stage and the line, whose tails load the bias (40.3 ns at slow
+in the run above), and at slow the line's delays settle 48.5 ns after en, because the
+receiver's duty recovery moves the stages' rising and falling delays apart for tens of
+nanoseconds.
 
-With the duty servos in the line the bias wake is 59 ns at typical and 78 ns at slow. Each
+With the duty servos in the line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The servo of the second pass was in the line for runs ``m3_typical``, ``m3_slow`` and
+``m3_fast`` of commit 3bee9b3 (same table, same logic). They gave bandwidth_min 6.89, 3.77
+and 9.23 MHz, bandwidth_max 7.36, 4.18 and 10.3 MHz and relock 53, 80 and 45 cycles at
+typical, slow and fast, with no logic failure, so bandwidth_min and relock were missed at
+slow. With the third pass's servo run ``t1_model_slow`` gave bandwidth_min 3.81 MHz and relock
+90 cycles at slow. This is why the servos are not in the line
+(``doc/failures.rst``, "Duty servo in the line, third integration").
+
+The servos' loads make the line slower, most at slow, where band 0 at vlo takes 755 ps in
+the line deck (757 ps in bench ``line``, 663 ps there without the servos). The loop
+therefore locks lower in the window and in lower bands (band 0 at DAC code 12 at 600 MHz,
+band 1 at 400 MHz), where the line's gain is lower, and the per-cycle gain at slow falls to
+0.039 to 0.057. With a pump table that moves band 0 to code 3 and band 1 to code 2 (a copy
+of the logic, rerun on the fits of the runs above) bandwidth_min at slow becomes 4.39 MHz,
+but bandwidth_max at fast becomes 12.02 MHz, both in band 0 at 600 MHz, so no reset table
+meets both rows there. The same copy gives relock 73 cycles at slow.
+
+With the servos the model's per-cycle gain is 4.8% above the transistors' at typical, 22.5%
+at slow (0.0507 against 0.0413) and 5.7% at fast (loop bench, band 2 at 533 MHz, runs
+``l1_typical``, ``l1_slow`` and ``l1_fast``), against 2.1, 10.6 and 0.7% without them. The
+line decks' start does not cause it: fitted from the decks with the step at the first edge
+and a 20 ps step, the model gives 22.7% at slow.
+
+With the second pass's servos the bias wake is 59 ns at typical and 78 ns at slow. Each
 servo's bias is fed from vtail through 160 kΩ onto 63 fF and its tail gates, and the four
 of them draw charge from vtail for tens of nanoseconds. In a hand copy of the wake deck at
 slow vtail is 12 mV below its final value 30 ns after en with the servos and 1 mV without
 them. The servos also ring as they settle and move ph4's rising and falling delays apart by
 up to 76 ps (979 and 1056 ps at 51 ns), so the line's delays settle at 78 ns, against
 49 ns in the same copy without the servos. The line in band 2 at vmid settles at 1023 ps
-there, against 923 ps without them. Relock at slow is therefore 80 cycles.
+there, against 923 ps without them. With the third pass's servo (64 kΩ bias filter) the
+bias wake at slow is 62.6 ns and the line's delays settle at 86.0 ns (run
+``t1_model_slow``).
 
 Planted fault
 -------------
