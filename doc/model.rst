@@ -241,7 +241,7 @@ Results
 -------
 
 Model figures fitted to the schematic blocks of each corner (bench ``model`` of the whole
-sign-off run in ``.ci/run`` of commit 1b32e4d), with the logic's reset pump table 2, 1, 1, 1,
+sign-off run in ``.ci/run`` of commit 72a7658), with the logic's reset pump table 2, 1, 1, 1,
 1, 0, 0, 0 for bands 0 to 7, the 2 pF loop capacitor and the pump's base current of 1.8 units.
 The line carries no duty servos.
 

@@ -29,10 +29,11 @@ every corner); that is the supported range. The reference stage has no servo of 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit fee00a9 in a folder whose
+Every figure below comes from `.ci/run` on a clean clone of commit 72a7658 in a folder whose
 path has capitals, with an empty HOME (its `signoff run signoff/dll.toml` on 8 cores; its
 circuits, benches and logic are those of this tree), each at the corner of its column. The
-whole `.ci/run` took 33 minutes (1,987 s) and 194 minutes of CPU (11,617 s of user time); its sign-off verdict was SIGNOFF OPEN, exit 0, with the three planted faults caught. Block and loop figures are
+whole `.ci/run` took 20 minutes (1,204 s) and 126 minutes of CPU (7,558 s of user time); its
+sign-off verdict was SIGNOFF OPEN, exit 0, with the three planted faults caught. Figures are
 schematic figures with wire loads estimated from the planned U-folded floor plan (no layout
 exists yet); bandwidth, relock and the logic cases come from the real-number model fitted to
 that corner's block benches in the same run.
@@ -44,15 +45,15 @@ that corner's block benches in the same run.
 | band_overlap | at least 10% | 100 | 97.8 | 100 | `line` | schematic | met |
 | phase_spacing | at most 15 ps, 10 samples | 5.6 to 26.4 (two over 15) |  |  | `spacing` | schematic | not met |
 | interp_monotonic | 1 | 1 | 1 | 1 | `interp` | schematic | met |
-| interp_dnl | at most 0.5 LSB | 0.259 | 0.341 | 0.275 | `interp` | schematic | met |
+| interp_dnl | at most 0.5 LSB | 0.266 | 0.341 | 0.275 | `interp` | schematic | met |
 | lock_typical | 1 | 1 |  |  | `loop` | schematic | met |
 | lock_corners | 1 | 1 | 1 | 1 | `loop` | schematic | met |
-| static_phase_error | at most 30 ps | 8.52 | 9.94 | 7.77 | `loop` | schematic | met |
+| static_phase_error | at most 30 ps | 8.87 | 10.0 | 7.23 | `loop` | schematic | met |
 | power | at most 8 mW | 7.26 analog |  |  | `loop` | schematic | not judged (logic power not in) |
-| model_agreement | at most 20% | 5.73 | 4.62 | 8.63 | `loop` | model and schematic | met |
-| bandwidth_min | at least 4 MHz | 6.97 | 4.54 | 10.3 | `model` | model | met |
-| bandwidth_max | at most 12 MHz | 8.33 | 4.92 | 11.0 | `model` | model | met |
-| relock | at most 64 cycles | 40 | 56 | 35 | `model` | model | met |
+| model_agreement | at most 20% | 5.88 | 3.40 | 9.72 | `loop` | model and schematic | met |
+| bandwidth_min | at least 4 MHz | 6.98 | 4.56 | 10.2 | `model` | model | met |
+| bandwidth_max | at most 12 MHz | 8.42 | 4.96 | 11.1 | `model` | model | met |
+| relock | at most 64 cycles | 40 | 58 | 35 | `model` | model | met |
 | random_jitter | at most 2.5 ps rms |  |  |  | `jitter` | estimate | not built |
 | logic_bench | 0 | 0 |  |  | `logic` | model and RTL | met |
 | logic_reset | 0 | 0 |  |  | `logic` | RTL | met |
@@ -83,39 +84,41 @@ that corner's block benches in the same run.
 | pump_charge_gain (-), worst of both signs at vlo, vmid and vhi | 1.08 | 1.17 | 1.10 | not met |
 | pump_ripple (mV) | 1.47 | 1.32 | 1.83 | met |
 | model_logic_failures (-) | 0 | 0 | 0 | met |
-| model_gain (%) | 2.09 | 10.6 | 0.716 | met |
+| model_gain (%) | 1.38 | 13.3 | 3.86 | met |
 | rx_duty (%), 47, 50 and 53% at 400, 533 and 600 MHz | 0.161 | 0.305 | 0.108 | met |
 | rx_wake (ns) | 10.5 | 18.1 | 17.9 | met |
-| interp_min_pulse (%) | 47.1 | 45.1 | 48.8 | met |
-| duty_phase_error (ps), 47% / 53% | 6.69 / 12.1 | | | met |
+| interp_min_pulse (%) | 47.1 | 45.1 | 48.9 | met |
+| duty_phase_error (ps), 47% / 53% | 6.66 / 12.1 | | | met |
 | duty_spacing (ps), 47% / 53% | 2.79 / 4.57 | | | met |
 
-The receiver's duty corrector now senses the line input after the reference stage, so the
+The receiver's duty corrector senses the line input after the reference stage, so the
 complement phases no longer carry the receiver's own offset, and eight of the ten mismatch
-samples meet phase_spacing (six missed before). Each stage still adds its own duty error. A
-duty servo beside each stage met the row in all ten samples in its own runs, but its slicer
-loaded every stage output enough to cost the line its speed at slow, so it is not in the line
-yet (see `doc/failures.rst`, sections "Duty servo" and "Integration of the second review's
-repairs", and `signoff/pending`).
+samples meet phase_spacing. Each stage still adds its own duty error. A duty servo beside
+each stage meets the row in all ten samples (4.12 to 7.76 ps in its own spacing run), but with
+it in the line the model missed bandwidth_min (3.81 MHz) and relock (90 cycles) at slow, and
+it draws 56 µA a stage against 50, so it is not in the line (`doc/failures.rst`, sections
+"Duty servo on the faster stage" and "Duty servo in the line, third integration", and
+`signoff/pending`).
 
-The loop runs with 1,050 MOS devices and a 20 ps step (83 steps a cycle at 600 MHz). The logic's
-XSPICE bridges make ngspice cut its truncation tolerance (trtol) from 7 to 1 for the whole
-circuit, so the deck sets it back to 7 (`set xtrtol=7`) and caps the step at 20 ps. After the
-rate step the run lasts as many 533 MHz cycles as the corner's model takes to settle, plus the
-32-cycle window and 8 spare cycles, at most 80. In the run above the loop bench took 715, 719
-and 735 s of CPU at typical, slow and fast (606, 613 and 614 s of it ngspice, the rest the
-fit of the preloaded band), on a machine with all 8 cores busy. The runs at 47% and 53% duty
-are judged on their settled phase error alone, so they wake at 533 MHz, run no rate step and
-fit no model (about 450 s each). Its output loads (the logic's inputs and clock tree, the
-strobe's first buffer) sit on the bench's own supply, so the analog power is the IP's alone:
-7.26, 5.87 and 9.24 mW at typical, slow and fast.
-
-The loop bench writes a preload of band 2 and DAC code 28 with the wake's boost disabled through
-the register port, releases standby at 600 MHz, and lets the logic run the wake on transistors
-through d_cosim. 51 cycles after the pump's release the clock steps to 533 MHz, and the response to that
-step is compared with the model's response to the same sequence; the settled window, the phase
-error and the power are taken at 533 MHz at the end of the run. What is not met or not built is
-listed in `signoff/pending`, which every sign-off run prints.
+The loop runs with 1,050 MOS devices and a 20 ps step. The logic's XSPICE bridges make ngspice
+cut its truncation tolerance (trtol) from 7 to 1 for the whole circuit, so the deck sets it
+back to 7 (`set xtrtol=7`) and caps the step at 20 ps. The clock is a B-source that follows
+the pulse waveform without forcing a time point at each corner. The bench chooses its
+preload code by bisection on the model at the corner, so that ph4 starts near half a period,
+writes band 2 and that code with the wake's boost disabled through the register port,
+releases standby at 600 MHz, and lets the logic run the wake on transistors through d_cosim.
+51 cycles after the pump's release the clock steps to 533 MHz, and the response to that step
+is compared with the model's response to the same sequence (a 30-cycle lead left the slow
+wake in the compared response, `doc/failures.rst`). After the step the run lasts as many
+533 MHz cycles as the model takes to settle, plus the 32-cycle window and 8 spare cycles, at
+most 80; the settled window, the phase error and the power are taken there. In the run above
+the loop bench took 447, 434 and 444 s of CPU at typical, slow and fast, with the fit of the
+preloaded band. The runs at 47% and 53% duty are judged on their settled phase error alone,
+so they wake at 533 MHz, run 98 cycles with no rate step and fit no model (about 370 s each).
+The interpolator bench takes 232 to 268 s a corner. Its output loads (the logic's inputs and
+clock tree, the strobe's first buffer) sit on the bench's own supply, so the analog power is
+the IP's alone: 7.26, 5.87 and 9.25 mW at typical, slow and fast. What is not met or not
+built is listed in `signoff/pending`, which every sign-off run prints.
 
 ### Power by block
 
@@ -135,15 +138,15 @@ on transistors.
 |---|---|---|
 | receiver and its duty corrector | 0.629 | schematic |
 | reference stage | 0.898 | schematic |
-| four stages and the ph4 dummy | 3.629 | schematic |
+| four stages and the ph4 dummy | 3.628 | schematic |
 | bias | 0.416 | schematic |
 | PFD | 0.361 | schematic |
 | pump | 0.563 | schematic |
-| guard and its converter | 0.353 | schematic |
-| DAC and comparator | 0.205 | schematic |
+| guard and its converter | 0.354 | schematic |
+| DAC and comparator | 0.204 | schematic |
 | interpolator and buffer | 0.253 | schematic |
 | divider | 0.049 | schematic |
-| analog, from the supply | 7.263 | schematic |
+| analog, from the supply | 7.261 | schematic |
 | logic clock, gated | 0.279 | estimate, Liberty |
 | logic clock, without gating | 0.510 | estimate, Liberty |
 | total with the gated clock | 7.54 | schematic and estimate |
