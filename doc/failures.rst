@@ -3340,3 +3340,17 @@ model's response to the step. Loop runs at slow with the lead at 51 and 40 cycle
 copies of the tree, ``signoff sim``): 51 cycles gives model_agreement 3.40%, model_gain 13.3%
 and static_phase_error 10.0 ps in 495 s of CPU; 40 cycles gives 7.66%, 11.3% and 9.53 ps in
 455 s. The lead is back at 51 cycles.
+
+Loop bench: start code's probe stopped the loop
+-----------------------------------------------
+
+Symptom: in a whole sign-off run of the tree without servos (the run before the CI run of
+1b32e4d), the loop bench at typical stopped with "model: step run failed: step_band", so
+lock_typical, static_phase_error, model_agreement and model_gain gave no figure there.
+Cause: the start code is found by bisection on the model's error at the release, and each
+probe was a judged step run. At code 63 in band 2 the logic leaves the band within the
+probe's eight cycles, and the failed band check stopped the bench, although only the
+release error is used. With the servos' slower line the end codes had stayed in band, so
+this was not seen before. Fix: the probes are run unjudged (model_step_response's judged
+argument), with tests for both cases. The loop at typical then gave static_phase_error
+8.93 ps and model_agreement 3.79% (``signoff sim``, run ``b_loop_t``, schematic and model).
