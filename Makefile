@@ -4,7 +4,7 @@ BENCH ?= line
 PYTHON ?= python3
 VENV := build/venv
 
-.PHONY: all loop bench model logic logic-power test unit signoff loop-behavioural clean
+.PHONY: all loop bench model logic logic-power mismatch test unit signoff loop-behavioural clean
 
 all: test
 
@@ -27,6 +27,14 @@ logic:
 # clock and leakage power of the logic synthesised onto the kit's cells, with and without gating
 logic-power:
 	$(PYTHON) scripts/logic_power.py
+
+# ten fixed-seed mismatch samples of the PFD path, the interpolator and the phase spacing,
+# outside CI, written into doc/mismatch.rst; LOOP_ERROR_SLOW is the loop bench's nominal
+# static error at slow from the run named in LOOP_ERROR_RUN
+LOOP_ERROR_SLOW ?= 10.0
+LOOP_ERROR_RUN ?= loop bench at slow in the .ci/run of 72a7658
+mismatch:
+	$(PYTHON) scripts/mismatch.py -j 3 --loop-error $(LOOP_ERROR_SLOW) --loop-error-source "$(LOOP_ERROR_RUN)"
 
 # measurement scripts against their own cases
 # pytest comes from the interpreter when it has it, otherwise from a private venv

@@ -3354,3 +3354,65 @@ release error is used. With the servos' slower line the end codes had stayed in 
 this was not seen before. Fix: the probes are run unjudged (model_step_response's judged
 argument), with tests for both cases. The loop at typical then gave static_phase_error
 8.93 ps and model_agreement 3.79% (``signoff sim``, run ``b_loop_t``, schematic and model).
+
+Mismatch of the PFD path and the interpolator
+---------------------------------------------
+
+The runs below are ``signoff sim`` runs of the benches in ``signoff/mismatch.toml`` and of the
+spacing bench, ten fixed-seed samples each unless stated, schematic figures. The sizing
+figures (extra load, band 0 at vlo at slow, twin skew) are tabled in the notes at the end of
+``doc/mismatch.rst``.
+
+Baseline, today's sizes (1/0.13 um converter pair, 4/0.13 um interpolator pairs):
+
+- PFD path zero-charge point at slow (bench ``pfd_mismatch``, run ``base_pfd``): 6.02 ps
+  nominal, samples from -19.2 to 59.9 ps, largest deviation 53.9 ps. With the loop's 10.0 ps
+  that is 63.9 ps against the 26 ps aim. The converters' part alone spans -32.1 to 65.7 ps
+  (33.7 ps sigma), three times the 10.5 ps sigma that the plan expected from the input
+  pair's offset on ph4's edge.
+- Interpolator DNL at typical (bench ``interp_mismatch``, run ``base_interp``): 0.271 LSB
+  nominal, 0.284 to 0.382 LSB over the samples, within 0.5 LSB.
+- phase_spacing (bench ``spacing``, duty 0.5, a copy of the tree with today's converter):
+  slow 3.13 ps nominal, 7.28 to 29.4 ps, two samples over 15 ps; fast 3.67 ps nominal,
+  3.71 to 20.3 ps, two over. These took 1,420 and 2,369 s of CPU.
+
+Converter offset: the input pair is not the whole of it.
+Symptom: a 2/0.26 um input pair (four times the area) left the converters' part at
+33 ps sigma in ``pfd_mismatch`` and gave 22.2 ps sigma of twin skew against 19.5 ps
+(bench ``twin``, 100 samples). Cause: with mismatch on one group at a time (hand copies of
+the tree with the kit's mm_ok=0 on the other devices), the input pair gave 28 ps and the
+mirror 14 ps of the 33 ps in ``pfd_mismatch``, and the first inverter's share, read on node
+x, grew with every femtofarad on x. The larger pair's drains slowed x. Fix: the pair grows
+to 1.7/0.22 um with two fingers, which halve its drain on x, and the mirror to 2/0.26 um.
+Each size tried is tabled in the notes of ``doc/mismatch.rst``.
+
+Converter mirror at 2 um2 broke the PFD's release.
+Symptom: with a 4/0.5 um mirror diode the twin skew was lowest (11.4 ps sigma), but bench
+pfdcp at slow gave pump_release 4 against 0 (run ``regress_d``): at 600 MHz with ph4 150 ps
+early, fewer than four pump cycles came before en fell in three release phases and the
+fourth moved vctl the wrong way. Cause: node a of the large diode was slow, so the falling
+output came 70 ps after the rising one with 40 ps input edges (201 and 324 ps at typical in
+bench c2c), and the PFD cells' precharge window at 600 MHz shrank by that much. Fix: a
+2/0.26 um diode with two fingers, 233 and 243 ps at slow in bench c2c (run ``regress_e``),
+and pump_release 0 at slow again, for 12.8 ps sigma of twin skew.
+
+Attempt at the PFD path's aim with the chosen converter (run ``final_pfd``): 6.47 ps
+nominal, samples from -22.9 to 35.6 ps, largest deviation 29.4 ps, 39.4 ps against 26 with
+the loop's 10.0 ps. The converters' part is 19 ps sigma (33.7 before). In the samples the
+pump's part alone reaches 39 ps and the cells' -19 ps, so the aim is not met by converter
+size within the load share.
+
+Bench faults met while building the mismatch benches:
+
+- interp_mismatch found no code 0 edge in three of ten samples: the edge that places the
+  code ramp was looked for in a window exactly one period long that ended at 10.4 ns, and
+  a sample's edge fell on its start. It is now the first edge after 10.4 ns less one and a
+  half periods.
+- With pulse sources for the eight phases, ngspice placed a time point at every corner,
+  and the bench took 177 s of CPU a run. B-source trapezoids take 137 s and move the
+  nominal DNL from 0.254 to 0.271 LSB. A 40 ps step cap instead of 20 ps moved the steps by
+  up to 8.7 ps (DNL 0.70), and a 10 ps cap moved them by at most 0.62 ps (DNL 0.246), so
+  the bench keeps 20 ps, as bench interp does, with about 0.03 LSB of step error.
+- In phase_load, the window's low end read into a vector named vlo took the node's name in
+  the operating-point plot and was lost with it, so vctl sat at 0 V and band 0 read 518 ps.
+  The vector is now named wlo.
