@@ -42,6 +42,8 @@ Ports
      - ref en clk_ctrl vdd vss
    * - dll_pi
      - ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n code0 code1 code2 code3 code4 code5 code6 en vtail dqs_clk vdd vss
+   * - dll_duty_dac
+     - code0 code1 code2 code3 code4 code5 vtail out_p out_n vdd vss
    * - dll_top (parent)
      - ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en dac0 .. dac5 dac_en
        preset pi0 .. pi6 comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
@@ -87,6 +89,11 @@ repeated unit devices (fingers or repeated instances, never m= on a subcircuit).
      - the steering pair's fixed gate, the middle of the vctl window
    * - vlo, vhi
      - the vctl window ends (x = 0.1 and 0.9), for the DAC ladder
+
+dll_duty_dac takes its tail from vtail through a stack of four quarter-unit devices
+(about 1.4 uA at typical), mirrors it up through a PMOS pair into its own cell diode and
+cascode bias, and has no enable. It draws nothing once vtail is down, and its code holds
+through standby.
 
 The steering pair's vctl window lies low in the supply, so that the PMOS pair keeps
 headroom at the slow process and low supply when cold. vmid is a tap of one rppd string
@@ -164,6 +171,61 @@ current. The CMOS reference ref is taken from the converter in phase with ck.
 The bias is held on in these figures, so the receiver's wake follows the bias's own
 settling after bias_en. The supported input duty range is 47 to 53%, benched at 533 MHz.
 Wider ranges have not been simulated.
+
+Duty code DAC
+-------------
+
+dll_duty_dac sits on the outputs of a line stage and sinks a constant tail of 64 units,
+split by a signed code between out_p and out_n. code0 to code5 are a 6-bit two's
+complement code at CMOS levels (code5 is the sign), from -32 to +31. The DAC sinks
+(32 + c) units from out_n and (32 - c) units from out_p, so code 0 is balanced and a
+positive code lengthens the high time of out_p - out_n. Each output carries one cascode
+drain. The tail is a fixed share of the vtail unit current, so the correction in volts is
+a fixed share of the replica-held swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench ``duty_dac``, 533 MHz)
+     - typical
+     - slow
+     - fast
+   * - band of the search, vctl at vmid
+     - 0
+     - 0
+     - 1
+   * - largest step (ps)
+     - 1.47
+     - 1.89
+     - 1.56
+   * - high time at -32 and +31 against code 0 (ps)
+     - -46.0, +44.7
+     - -59.0, +57.3
+     - -49.3, +48.0
+   * - rising edge per code (ps)
+     - -0.718
+     - -0.922
+     - -0.773
+   * - largest mean delay change (ps)
+     - 0.47
+     - 0.57
+     - 0.35
+   * - supply current, code 0 (uA)
+     - 41.9
+     - 34.6
+     - 54.0
+   * - load on each output (fF)
+     - 1.46
+     - 1.61
+     - 1.34
+
+These are schematic figures from ``signoff sim`` runs ``dd7_typical``, ``dd6_slow`` and
+``dd7_fast`` (53, 44 and 66 s of CPU). The step and monotonicity come from the DC split current at
+every code, turned into time by transients at codes -32, -16, 0, 16 and 31. The load is
+the AC capacitance of out_p at code 0 with both outputs driven in antiphase. In hand decks cut from the
+same bench (band 0, vmid, code 0), a stage with the DAC is 2.5 ps slower at slow and 3.2 ps
+slower at typical than without it, and about 0.8 and 1.9 ps of that come from the tail's
+drop on the loads rather than from the capacitance. Mismatch has not been simulated.
 
 Floor plan for wire loads
 -------------------------

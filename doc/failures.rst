@@ -3354,3 +3354,90 @@ release error is used. With the servos' slower line the end codes had stayed in 
 this was not seen before. Fix: the probes are run unjudged (model_step_response's judged
 argument), with tests for both cases. The loop at typical then gave static_phase_error
 8.93 ps and model_agreement 3.79% (``signoff sim``, run ``b_loop_t``, schematic and model).
+
+Duty code DAC (dll_duty_dac, bench duty_dac)
+--------------------------------------------
+
+The steering DAC beside each line stage was designed alone and benched on a stage between a
+driving stage and a load stage at 533 MHz. All figures are schematic figures. Runs named
+``ddN_CORNER`` are ``signoff sim`` runs in ``build/runs`` of this tree. Hand decks were cut
+from the decks that ``signoff sim`` wrote, or built on the kit's corner libraries alone, and
+run with ngspice one thread each (``build/scratch``).
+
+What a current on the outputs is worth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A hand deck with ideal current sinks of 17.5 uA plus and minus d on a stage's outputs (real
+dll_bias, vctl at vmid, no DAC) gave these high-time changes for d = 17.5 uA, that is 35 uA
+between the two sides:
+
+==========  ==========  ==========  ==========
+band        typical     slow        fast
+==========  ==========  ==========  ==========
+0           +-43.2      +-68.0      +-31.4
+1           +-50.2      +-81.0      +-36.1
+2           +-57.0      +-94.0      +-41.0
+==========  ==========  ==========  ==========
+
+The time per uA follows the output edge, so it depends on the band as much as on the
+corner, and slow gives about twice fast in the same band. Against a fixed band at every
+corner a 6-bit code has only a narrow window of tail current for both the LSB and the range
+(46 to 49.5 uA in band 0, 40 to 41.5 uA in band 1). The bench therefore takes the band
+that the logic's search would take at 533 MHz (the first band whose stage reaches T/8 with
+vctl at tap 44), which gives band 0 at typical and slow and band 1 at fast. The plan's
+bands (1, 0 and 2) come from the loop with the top's real phase loads, and the bench loads
+the phase as bench ``line`` does. Other rates have not been run. At 600 MHz the fast corner
+locks in band 0, where the table above puts the range near 42 ps at vmid and less toward
+vlo, and at 400 MHz the slow corner locks in a high band, where the step is larger than in
+the bench.
+
+Attempts, in order
+~~~~~~~~~~~~~~~~~~
+
+* **Reference from vtail.** A single small device on vtail strays with the corner: against
+  the 25 uA unit, 0.15/0.6 um gave 2.09, 1.68 and 2.83 uA at typical, slow and fast, and
+  0.15/0.5 um 2.27, 1.85 and 3.05 uA. Four quarter-unit devices in series gave 1.37, 1.34
+  and 1.47 uA, so the stack is kept. It puts 1 um2 of gate on vtail. Cells gated directly
+  by vtail would have needed about 15 um2 of gate on vtail for each DAC.
+* **Cascode headroom.** The first cascode bias (0.3/0.5 um diode) left the cascode sources
+  at 0.15 V at full current, and the full-scale current fell 5% below twice the code-0
+  current. A 0.15/0.5 um diode raises them, to 0.16, 0.23 and 0.28 V at fast, typical and
+  slow with the kept cell (hand decks, code +31). What is left is about 3%
+  compression at the two ends of the code, a smooth bend that keeps every step positive.
+* **Output capacitance.** The first cell gave 2.1 to 2.2 fF on out_p (hand decks, typical,
+  outputs driven in antiphase and alone), where a bare 1/0.13 um cascode gives 0.93 fF. The extra came from the junctions on the cascode's
+  source (switches scaled with their cells, about 10 um of drain), seen through the
+  cascode's output conductance. Switches of 0.15 to 1.2 um bring it to 1.46 fF (run
+  ``dd7_typical``). The switches of the larger cells drop 24 to 28 mV at slow and the unit
+  switch 4 mV (hand deck, code +31).
+* **Crossings from a balanced start.** The bench's clock starts at its mean, so that the DC
+  sweep sees both outputs at one voltage. Counting crossings from time 0 then failed at
+  slow and fast (runs ``dd2_slow`` and ``dd2_fast``), because a nonzero code moves the
+  first crossings. Every crossing is now found after the input's second rising edge.
+* **Range at typical.** With 1.5 times the reference in the cell diode the tail was about
+  34 uA at typical, and range_high was 39.3 ps at typical in band 0 (run ``dd3_typical``).
+  5/3 of the reference gives 44.7 ps (run ``dd7_typical``) and a largest step of 1.89 ps at
+  slow.
+* **Wake.** With the code at +31, en raised at 2 ns and the clock at rest, the split current
+  of the first cell settled to 1% of its final value 58 ns after en at typical, 77 ns at
+  slow and 42 ns at fast, while vtail took 6.4, 9.2 and 1.0 ns (hand decks ``wake_*``). The
+  cascode gate's 37.5 fF capacitor and then the cells' gates were charged by the 2.4 uA
+  branch alone, and the PMOS mirror's 8 um2 of gate slowed vbp. Without that capacitor, with
+  0.5 um PMOS fingers and with 0.15/1 um cell fingers (half the gate area), it settles in
+  24.6, 31.3 and 19.1 ns (hand decks ``wf_*``). Faster still needs more diode current or
+  smaller cells, and smaller cells match worse.
+
+Open points
+~~~~~~~~~~~
+
+* The DAC draws 41.9 uA at typical (34.6 at slow and 54.0 at fast), against about 35 uA in
+  the power table: the four DACs take about 0.20 mW instead of 0.17 mW. The range at typical
+  in band 0 needs a tail of about 36 uA, and the bias branches take 3.9 uA of the rest.
+* Each stage gets 2.5 ps slower at slow (hand deck, band 0, vmid), of the line's 35 ps for
+  all new loads.
+* Mismatch has not been run. The 0.15/1 um unit sits near threshold, so we estimate about
+  12 to 15% sigma of current a unit and about 0.5 LSB sigma of step error at the sign
+  transition. The detector's search takes the code it finds, so a step error costs at most
+  about one step of residual.
+* The wake figures are from hand decks with the outputs held balanced. The DAC's settling
+  is not in the model's wake deck.
