@@ -219,8 +219,8 @@ a fixed share of the replica-held swing.
      - 1.61
      - 1.34
 
-These are schematic figures from ``signoff sim`` runs ``dd7_typical``, ``dd6_slow`` and
-``dd7_fast`` (53, 44 and 66 s of CPU). The step and monotonicity come from the DC split current at
+These are schematic figures from ``signoff sim`` runs ``dd7_typical``, ``dd8_slow`` and
+``dd7_fast`` (53, 39 and 66 s of CPU). The step and monotonicity come from the DC split current at
 every code, turned into time by transients at codes -32, -16, 0, 16 and 31. The load is
 the AC capacitance of out_p at code 0 with both outputs driven in antiphase. In hand decks cut from the
 same bench (band 0, vmid, code 0), a stage with the DAC is 2.5 ps slower at slow and 3.2 ps
