@@ -1,5 +1,8 @@
 .subckt dll_top ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en
 + dac0 dac1 dac2 dac3 dac4 dac5 dac_en preset pi0 pi1 pi2 pi3 pi4 pi5 pi6
++ duty1_0 duty1_1 duty1_2 duty1_3 duty1_4 duty1_5 duty2_0 duty2_1 duty2_2 duty2_3 duty2_4 duty2_5
++ duty3_0 duty3_1 duty3_2 duty3_3 duty3_4 duty3_5 duty4_0 duty4_1 duty4_2 duty4_3 duty4_4 duty4_5
++ det_s1 det_s2 det_s3 det_s4 det_x1 det_x2 det_x3 det_x4
 + comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
 
 * RECEIVER AND LINE
@@ -18,7 +21,10 @@ Xstage0 rx_p rx_n ifast islow vtail band0 band1 band2 line_p line_n vdd vss dll_
 XMLP vss line_p vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u $ two interpolator input gates less one converter input
 XMLN vss line_n vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u $ twin of XMLP
 Xline line_p line_n ifast islow vtail band0 band1 band2
-+ ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd vss dll_line
++ ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
++ duty1_0 duty1_1 duty1_2 duty1_3 duty1_4 duty1_5 duty2_0 duty2_1 duty2_2 duty2_3 duty2_4 duty2_5
++ duty3_0 duty3_1 duty3_2 duty3_3 duty3_4 duty3_5 duty4_0 duty4_1 duty4_2 duty4_3 duty4_4 duty4_5
++ det_s1 det_s2 det_s3 det_s4 det_x1 det_x2 det_x3 det_x4 det_p det_n vdd vss dll_line
 
 * BIAS
 Xbias bias_en vctl ifast islow vmid vtail vcp vlo vhi vdd vss dll_bias
@@ -57,4 +63,8 @@ XCw_up up vss cap_cmim w=1.85u l=1.85u $ 5.4 fF, 30 um, PFD to pump
 XCw_dn dn vss cap_cmim w=1.85u l=1.85u $ 5.4 fF, 30 um, PFD to pump
 XCw_vctl vctl vss cap_cmim w=3.9u l=3.9u $ 23.4 fF, 130 um, pump to bias, DAC and comparator
 XCw_clk clk_ctrl vss cap_cmim w=3.9u l=3.9u $ 23.4 fF, 130 um, divider to the logic's clock tree
+* The duty detector will sit beside the PFD, and its two wires pass every stage's switches
+* around the U. Nothing else is connected to them yet.
+XCw_det_p det_p vss cap_cmim w=4.32u l=4.32u $ 28.8 fF, 160 um, PFD corner past stages 4, 3, 2 and 1
+XCw_det_n det_n vss cap_cmim w=4.32u l=4.32u $ 28.8 fF, 160 um, twin of det_p
 .ends

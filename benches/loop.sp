@@ -38,13 +38,23 @@ Asense [clk_ctrl comp guard2 guard1 guard0] [d_clk d_comp d_g2 d_g1 d_g0] logic_
 Alogic [d_clk d_comp d_g2 d_g1 d_g0]
 + [d_band2 d_band1 d_band0 d_icp2 d_icp1 d_icp0 d_boost
 + d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_dac_en d_preset d_cp_en d_bias_en
-+ d_pi6 d_pi5 d_pi4 d_pi3 d_pi2 d_pi1 d_pi0 d_locked d_cal_fail] logic
++ d_pi6 d_pi5 d_pi4 d_pi3 d_pi2 d_pi1 d_pi0 d_locked d_cal_fail
++ d_duty1_5 d_duty1_4 d_duty1_3 d_duty1_2 d_duty1_1 d_duty1_0 d_duty2_5 d_duty2_4 d_duty2_3 d_duty2_2 d_duty2_1 d_duty2_0
++ d_duty3_5 d_duty3_4 d_duty3_3 d_duty3_2 d_duty3_1 d_duty3_0 d_duty4_5 d_duty4_4 d_duty4_3 d_duty4_2 d_duty4_1 d_duty4_0
++ d_det_s4 d_det_s3 d_det_s2 d_det_s1 d_det_x4 d_det_x3 d_det_x2 d_det_x1] logic
 Adrive [d_band2 d_band1 d_band0 d_icp2 d_icp1 d_icp0 d_boost
 + d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_dac_en d_preset d_cp_en d_bias_en
-+ d_pi6 d_pi5 d_pi4 d_pi3 d_pi2 d_pi1 d_pi0 d_locked d_cal_fail]
++ d_pi6 d_pi5 d_pi4 d_pi3 d_pi2 d_pi1 d_pi0 d_locked d_cal_fail
++ d_duty1_5 d_duty1_4 d_duty1_3 d_duty1_2 d_duty1_1 d_duty1_0 d_duty2_5 d_duty2_4 d_duty2_3 d_duty2_2 d_duty2_1 d_duty2_0
++ d_duty3_5 d_duty3_4 d_duty3_3 d_duty3_2 d_duty3_1 d_duty3_0 d_duty4_5 d_duty4_4 d_duty4_3 d_duty4_2 d_duty4_1 d_duty4_0
++ d_det_s4 d_det_s3 d_det_s2 d_det_s1 d_det_x4 d_det_x3 d_det_x2 d_det_x1]
 + [band2_src band1_src band0_src icp2_src icp1_src icp0_src boost_src
 + dac5_src dac4_src dac3_src dac2_src dac1_src dac0_src dac_en_src preset_src cp_en_src bias_en_src
-+ pi6_src pi5_src pi4_src pi3_src pi2_src pi1_src pi0_src locked cal_fail] logic_out
++ pi6_src pi5_src pi4_src pi3_src pi2_src pi1_src pi0_src locked cal_fail
++ duty1_5_src duty1_4_src duty1_3_src duty1_2_src duty1_1_src duty1_0_src duty2_5_src duty2_4_src
++ duty2_3_src duty2_2_src duty2_1_src duty2_0_src duty3_5_src duty3_4_src duty3_3_src duty3_2_src
++ duty3_1_src duty3_0_src duty4_5_src duty4_4_src duty4_3_src duty4_2_src duty4_1_src duty4_0_src
++ det_s4_src det_s3_src det_s2_src det_s1_src det_x4_src det_x3_src det_x2_src det_x1_src] logic_out
 Rband0 band0_src band0 1k
 Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
@@ -71,10 +81,45 @@ Rpi5 pi5_src pi5 1k
 Rpi6 pi6_src pi6 1k
 Rlocked locked 0 1meg
 Rcal_fail cal_fail 0 1meg
+Rduty1_5 duty1_5_src duty1_5 1k
+Rduty1_4 duty1_4_src duty1_4 1k
+Rduty1_3 duty1_3_src duty1_3 1k
+Rduty1_2 duty1_2_src duty1_2 1k
+Rduty1_1 duty1_1_src duty1_1 1k
+Rduty1_0 duty1_0_src duty1_0 1k
+Rduty2_5 duty2_5_src duty2_5 1k
+Rduty2_4 duty2_4_src duty2_4 1k
+Rduty2_3 duty2_3_src duty2_3 1k
+Rduty2_2 duty2_2_src duty2_2 1k
+Rduty2_1 duty2_1_src duty2_1 1k
+Rduty2_0 duty2_0_src duty2_0 1k
+Rduty3_5 duty3_5_src duty3_5 1k
+Rduty3_4 duty3_4_src duty3_4 1k
+Rduty3_3 duty3_3_src duty3_3 1k
+Rduty3_2 duty3_2_src duty3_2 1k
+Rduty3_1 duty3_1_src duty3_1 1k
+Rduty3_0 duty3_0_src duty3_0 1k
+Rduty4_5 duty4_5_src duty4_5 1k
+Rduty4_4 duty4_4_src duty4_4 1k
+Rduty4_3 duty4_3_src duty4_3 1k
+Rduty4_2 duty4_2_src duty4_2 1k
+Rduty4_1 duty4_1_src duty4_1 1k
+Rduty4_0 duty4_0_src duty4_0 1k
+Rdet_s4 det_s4_src det_s4 1k
+Rdet_s3 det_s3_src det_s3 1k
+Rdet_s2 det_s2_src det_s2 1k
+Rdet_s1 det_s1_src det_s1 1k
+Rdet_x4 det_x4_src det_x4 1k
+Rdet_x3 det_x3_src det_x3 1k
+Rdet_x2 det_x2_src det_x2 1k
+Rdet_x1 det_x1_src det_x1 1k
 
 * DLL
 Xdll ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en
 + dac0 dac1 dac2 dac3 dac4 dac5 dac_en preset pi0 pi1 pi2 pi3 pi4 pi5 pi6
++ duty1_0 duty1_1 duty1_2 duty1_3 duty1_4 duty1_5 duty2_0 duty2_1 duty2_2 duty2_3 duty2_4 duty2_5
++ duty3_0 duty3_1 duty3_2 duty3_3 duty3_4 duty3_5 duty4_0 duty4_1 duty4_2 duty4_3 duty4_4 duty4_5
++ det_s1 det_s2 det_s3 det_s4 det_x1 det_x2 det_x3 det_x4
 + comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss dll_top
 
 * OUTPUT LOADS

@@ -19,9 +19,9 @@ KIT_DEVICES = ("cap_cmim", "rppd", "rhigh", "rsil", "sg13_")
 BLOCK_PREFIX = "iblock_"  # column of one block's supply current
 POWER_BLOCKS = {          # figure name: first-level instances of dll_top
     "rx": ("xrx",),
-    "refstage": ("xstage0", "xmlp", "xmln"),
+    "refstage": ("xstage0", "xmlp", "xmln", "xline.xduty0"),
     "line": ("xline",),
-    "servo": ("xline.xservo1", "xline.xservo2", "xline.xservo3", "xline.xservo4"),
+    "duty": ("xline.xduty1", "xline.xduty2", "xline.xduty3", "xline.xduty4"),
     "bias": ("xbias",),
     "pfd": ("xpfd",),
     "pump": ("xcp",),
@@ -30,9 +30,10 @@ POWER_BLOCKS = {          # figure name: first-level instances of dll_top
     "pi": ("xpi",),
     "div": ("xdiv",),
 }
-# The servos' offset pairs draw their current through the stages' loads, so a servo is
-# measured at its ground terminals and that current is taken from the block that holds it.
-GROUND_BLOCKS = {"servo": "line"}
+# The duty DACs draw their current through the stages' loads, so a DAC is measured at its
+# ground terminals and that current is taken from the block that holds it. The line input's
+# DAC draws through the reference stage's loads and counts with that stage.
+GROUND_BLOCKS = {"duty": "line"}
 
 
 class MeasureError(Exception):

@@ -42,6 +42,7 @@ DRIFT_PS = 130.0
 STANDBY_VCTL_V = 0.0
 COMP_SYSTEMATIC_MV = 0.0
 RELOCK_WINDOW_PS = 20.0
+WAKE_MARGIN_RATE_MHZ = 600.0   # the late wake needs the shortest line at the highest rate
 # Drift in standby moves the line between two temperatures inside the range, so each corner's
 # line can only have been on one side of it when locked. The first wake leaves the corner's
 # line by the shift and the second returns to it, so at slow the early wake goes first.
@@ -599,6 +600,22 @@ def wake_shift_ps(fit, band, vctl):
     return DRIFT_PS + offset_mv * delay_slope_ps_per_mv(fit, band, vctl)
 
 
+def wake_margin_ps(fit, band, shift_ps, rate_mhz=600.0):
+    """How much faster than half a period less the wake's shift the band locked at the rate
+    can make the line, at vlo with the rate's settled shift. The late wake starts from the held
+    code with the line slower by the shift, so a negative margin leaves it no code to preset."""
+    rates = {533.0: 0, 600.0: 1}
+    if rate_mhz not in rates:
+        raise FitError(f"wake margin: no rate shift at {rate_mhz:.0f} MHz")
+    try:
+        line = fit["line"][band]
+        rate_shift = line["rate"]["shift0"][rates[rate_mhz]]
+    except (KeyError, IndexError, TypeError):
+        raise FitError(f"wake margin: no fit of band {band} with its rate shifts") from None
+    shortest = line_delay_ps(fit, band, fit["bias"]["vlo"]) + rate_shift
+    return 1e6 / (2.0 * rate_mhz) - shift_ps - shortest
+
+
 def first_wake(corner):
     """Sign of the first wake at a corner; a missing or unknown corner has no order."""
     if not corner:
@@ -814,6 +831,8 @@ def model_figures(workdir, params_path, fit, first):
         figures[f"dac_code_{tag}"] = results["dac_code"]
         figures[f"icp_{tag}"] = results["icp"]
         figures[f"wake_shift_ps_{tag}"] = shift
+        if rate == WAKE_MARGIN_RATE_MHZ:
+            figures["wake_margin_ps"] = wake_margin_ps(fit, band, shift, rate)
         for sign in ("late", "early"):
             segment = f"wake_{sign}"
             if segment not in trace["held"]:

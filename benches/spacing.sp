@@ -85,7 +85,15 @@ XCw_line_p line_p 0 cap_cmim w=1.5u l=1.5u
 XCw_line_n line_n 0 cap_cmim w=1.5u l=1.5u
 
 * LINE
-Xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd 0 dll_line
+Xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
++ dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
++ doff doff doff doff doff doff doff doff det_p det_n vdd 0 dll_line
+
+* DUTY CODES AT ZERO CORRECTION, DETECTOR SWITCHES OFF
+vdz dz_s 0 0
+rdz dz_s dz 1k
+vdoff doff_s 0 {vdd}
+rdoff doff_s doff 1k
 
 * PHASE LOADS
 * Every phase drives one converter (guard or PFD) and two interpolator pairs.

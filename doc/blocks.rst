@@ -23,7 +23,9 @@ Ports
    * - dll_stage
      - in_p in_n ifast islow vtail band0 band1 band2 out_p out_n vdd vss
    * - dll_line (parent)
-     - in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd vss
+     - in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
+       duty1_0 .. duty1_5 duty2_0 .. duty2_5 duty3_0 .. duty3_5 duty4_0 .. duty4_5
+       det_s1 .. det_s4 det_x1 .. det_x4 det_p det_n vdd vss
    * - dll_bias
      - en vctl ifast islow vmid vtail vcp vlo vhi vdd vss
    * - dll_c2c
@@ -44,7 +46,8 @@ Ports
      - ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n code0 code1 code2 code3 code4 code5 code6 en vtail dqs_clk vdd vss
    * - dll_top (parent)
      - ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en dac0 .. dac5 dac_en
-       preset pi0 .. pi6 comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
+       preset pi0 .. pi6 duty1_0 .. duty4_5 det_s1 .. det_s4 det_x1 .. det_x4
+       comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
 
 Levels
 ------

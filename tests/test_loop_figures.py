@@ -523,24 +523,24 @@ def test_supply_probes_known_answer():
     }
 
 
-SERVO_NETLIST = (ROOT / "tests" / "cases" / "loop" / "power" / "servo.sp").read_text()
+DUTY_NETLIST = (ROOT / "tests" / "cases" / "loop" / "power" / "duty.sp").read_text()
 
 
-def test_supply_probes_servo_at_ground():
-    """A servo's current, drawn partly through the stage's load, is its tail's current to vss,
+def test_supply_probes_duty_at_ground():
+    """A duty DAC's current, drawn partly through the stage's load, is its tail's current to vss,
     and the line that holds it loses exactly that."""
-    probes = loop_figures.supply_probes([SERVO_NETLIST], "dll_top", "xdll")
-    tail = "@n.xdll.xline.xservo1.xt.nsg13_lv_nmos[ise]"
-    assert probes["servo"] == [(-1, tail)]
+    probes = loop_figures.supply_probes([DUTY_NETLIST], "dll_top", "xdll")
+    tail = "@n.xdll.xline.xduty1.xt.nsg13_lv_nmos[ise]"
+    assert probes["duty"] == [(-1, tail)]
     assert sorted(probes["line"]) == sorted([
         (-1, "@n.xdll.xline.xstage1.xrl.nr1[v]/@n.xdll.xline.xstage1.xrl.nr1[r_dc]"),
-        (-1, "@n.xdll.xline.xservo1.xrs.nr1[v]/@n.xdll.xline.xservo1.xrs.nr1[r_dc]"),
+        (-1, "@n.xdll.xline.xduty1.xrs.nr1[v]/@n.xdll.xline.xduty1.xrs.nr1[r_dc]"),
         (1, tail)])
     assert probes["rx"] == [(-1, "@n.xdll.xrx.xrl.nr1[v]/@n.xdll.xrx.xrl.nr1[r_dc]")]
 
 
-def test_supply_probes_servo_without_ground():
-    broken = SERVO_NETLIST.replace("XT k vdd vss vss", "XT k vdd k vss")
+def test_supply_probes_duty_without_ground():
+    broken = DUTY_NETLIST.replace("XT k vdd vss vss", "XT k vdd k vss")
     with pytest.raises(loop_figures.MeasureError):
         loop_figures.supply_probes([broken], "dll_top", "xdll")
 

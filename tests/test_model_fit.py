@@ -496,3 +496,37 @@ def test_step_response_unjudged_run_gives_its_errors(monkeypatch):
     failed_step_run(monkeypatch)
     errors = mb.model_step_response("folder", "params", 600.0, 2, 63, 8, judged=False)
     assert errors[0] == -300.0 and errors[-1] == -160.0 and len(errors) == 8
+
+
+def rate_fit(shift0_600=6.0):
+    fit = synthetic_fit()
+    for band in fit["line"]:
+        band["rate"] = {"x0": 0.1, "x1": 0.5, "shift0": [3.0, shift0_600], "shift1": [2.0, 4.0]}
+    return fit
+
+
+def test_wake_margin_known_line():
+    fit = rate_fit()
+    # vlo 0.24 V is x 0.1: band 0 gives 4 x (80 + 20) = 400 ps, plus 6 ps at 600 MHz.
+    # Half a period at 600 MHz is 833.3 ps, less a 135 ps shift: 298.3 ps to spare.
+    assert mb.wake_margin_ps(fit, 0, 135.0) == pytest.approx(833.333 - 135.0 - 406.0, abs=0.01)
+    # band 7 is slower at vlo (d2 twice band 0's), so it leaves less
+    assert mb.wake_margin_ps(fit, 7, 135.0) == pytest.approx(833.333 - 135.0 - 4 * (80 + 40) - 6.0, abs=0.01)
+    # a larger shift leaves less margin, never more
+    assert mb.wake_margin_ps(fit, 0, 300.0) < mb.wake_margin_ps(fit, 0, 135.0)
+
+
+def test_wake_margin_negative_when_the_line_is_too_slow():
+    fit = rate_fit(shift0_600=400.0)
+    assert mb.wake_margin_ps(fit, 0, 135.0) < 0
+
+
+@pytest.mark.parametrize("band, rate", [(8, 600.0), (0, 450.0)])
+def test_wake_margin_missing_band_or_rate_fails(band, rate):
+    with pytest.raises(mb.FitError):
+        mb.wake_margin_ps(rate_fit(), band, 135.0, rate)
+
+
+def test_wake_margin_without_rate_fit_fails():
+    with pytest.raises(mb.FitError):
+        mb.wake_margin_ps(synthetic_fit(), 0, 135.0)

@@ -3,6 +3,7 @@ model fit: line delay in a range of bands at the window ends and middle, 400 MHz
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/dll_line.sp
+.include @ROOT@/benches/phase_loads.sp
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -36,30 +37,19 @@ rsp srcp in_p 2k
 rsn srcn in_n 2k
 
 * LINE
-xline in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd 0 dll_line
+xline in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
++ dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
++ doff doff doff doff doff doff doff doff det_p det_n vdd 0 dll_line
+
+* DUTY CODES AT ZERO CORRECTION, DETECTOR SWITCHES OFF
+vdz dz_s 0 0
+rdz dz_s dz 1k
+vdoff doff_s 0 {vdd}
+rdoff doff_s doff 1k
 
 * PHASE LOADS
-* One interpolator pair and one converter on each phase, as one stage input pair of twice the size
-XML1P l1_n ph1_p l1_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML1N l1_p ph1_n l1_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML1T l1_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
-rl1p vdd l1_p 1k
-rl1n vdd l1_n 1k
-XML2P l2_n ph2_p l2_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML2N l2_p ph2_n l2_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML2T l2_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
-rl2p vdd l2_p 1k
-rl2n vdd l2_n 1k
-XML3P l3_n ph3_p l3_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML3N l3_p ph3_n l3_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML3T l3_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
-rl3p vdd l3_p 1k
-rl3n vdd l3_n 1k
-XML4P l4_n ph4_p l4_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML4N l4_p ph4_n l4_tail 0 sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XML4T l4_tail vtail 0 0 sg13_lv_nmos w=32u l=0.5u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u
-rl4p vdd l4_p 1k
-rl4n vdd l4_n 1k
+* The converters and interpolator inputs that dll_top hangs on each phase
+Xloads ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vtail vdd 0 phase_loads
 
 * STEERING PROBES
 * Unit tail devices on ifast and islow, drains at a stage tail's voltage, as in the bias deck

@@ -3,6 +3,7 @@ model fit: wake from standby at 600 MHz, bias, receiver, divider and line
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/dll_line.sp
+.include @ROOT@/benches/phase_loads.sp
 
 .param per=1.6667n ten=2n tedge=60p vcmin=0.6 vswing=0.4 hp={per/2}
 .csparam per={per}
@@ -39,7 +40,19 @@ vb2 band2 0 0
 xstage0 rx_p rx_n ifast islow vtail band0 band1 band2 line_p line_n vdd 0 dll_stage
 XMLP 0 line_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
 XMLN 0 line_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
-xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd 0 dll_line
+xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
++ dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
++ doff doff doff doff doff doff doff doff det_p det_n vdd 0 dll_line
+
+* PHASE LOADS
+* The converters and interpolator inputs that dll_top hangs on each phase
+Xloads ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vtail vdd 0 phase_loads
+
+* DUTY CODES AT ZERO CORRECTION, DETECTOR SWITCHES OFF
+vdz dz_s 0 0
+rdz dz_s dz 1k
+vdoff doff_s 0 {vdd}
+rdoff doff_s doff 1k
 
 * LOADS
 * Loop capacitor and its wiring on vctl, logic clock tree.
