@@ -3354,3 +3354,24 @@ release error is used. With the servos' slower line the end codes had stayed in 
 this was not seen before. Fix: the probes are run unjudged (model_step_response's judged
 argument), with tests for both cases. The loop at typical then gave static_phase_error
 8.93 ps and model_agreement 3.79% (``signoff sim``, run ``b_loop_t``, schematic and model).
+
+Duty code ramp dropped lock
+---------------------------
+
+Symptom: the logic bench's new case ``duty_ramp`` (stage 1's code written from -32 to +31
+while locked, one code a clk_ctrl cycle) lost lock for 89 clk_ctrl cycles on the typical set
+and on the slow set, and relocked after four windows. The fast set held lock. The phase
+error itself stayed within 8.9 ps (Icarus, typed-in sets with 1.25 ps a code, model figures,
+run in a scratch folder outside the tree).
+
+Cause: 63 codes move ph4 by about 79 ps in 63 cycles. The loop follows with a few ps of lag,
+so vctl moves by about 6.7 DAC LSB on the typical set (4.3 on the fast set). The lock
+reference follows drift by one LSB at the end of each 16-cycle window, about 4 LSB over the
+ramp, so the tracked code ends more than 3 LSB from it, which is the rule for a fast change.
+
+Fix: while a duty code moves and for 16 cycles after, the lock reference follows the tracked
+code at every tracker decision and a fast change does not end lock. A guard failure and a
+code held at an end of its range still do. Only one duty code moves at a time, so ph4 never
+moves by more than one code's shift a cycle, whatever the writes. With this the case passes
+on all three sets, and a copy of the logic without the following fails it again on the
+typical and slow sets (7 failed checks each).

@@ -67,9 +67,19 @@ Ports
    * - locked, cal_fail
      - out
      - lock flag and calibration failure flag
+   * - duty_code1[5:0] to duty_code4[5:0]
+     - out
+     - steering DAC code of line stages 1 to 4, two's complement, 0 is no correction and a
+       positive code lengthens the stage's high time. Each moves one code a clk_ctrl cycle
+       toward its register
+   * - det_straight_n[3:0], det_cross_n[3:0]
+     - out
+     - gates of the duty detector's PMOS switches on the stage outputs, straight and crossed,
+       bit 0 for stage 1, active low. Held high (off) until the detector is built
 
 Reset puts every output at a known level: band 0, code 0, preset, dac_en and bias_en
-high, cp_en, boost, locked and cal_fail low, and every register at its reset value. This
+high, cp_en, boost, locked and cal_fail low, every duty code at 0, the detector switches
+off, and every register at its reset value. This
 is the start of the search, so the loop begins at the shortest delay as soon as reset is
 released.
 
@@ -102,7 +112,7 @@ writes.
    * - 2
      - INDEX
      - RW
-     - [3:0] item shown at address 3
+     - [5:0] item shown at address 3
      - 0
    * - 3
      - DATA
@@ -143,18 +153,47 @@ writes.
    * - 4
      - CONTROL
      - RW
-     - [0] boost disable
+     - [0] boost disable. [1] and [2] are reserved for the guard's locked duty cycle (the
+       guard sampled in one window of 64) and for holding the pump table's region, and read 0
      - 0
-   * - 5 to 7
+   * - 5
+     - REGION
+     - RO
+     - reserved for the region of the lock reference, which selects the pump table's
+       region; reads 0
+     - 0
+   * - 6, 7
      - none
      - RO
-     - read 0
+     - reserved, read 0
      - 0
-   * - 8 to 15
+   * - 8 to 11
+     - DUTY1 to DUTY4
+     - RW
+     - [5:0] target of duty_code1 to duty_code4, two's complement. Reads back the target
+       with bits 7 and 6 equal to bit 5
+     - 0
+   * - 12 to 15
+     - none
+     - RO
+     - reserved for the duty calibration (the stuck-detector flag and the detector's
+       settings), read 0
+     - 0
+   * - 16 to 31
+     - none
+     - RO
+     - reserved, read 0
+     - 0
+   * - 32 to 39
      - ICP0 to ICP7
      - RW
-     - [2:0] pump code for band (index - 8)
+     - [2:0] pump code for band (index - 32)
      - 2, 1, 1, 1, 1, 0, 0, 0
+   * - 40 to 63
+     - none
+     - RO
+     - reserved for the pump table's regions 1 to 3 (item 32 + 8 region + band), read 0
+     - 0
 
 The pump table and the search threshold reset to values taken from the line gain. The
 table was set from the line's measured gain per band and the pump's current per code
@@ -162,11 +201,23 @@ table was set from the line's measured gain per band and the pump's current per 
 where 600 MHz locks in band 0, until bandwidth_max held with the 2.1 pF loop capacitor. They are
 localparams in one place at the top of ``dll_regs``. A threshold of 44 is x of about 0.7.
 
+The pump table is laid out for the next step of the loop gain, a pump code for each band
+and each of four regions of the locked code. Only region 0 is built, and its entries set
+icp in every region today.
+
 A write to TRIM sets a target, and pi_code counts toward it by one code every clk_ctrl
 cycle. The interpolator therefore changes its phase pair only between neighbouring codes,
 where the phase that leaves the pair has no weight, and dqs_clk never jumps or glitches on
 a trim write. pi_code never wraps: a move from 0x7F to 0x00 walks through every code and
 takes 127 cycles, a little under 1 us at 533 MHz. TRIM reads back the target.
+
+A write to DUTY1 to DUTY4 also sets a target. Only one duty code moves at a time: the
+lowest-numbered stage whose code differs from its target steps by one code a clk_ctrl
+cycle, and the next one follows when it arrives. A write therefore moves the stage's
+crossings, every later phase and dqs_clk by one code's shift a cycle at most (about 1.25 ps,
+the line's figure for the typed-in sets below), however many codes are written at once. A
+full move from -32 to +31 takes 63 cycles. The codes have no clock in standby and nothing but
+reset clears them, so they hold through standby with band and DAC code.
 
 Clock gating
 ------------
@@ -184,14 +235,19 @@ specify blocks skipped because Icarus cannot take the cells' timing checks.
      - registers
      - enable
    * - settings
-     - TRIM target, INDEX, preload code, band and armed bit, threshold, control, pump table
+     - TRIM target, INDEX, preload code, band and armed bit, threshold, control, duty
+       targets, pump table
      - a register write or a taken preload
    * - trim
      - pi_code
      - pi_code differs from its target
+   * - duty
+     - duty_code1 to duty_code4
+     - a duty code differs from its target
 
 The sequencer, the synchronisers and the reset chain stay on the free clock. The tracker's
-timers, the code and the lock reference move in lock.
+timers, the code and the lock reference move in lock. The duty codes are static in lock
+unless a target is written.
 
 Start-up and band search
 ------------------------
@@ -239,6 +295,14 @@ Lock and loss of lock
   which the code lies two or more LSB from it. Loss of lock is declared when the code
   moves more than 3 LSB from the reference (a fast change), on a code out of range or on
   a guard failure. After a fast change the logic looks for lock again in the same band.
+* A duty code moving from -32 to +31 shifts ph4 by about 80 ps in 63 cycles, 4 to 7 DAC
+  LSB, which the reference's drift step of one LSB a window does not follow (lock fell for
+  89 cycles on the typical set). While a duty code moves and for 16 cycles after, the
+  reference therefore follows the code at every tracker decision, and a fast change does
+  not end lock. A code out of range and a guard failure still do.
+* One wrong guard sample never restarts the search, and the restart count clears at every
+  lock, so a part that loses and regains lock any number of times never sets cal_fail on
+  that account.
 
 Standby and wake
 ----------------
@@ -252,6 +316,7 @@ clock in standby. Entry and exit are therefore split between the clock and the p
   outputs.
 * bias_en and dac_en rise with the standby pin itself, without a clock. Preset is already
   high, so the follower drives vctl to the saved code as soon as the bias is up.
+* The duty codes stay on their outputs and are not touched by a wake or a preload.
 * An armed preload replaces the saved band and code while asleep (whenever a clock runs)
   or at the latest on the first clock edge. It also ends the search, so the wake holds its
   band. The armed bit clears when the preload is taken.
@@ -314,7 +379,7 @@ simulated time as a failed check.
 
 The reset test (``benches/logic/reset_tb.sv``) drives X on standby, comp and guard, asserts
 rst_n first with no clock and then with the clock running, releases it, and counts every
-output bit that is X or Z at any sample (34 bits).
+output bit that is X or Z at any sample (66 bits).
 
 ``python3 benches/logic/run.py`` compiles both with ``iverilog -g2012 -gno-specify`` and the
 kit's cell models as libraries, runs every case on every set, and prints ``failures`` (failed checks) and ``reset_unknown_outputs``. It exits
@@ -370,25 +435,49 @@ garbled.
    * - registers
      - trim writes while locked (read-back of the target, pi_code at the target within
        one cycle a code, lock and band held), status and code read-back, reset values of
-       the threshold, control, preload and pump table, a table write of the complement of
-       the entry's reset value, a threshold write, pi_code never moving more than one code
-       a cycle
+       the threshold, control, preload, duty targets and pump table, a table write of the
+       complement of the entry's reset value, a threshold write, a duty target's sign
+       extension, reserved items (5, 12, 31, region 1 of the locked band, 63) reading 0
+       after a write of 0xFF with icp unchanged, INDEX reading back 6 bits, pi_code never
+       moving more than one code a cycle
      - register map
    * - trim_toggle
      - TRIM written 0x7F and 0x00 on alternate cycles for 40 cycles while locked: pi_code
        never moves more than one code a cycle and ends at 0x00
      - trim steps
+   * - duty_ramp
+     - for each stage in turn while locked, DUTY written -32 and then +31: the code rises by
+       one on each of 63 successive cycles, no code ever moves by more than one and no two
+       move in the same cycle, locked and band hold, the error stays within 20 ps and ends
+       within 5 ps, and the line lengthens by 63 codes' shift within 10%
+     - finding 53
+   * - wake_duty
+     - four codes unlike 0 (-11, 7, -29, 19) written while locked: held in standby, on the
+       outputs at the pump's release after the wake, still there and read back after relock
+     - codes over standby
+   * - relock_count
+     - ph4 lost while locked six times, each time back at the restart: six restarts, six
+       relocks, cal_fail never high
+     - finding 44
+   * - guard_glitch
+     - the guard input forced to 010 for one clk_ctrl edge while locked: no preset, no
+       release of the pump, lock and band held for 200 cycles. Then for two edges: the
+       search restarts from band 0, which shows the forced pattern reaches the logic
+     - finding 44
 
 Results
 -------
 
-Every case passes on all three sets (291 checks, ``failures = 0``), and the reset test
+Every case passes on all three sets (513 checks, ``failures = 0``), and the reset test
 leaves no output unknown (``reset_unknown_outputs = 0``). These are model figures with
 typed-in parameters, not fitted to a corner. Relock after standby took 22 reference cycles
 (typical set), 22 (fast set) and 24 (slow set) to come within 20 ps and stay there for 32
 cycles, with boost and without it. Lock came exactly 64 cycles after the last new reference
 code in every case that locks from reset, and lost ph4 edges and the stuck comparator each
-ended in cal_fail after five releases of the pump. The whole run takes about 21 s of CPU.
+ended in cal_fail after five releases of the pump. A duty code's move from -32 to +31 left
+the phase error within 8.9 ps (typical set), 8.5 ps (fast set) and 6.9 ps (slow set) of its
+null point, and the line lengthened by 78.7 ps against 78.75 ps. The whole run took 76 s of
+CPU (user time) here, against 57 s for the bench before the duty cases on the same machine.
 
 The same bench on the logic before these repairs fails ``whole_windows`` in 10 cases (lock
 56 cycles after the last new reference), ``ph4_lost_cal_fail`` and ``comp_stuck_cal_fail``
@@ -398,5 +487,34 @@ on a wake fails ``wake_codes_restored`` on every set and ``wake_relock_no_boost`
 and 127 reference cycles), and one that ignores pump-table writes fails
 ``registers_icp_write`` on every set.
 
+Each new case was run on a mutated copy of the logic outside the tree:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - mutation
+     - case
+     - failed checks (fast, typical, slow set)
+   * - a duty code jumps to its target in one cycle
+     - duty_ramp
+     - 9, 13, 13 (steps, one LSB, error, and lock on two sets)
+   * - the lock reference does not follow a moving duty code
+     - duty_ramp
+     - 0, 7, 7 (lock held, code at -32 while unlocked)
+   * - the register block reset by the synchronised standby
+     - wake_duty
+     - 12, 12, 12
+   * - the restart count not cleared at lock
+     - relock_count
+     - 3, 3, 3 (cal_fail on the fifth loss)
+   * - a restart on one wrong guard sample
+     - guard_glitch
+     - 1, 1, 1
+
+The fast set does not lose lock without the reference's following, because its line moves
+4.3 DAC LSB for the 63 codes against 6.7 on the typical set.
+
 The deliberate test bug ``logic_guard_pattern`` (the guard check flags only 111) fails the
-harmonic case on every set (9 failed checks).
+harmonic case on every set (9 failed checks) and ``guard_glitch_two_restart`` on every set
+(3 more).

@@ -11,6 +11,7 @@ module dll_ctrl (
   input  logic       preload_armed,
   input  logic [2:0] preload_band,
   input  logic [5:0] preload_code,
+  input  logic       duty_moving,        // a duty code is stepping toward its target
   output logic       preload_taken,
   output logic [2:0] band,
   output logic [5:0] code,
@@ -45,6 +46,7 @@ module dll_ctrl (
   localparam int LOSS_SPAN       = 3;   // code step from the lock reference that loses lock
   localparam int RANGE_DECISIONS = 8;   // answers pushing past an end of the code range
   localparam int MAX_RESTARTS    = 4;   // restarts without a lock before cal_fail
+  localparam int FOLLOW_CYCLES   = 16;  // lock reference kept on the code after a duty step
   localparam logic [5:0] FAIL_CODE = 6'd57;   // x of about 0.9 in band 7
   localparam logic [2:0] TOP_BAND  = 3'd7;
 
@@ -72,6 +74,8 @@ module dll_ctrl (
   logic       guard_bad_last;
   logic       guard_seen_bad;
   logic [2:0] restarts;                 // since reset or the last lock
+  logic [3:0] follow_count;
+  logic       following;
 
   // TRACKER STEP
   logic       decision;
@@ -116,6 +120,13 @@ module dll_ctrl (
       distance = {1'b0, lock_reference} - {1'b0, next_code};
   end
 
+  // DUTY STEPS WHILE LOCKED
+  // A duty code moves ph4 by up to 63 codes at one code a cycle, which takes vctl several
+  // DAC LSB further than the reference's drift step follows. While a code moves, and for
+  // FOLLOW_CYCLES after, the reference therefore follows the code at every decision and a
+  // fast change does not end lock. A guard failure or a code held at an end still does.
+  assign following = duty_moving || follow_count != 4'd0;
+
   // STANDBY GATE
   // bias_en must rise with the pin itself because clk_ctrl stops while the bias is off.
   // asleep only changes on a clock edge and the pin only matters while asleep is set, so
@@ -148,8 +159,14 @@ module dll_ctrl (
       guard_bad_last <= 1'b0;
       guard_seen_bad <= 1'b0;
       restarts       <= 3'd0;
+      follow_count   <= 4'd0;
     end else begin
       preload_taken <= 1'b0;
+
+      if (duty_moving)
+        follow_count <= 4'(FOLLOW_CYCLES - 1);
+      else if (follow_count != 4'd0)
+        follow_count <= follow_count - 4'd1;
 
       // Boost timer
       if (boost_count != 4'd0) begin
@@ -270,14 +287,14 @@ module dll_ctrl (
               end
             end else if (state == S_LOCKED) begin
               // Loss of lock on a fast code change; the reference follows slow drift
-              if (distance > 7'(LOSS_SPAN)) begin
+              if (distance > 7'(LOSS_SPAN) && !following) begin
                 state          <= S_TRACK;
                 locked         <= 1'b0;
                 stable_windows <= 3'd0;
                 lock_reference <= next_code;
                 window_count   <= 4'(WINDOW_CYCLES - 1);
                 guard_seen_bad <= 1'b0;
-              end else if (window_end && distance > 7'(LOCK_SPAN)) begin
+              end else if ((following ? decision : window_end) && distance > 7'(LOCK_SPAN)) begin
                 lock_reference <= (next_code > lock_reference) ? lock_reference + 6'd1
                                                                : lock_reference - 6'd1;
               end

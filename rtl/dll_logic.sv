@@ -19,7 +19,13 @@ module dll_logic (
   output logic       bias_en,
   output logic [6:0] pi_code,
   output logic       locked,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic [5:0] duty_code1,       // stage 1, two's complement, 0 is no correction
+  output logic [5:0] duty_code2,
+  output logic [5:0] duty_code3,
+  output logic [5:0] duty_code4,
+  output logic [3:0] det_straight_n,   // detector switches, bit 0 is stage 1, low is on
+  output logic [3:0] det_cross_n
 );
 
   // RESET SYNCHRONISER
@@ -60,6 +66,7 @@ module dll_logic (
   logic [5:0] preload_code;
   logic       preload_taken;
   logic       searching;
+  logic       duty_moving;
 
   dll_ctrl ctrl (
     .clk           (clk),
@@ -73,6 +80,7 @@ module dll_logic (
     .preload_armed (preload_armed),
     .preload_band  (preload_band),
     .preload_code  (preload_code),
+    .duty_moving   (duty_moving),
     .preload_taken (preload_taken),
     .band          (band),
     .code          (dac_code),
@@ -86,7 +94,16 @@ module dll_logic (
     .searching     (searching)
   );
 
+  // DETECTOR SWITCHES
+  // Held off until the duty detector and its calibration exist
+  assign det_straight_n = 4'hf;
+  assign det_cross_n    = 4'hf;
+
   // REGISTERS
+  logic [3:0][5:0] duty_code;
+
+  assign {duty_code4, duty_code3, duty_code2, duty_code1} = duty_code;
+
   dll_regs regs (
     .clk           (clk),
     .rst_n         (reset_n),
@@ -101,6 +118,8 @@ module dll_logic (
     .searching     (searching),
     .preload_taken (preload_taken),
     .pi_code       (pi_code),
+    .duty_code     (duty_code),
+    .duty_moving   (duty_moving),
     .icp           (icp),
     .threshold     (threshold),
     .boost_disable (boost_disable),

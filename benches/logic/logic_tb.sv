@@ -42,7 +42,9 @@ module logic_tb;
   localparam logic [7:0] I_PRELOAD_BAND = 8'd2;
   localparam logic [7:0] I_THRESHOLD    = 8'd3;
   localparam logic [7:0] I_CONTROL      = 8'd4;
-  localparam logic [7:0] I_ICP0         = 8'd8;
+  localparam logic [7:0] I_DUTY1        = 8'd8;
+  localparam logic [7:0] I_ICP0         = 8'd32;
+  localparam logic [7:0] I_ICP0_REGION1 = 8'd40;
   localparam logic [23:0] ICP_TABLE = {3'd0, 3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2};   // pump code reset values, band 7 first
 
   // LIMITS
@@ -56,6 +58,9 @@ module logic_tb;
   localparam int  LOCK_WHOLE_CYCLES = 64;  // four 16-cycle windows after the last reference code
   localparam int  MAX_RELEASES  = 5;       // first release and four restarts before cal_fail
   localparam int  TRIM_TOGGLES  = 40;      // clk_ctrl cycles of alternating trim writes
+  localparam int  RELOCKS       = 6;       // losses of lock, more than the restarts before cal_fail
+  localparam int  GUARD_WATCH   = 200;     // clk_ctrl cycles watched after a bad guard sample
+  localparam real DUTY_MOVE_TOLERANCE = 0.1;   // line's shift against the codes' own
 
   integer failures = 0;
   integer checks = 0;
@@ -99,6 +104,39 @@ module logic_tb;
       if (move > trim_largest) trim_largest = move;
     end
     trim_last = dut.pi_code;
+  end
+
+  // DUTY CODE STEPS
+  // Each code may move by one LSB a cycle at most, and one code at a time.
+  int         duty_jumps = 0;
+  int         duty_together = 0;
+  logic [3:0][5:0] duty_last = '0;
+
+  function automatic logic [5:0] duty_code(input int stage);
+    case (stage)
+      1: return dut.duty_code1;
+      2: return dut.duty_code2;
+      3: return dut.duty_code3;
+      default: return dut.duty_code4;
+    endcase
+  endfunction
+
+  function automatic int signed_code(input logic [5:0] code);
+    return $signed(code);
+  endfunction
+
+  always @(posedge clk_ctrl) begin
+    int moving;
+    #1;
+    moving = 0;
+    for (int s = 1; s <= 4; s++) begin
+      int move;
+      move = signed_code(duty_code(s)) - signed_code(duty_last[s-1]);
+      if (move != 0) moving++;
+      if (move > 1 || move < -1) duty_jumps++;
+      duty_last[s-1] = duty_code(s);
+    end
+    if (moving > 1) duty_together++;
   end
 
   // CHECKS
@@ -527,7 +565,13 @@ module logic_tb;
     logic [2:0] start_band;
     logic [7:0] trims [4];
     logic [2:0] table_value;
+    logic [7:0] reserved [5];
     int unlocked;
+
+    reserved[0] = 8'd5;
+    reserved[1] = 8'd12;
+    reserved[2] = 8'd31;
+    reserved[4] = 8'd63;
 
     trims[0] = 8'h55;
     trims[1] = 8'h7f;
@@ -601,6 +645,26 @@ module logic_tb;
     check("registers_control_reset", value == 8'd0, $sformatf("read %0d", value));
     read_item(I_PRELOAD_BAND, value);
     check("registers_preload_reset", value == 8'd0, $sformatf("read %02h", value));
+
+    // Duty items read back their targets sign-extended, and reserved items hold nothing
+    for (int s = 0; s < 4; s++) begin
+      read_item(I_DUTY1 + 8'(s), value);
+      check("registers_duty_reset", value == 8'd0, $sformatf("stage %0d reads %02h", s + 1, value));
+    end
+    write_item(I_DUTY1 + 8'd2, 8'h3b);
+    read_register(A_DATA, value);
+    check("registers_duty_sign", value == 8'hfb, $sformatf("read %02h after writing 3b", value));
+    write_item(I_DUTY1 + 8'd2, 8'h00);
+    reserved[3] = I_ICP0_REGION1 + 8'(start_band);
+    foreach (reserved[i]) begin
+      write_item(reserved[i], 8'hff);
+      read_register(A_DATA, value);
+      check("registers_reserved", value == 8'd0 && icp == ICP_TABLE[3*start_band +: 3],
+            $sformatf("item %0d reads %02h after writing ff, icp %0d", reserved[i], value, icp));
+    end
+    write_register(A_INDEX, 8'hff);
+    read_register(A_INDEX, value);
+    check("registers_index_width", value == 8'h3f, $sformatf("index reads %02h after writing ff", value));
     check("registers_trim_steps", trim_jumps == 0,
           $sformatf("%0d moves of pi_code over one code, largest %0d", trim_jumps, trim_largest));
   endtask
@@ -623,6 +687,206 @@ module logic_tb;
           $sformatf("%0d moves of pi_code over one code, largest %0d", trim_jumps, trim_largest));
     check("trim_toggle_target", dut.pi_code == 7'h00, $sformatf("pi_code %02h after the last write of 00",
                                                              dut.pi_code));
+  endtask
+
+  // Each stage in turn: a write of -32, then one of +31 while locked. The second must step
+  // the code up by one LSB on each of 63 successive cycles, keep lock and band, and move the
+  // line by 63 codes' shift once the loop has settled.
+  task automatic case_duty_ramp();
+    bit ok;
+    int drops, steps, held_drops, ups, wrong, cycles;
+    real worst, held_worst, shift_ps, before_ps, moved_ps;
+    logic [7:0] value;
+    logic [2:0] start_band;
+    shift_ps = param("line_duty_ps");
+    lock_from_reset("duty_ramp", ok);
+    wait_cycles(100);
+    start_band = band;
+    for (int s = 1; s <= 4; s++) begin
+      write_item(I_DUTY1 + 8'(s - 1), 8'he0);
+      watch_hold(200, drops, steps, worst);
+      check("duty_ramp_low", signed_code(duty_code(s)) == -32 && drops == 0 && steps == 0,
+            $sformatf("stage %0d code %0d, %0d cycles unlocked, %0d in another band", s,
+                      signed_code(duty_code(s)), drops, steps));
+      read_register(A_DATA, value);
+      check("duty_ramp_read_low", value == 8'he0, $sformatf("stage %0d reads %02h", s, value));
+      before_ps = dut.base_ps;
+
+      // Lowest to highest
+      write_register(A_DATA, 8'h1f);
+      ups = 0;
+      wrong = 0;
+      cycles = 0;
+      drops = 0;
+      worst = 0.0;
+      while (signed_code(duty_code(s)) != 31 && cycles < 100) begin
+        int was;
+        was = signed_code(duty_code(s));
+        @(posedge clk_ctrl);
+        #1;
+        cycles++;
+        if (!locked || band != start_band) drops++;
+        if (signed_code(duty_code(s)) == was + 1) ups++;
+        else wrong++;
+        if (magnitude(phase_error_ps - null_ps) > worst) worst = magnitude(phase_error_ps - null_ps);
+      end
+      check("duty_ramp_steps", ups == 63 && wrong == 0 && cycles == 63,
+            $sformatf("stage %0d: %0d steps of +1 and %0d other cycles in %0d cycles", s, ups,
+                      wrong, cycles));
+      watch_hold(400, held_drops, steps, held_worst);
+      drops += held_drops + steps;
+      if (held_worst > worst) worst = held_worst;
+      moved_ps = dut.base_ps - before_ps;
+      check("duty_ramp_lock_held", drops == 0,
+            $sformatf("stage %0d: %0d cycles unlocked or in another band", s, drops));
+      check("duty_ramp_error", worst <= DRIFT_PS,
+            $sformatf("stage %0d: worst error %.2f ps", s, worst));
+      check("duty_ramp_settles", magnitude(phase_error_ps - null_ps) <= SETTLED_PS,
+            $sformatf("stage %0d: error %.2f ps at the end", s, phase_error_ps - null_ps));
+      check("duty_ramp_line_moved",
+            magnitude(moved_ps - 63.0 * shift_ps) <= DUTY_MOVE_TOLERANCE * 63.0 * shift_ps,
+            $sformatf("stage %0d: line lengthened by %.1f ps for 63 codes of %.2f ps", s, moved_ps,
+                      shift_ps));
+
+      // Back to no correction before the next stage
+      write_register(A_DATA, 8'h00);
+      watch_hold(300, drops, steps, worst);
+      check("duty_ramp_back", duty_code(s) == 6'd0 && drops == 0,
+            $sformatf("stage %0d code %0d, %0d cycles unlocked", s, signed_code(duty_code(s)), drops));
+    end
+    check("duty_ramp_one_lsb", duty_jumps == 0 && duty_together == 0,
+          $sformatf("%0d moves over one LSB, %0d cycles with two codes moving", duty_jumps,
+                    duty_together));
+  endtask
+
+  // Four codes unlike the reset value, written while locked, must drive the line at the
+  // pump's release after a wake and still be there once it has relocked.
+  task automatic case_wake_duty();
+    bit ok;
+    int cycles;
+    logic [7:0] value;
+    logic [7:0] written [4];
+    logic [5:0] released [4];
+    bit released_seen;
+    written[0] = 8'hf5;   // -11
+    written[1] = 8'h07;
+    written[2] = 8'he3;   // -29
+    written[3] = 8'h13;
+    lock_from_reset("wake_duty", ok);
+    wait_cycles(50);
+    foreach (written[i]) write_item(I_DUTY1 + 8'(i), written[i]);
+    wait_cycles(200);
+    for (int s = 1; s <= 4; s++)
+      check("wake_duty_written", duty_code(s) == written[s-1][5:0],
+            $sformatf("stage %0d code %0d, written %0d", s, signed_code(duty_code(s)),
+                      $signed(written[s-1])));
+
+    standby = 1'b1;
+    #1000000;
+    for (int s = 1; s <= 4; s++)
+      check("wake_duty_asleep", duty_code(s) == written[s-1][5:0] && !dut.bias_en,
+            $sformatf("stage %0d code %0d in standby", s, signed_code(duty_code(s))));
+    standby = 1'b0;
+
+    released_seen = 0;
+    cycles = 0;
+    while (!released_seen && cycles < 100) begin
+      @(posedge clk_ctrl);
+      #1;
+      cycles++;
+      if (dut.cp_en) begin
+        released_seen = 1;
+        for (int s = 1; s <= 4; s++) released[s-1] = duty_code(s);
+      end
+    end
+    for (int s = 1; s <= 4; s++)
+      check("wake_duty_restored", released_seen && released[s-1] == written[s-1][5:0],
+            $sformatf("stage %0d code %0d at the pump's release, written %0d", s,
+                      signed_code(released[s-1]), $signed(written[s-1])));
+    wait_lock(LOCK_TIMEOUT, cycles);
+    check("wake_duty_relocks", locked, $sformatf("locked %0d clk_ctrl cycles after the release", cycles));
+    for (int s = 1; s <= 4; s++) begin
+      read_item(I_DUTY1 + 8'(s - 1), value);
+      check("wake_duty_kept", duty_code(s) == written[s-1][5:0] && value == written[s-1],
+            $sformatf("stage %0d code %0d, reads %02h", s, signed_code(duty_code(s)), value));
+    end
+  endtask
+
+  // ph4 lost while locked holds the code at 0 and restarts the search. ph4 returns at the
+  // restart, and the search locks again. Each lock clears the restart count, so six of these
+  // never end in cal_fail.
+  task automatic case_relock_count();
+    bit ok;
+    int cycles, restarts, relocks, fail_seen;
+    lock_from_reset("relock_count", ok);
+    restarts = 0;
+    relocks = 0;
+    fail_seen = 0;
+    for (int event_count = 0; event_count < RELOCKS && locked; event_count++) begin
+      wait_cycles(50);
+      ph4_lost = 1'b1;
+      cycles = 0;
+      while (!dut.preset && cycles < 2000) begin
+        @(posedge clk_ctrl);
+        cycles++;
+        if (cal_fail) fail_seen++;
+      end
+      if (dut.preset && !cal_fail) restarts++;
+      ph4_lost = 1'b0;
+      cycles = 0;
+      while (!locked && cycles < LOCK_TIMEOUT) begin
+        @(posedge clk_ctrl);
+        cycles++;
+        if (cal_fail) fail_seen++;
+      end
+      if (locked) relocks++;
+    end
+    check("relock_count_restarts", restarts == RELOCKS,
+          $sformatf("%0d restarts of %0d losses of ph4", restarts, RELOCKS));
+    check("relock_count_relocks", relocks == RELOCKS,
+          $sformatf("locked again %0d times", relocks));
+    check("relock_count_no_cal_fail", fail_seen == 0 && !cal_fail,
+          $sformatf("cal_fail high on %0d clk_ctrl edges", fail_seen));
+  endtask
+
+  // The guard reads 010 at exactly one clk_ctrl edge while locked: nothing happens. The same
+  // pattern at two successive edges must restart the search, which shows that the forced
+  // pattern reaches the logic.
+  task automatic guard_pattern(input int samples);
+    @(negedge clk_ctrl);
+    force dut.logic_core.guard = 3'b010;
+    repeat (samples) @(negedge clk_ctrl);
+    release dut.logic_core.guard;
+  endtask
+
+  task automatic case_guard_glitch();
+    bit ok;
+    int presets, drops;
+    logic [2:0] start_band;
+    lock_from_reset("guard_glitch", ok);
+    wait_cycles(50);
+    start_band = band;
+    presets = 0;
+    drops = 0;
+    guard_pattern(1);
+    repeat (GUARD_WATCH) begin
+      @(posedge clk_ctrl);
+      #1;
+      if (dut.preset || !dut.cp_en) presets++;
+      if (!locked || band != start_band) drops++;
+    end
+    check("guard_glitch_no_restart", presets == 0 && drops == 0,
+          $sformatf("%0d cycles in preset or held, %0d unlocked or in another band", presets, drops));
+
+    guard_pattern(2);
+    presets = 0;
+    repeat (GUARD_WATCH) begin
+      @(posedge clk_ctrl);
+      #1;
+      if (dut.preset && band == 3'd0) presets++;
+    end
+    check("guard_glitch_two_restart", presets > 0,
+          $sformatf("%0d cycles in preset at band 0 after two bad samples", presets));
   endtask
 
   // WATCHDOG
@@ -671,6 +935,10 @@ module logic_tb;
     else if (case_name == "registers")        case_registers();
     else if (case_name == "trim_toggle")      case_trim_toggle();
     else if (case_name == "comp_stuck_low")   case_comp_stuck_low();
+    else if (case_name == "duty_ramp")        case_duty_ramp();
+    else if (case_name == "wake_duty")        case_wake_duty();
+    else if (case_name == "relock_count")     case_relock_count();
+    else if (case_name == "guard_glitch")     case_guard_glitch();
     else $fatal(1, "logic_tb: unknown case %s", case_name);
 
     $display("checks = %0d", checks);

@@ -21,20 +21,24 @@ module reset_tb;
   logic [6:0] pi_code;
   logic       locked;
   logic       cal_fail;
+  logic [5:0] duty_code1, duty_code2, duty_code3, duty_code4;
+  logic [3:0] det_straight_n, det_cross_n;
 
   dll_logic dut (
     .clk, .rst_n, .standby, .addr, .wdata, .we, .rdata, .comp, .guard,
     .band, .icp, .boost, .dac_code, .dac_en, .preset, .cp_en, .bias_en,
-    .pi_code, .locked, .cal_fail
+    .pi_code, .locked, .cal_fail, .duty_code1, .duty_code2, .duty_code3, .duty_code4,
+    .det_straight_n, .det_cross_n
   );
 
-  localparam int OUTPUT_BITS = 34;
+  localparam int OUTPUT_BITS = 66;
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown;
   bit   clock_on;
 
   assign outputs = {rdata, band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en,
-                    pi_code, locked, cal_fail};
+                    pi_code, locked, cal_fail, duty_code1, duty_code2, duty_code3, duty_code4,
+                    det_straight_n, det_cross_n};
 
   always #3750 if (clock_on) clk = ~clk;
 

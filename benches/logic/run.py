@@ -13,7 +13,7 @@ MODEL_LIST = "model/dll_model.f"
 BENCH = "benches/logic/logic_tb.sv"
 RESET_BENCH = "benches/logic/reset_tb.sv"
 PARAMETER_SETS = "tests/cases/logic"
-OUTPUT_BITS = 34
+OUTPUT_BITS = 66
 
 CASES = [
     "offset_m30",
@@ -31,6 +31,10 @@ CASES = [
     "standby_no_boost",
     "registers",
     "trim_toggle",
+    "duty_ramp",
+    "wake_duty",
+    "relock_count",
+    "guard_glitch",
 ]
 
 CHECK_LINE = re.compile(r"^check (\S+) (PASS|FAIL)( .*)?$")
