@@ -16,7 +16,7 @@ RTL_DIR = ROOT / "rtl"
 
 RATES_MHZ = (400.0, 533.0, 600.0)
 DECKS = ("bias", "pump_low", "pump_high", "pump_range", "line_low", "line_high",
-         "line_rate_low", "line_rate_high", "pfdcp_late", "pfdcp_early", "wake", "follower")
+         "line_rate_low", "line_rate_high", "pfdcp_late", "pfdcp_early", "wake", "follower", "duty")
 TEMPLATES = {"pump_low": "pump", "pump_high": "pump", "pump_range": "pump_range",
              "line_low": "line", "line_high": "line", "line_rate_low": "line_rate",
              "line_rate_high": "line_rate", "pfdcp_late": "pfdcp", "pfdcp_early": "pfdcp"}
@@ -128,6 +128,13 @@ def rx_instance(netlist_text):
     return instance(netlist_text, "dll_rx", "xrx", nets)
 
 
+def duty_dac_instance(netlist_text):
+    """The stage's duty DAC on the stage under test's outputs, its code bits by name."""
+    nets = {"out_p": "out_p", "out_n": "out_n", "vtail": "vtail", "en": "en", "vdd": "vdd", "vss": "0"}
+    nets.update({f"code{bit}": f"code{bit}" for bit in range(6)})
+    return instance(netlist_text, "dll_duty_dac", "xduty", nets)
+
+
 def pump_points(points):
     """Control lines setting each (code, boost) and printing the UP current there."""
     lines = []
@@ -150,6 +157,8 @@ def run_deck(name, workdir, header, netlist, bands=None):
         text = text.replace("@PFD@", pfd_instance(netlist_text))
     if "@RX@" in text:
         text = text.replace("@RX@", rx_instance(netlist_text))
+    if "@DUTY_DAC@" in text:
+        text = text.replace("@DUTY_DAC@", duty_dac_instance(netlist_text))
     if "@ERR@" in text:
         text = text.replace("@ERR@", str(PFD_ERROR_PS[name]))
     if "@BANDS@" in text:
@@ -292,6 +301,43 @@ def fit_pfdcp(late, early, pump):
     reference = pump["iup_ua"][3]
     return {"gain_mv_per_ps": [gain * i / reference for i in pump["iup_ua"]],
             "offset_ps": offset_ps, "reset_ps": reset_ps}
+
+
+def slope(xs, ys):
+    """Least-squares slope of ys against xs."""
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    den = sum((x - mean_x) ** 2 for x in xs)
+    if den <= 0:
+        raise FitError("no spread in x to fit a slope")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / den
+
+
+def fit_duty(figures):
+    """How much earlier a stage's rising crossing comes and how much later its falling one
+    comes for each step of its duty code, from the stage's delays at several codes."""
+    points = int(need(figures, "points", "duty"))
+    if points < 2:
+        raise FitError(f"duty: {points} codes measured")
+    measured = []
+    for k in range(points):
+        code = need(figures, f"code_{k}", "duty")
+        rise = need(figures, f"rise_ps_{k}", "duty")
+        fall = need(figures, f"fall_ps_{k}", "duty")
+        if rise <= 0 or fall <= 0:
+            raise FitError(f"duty: no output crossing at code {code:.0f}")
+        measured.append((code, rise, fall))
+    measured.sort()
+    codes = [code for code, _, _ in measured]
+    if len(set(codes)) != len(codes):
+        raise FitError("duty: a code measured twice")
+    for (code, rise, fall), (next_code, next_rise, next_fall) in zip(measured, measured[1:]):
+        if not next_rise < rise:
+            raise FitError(f"duty: rising crossing not earlier at code {next_code:.0f} than at {code:.0f}")
+        if not next_fall > fall:
+            raise FitError(f"duty: falling crossing not later at code {next_code:.0f} than at {code:.0f}")
+    return {"rise_ps": -slope(codes, [rise for _, rise, _ in measured]),
+            "fall_ps": slope(codes, [fall for _, _, fall in measured])}
 
 
 def quadratic_through(points):
@@ -528,7 +574,8 @@ def fit_from_figures(figures, measured=ALL_BANDS):
                     need(figures["wake"], "period_ns", "wake") * 1e-9,
                     need(figures["wake"], "enable_ns", "wake") * 1e-9,
                     need(figures["follower"], "enable_ns", "follower") * 1e-9)
-    return {"bias": bias, "dac": dac, "pump": pump, "pfd": pfd, "line": line, "wake": wake}
+    duty = fit_duty(figures["duty"])
+    return {"bias": bias, "dac": dac, "pump": pump, "pfd": pfd, "line": line, "wake": wake, "duty": duty}
 
 
 def parameter_text(fit):
@@ -559,6 +606,8 @@ def parameter_text(fit):
         add(f"line_rate_s0_600_ps_{b}", rate["shift0"][1])
         add(f"line_rate_s1_533_ps_{b}", rate["shift1"][0])
         add(f"line_rate_s1_600_ps_{b}", rate["shift1"][1])
+    # The falling crossing is taken to move by as much the other way
+    add("line_duty_ps", fit["duty"]["rise_ps"])
     pfd = fit["pfd"]
     add("pfd_offset_ps", pfd["offset_ps"])
     add("pfd_reset_ps", pfd["reset_ps"])
@@ -856,6 +905,8 @@ def print_fit(fit):
     print(f"boost_ratio = {fit['pump']['boost_ratio']:.3f}")
     print(f"dac_lsb_mv = {fit['dac']['lsb_mv']:.3f}")
     print(f"follower_offset_mv = {fit['dac']['follower_offset_mv']:.2f}")
+    print(f"duty_rise_ps = {fit['duty']['rise_ps']:.4f}")
+    print(f"duty_fall_ps = {fit['duty']['fall_ps']:.4f}")
     for name, seconds in fit.get("deck_cpu_s", {}).items():
         print(f"{name}_deck_cpu_s = {seconds:.1f}")
 

@@ -75,11 +75,15 @@ share of the slow path.
      - x = table(vctl), linear between measured points; the line and pump work t_bias after bias_en
      - bias_points, bias_vctl_k, bias_x_k, bias_wake_ns
    * - dll_model_line
-     - D = s · (4 · (d13 + x · (d2 + x · d2c)) + r(x, H)) for the band in use, s = delay_scale;
+     - D0 = s · (4 · (d13 + x · (d2 + x · d2c)) + r(x, H)) for the band in use, s = delay_scale;
        r is the settled delay's change from 400 MHz, linear in the half period H before the
-       edge between 400, 533 and 600 MHz and linear in x through the two rate points
+       edge between 400, 533 and 600 MHz and linear in x through the two rate points.
+       Phase k's rising crossing comes L_k = δ · (c_1 + ... + c_k) early and its falling
+       crossing as much late, c_j the duty code of stage j. ph4's rising crossing is the
+       compared edge, D = D0 - L_4
      - line_d13_ps_b, line_d2_ps_b, line_d2c_ps_b, line_rate_x0_b, line_rate_x1_b,
-       line_rate_s0_533_ps_b, line_rate_s0_600_ps_b, line_rate_s1_533_ps_b, line_rate_s1_600_ps_b
+       line_rate_s0_533_ps_b, line_rate_s0_600_ps_b, line_rate_s1_533_ps_b, line_rate_s1_600_ps_b,
+       line_duty_ps (δ)
    * - dll_model_pfd
      - e = D - T/2, net UP width w = -(e - d(t) + offset_pin - e0) wrapped into one period and
        limited to ±(T/2 - t_rst); with ph4 lost w = -(T - t_rst). Released on the first
@@ -98,8 +102,8 @@ share of the slow path.
      - comp = (vctl - tap > v_os + comp_offset_mv) on the rising clk_ctrl edge
      - comp_offset_mv
    * - dll_model_guard
-     - guard bit k-1 is high when the reference edge falls in the first half period after
-       phase k, that is when (-k · D/4) mod T < T/2
+     - guard bit k-1 is high when the reference edge falls in phase k's high time, that is
+       when (L_k - k · D0/4) mod T < T/2 + 2 L_k
      - none
 
 The loop is first order. Near lock a phase error e moves to (1 - a) e in one cycle, with
@@ -157,6 +161,15 @@ so that both its present ports and a reference converter inside it can be fitted
    * - follower
      - bias and DAC follower (code 32) from bias_en, vctl from ground
      - τ and t_start of the follower (10% to 90% rise)
+   * - duty
+     - one stage with its duty DAC at 533 MHz in band 1 at vmid, driven by a stage and
+       loaded by the next stage, an interpolator pair and a converter and 125 µm of wire:
+       input-to-output delay of the rising and falling crossings (third cycle) at codes -32,
+       0 and +31
+     - δ, the least-squares slope of the rising crossing's delay against the code, negated.
+       The falling crossing's slope is printed beside it (duty_fall_ps), and the fit stops
+       unless the rising crossing comes earlier and the falling one later at every higher
+       code
 
 The line and rate decks drive the line from a balanced start. Both clock inputs sit at
 their mean at the operating point, so every stage is balanced (and a duty servo on a stage
@@ -224,7 +237,9 @@ All figures are at normal gain unless stated. Rates are 400, 533 and 600 MHz.
 * Logic failures (logic_failures): failed checks of the cases that the corner bears on,
   run around the logic with this corner's fit. Cold start at each rate (locks, holds lock
   and band for 4000 cycles, settles within 5 ps of e0, guard 000, no cal_fail), wake at
-  each rate and both signs (locks again, same band, no cal_fail), and a line that cannot
+  each rate and both signs (locks again, same band, no cal_fail), a duty code step at each
+  rate after the wakes (stage 1 written to -32 and then to +31: lock, band and no cal_fail
+  held over both moves, and the line lengthened by 63 δ within 10%), and a line that cannot
   reach half a period at 400 MHz (delay_scale 0.4: cal_fail in band 7 and no lock).
 * cpu_s: processor time of the whole bench, decks and Icarus included.
 

@@ -27,9 +27,11 @@ module dll_model (
   real        period_ps, duty_error_ps;
   logic       bias_en, dac_en, preset, cp_en;
   logic [6:0] pi_code;
+  logic [5:0] duty_code1, duty_code2, duty_code3, duty_code4;
+  logic [3:0] det_straight_n, det_cross_n;
   logic       comp;
   logic [2:0] guard;
-  real        x, delay_ps, net_up_ps, dac_v, drive_v, drive_tau_ps;
+  real        x, delay_ps, base_ps, lead1_ps, lead2_ps, lead3_ps, net_up_ps, dac_v, drive_v, drive_tau_ps;
   logic       bias_ready, pulse, drive;
 
   // LOGIC
@@ -39,7 +41,9 @@ module dll_model (
     .comp(comp), .guard(guard),
     .band(band), .icp(icp), .boost(boost), .dac_code(dac_code),
     .dac_en(dac_en), .preset(preset), .cp_en(cp_en), .bias_en(bias_en),
-    .pi_code(pi_code), .locked(locked), .cal_fail(cal_fail)
+    .pi_code(pi_code), .locked(locked), .cal_fail(cal_fail),
+    .duty_code1(duty_code1), .duty_code2(duty_code2), .duty_code3(duty_code3),
+    .duty_code4(duty_code4), .det_straight_n(det_straight_n), .det_cross_n(det_cross_n)
   );
 
   // RECEIVER AND DIVIDER
@@ -59,7 +63,12 @@ module dll_model (
   always @(posedge ref_clk) if (fall_ps >= 0.0) edge_period_ps = 2.0 * ($realtime - fall_ps);
   always @(period_ps) if (fall_ps < 0.0) edge_period_ps = period_ps;
 
-  dll_model_line line (.band(band), .x(x), .period_ps(edge_period_ps), .delay_scale(delay_scale), .delay_ps(delay_ps));
+  dll_model_line line (
+    .band(band), .x(x), .period_ps(edge_period_ps), .delay_scale(delay_scale),
+    .duty_code1(duty_code1), .duty_code2(duty_code2), .duty_code3(duty_code3),
+    .duty_code4(duty_code4), .base_ps(base_ps), .lead1_ps(lead1_ps), .lead2_ps(lead2_ps),
+    .lead3_ps(lead3_ps), .delay_ps(delay_ps)
+  );
 
   // PHASE DETECTOR, GUARD AND PUMP
   dll_model_pfd pfd (
@@ -69,8 +78,8 @@ module dll_model (
     .phase_error_ps(phase_error_ps), .net_up_ps(net_up_ps), .pulse(pulse)
   );
   dll_model_guard guard_samplers (
-    .ref_clk(ref_clk), .delay_ps(delay_ps), .period_ps(period_ps),
-    .active(!ph4_lost && bias_ready), .guard(guard)
+    .ref_clk(ref_clk), .base_ps(base_ps), .lead1_ps(lead1_ps), .lead2_ps(lead2_ps),
+    .lead3_ps(lead3_ps), .period_ps(period_ps), .active(!ph4_lost && bias_ready), .guard(guard)
   );
   dll_model_cp cp (
     .en(bias_ready), .pulse(pulse), .net_up_ps(net_up_ps), .icp(icp), .boost(boost),

@@ -1,12 +1,20 @@
-// Delay line: four stages of d1 + d3 + x d2, with d2 growing slowly with x, and the settled
-// delay's change with the clock's half period.
+// Delay line: four stages of d1 + d3 + x d2, with d2 growing slowly with x, the settled
+// delay's change with the clock's half period, and each stage's duty code.
 `timescale 1ps/1fs
 module dll_model_line (
   input  logic [2:0] band,
   input  real        x,
   input  real        period_ps,
   input  real        delay_scale,
-  output real        delay_ps                  // line input to ph4
+  input  logic [5:0] duty_code1,               // two's complement, stage 1
+  input  logic [5:0] duty_code2,
+  input  logic [5:0] duty_code3,
+  input  logic [5:0] duty_code4,
+  output real        base_ps,                  // line input to ph4 with every duty code at 0
+  output real        lead1_ps,                 // rising crossing of ph1 early by the duty codes
+  output real        lead2_ps,
+  output real        lead3_ps,
+  output real        delay_ps                  // line input to ph4's rising crossing
 );
   import dll_model_pkg::*;
 
@@ -22,6 +30,13 @@ module dll_model_line (
   real s0_533_ps [0:7], s0_600_ps [0:7];       // change from 400 MHz at the low point
   real s1_533_ps [0:7], s1_600_ps [0:7];       // change from 400 MHz at the middle point
   int  source [0:7];                           // band whose fit stands for each band
+  real duty_ps;                                // rising crossing earlier by this a code
+
+  // DUTY CODES
+  // A positive code lengthens its stage's high time: the rising crossing comes earlier and
+  // the falling one later by the same amount. The stages do not invert, so each shift
+  // carries on to every later phase.
+  initial duty_ps = param("line_duty_ps");
 
   // BANDS
   // The loop bench fits only the band that it preloads. Every other band takes the nearest
@@ -76,10 +91,15 @@ module dll_model_line (
 
   real low_ps, mid_ps, shift_ps;
 
-  always @(band or x or period_ps or delay_scale) begin
+  always @(band or x or period_ps or delay_scale or duty_code1 or duty_code2 or duty_code3 or
+           duty_code4) begin
     low_ps = rate_shift(period_ps / 2.0, s0_533_ps[band], s0_600_ps[band]);
     mid_ps = rate_shift(period_ps / 2.0, s1_533_ps[band], s1_600_ps[band]);
     shift_ps = low_ps + (mid_ps - low_ps) * (x - rate_x0[band]) / (rate_x1[band] - rate_x0[band]);
-    delay_ps = delay_scale * (4.0 * (d13_ps[band] + x * (d2_ps[band] + x * d2c_ps[band])) + shift_ps);
+    base_ps = delay_scale * (4.0 * (d13_ps[band] + x * (d2_ps[band] + x * d2c_ps[band])) + shift_ps);
+    lead1_ps = duty_ps * $signed(duty_code1);
+    lead2_ps = lead1_ps + duty_ps * $signed(duty_code2);
+    lead3_ps = lead2_ps + duty_ps * $signed(duty_code3);
+    delay_ps = base_ps - lead3_ps - duty_ps * $signed(duty_code4);
   end
 endmodule

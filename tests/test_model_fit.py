@@ -46,6 +46,52 @@ def test_missing_figure_fails():
         mb.fit_pfdcp(pfdcp("pfdcp_late.log"), pfdcp("pfdcp_missing.log"), {"iup_ua": [100] * 8})
 
 
+# DUTY CODE
+
+def duty(name):
+    return mb.parse_figures(deck_log(name), "duty")
+
+
+def test_duty_shift_per_code():
+    # Rising 100 - 1.25 code and falling 120 + 1.5 code
+    fit = mb.fit_duty(duty("duty.log"))
+    assert fit["rise_ps"] == pytest.approx(1.25, rel=1e-6)
+    assert fit["fall_ps"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_duty_codes_in_either_order():
+    fit = mb.fit_duty(duty("duty_reversed.log"))
+    assert fit["rise_ps"] == pytest.approx(1.25, rel=1e-6)
+    assert fit["fall_ps"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["duty_wrong_sign.log", "duty_no_crossing.log", "duty_missing.log"])
+def test_duty_bad_sweep_fails(name):
+    with pytest.raises(mb.FitError):
+        mb.fit_duty(duty(name))
+
+
+def test_duty_garbled_fails():
+    with pytest.raises(mb.FitError):
+        duty("duty_garbled.log")
+
+
+def fit_for_text():
+    rate = {"x0": 0.1, "x1": 0.5, "shift0": [0.0, 0.0], "shift1": [0.0, 0.0]}
+    return {"wake": {"rx_wake_ns": 2.0, "rx_duty": [(2.0, -30.0), (20.0, 0.0)], "div_start_ns": 2.0,
+                     "bias_wake_ns": 20.0, "phase_wake_ns": 25.0, "dac_tau_ns": 4.0, "dac_start_ns": 5.0},
+            "bias": {"vctl": [0.2, 0.6], "x": [0.0, 1.0]},
+            "line": {0: {"d13": 80.0, "d2": 200.0, "d2c": 0.0, "rate": rate}},
+            "pfd": {"offset_ps": 0.0, "reset_ps": 400.0, "gain_mv_per_ps": [0.02] * 8},
+            "pump": {"boost_ratio": 2.0, "vctl_min": 0.1, "vctl_max": 0.9},
+            "dac": {"tap0_v": 0.22, "lsb_mv": 5.0, "follower_offset_mv": 0.0}}
+
+
+def test_duty_parameter_is_the_rising_shift():
+    lines = mb.parameter_text({**fit_for_text(), "duty": {"rise_ps": 1.25, "fall_ps": 1.5}}).splitlines()
+    assert "line_duty_ps 1.25" in lines
+
+
 # LINE AND BIAS
 
 def synthetic_fit(slope_x_per_v=2.5, d2=200.0):

@@ -1,4 +1,4 @@
-// Model bench around the control logic: cold start, wake, failing calibration and phase step.
+// Model bench around the control logic: cold start, wake, duty step, failing calibration and phase step.
 `timescale 1ps/1fs
 module model_tb;
   import dll_model_pkg::*;
@@ -38,6 +38,7 @@ module model_tb;
   localparam logic [7:0] I_PRELOAD_CODE = 8'd1;
   localparam logic [7:0] I_PRELOAD_BAND = 8'd2;
   localparam logic [7:0] I_CONTROL      = 8'd4;
+  localparam logic [7:0] I_DUTY1        = 8'd8;
 
   // LIMITS IN REFERENCE CYCLES
   localparam int LOCK_TIMEOUT = 40000;
@@ -45,6 +46,8 @@ module model_tb;
   localparam int WAKE_CYCLES  = 3000;
   localparam int SLEEP_CYCLES = 2000;
   localparam int FAIL_TIMEOUT = 40000;
+  localparam int DUTY_CYCLES  = 1200;     // a 63-code ramp is 252 cycles
+  localparam real DUTY_MOVE_TOLERANCE = 0.1;
 
   integer trace;
   integer failures = 0;
@@ -173,6 +176,38 @@ module model_tb;
     segment = "";
   endtask
 
+  // DUTY STEP
+  // Stage 1's code written to -32 and then to +31 while locked. The logic steps it one code
+  // a clk_ctrl cycle, and lock, band and cal_fail must hold. The line must lengthen by the
+  // 63 codes' shift of ph4's compared edge, which shows that the codes reach it.
+  task automatic duty_step();
+    int drops, band_before;
+    real before_ps, moved_ps, expected_ps;
+    band_before = band;
+    drops = 0;
+    write_item(I_DUTY1, 8'he0);
+    for (int k = 0; k < DUTY_CYCLES; k++) begin
+      wait_ref(1);
+      if (!locked || band != band_before || cal_fail) drops++;
+    end
+    before_ps = dut.base_ps;
+    write_register(A_DATA, 8'h1f);
+    for (int k = 0; k < DUTY_CYCLES; k++) begin
+      wait_ref(1);
+      if (!locked || band != band_before || cal_fail) drops++;
+    end
+    moved_ps = dut.base_ps - before_ps;
+    expected_ps = 63.0 * param("line_duty_ps");
+    check($sformatf("duty_lock_%0.0f", fref_mhz), drops == 0,
+          $sformatf("%0d cycles unlocked, in another band or failed", drops));
+    check($sformatf("duty_moved_%0.0f", fref_mhz),
+          moved_ps - expected_ps <= DUTY_MOVE_TOLERANCE * expected_ps &&
+          expected_ps - moved_ps <= DUTY_MOVE_TOLERANCE * expected_ps,
+          $sformatf("line lengthened by %.1f ps for 63 codes, %.1f ps expected", moved_ps, expected_ps));
+    write_register(A_DATA, 8'h00);
+    wait_ref(DUTY_CYCLES);
+  endtask
+
   // CALIBRATION THAT CANNOT SUCCEED
   // A line that cannot reach half a period must end in cal_fail and never lock.
   task automatic cannot_calibrate();
@@ -256,6 +291,7 @@ module model_tb;
         wake("wake_early", -1.0);
         wake("wake_late", 1.0);
       end
+      if (ok) duty_step();
     end else if (mode == "calfail") begin
       if (!$value$plusargs("scale=%f", delay_scale)) $fatal(1, "model_tb: no +scale");
       cannot_calibrate();
