@@ -7,7 +7,8 @@ module loop_logic #(
   parameter int BOOST_OFF = 1
 ) (
   input  logic [4:0]  sense,   // clk_ctrl, comp, guard[2:0]
-  output logic [25:0] drive    // band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail
+  output logic [57:0] drive    // band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail,
+                               // duty_code1 to duty_code4, det_straight_n, det_cross_n
 );
 
   // REGISTER MAP
@@ -29,9 +30,12 @@ module loop_logic #(
   logic [5:0] dac_code;
   logic [6:0] pi_code;
   logic       boost, dac_en, preset, cp_en, bias_en, locked, cal_fail;
+  logic [5:0] duty_code1, duty_code2, duty_code3, duty_code4;
+  logic [3:0] det_straight_n, det_cross_n;
 
   assign {clk_ctrl, comp, guard} = sense;
-  assign drive = {band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail};
+  assign drive = {band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail,
+                  duty_code1, duty_code2, duty_code3, duty_code4, det_straight_n, det_cross_n};
 
   // The divider, and so clk_ctrl, is off while bias_en is low, so the preload runs on a bench
   // clock. The clock is handed to clk_ctrl while both are low, before standby is released.
@@ -40,7 +44,8 @@ module loop_logic #(
   dll_logic logic_core (
     .clk, .rst_n, .standby, .addr, .wdata, .we, .rdata, .comp, .guard,
     .band, .icp, .boost, .dac_code, .dac_en, .preset, .cp_en, .bias_en, .pi_code,
-    .locked, .cal_fail
+    .locked, .cal_fail, .duty_code1, .duty_code2, .duty_code3, .duty_code4,
+    .det_straight_n, .det_cross_n
   );
 
   // One write a bench clock cycle; the caller drops we after the last
