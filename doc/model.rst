@@ -362,6 +362,23 @@ there, against 923 ps without them. With the third pass's servo (64 kΩ bias fil
 bias wake at slow is 62.6 ns and the line's delays settle at 86.0 ns (run
 ``t1_model_slow``).
 
+Duty codes
+~~~~~~~~~~
+
+The duty deck ran on the steering DAC as it stood in its designer's work (``dll_duty_dac``,
+not yet in this tree) in model benches at typical and slow (``signoff sim``, schematic and
+model figures). The rising crossing moves 0.828 ps a code at typical and 1.132 ps at slow,
+and the falling crossing 0.829 and 1.134 ps the other way, so a code lengthens the high time
+by 1.66 and 2.27 ps. The duty step from -32 to +31 kept lock at every rate at both corners
+and lengthened the line by 52.2 and 71.3 ps. Every other figure of those runs is the one in
+the table above. The deck took 14.7 and 9.7 s of CPU, and the whole bench 336 and 248 s.
+The fast corner was not run.
+
+On the slow fit, a copy of the logic whose lock reference does not follow a moving duty code
+loses lock in the step at 533 and 600 MHz (320 cycles unlocked each), and one whose code
+jumps to its target loses it for 256 to 288 cycles. A copy of the model whose line ignores
+the codes fails duty_moved at every rate. These copies were run outside the tree.
+
 Planted fault
 -------------
 
@@ -382,3 +399,6 @@ Limits of the model
 * The receiver's duty recovery is measured at 600 MHz and used at every rate as a time
   table in nanoseconds.
 * Boost scales every code by the smaller of the ratios measured at codes 3 and 7.
+* A duty code's shift is measured at one point, band 1 at vmid and 533 MHz, and used in
+  every band, at every x and rate and for all four stages. The falling crossing is taken to
+  move by as much as the rising one.
