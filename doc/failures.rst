@@ -3374,4 +3374,7 @@ code at every tracker decision and a fast change does not end lock. A guard fail
 code held at an end of its range still do. Only one duty code moves at a time, so ph4 never
 moves by more than one code's shift a cycle, whatever the writes. With this the case passes
 on all three sets, and a copy of the logic without the following fails it again on the
-typical and slow sets (7 failed checks each).
+typical and slow sets (7 failed checks each). The model bench's duty step on the slow corner's fit
+(fitted to the schematic blocks and the steering DAC as it stood in its designer's work)
+shows the same: without the following, lock falls for 320 cycles at 533 and 600 MHz, and
+with it the step keeps lock at every rate at typical and slow.

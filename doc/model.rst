@@ -370,8 +370,8 @@ not yet in this tree) in model benches at typical and slow (``signoff sim``, sch
 model figures). The rising crossing moves 0.828 ps a code at typical and 1.132 ps at slow,
 and the falling crossing 0.829 and 1.134 ps the other way, so a code lengthens the high time
 by 1.66 and 2.27 ps. The duty step from -32 to +31 kept lock at every rate at both corners
-and lengthened the line by 52.2 and 71.3 ps. Every other figure of those runs is the one in
-the table above. The deck took 14.7 and 9.7 s of CPU, and the whole bench 336 and 248 s.
+and lengthened the line by 52.2 and 71.3 ps. Bandwidth, relock and logic failures read as in the
+table above (6.98, 8.42 MHz and 40 cycles at typical, 4.56, 4.96 MHz and 58 cycles at slow). The deck took 14.7 and 9.7 s of CPU, and the whole bench 336 and 248 s.
 The fast corner was not run.
 
 On the slow fit, a copy of the logic whose lock reference does not follow a moving duty code
