@@ -3371,7 +3371,8 @@ A hand deck with ideal current sinks of 17.5 uA plus and minus d on a stage's ou
 dll_bias, vctl at vmid, no DAC) gave these high-time changes for d = 17.5 uA, that is 35 uA
 between the two sides:
 
-==========  ==========  ==========  ==========
+==========  ==========  ==========  ===
+
 band        typical     slow        fast
 ==========  ==========  ==========  ==========
 0           +-43.2      +-68.0      +-31.4
@@ -3441,3 +3442,27 @@ Open points
   about one step of residual.
 * The wake figures are from hand decks with the outputs held balanced. The DAC's settling
   is not in the model's wake deck.
+=======
+Duty code ramp dropped lock
+---------------------------
+
+Symptom: the logic bench's new case ``duty_ramp`` (stage 1's code written from -32 to +31
+while locked, one code a clk_ctrl cycle) lost lock for 89 clk_ctrl cycles on the typical set
+and on the slow set, and relocked after four windows. The fast set held lock. The phase
+error itself stayed within 8.9 ps (Icarus, typed-in sets with 1.25 ps a code, model figures,
+run in a scratch folder outside the tree).
+
+Cause: 63 codes move ph4 by about 79 ps in 63 cycles. The loop follows with a few ps of lag,
+so vctl moves by about 6.7 DAC LSB on the typical set (4.3 on the fast set). The lock
+reference follows drift by one LSB at the end of each 16-cycle window, about 4 LSB over the
+ramp, so the tracked code ends more than 3 LSB from it, which is the rule for a fast change.
+
+Fix: while a duty code moves and for 16 cycles after, the lock reference follows the tracked
+code at every tracker decision and a fast change does not end lock. A guard failure and a
+code held at an end of its range still do. Only one duty code moves at a time, so ph4 never
+moves by more than one code's shift a cycle, whatever the writes. With this the case passes
+on all three sets, and a copy of the logic without the following fails it again on the
+typical and slow sets (7 failed checks each). The model bench's duty step on the slow corner's fit
+(fitted to the schematic blocks and the steering DAC as it stood in its designer's work)
+shows the same: without the following, lock falls for 320 cycles at 533 and 600 MHz, and
+with it the step keeps lock at every rate at typical and slow.
