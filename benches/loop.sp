@@ -29,7 +29,8 @@ Cck_n ck_n 0 100f
 * CONTROL LOGIC
 * The RTL runs in Icarus inside d_cosim. Its inputs are sensed at half the supply and its
 * outputs reach the IP through a 1 kohm resistor each, a stand-in for the standard-cell
-* drivers of the synthesised logic. The first node of each vector is its most significant bit.
+* drivers of the synthesised logic. The output nodes follow the wrapper's ports in order, each
+* port most significant bit first.
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=50p t_fall=50p

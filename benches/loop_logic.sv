@@ -7,8 +7,9 @@ module loop_logic #(
   parameter int BOOST_OFF = 1
 ) (
   input  logic [4:0]  sense,   // clk_ctrl, comp, guard[2:0]
-  output logic [57:0] drive    // band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail,
-                               // duty_code1 to duty_code4, det_straight_n, det_cross_n
+  // d_cosim's Icarus shim passes only the first 32 bits of a port, so the outputs are split
+  output logic [25:0] drive,   // band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail
+  output logic [31:0] duty     // duty_code1 to duty_code4, det_straight_n, det_cross_n
 );
 
   // REGISTER MAP
@@ -34,8 +35,8 @@ module loop_logic #(
   logic [3:0] det_straight_n, det_cross_n;
 
   assign {clk_ctrl, comp, guard} = sense;
-  assign drive = {band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail,
-                  duty_code1, duty_code2, duty_code3, duty_code4, det_straight_n, det_cross_n};
+  assign drive = {band, icp, boost, dac_code, dac_en, preset, cp_en, bias_en, pi_code, locked, cal_fail};
+  assign duty = {duty_code1, duty_code2, duty_code3, duty_code4, det_straight_n, det_cross_n};
 
   // The divider, and so clk_ctrl, is off while bias_en is low, so the preload runs on a bench
   // clock. The clock is handed to clk_ctrl while both are low, before standby is released.

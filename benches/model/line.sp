@@ -49,7 +49,7 @@ rdoff doff_s doff 1k
 
 * PHASE LOADS
 * The converters and interpolator inputs that dll_top hangs on each phase
-Xloads ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vtail vdd 0 phase_loads
+Xphase ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vtail vdd 0 phase_loads
 
 * STEERING PROBES
 * Unit tail devices on ifast and islow, drains at a stage tail's voltage, as in the bias deck

@@ -46,7 +46,7 @@ xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n 
 
 * PHASE LOADS
 * The converters and interpolator inputs that dll_top hangs on each phase
-Xloads ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vtail vdd 0 phase_loads
+Xphase ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vtail vdd 0 phase_loads
 
 * DUTY CODES AT ZERO CORRECTION, DETECTOR SWITCHES OFF
 vdz dz_s 0 0
