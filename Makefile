@@ -2,7 +2,7 @@ CONFIG := signoff/dll.toml
 CORNER ?= typical
 BENCH ?= line
 PYTHON ?= python3
-VENV := build/venv
+TEST_PYTHON ?= /usr/bin/python3
 
 .PHONY: all loop bench model logic logic-power test unit signoff loop-behavioural clean
 
@@ -29,17 +29,11 @@ logic-power:
 	$(PYTHON) scripts/logic_power.py
 
 # measurement scripts against their own cases
-# pytest comes from the interpreter when it has it, otherwise from a private venv
+# pytest comes from the system interpreter (Debian's python3-pytest), so no registry is reached
 unit:
-	@if $(PYTHON) -c 'import pytest' 2>/dev/null; then \
-		$(PYTHON) -m pytest -q tests; \
-	else \
-		$(MAKE) --no-print-directory $(VENV)/bin/pytest && $(VENV)/bin/python -m pytest -q tests; \
-	fi
-
-$(VENV)/bin/pytest:
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
+	@$(TEST_PYTHON) -c 'import pytest' 2>/dev/null || \
+		{ echo "pytest is missing for $(TEST_PYTHON): install python3-pytest" >&2; exit 1; }
+	$(TEST_PYTHON) -m pytest -q tests
 
 # the whole sign-off run, last line SIGNOFF PASS, OPEN or FAIL
 signoff:

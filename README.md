@@ -189,9 +189,9 @@ power row has no figure until the logic's own power on transistors is in it. The
 above that line still stand, and a row that no longer belongs on the pending list shows as met
 there. It also needs ngspice 45 (with its d_cosim code model and ivlng) and
 the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), GNU make and Python 3.
-`make test` takes pytest from the interpreter when it has it, and otherwise installs it into a
-private virtual environment under `build/venv` (on Debian, `python3-venv` must be present for
-that; `.ci/run` installs `python3`, `python3-pytest`, `python3-venv` and `make`).
+`make test` runs the tests with the system's interpreter (`/usr/bin/python3`) and Debian's
+`python3-pytest`, and stops with an error if pytest is missing, so it reaches no package
+registry. `.ci/run` installs `python3`, `python3-pytest` and `make` with apt.
 
 ## Layout of the repository
 
