@@ -49,11 +49,21 @@ Rpre pre_src preset 1k
 * DEVICE UNDER TEST
 Xdac code0 code1 code2 code3 code4 code5 en preset vlo vhi dac vctl vdd vss dll_dac
 
+* CONTROL CLOCK
+* clk_ctrl at a quarter of 533 MHz with a kit cell's edges, through a source resistance,
+* on the wire that dll_top gives it.
+Vclk clk_src 0 pulse(0 {vdd} 3n 60p 60p 3.69n 7.5n)
+Rclk clk_src clk_ctrl 1k
+XCw_clk clk_ctrl vss cap_cmim w=3.9u l=3.9u
+
 * LOADS
 * Loop capacitor, plus estimates of the pump output, the steering pair gate and the wiring.
+* The tap carries the comparator, clocked and enabled with the DAC, as in dll_top. It has
+* a supply of its own so that the DAC's currents stay its own.
 XCloop vctl vss cap_cmim w=36.5u l=36.5u
 Cvctl vctl vss 100f
-Cdac dac vss 20f
+Vcdd cvdd 0 {vdd}
+Xcomp clk_ctrl en dac vctl comp cvdd vss dll_comp
 * Leakage runs hold vctl through a small Rforce. Other runs leave it at 1 Tohm.
 Vforce vf 0 dc 0.5
 Rforce vf vctl 1e12
@@ -79,7 +89,7 @@ Xwbias wen wvctl wfast wslow wvmid wtail wcp wvlo wvhi wvdd vss dll_bias
 Xwdac wcode0 wcode1 wcode2 wcode3 wcode4 wcode5 wen wpre wvlo wvhi wdac wvctl wvdd vss dll_dac
 XWCloop wvctl vss cap_cmim w=36.5u l=36.5u
 Cwvctl wvctl vss 100f
-Cwdac wdac vss 20f
+Xwcomp clk_ctrl wen wdac wvctl wcomp cvdd vss dll_comp
 
 * Stage, pump and interpolator tails on the bias outputs, as in the bias testbench.
 VWat wvdd wat 0
