@@ -61,7 +61,7 @@ Cclk clk_ctrl 0 24f
 Xconvpfd line_n line_p vtail conv0 vdd 0 dll_c2c
 Cconv0 conv0 0 5f
 Xrefline line_p line_n vtail ref_line vdd 0 dll_c2c
-XCw_ref_line ref_line 0 cap_cmim w=2u l=2u
+XCw_ref_line ref_line 0 cap_cmim w=1.5u l=1.5u $ 3.4 fF, 20 um, as in dll_top
 XG1N g1 ref_line 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ clock input NMOS of the kit flop
 XG1P g1 ref_line vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ clock input PMOS of the kit flop
 XG2N g2 ref_line 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ as XG1N
@@ -70,8 +70,8 @@ XG3N g3 ref_line 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=
 XG3P g3 ref_line vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ as XG1P
 XMLP 0 line_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
 XMLN 0 line_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
-XCw_line_p line_p 0 cap_cmim w=1.5u l=1.5u
-XCw_line_n line_n 0 cap_cmim w=1.5u l=1.5u
+XCw_line_p line_p 0 cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um, as in dll_top
+XCw_line_n line_n 0 cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um, as in dll_top
 
 * LINE
 Xline line_p line_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd 0 dll_line

@@ -49,14 +49,14 @@ Cph1n ph1_n 0 20f
 Xconvpfd line_n line_p vtail conv0 vdd 0 dll_c2c
 Cconv0 conv0 0 5f
 Xrefline line_p line_n vtail ref_line vdd 0 dll_c2c
-XCw_ref_line ref_line 0 cap_cmim w=2u l=2u
+XCw_ref_line ref_line 0 cap_cmim w=1.5u l=1.5u $ 3.4 fF, 20 um, as in dll_top
 XG1 g1 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
 XG2 g2 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
 XG3 g3 ref_line vdd vdd vdd 0 sg13g2_dfrbpq_1
 XMLP 0 line_p 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
 XMLN 0 line_n 0 0 sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
-XCw_line_p line_p 0 cap_cmim w=1.5u l=1.5u
-XCw_line_n line_n 0 cap_cmim w=1.5u l=1.5u
+XCw_line_p line_p 0 cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um, as in dll_top
+XCw_line_n line_n 0 cap_cmim w=3.82u l=3.82u $ 22.5 fF, 125 um, as in dll_top
 
 * REFERENCE LOADS
 XCw_ref ref 0 cap_cmim w=2u l=2u
