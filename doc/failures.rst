@@ -3354,3 +3354,60 @@ release error is used. With the servos' slower line the end codes had stayed in 
 this was not seen before. Fix: the probes are run unjudged (model_step_response's judged
 argument), with tests for both cases. The loop at typical then gave static_phase_error
 8.93 ps and model_agreement 3.79% (``signoff sim``, run ``b_loop_t``, schematic and model).
+
+DAC bench with the comparator on its tap
+----------------------------------------
+
+Symptom: with the DAC's tap loaded by dll_comp, enabled with the DAC and clocked at 133 MHz
+through 1 kOhm on clk_ctrl's wire as in dll_top, instead of 20 fF, three own rows are missed
+(``signoff sim dac``, one run a corner, schematic figures):
+
+========================================  ========  ========  ========  ===================
+row                                       typical   slow      fast      with 20 fF (README)
+========================================  ========  ========  ========  ===================
+dac_settling (ns, at most 10)             9.35      13.9      6.61      6.36 / 8.36 / 5.89
+dac_tap_ripple (LSB, at most 0.5)         0.849     0.989     0.749     0.179 / 0.284 / 0.117
+dac_settle_at_vhi (ns, -40 C, 1.14 V)     14.2      27.98     8.42      9.02 at slow
+========================================  ========  ========  ========  ===================
+
+dac_settle_at_vhi is judged at slow only. The typical and fast entries are the same point run
+at those corners.
+
+Cause of the settling: hand copies of the slow run at -40 C and 1.14 V (vhi point, code 63
+from 0 V) gave 27.98 ns with the comparator clocked, 27.98 ns with its clock held low,
+21.2 ns with the comparator disabled, 9.85 ns with the comparator's vctl input held at a
+fixed 0.5 V and 8.97 ns with the 20 fF of the old bench. The comparator's input capacitance
+alone costs about 0.9 ns. Most of the loss comes from vctl's 0.5 V ramp during preset, which
+moves the comparator's common source node and couples through the tap-side pair into the tap.
+The follower's own input already lifts the tap from 511 to 588 mV during the ramp, and with
+the comparator it reaches 630 mV and is still about 12 mV above its final value 18 ns after preset rises. The node still
+couples with the comparator's tail off.
+
+Cause of the ripple: in a hand copy of the typical run the tap moved 0.27 LSB in the window
+with the clock held low (its slower settling under the comparator's input) and 0.85 LSB with
+the clock running. Each rising edge of clk_ctrl kicks the tap up by about 1.3 mV and each
+falling edge down by about 1.7 mV, and each kick decays within about 1 ns.
+
+Fix: none yet, so the three rows stand in ``signoff/pending``. Neither the DAC nor the
+comparator was changed. Ways that were not tried: keep vctl's ramp away from the comparator
+during preset (which needs preset in dll_comp and so a port in dll_top), a lower tap
+impedance, or a smaller tap-side pair with the offset budget checked again. dll_top has no
+wire estimate on the dac net, so the bench carries none either.
+
+CPU time (user) of ``signoff sim dac`` with the main run and the vhi point in one
+invocation: 426 s at typical, 378 s at slow and 323 s at fast. The unchanged bench took
+358 s at typical on this machine.
+
+Spacing sample stopped by ngspice at exit
+-----------------------------------------
+
+In the spacing bench's ten samples at typical with dll_top's line input load (``signoff sim
+spacing``, run ``spacing_typ``), sample 8 printed every figure (max_error_ps 7.527) and then
+ngspice stopped with "free(): invalid next size (fast)" and exit code -6, so phase_spacing
+read "not measured". Two hand reruns of the same deck in a copy of the run folder, one with
+``stdbuf -oL`` as signoff calls it, ended with exit code 0 and the same figures (173 and
+166 s of CPU). The crash happens in ngspice's clean-up after the control section and did not
+repeat, so nothing was changed. A whole sign-off run can meet it again, and the row then
+fails as it should. The other nine samples read 6.72 to 26.85 ps (samples 1 and 5 over
+15 ps), against 5.6 to 26.4 ps with 3.4 fF of wire in the CI run of 72a7658. The twelve runs
+(ten samples and the 47% and 53% runs) took 1,814 s of CPU.

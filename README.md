@@ -91,6 +91,26 @@ that corner's block benches in the same run.
 | duty_phase_error (ps), 47% / 53% | 6.66 / 12.1 | | | met |
 | duty_spacing (ps), 47% / 53% | 2.79 / 4.57 | | | met |
 
+Since that run the `dac` bench loads the DAC's tap with the clocked comparator, and the
+`rx`, `spacing` and `interp` benches carry dll_top's 22.5 fF of wire on line_p and line_n
+(3.4 fF before). The figures below are from one `signoff sim` run of each bench on this tree
+(schematic figures, not yet from `.ci/run`).
+
+| row | typical | slow | fast | state |
+|---|---|---|---|---|
+| dac_settling (ns) | 9.35 | 13.9 | 6.61 | not met |
+| dac_tap_ripple (LSB) | 0.849 | 0.989 | 0.749 | not met |
+| dac_settle_at_vhi (ns), -40 °C, 1.14 V |  | 27.98 |  | not met |
+| rx_duty (%) / rx_wake (ns) | 0.168 / 10.5 |  |  | met |
+| interp_dnl (LSB) / interp_min_pulse (%) / interp_monotonic | 0.241 / 47.1 / 1 |  |  | met |
+| phase_spacing (ps), 10 samples | 6.72 to 26.85 (two over 15) |  |  | not met |
+| duty_spacing (ps), 47% / 53% | 2.16 / 6.01 |  |  | met |
+
+The comparator's pair couples vctl's preset ramp and its own clock edges into the tap
+(`doc/failures.rst`, section "DAC bench with the comparator on its tap"), so the three DAC
+rows are on the pending list. With the heavier line input the interpolator bench's search
+ends in band 1 at typical instead of band 0, and the bench took 446 s of CPU there.
+
 The receiver's duty corrector senses the line input after the reference stage, so the
 complement phases no longer carry the receiver's own offset, and eight of the ten mismatch
 samples meet phase_spacing. Each stage still adds its own duty error. A duty servo beside
