@@ -129,6 +129,40 @@ At 533 MHz typical, T/8 is 234 ps. Each stage delays d1 + x d2 + d3 with d1 + d3
 cap_cmim steps. The line must reach 312 ps a stage at 400 MHz at the fast corner and
 208 ps at 600 MHz at the slow corner.
 
+Stage duty error
+----------------
+
+Under mismatch every stage adds an error to the high time of its outputs, and a complement
+phase carries the sum of the stages before it. The error comes mostly from the fast gate's
+input pair XM1, not from the interpolator's slow pair XM4, which was the pair sized for
+offset. The split below is from small-signal sensitivities of one stage at typical and
+533 MHz in hand decks of copied cells (Design review, finding 35), not from a bench of this
+project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source in dll_stage
+     - sigma of high time (ps)
+   * - XM1, fast gate's input pair (4/0.2 µm, sigma Vos about 6.2 mV, 1.05 ps/mV)
+     - 6.5
+   * - XM2, slow gate's input pair
+     - 3.0
+   * - XM3, interpolator's fast pair
+     - 2.0
+   * - output loads
+     - about 2
+   * - XM4, interpolator's slow pair (12 µm²)
+     - under 1
+   * - one stage
+     - about 8
+
+ph4's complement then carries about 16 ps sigma, which matches the 5.6 to 26.4 ps of the
+spacing bench's ten samples. Four times XM1's area would only halve its share and would add
+about 20 fF to every stage output, more than the line's margin at band 0 and vlo at the
+slow corner allows (about 8 fF a stage). The pairs therefore keep their sizes, and the error
+is left to a correction code beside each stage, which is not built yet.
+
 Receiver duty cycle
 -------------------
 
