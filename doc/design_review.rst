@@ -416,3 +416,189 @@ the row or run that covers it. Figures are those of the whole run named in the R
      - Gate-source plus saturation voltage budgeted beside each input stage against
        vdd - vhi = 0.62 V at slow and -40 °C.
      - as finding 23.
+
+Review of the third integration
+-------------------------------
+
+Three reviewers read the project at 21df15a (netlists, benches, logic, model and the figures
+of the whole sign-off run) with short simulations of copied cells and mutated copies of the
+RTL, which gave findings 35 to 48. One more reviewer read the plan's changes and gave 49 to
+56. "Not built yet" means that the work which covers a finding has not landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 35
+     - With the duty servos in the line the model missed bandwidth_min (3.81 MHz) and
+       relock (90 cycles) at slow, from 86 ns of servo settling after a wake. A stage's
+       duty error comes from the fast gate's pair XM1 (6.5 ps sigma of about 8 ps), not
+       from the 12 µm² XM4 that was sized for offset (under 1 ps).
+     - high
+     - Duty codes: a steering DAC beside each stage, one shared slicer detector, codes
+       found by the logic after lock and held over standby. The stage's size comments and
+       the block note name XM1 as the source.
+     - the duty-code DAC's rows (see 54). The detector, the logic's calibration and
+       phase_spacing with the codes it reaches are not built yet.
+   * - 36
+     - A correction shifts the output level by about 1 mV per ps while a ps of duty moves
+       the average by 0.43 mV, so nulling an average removes about 40% of the error. 1% on
+       one reference-stage load left the line input 2.06 ps off with its average nulled.
+     - medium
+     - A slicer ahead of every duty sense, and ten mismatch samples in the rx bench.
+     - not built yet
+   * - 37
+     - The PFD's twin converters (1/0.13 µm pairs, about 15 mV sigma) put about 10.5 ps
+       sigma between the two paths on ph4's edge, against 8 ps at 3 sigma in the budget,
+       and static_phase_error runs without mismatch.
+     - high
+     - The spread is a datasheet figure from ten samples with the corner's real edges and
+       loads. The pairs grow only within their share of the wake margin.
+     - ``make mismatch``, outside CI, and the mismatch note it writes.
+   * - 38
+     - The interpolator's 4/0.13 µm pairs (about 7.6 mV sigma) give about 3.7 ps sigma a
+       phase slot (0.25 LSB) against 0.12 LSB in the DNL budget, and bench ``interp`` runs
+       no mismatch.
+     - medium
+     - DNL over ten samples as a datasheet figure. The pairs grow only within their share of
+       the wake margin.
+     - as finding 37
+   * - 39
+     - At fast and 533 MHz in band 2 the transistor loop's per-cycle gain from cycle 5 is
+       0.146 (13.4 MHz), the model's 0.1225 (11.1 MHz), and bandwidth_max passes on the
+       model.
+     - high
+     - One fit for both responses after the receiver's transient, model_gain within 8%, a
+       pump code by band and region of the locked code, 4.4 to 10.8 MHz on the model.
+     - not built yet
+   * - 40
+     - model_gain is fitted from the first cycle after the rate step, where the line input's
+       high time moves by up to 21 ps at fast (1.4, 13.3 and 3.9% against 14, 7 and 16%
+       after cycle 5). The bench preloads band 2 where the logic picks 1, 0 and 2.
+     - high
+     - Fit after the receiver has settled, and preload the logic's own band at each corner.
+     - not built yet
+   * - 41
+     - The model's wake deck has no pump, so the pump runs at full gain from bias_ready
+       although its bias gates slew for 40 to 70 ns. Relock at slow is 58 of 64 cycles.
+     - medium
+     - The pump in the wake deck, with its charge per cycle after release fitted.
+     - not built yet
+   * - 42
+     - At slow the error rises from -11.5 to -7.4 ps across the 32-cycle window with
+       locked = 1, and -10.0 ps is reported.
+     - medium
+     - The run lasts until the window's halves agree within 1 ps, and locked requires it.
+     - not built yet
+   * - 43
+     - The pump's main sink, three times its replica, errs by three times the replica
+       node's charging current through its 0.35 pF Miller capacitor, so the charge gain is
+       1.08 to 1.17 in both directions (0.94 to 1.01 with a 1:1 replica, hand deck).
+     - medium
+     - 1:1 replica, the gain as a slope for each sign, the offset read after the pump has
+       settled.
+     - not built yet (pump_charge_gain and pump_offset stay pending)
+   * - 44
+     - Restarting on one bad guard sample, and keeping the restart count at lock, both pass
+       the logic bench. Without the clear a part that relocks five times ends in cal_fail.
+     - medium
+     - A case for each rule.
+     - bench ``logic``, its cases for both rules.
+   * - 45
+     - The logic's power figure counts 68 free-running clock pins, 2 clock gates and
+       leakage (279 µW), and leaves out the clock tree, data toggling and combinational
+       cells.
+     - medium
+     - The logic on transistors in the loop bench, and the guard sampled one window in 64.
+     - not built yet (power stays pending)
+   * - 46
+     - comp_decision_at_vhi passes with a tail partly in triode, and the follower's tail is
+       in triode at vhi at slow, -40 °C and 1.14 V.
+     - medium
+     - Each input stage's saturation margin printed at that crossing.
+     - not built yet
+   * - 47
+     - The dac bench's tap carried 20 fF and no comparator, and benches ``rx``, ``spacing``
+       and ``interp`` put 3.4 fF of wire on line_p and line_n where dll_top puts 22.5 fF.
+     - low
+     - The comparator on the tap, enabled with the DAC and clocked by a 133 MHz clock
+       through 1 kOhm on clk_ctrl's wire. The top's 22.5 fF on line_p and line_n, and its
+       3.4 fF on ref_line, in the three benches.
+     - bench ``dac`` (dac_settling, dac_tap_ripple and dac_settle_at_vhi, now missed and
+       pending, see the failure notes, section "DAC bench with the comparator on its tap"),
+       benches ``rx``, ``spacing`` and ``interp``.
+   * - 48
+     - .ci/run installs python3-pytest for /usr/bin/python3, but the Makefile's interpreter
+       lacked pytest and built a virtual environment with pip.
+     - low
+     - The tests run with /usr/bin/python3 and Debian's python3-pytest, with no virtual
+       environment and no pip. ``make unit`` stops with an error if pytest is missing.
+     - ``make unit`` (173 tests passed on this machine) and the log of ``.ci/run``.
+   * - 49
+     - An RC average fast enough for 80 ns decisions leaves 15 to 27 LSB of clock ripple,
+       and one slow enough takes 50 to 90 µs of calibration. A 3.2 µs search on
+       transistors takes hours a sample.
+     - high
+     - A detector that integrates over whole reference periods (ripple at most 0.5 LSB at
+       400 MHz). The spacing bench measures each sample's errors, slopes and decision
+       points, runs the RTL's search on them and sets the codes it reaches.
+     - not built yet
+   * - 50
+     - Sized converter and interpolator pairs, DAC cascodes and switches add about 5 µm² of
+       gate a phase. The servo's 4 µm² slicer alone moved band 0 at vlo at slow from 663 to
+       757 ps against the late wake's 698 ps.
+     - high
+     - Final loads on every stage output first, the 35 ps left at band 0, vlo and slow
+       shared out, range and wake checked again, pump values refitted.
+     - bench ``line``, row line_wake_margin (slow corner), and its range rows.
+   * - 51
+     - The loop run ends about 131 reference cycles after release, before a lock
+       declaration (256), so the guard draws its 0.35 mW through the measured window and
+       the power row would read 8.06 mW.
+     - high
+     - A register bit puts the guard into its locked duty cycle for the measured window, and
+       the row says so.
+     - not built yet
+   * - 52
+     - A pump code chosen by the tracked code's region changes inside the compared response,
+       and in lock a ±1 LSB dither across a boundary toggles the pump every 16 cycles.
+     - medium
+     - Region from the lock reference with at least 2 LSB of hysteresis. The pump code
+       changes only at a preset, a lock declaration or a window's end.
+     - not built yet
+   * - 53
+     - A register write of a duty code from -15 to +15 moves the stage, every later phase
+       and dqs_clk by 37.5 ps in one cycle, and vctl by about 4 DAC LSBs, beyond the lock's
+       ±3.
+     - medium
+     - A written code is a target that steps one LSB a clk_ctrl cycle. A search that ends
+       at a rail in both polarities sets a flag.
+     - bench ``logic``, its duty-code cases.
+   * - 54
+     - A 5-bit signed code cannot give both the LSB and the range: +40 ps in 15 steps needs
+       2.67 ps at fast, and the step is about 1.5 times longer at slow (4 ps against 3).
+     - medium
+     - LSB at most 3 ps and ±40 ps at every corner, 6 bits where 5 cannot give both.
+     - the duty-code DAC's rows at every corner: duty_dac_lsb, duty_dac_range_low,
+       duty_dac_range_high, duty_dac_monotonic and duty_dac_delay_shift.
+   * - 55
+     - The loop bench presets at 600 MHz and steps to 533 MHz, where the locked code moves
+       8 to 11 LSB, so model_gain and the transistor bandwidth can use another region's
+       pump code than the model's 533 MHz figure.
+     - medium
+     - The bench presets the band and region of the 533 MHz locked code, holds the region
+       by a register bit and prints the pump code.
+     - not built yet
+   * - 56
+     - Ten samples of pfdcp and of the interpolator add about 42 minutes of CPU against the
+       39 left in CI, and pfdcp's 40 ps edges read a converter's offset about six times
+       smaller in time than ph4's 1.4 to 2.1 V/ns edges do.
+     - medium
+     - A make target outside CI runs them with the corner's real edges and loads, and the
+       datasheet quotes the figures with their run.
+     - as finding 37
