@@ -555,7 +555,7 @@ RTL, which gave findings 35 to 48. One more reviewer read the plan's changes and
      - high
      - Final loads on every stage output first, the 35 ps left at band 0, vlo and slow
        shared out, range and wake checked again, pump values refitted.
-     - bench ``line``, row line_wake_margin (slow corner), and its range rows.
+     - bench ``model``, row line_wake_margin (every corner), and bench ``line``'s range rows.
    * - 51
      - The loop run ends about 131 reference cycles after release, before a lock
        declaration (256), so the guard draws its 0.35 mW through the measured window and

@@ -3524,3 +3524,40 @@ repeat, so nothing was changed. A whole sign-off run can meet it again, and the 
 fails as it should. The other nine samples read 6.72 to 26.85 ps (samples 1 and 5 over
 15 ps), against 5.6 to 26.4 ps with 3.4 fF of wire in the CI run of 72a7658. The twelve runs
 (ten samples and the 47% and 53% runs) took 1,814 s of CPU.
+
+Final loads on the stage outputs
+--------------------------------
+
+The duty DACs, the detector switches and the line input's dummies went into ``dll_line``, and
+the line benches took the top's own phase loads. Figures are schematic, from ``signoff sim``
+and hand copies of its decks at slow, band 0, vctl at vlo, 400 MHz.
+
+* **The wake margin was never 35 ps.** The notes above put the late wake's need at 698 ps
+  against 663 ps of band 0 at vlo. That need came from an earlier fit whose shift was
+  135 ps. The new figure ``model.wake_margin_ps`` takes the shift that the model's wake
+  uses: on a copy of 21df15a the model bench at slow gave a 600 MHz lock in band 0 at code
+  24, a shift of 172.2 ps (130 ps of drift and about 21 mV of offsets at 2 ps/mV) and band 0
+  at vlo 662.5 ps in its own line deck, so the margin was about 0.6 ps before any new load.
+* **The benches' phase load was heavier than the top's.** The line and model decks loaded
+  each phase with one 8/0.2 µm pair at 200 µA on 1 kOhm (band 0 at vlo 662.9 ps in bench
+  ``line``). The top's own converters and the whole interpolator gave 637.2 ps, but the
+  interpolator's converter and buffer edges took the bench from 335 to 751 s of CPU on a
+  loaded machine. Copies of the sixteen interpolator inputs with every pair conducting gave
+  674.8 ps, because a conducting pair on 8 kOhm adds Miller load that an idle one does not.
+  The benches now carry the real converters and copies of the inputs at trim code 0
+  (``benches/phase_loads.sp``), which is what the top carries at that code.
+* **Cost of the DACs.** In the model's line deck at slow, band 0 at vlo is 658.4 ps with
+  the five DACs and 642.8 ps without them, 3.9 ps a stage, and 657.2 ps without the line
+  input's DAC alone. The DACs also raise the deck's CPU from 45 to 71 s, with 43 devices
+  each. The two switches add 0.87 fF to a stage output
+  (AC at slow, 0.92 V).
+* **Margin after the loads.** Bench ``model`` on the merged tree gives line_wake_margin
+  4.6 ps at slow, 150 ps at typical and 227 ps at fast, so the slow corner has about 1 fF a
+  phase left for the converters and interpolator pairs.
+* **d_cosim passes 32 bits a port.** With the duty codes and switch gates appended, the
+  loop wrapper's output port was 58 bits wide and the loop bench stopped at "the logic never
+  enabled the pump": bias_en stayed at 0 V although the same RTL raised it in Icarus alone.
+  The Icarus shim of d_cosim reads a port's value as one 32-bit word, and a hand deck with
+  a 40-bit port saw none of its bits. The wrapper now has two output ports, of 26 and 32
+  bits, which d_cosim concatenates in port order, each most significant bit first (hand deck
+  with two 4-bit ports).
