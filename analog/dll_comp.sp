@@ -1,7 +1,17 @@
-.subckt dll_comp clk en dac vctl comp vdd vss
+.subckt dll_comp clk en preset dac vctl comp vdd vss
 
 * CLOCK
 XCK clkn clk en vdd vss sg13g2_nand2_1 $ smallest cell, holds the latch in reset while en is low
+
+* TAP ISOLATION
+* While preset is high the follower ramps vctl, which moves the pair's common source. The
+* tap is cut off then, and MPB's gate is held on vctl, so it meets the tap again at the
+* follower's offset when preset falls.
+XPI presetb preset vdd vss sg13g2_inv_1 $ smallest cell, drives four small switch gates
+XMNI dac presetb dacx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, so its junction adds about 1 fF to the tap; 25 kohm with MPI at vhi, slow and cold, low-passes the clock kicks
+XMPI dac preset dacx vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS half for the top of the window
+XMNV vctl preset dacx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as MNI, only holds the gate during preset
+XMPV vctl presetb dacx vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as MPI
 
 * PREAMPLIFIER BIAS
 XMPR pr pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ the tail's unit, so the mirror copies 1 to 1
@@ -13,14 +23,16 @@ XMPRU pr en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 * A continuous PMOS pair ahead of the latch keeps the latch kickback off vctl and divides
 * the latch offset by its gain.
 * Headroom at vhi (0.52 V at 1.14 V), slow and -40 C, from hand operating points: the pair
-* needs 0.44 V of gate-source voltage at 5 uA, which leaves the tail 0.18 V, and the tail
-* then carries 92% of its current at 0.3 V. The pair and tail they replace (8/1 and 2/2)
-* needed 0.53 V and about 0.3 V.
-XMPT pt pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ W/L 32, weak enough inversion to stay in saturation with 0.17 V
-XMPA ca vctl pt pt sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ W/L 64 for a low gate drop, 16 um2 for a sigma offset near 0.8 mV
-XMPB cb dac pt pt sg13_lv_pmos w=32u l=0.5u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ same as MPA
+* needs 0.48 V of gate-source voltage at 4 uA, which leaves the tail 0.135 V and 97% of the
+* current it carried with 0.18 V. At vlo the pair keeps 0.21 V across it.
+* The pair's wells sit on vdd. Tied to the common source, their gate-to-well capacitance
+* carried each move of that node straight onto the tap, and the node moves at every clock
+* edge and slews slowly on the 8 uA tail after a code step.
+XMPT pt pr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ W/L 32, weak enough inversion to stay in saturation with 0.13 V
+XMPA ca vctl pt vdd sg13_lv_pmos w=16u l=0.25u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ W/L 64 for a low gate drop, 4 um2 for a sigma offset near 1.6 mV; 16 um2 loaded the tap with too much gate
+XMPB cb dacx pt vdd sg13_lv_pmos w=16u l=0.25u ng=2 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ same as MPA
 * The cascodes have their gates at vss, which leaves the pair least room at vlo.
-XMCA pa vss ca ca sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ wide for a low gate drop, which leaves the pair 0.13 V at vlo, slow and cold
+XMCA pa vss ca ca sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ wide for a low gate drop, which leaves the pair 0.21 V at vlo, slow and cold
 XMCB pb vss cb cb sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ same as MCA
 XRA pa vss vss rppd w=0.5u l=96u b=0 $ 50 kohm, 5 uA puts the latch inputs near 0.25 V
 XRB pb vss vss rppd w=0.5u l=96u b=0 $ same as XRA

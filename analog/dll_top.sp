@@ -42,7 +42,7 @@ Xcp up dn bias_en icp0 icp1 icp2 boost vcp vctl vdd vss dll_cp
 
 * PRESET AND READ-BACK
 Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac_en preset vlo vhi dac vctl vdd vss dll_dac
-Xcomp clk_ctrl dac_en dac vctl comp vdd vss dll_comp
+Xcomp clk_ctrl dac_en preset dac vctl comp vdd vss dll_comp
 
 * CONTROL CLOCK
 Xdiv ref bias_en clk_ctrl vdd vss dll_div4
@@ -63,6 +63,7 @@ XCw_up up vss cap_cmim w=1.85u l=1.85u $ 5.4 fF, 30 um, PFD to pump
 XCw_dn dn vss cap_cmim w=1.85u l=1.85u $ 5.4 fF, 30 um, PFD to pump
 XCw_vctl vctl vss cap_cmim w=3.9u l=3.9u $ 23.4 fF, 130 um, pump to bias, DAC and comparator
 XCw_clk clk_ctrl vss cap_cmim w=3.9u l=3.9u $ 23.4 fF, 130 um, divider to the logic's clock tree
+XCw_dac dac vss cap_cmim w=1.5u l=1.5u $ 3.6 fF, 20 um, DAC tree to the comparator beside it
 * The duty detector will sit beside the PFD, and its two wires pass every stage's switches
 * around the U. Nothing else is connected to them yet.
 XCw_det_p det_p vss cap_cmim w=4.32u l=4.32u $ 28.8 fF, 160 um, PFD corner past stages 4, 3, 2 and 1

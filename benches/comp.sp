@@ -42,8 +42,13 @@ XPA proba proba vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 Rpb vddck probb 20k
 XPB probb probb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* PRESET
+* Held low, as while the controller tracks vctl.
+Vpre pre_src 0 dc 0
+Rpre pre_src preset 1k
+
 * DEVICE UNDER TEST
-Xcomp clk en dac vctl comp vdd vss dll_comp
+Xcomp clk en preset dac vctl comp vdd vss dll_comp
 * controller synchroniser input
 Xsync sync_q comp vddck vss sg13g2_inv_1
 

@@ -58,12 +58,14 @@ XCw_clk clk_ctrl vss cap_cmim w=3.9u l=3.9u
 
 * LOADS
 * Loop capacitor, plus estimates of the pump output, the steering pair gate and the wiring.
-* The tap carries the comparator, clocked and enabled with the DAC, as in dll_top. It has
-* a supply of its own so that the DAC's currents stay its own.
+* The tap carries the comparator, clocked, enabled and preset with the DAC, and the tap's
+* wire, as in dll_top. The comparator has a supply of its own so that the DAC's currents
+* stay its own.
 XCloop vctl vss cap_cmim w=36.5u l=36.5u
 Cvctl vctl vss 100f
 Vcdd cvdd 0 {vdd}
-Xcomp clk_ctrl en dac vctl comp cvdd vss dll_comp
+Xcomp clk_ctrl en preset dac vctl comp cvdd vss dll_comp
+XCw_dac dac vss cap_cmim w=1.5u l=1.5u
 * Leakage runs hold vctl through a small Rforce. Other runs leave it at 1 Tohm.
 Vforce vf 0 dc 0.5
 Rforce vf vctl 1e12
@@ -89,7 +91,8 @@ Xwbias wen wvctl wfast wslow wvmid wtail wcp wvlo wvhi wvdd vss dll_bias
 Xwdac wcode0 wcode1 wcode2 wcode3 wcode4 wcode5 wen wpre wvlo wvhi wdac wvctl wvdd vss dll_dac
 XWCloop wvctl vss cap_cmim w=36.5u l=36.5u
 Cwvctl wvctl vss 100f
-Xwcomp clk_ctrl wen wdac wvctl wcomp cvdd vss dll_comp
+Xwcomp clk_ctrl wen wpre wdac wvctl wcomp cvdd vss dll_comp
+XWCw_dac wdac vss cap_cmim w=1.5u l=1.5u
 
 * Stage, pump and interpolator tails on the bias outputs, as in the bias testbench.
 VWat wvdd wat 0

@@ -39,7 +39,7 @@ Ports
    * - dll_dac
      - code0 code1 code2 code3 code4 code5 en preset vlo vhi dac vctl vdd vss
    * - dll_comp
-     - clk en dac vctl comp vdd vss
+     - clk en preset dac vctl comp vdd vss
    * - dll_div4
      - ref en clk_ctrl vdd vss
    * - dll_pi
@@ -129,7 +129,9 @@ Enables
 * cp_en releases the PFD, through its own flip-flop on the falling edge of ref_n, half a
   period after a ref_n edge, so that a ph4 up to 150 ps early or late pairs with its own
   ref_n edge. The pump moves no charge while the PFD is held in reset.
-* dac_en enables the DAC and comparator, and preset lets the follower drive vctl.
+* dac_en enables the DAC and comparator, and preset lets the follower drive vctl. While
+  preset is high the comparator is cut off from the tap and its tap-side gate is held on
+  vctl, so the follower's ramp on vctl does not reach the tap through the comparator.
 
 Timing targets
 --------------
@@ -285,6 +287,8 @@ Metal3. We assumed a stage cell of 40 µm by 30 µm and this floor plan:
   65 µm to the guard's converter.
 * The receiver sits left of the reference stage (40 µm to it and to the divider). vctl and
   clk_ctrl each cross the block (130 µm).
+* The DAC and the comparator sit side by side on vctl's route, so the tap (net dac) runs
+  about 20 µm from the DAC's tree to the comparator (3.6 fF).
 
 A stage output moves about 1.1 ps per fF, so the phases and the line input are held equal
 in length rather than short.

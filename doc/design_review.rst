@@ -529,9 +529,10 @@ RTL, which gave findings 35 to 48. One more reviewer read the plan's changes and
      - The comparator on the tap, enabled with the DAC and clocked by a 133 MHz clock
        through 1 kOhm on clk_ctrl's wire. The top's 22.5 fF on line_p and line_n, and its
        3.4 fF on ref_line, in the three benches.
-     - bench ``dac`` (dac_settling, dac_tap_ripple and dac_settle_at_vhi, now missed and
-       pending, see the failure notes, section "DAC bench with the comparator on its tap"),
-       benches ``rx``, ``spacing`` and ``interp``.
+     - bench ``dac`` (dac_settling, dac_tap_ripple and dac_settle_at_vhi, met again with
+       the comparator cut off from the tap during preset, see the failure notes, sections
+       "DAC bench with the comparator on its tap" and "Comparator cut off from the tap
+       during preset"), benches ``rx``, ``spacing`` and ``interp``.
    * - 48
      - .ci/run installs python3-pytest for /usr/bin/python3, but the Makefile's interpreter
        lacked pytest and built a virtual environment with pip.

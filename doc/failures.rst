@@ -3524,3 +3524,99 @@ repeat, so nothing was changed. A whole sign-off run can meet it again, and the 
 fails as it should. The other nine samples read 6.72 to 26.85 ps (samples 1 and 5 over
 15 ps), against 5.6 to 26.4 ps with 3.4 fF of wire in the CI run of 72a7658. The twelve runs
 (ten samples and the 47% and 53% runs) took 1,814 s of CPU.
+
+Comparator cut off from the tap during preset
+---------------------------------------------
+
+Symptom: the three DAC rows missed with the comparator on the tap (section "DAC bench with
+the comparator on its tap").
+
+Cause, from hand copies of the bench's settling, ripple and vhi runs with the comparator's
+nodes written out:
+
+* The pair's wells were tied to its common source pt, so the whole gate-to-well capacitance
+  of the 16 µm² tap-side device coupled pt onto the tap. At vhi (slow, -40 °C, 1.14 V) pt
+  rose 0.4 V while vctl ramped from 0 V, slewing on the 8 µA tail, and lifted the tap from
+  511 to 630 mV.
+* At each clk_ctrl edge the latch tail kicks the latch inputs by about 100 mV. The
+  0.13 µm cascodes pass about a tenth of that to cb, and pt moves about 2 mV. Both reach the
+  tap through the pair's gate.
+* After the ripple run's 32-code step the tap settles with a time constant of about 5 ns,
+  mostly the ladder and tree against the follower's input, the parked fo node and the
+  comparator's pair. At slow this drift, not the kicks, sets most of the window's movement.
+
+Attempts. Hand copies of the dac bench hold its circuit and run only the settling runs
+(from 0 V to code 63 and from vdd to code 0), the ripple run and the vhi run. They take the
+LSB from the ladder ends, within 1% of the bench's. Every figure is a schematic figure.
+
+===========================================  ==============  ==========  ==============  =============
+change                                       corner          settle up   settle down     ripple (LSB)
+                                                             (ns)        (ns)            / vhi (ns)
+===========================================  ==============  ==========  ==============  =============
+none (bench as committed)                    typical         9.35        8.45            0.849 / 27.98
+0.29 pF cap_cmim on the tap                  typical         12.5        8.67            1.30 / 27.98
+pair wells on vdd                            typical         10.06       6.45            0.551 / 25.8
+pair 16/0.25 µm (4 µm²)                      typical         8.05        6.21            0.692 / 20.3
+pair 16/0.25 µm, wells on vdd                typical         8.22        6.30            0.501 / 19.8
+tap cut off during preset                    typical         5.15        5.81            0.558 / 8.97
+cut off, wells on vdd                        typical, slow   4.96, 8.96  6.24, 7.65      0.386, 0.565
+cut off, pair 16/0.25 µm                     typical, slow   5.29, 8.62  6.23, 7.37      0.492, 0.543
+cut off, 16/0.25 µm, wells on vdd            typical         5.20        6.22            0.364 / 9.00
+same, slow and fast                          slow, fast      8.69, 4.73  7.41, 5.89      0.421, 0.327
+same, follower's fo parked on vctl           typical         7.86        8.69            0.332 / 21.6
+same, fo parked on vctl, slow and fast       slow, fast      10.4, 5.22  8.93, 6.57      0.345, 0.321
+===========================================  ==============  ==========  ==============  =============
+
+The vhi figure is always the slow, -40 °C, 1.14 V point. A cap on the tap filters the kicks
+but slows the tap's settling, which the ripple window then sees, and does nothing against
+the preset ramp. Parking fo on vctl instead of the tap takes fo's capacitance off the tap,
+but the follower then starts preset with its pair fully unbalanced and misses the settling
+rows. Each of the three kept changes alone leaves at least one row missed.
+
+Fix, in dll_comp:
+
+* A new port preset. A small transmission gate (1 µm NMOS, 2 µm PMOS) passes the tap to
+  the tap-side gate while preset is low, and a second one holds that gate on vctl while
+  preset is high. The tap then sees only about 2 fF of the comparator during preset, and
+  when preset falls the gate meets the tap within the follower's offset. The gate is about
+  25 kΩ at vhi at slow and cold, which also low-passes the clock kicks on their way out.
+* The pair is 16/0.25 µm (4 µm², W/L still 64) instead of 32/0.5 µm, with its wells on vdd.
+  At vhi, slow, -40 °C and 1.14 V the pair now takes 0.48 V and leaves the tail 0.135 V
+  (0.44 and 0.18 V before, hand operating point), with 97% of the tail current. At vlo the
+  pair keeps 0.21 V across it (0.13 V before).
+
+dll_top connects preset to the comparator, and dll_top and the dac bench carry an estimated
+20 µm (3.6 fF) of wire on the tap, with the DAC and comparator side by side.
+
+Runs on this tree (``signoff sim``, schematic figures):
+
+========================================  ==============  ============  ============
+row                                       typical         slow          fast
+========================================  ==============  ============  ============
+dac_settling (ns, at most 10)             6.23            8.65          5.89
+dac_tap_ripple (LSB, at most 0.5)         0.362           0.430         0.324
+dac_settle_at_vhi (ns, -40 C, 1.14 V)     5.65            9.01          5.79
+comp_decision (-)                         1               1             1
+comp decision time (ps)                   618             896           426
+comp_decision_at_vhi (-), time (ps)       1, 700          1, 954        1, 529
+comp_offset (mV), 10 samples              -2.51 to 2.05
+========================================  ==============  ============  ============
+
+The at-vhi rows are judged at slow only. The typical and fast entries are the same point run
+at those corners. The run folders were ``build/signoff/dll.sim.dac`` (typical),
+``build/signoff/tap_dac_slow`` and ``build/signoff/tap_dac_fast`` for the DAC, and
+``build/signoff/dll.sim.comp`` (typical, with the samples), ``build/signoff/tap_comp_slow``
+and ``build/signoff/tap_comp_fast`` for the comparator. The comparator's decision at vhi
+took 1,003 ps at slow before the change (hand copy of the comp bench's vhi run). The DAC's
+wake (26.9, 36.2 and 19.7 ns) and offsets (at most 1.77 mV) in the same runs stay within
+their budgets.
+
+CPU time (user) of ``signoff sim dac``, main run and vhi point: 424 s at typical (two runs
+at once), 325 s at slow and 342 s at fast (one at a time). ``signoff sim comp``: 371 s at
+typical with its 10 samples, 51 s at slow and 63 s at fast without samples. The hand runs
+took 35 to 130 s each.
+
+Not run: the loop bench and the model bench with the new comparator, the comparator's
+samples at slow and fast, and a bench that steps the code by one LSB a cycle in tracking.
+The model bench's follower deck still has no comparator or wire on the tap, which matches
+the tap during preset to within about 6 fF.

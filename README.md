@@ -98,18 +98,23 @@ Since that run the `dac` bench loads the DAC's tap with the clocked comparator, 
 
 | row | typical | slow | fast | state |
 |---|---|---|---|---|
-| dac_settling (ns) | 9.35 | 13.9 | 6.61 | not met |
-| dac_tap_ripple (LSB) | 0.849 | 0.989 | 0.749 | not met |
-| dac_settle_at_vhi (ns), -40 °C, 1.14 V |  | 27.98 |  | not met |
+| dac_settling (ns) | 6.23 | 8.65 | 5.89 | met |
+| dac_tap_ripple (LSB) | 0.362 | 0.430 | 0.324 | met |
+| dac_settle_at_vhi (ns), -40 °C, 1.14 V |  | 9.01 |  | met |
+| comp_decision (-) | 1 | 1 | 1 | met |
+| comp_decision_at_vhi (-), -40 °C, 1.14 V |  | 1 |  | met |
+| comp_offset (mV), 10 samples | -2.51 to 2.05 |  |  | met |
 | rx_duty (%) / rx_wake (ns) | 0.168 / 10.5 |  |  | met |
 | interp_dnl (LSB) / interp_min_pulse (%) / interp_monotonic | 0.241 / 47.1 / 1 |  |  | met |
 | phase_spacing (ps), 10 samples | 6.72 to 26.85 (two over 15) |  |  | not met |
 | duty_spacing (ps), 47% / 53% | 2.16 / 6.01 |  |  | met |
 
-The comparator's pair couples vctl's preset ramp and its own clock edges into the tap
-(`doc/failures.rst`, section "DAC bench with the comparator on its tap"), so the three DAC
-rows are on the pending list. With the heavier line input the interpolator bench's search
-ends in band 1 at typical instead of band 0, and the bench took 446 s of CPU there.
+The comparator's pair coupled vctl's preset ramp and its own clock edges into the tap. The
+comparator is now cut off from the tap while preset is high, and its input pair is smaller
+with its wells on vdd, which meets the three DAC rows again ("Design failures", section
+"Comparator cut off from the tap during preset"). With the heavier line input the
+interpolator bench's search ends in band 1 at typical instead of band 0, and the bench took
+446 s of CPU there.
 
 The receiver's duty corrector senses the line input after the reference stage, so the
 complement phases no longer carry the receiver's own offset, and eight of the ten mismatch
