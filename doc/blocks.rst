@@ -23,7 +23,9 @@ Ports
    * - dll_stage
      - in_p in_n ifast islow vtail band0 band1 band2 out_p out_n vdd vss
    * - dll_line (parent)
-     - in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n vdd vss
+     - in_p in_n ifast islow vtail band0 band1 band2 ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
+       duty1_0 .. duty1_5 duty2_0 .. duty2_5 duty3_0 .. duty3_5 duty4_0 .. duty4_5
+       det_s1 .. det_s4 det_x1 .. det_x4 det_p det_n vdd vss
    * - dll_bias
      - en vctl ifast islow vmid vtail vcp vlo vhi vdd vss
    * - dll_c2c
@@ -37,14 +39,17 @@ Ports
    * - dll_dac
      - code0 code1 code2 code3 code4 code5 en preset vlo vhi dac vctl vdd vss
    * - dll_comp
-     - clk en dac vctl comp vdd vss
+     - clk en preset dac vctl comp vdd vss
    * - dll_div4
      - ref en clk_ctrl vdd vss
    * - dll_pi
      - ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n code0 code1 code2 code3 code4 code5 code6 en vtail dqs_clk vdd vss
+   * - dll_duty_dac
+     - code0 code1 code2 code3 code4 code5 vtail out_p out_n vdd vss
    * - dll_top (parent)
      - ck_p ck_n bias_en band0 band1 band2 icp0 icp1 icp2 boost cp_en dac0 .. dac5 dac_en
-       preset pi0 .. pi6 comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
+       preset pi0 .. pi6 duty1_0 .. duty4_5 det_s1 .. det_s4 det_x1 .. det_x4
+       comp guard0 guard1 guard2 clk_ctrl dqs_clk vdd vss
 
 Levels
 ------
@@ -88,6 +93,11 @@ repeated unit devices (fingers or repeated instances, never m= on a subcircuit).
    * - vlo, vhi
      - the vctl window ends (x = 0.1 and 0.9), for the DAC ladder
 
+dll_duty_dac takes its tail from vtail through a stack of four quarter-unit devices
+(about 1.4 uA at typical), mirrors it up through a PMOS pair into its own cell diode and
+cascode bias, and has no enable. It draws nothing once vtail is down, and its code holds
+through standby.
+
 The steering pair's vctl window lies low in the supply, so that the PMOS pair keeps
 headroom at the slow process and low supply when cold. vmid is a tap of one rppd string
 (0.32 of vdd), and the window ends are taps of a second string of the same segments
@@ -119,7 +129,9 @@ Enables
 * cp_en releases the PFD, through its own flip-flop on the falling edge of ref_n, half a
   period after a ref_n edge, so that a ph4 up to 150 ps early or late pairs with its own
   ref_n edge. The pump moves no charge while the PFD is held in reset.
-* dac_en enables the DAC and comparator, and preset lets the follower drive vctl.
+* dac_en enables the DAC and comparator, and preset lets the follower drive vctl. While
+  preset is high the comparator is cut off from the tap and its tap-side gate is held on
+  vctl, so the follower's ramp on vctl does not reach the tap through the comparator.
 
 Timing targets
 --------------
@@ -128,6 +140,40 @@ At 533 MHz typical, T/8 is 234 ps. Each stage delays d1 + x d2 + d3 with d1 + d3
 90 ps (110 ps slow) and d2 from about 100 ps in band 0 to 420 ps in band 7 in binary
 cap_cmim steps. The line must reach 312 ps a stage at 400 MHz at the fast corner and
 208 ps at 600 MHz at the slow corner.
+
+Stage duty error
+----------------
+
+Under mismatch every stage adds an error to the high time of its outputs, and a complement
+phase carries the sum of the stages before it. The error comes mostly from the fast gate's
+input pair XM1, not from the interpolator's slow pair XM4, which was the pair sized for
+offset. The split below is from small-signal sensitivities of one stage at typical and
+533 MHz in hand decks of copied cells (Design review, finding 35), not from a bench of this
+project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source in dll_stage
+     - sigma of high time (ps)
+   * - XM1, fast gate's input pair (4/0.2 µm, sigma Vos about 6.2 mV, 1.05 ps/mV)
+     - 6.5
+   * - XM2, slow gate's input pair
+     - 3.0
+   * - XM3, interpolator's fast pair
+     - 2.0
+   * - output loads
+     - about 2
+   * - XM4, interpolator's slow pair (12 µm²)
+     - under 1
+   * - one stage
+     - about 8
+
+ph4's complement then carries about 16 ps sigma, which matches the 5.6 to 26.4 ps of the
+spacing bench's ten samples. Four times XM1's area would only halve its share and would add
+about 20 fF to every stage output, more than the line's margin at band 0 and vlo at the
+slow corner allows (about 8 fF a stage). The pairs therefore keep their sizes, and the error
+is left to a correction code beside each stage, which is not built yet.
 
 Receiver duty cycle
 -------------------
@@ -165,6 +211,61 @@ The bias is held on in these figures, so the receiver's wake follows the bias's 
 settling after bias_en. The supported input duty range is 47 to 53%, benched at 533 MHz.
 Wider ranges have not been simulated.
 
+Duty code DAC
+-------------
+
+dll_duty_dac sits on the outputs of a line stage and sinks a constant tail of 64 units,
+split by a signed code between out_p and out_n. code0 to code5 are a 6-bit two's
+complement code at CMOS levels (code5 is the sign), from -32 to +31. The DAC sinks
+(32 + c) units from out_n and (32 - c) units from out_p, so code 0 is balanced and a
+positive code lengthens the high time of out_p - out_n. Each output carries one cascode
+drain. The tail is a fixed share of the vtail unit current, so the correction in volts is
+a fixed share of the replica-held swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench ``duty_dac``, 533 MHz)
+     - typical
+     - slow
+     - fast
+   * - band of the search, vctl at vmid
+     - 0
+     - 0
+     - 1
+   * - largest step (ps)
+     - 1.47
+     - 1.89
+     - 1.56
+   * - high time at -32 and +31 against code 0 (ps)
+     - -46.0, +44.7
+     - -59.0, +57.3
+     - -49.3, +48.0
+   * - rising edge per code (ps)
+     - -0.718
+     - -0.922
+     - -0.773
+   * - largest mean delay change (ps)
+     - 0.47
+     - 0.57
+     - 0.35
+   * - supply current, code 0 (uA)
+     - 41.9
+     - 34.6
+     - 54.0
+   * - load on each output (fF)
+     - 1.46
+     - 1.61
+     - 1.34
+
+These are schematic figures from ``signoff sim`` runs ``dd7_typical``, ``dd8_slow`` and
+``dd7_fast`` (53, 39 and 66 s of CPU). The step and monotonicity come from the DC split current at
+every code, turned into time by transients at codes -32, -16, 0, 16 and 31. The load is
+the AC capacitance of out_p at code 0 with both outputs driven in antiphase. In hand decks cut from the
+same bench (band 0, vmid, code 0), a stage with the DAC is 2.5 ps slower at slow and 3.2 ps
+slower at typical than without it, and about 0.8 and 1.9 ps of that come from the tail's
+drop on the loads rather than from the capacitance. Mismatch has not been simulated.
+
 Floor plan for wire loads
 -------------------------
 
@@ -186,6 +287,8 @@ Metal3. We assumed a stage cell of 40 µm by 30 µm and this floor plan:
   65 µm to the guard's converter.
 * The receiver sits left of the reference stage (40 µm to it and to the divider). vctl and
   clk_ctrl each cross the block (130 µm).
+* The DAC and the comparator sit side by side on vctl's route, so the tap (net dac) runs
+  about 20 µm from the DAC's tree to the comparator (3.6 fF).
 
 A stage output moves about 1.1 ps per fF, so the phases and the line input are held equal
 in length rather than short.

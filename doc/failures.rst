@@ -3416,3 +3416,306 @@ Bench faults met while building the mismatch benches:
 - In phase_load, the window's low end read into a vector named vlo took the node's name in
   the operating-point plot and was lost with it, so vctl sat at 0 V and band 0 read 518 ps.
   The vector is now named wlo.
+
+Duty code DAC (dll_duty_dac, bench duty_dac)
+--------------------------------------------
+
+The steering DAC beside each line stage was designed alone and benched on a stage between a
+driving stage and a load stage at 533 MHz. All figures are schematic figures. Runs named
+``ddN_CORNER`` are ``signoff sim`` runs in ``build/runs`` of this tree. Hand decks were cut
+from the decks that ``signoff sim`` wrote, or built on the kit's corner libraries alone, and
+run with ngspice one thread each (``build/scratch``).
+
+What a current on the outputs is worth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A hand deck with ideal current sinks of 17.5 uA plus and minus d on a stage's outputs (real
+dll_bias, vctl at vmid, no DAC) gave these high-time changes for d = 17.5 uA, that is 35 uA
+between the two sides:
+
+==========  ==========  ==========  ===
+
+band        typical     slow        fast
+==========  ==========  ==========  ===
+
+0           +-43.2      +-68.0      +-31.4
+1           +-50.2      +-81.0      +-36.1
+2           +-57.0      +-94.0      +-41.0
+==========  ==========  ==========  ==========
+
+The time per uA follows the output edge, so it depends on the band as much as on the
+corner, and slow gives about twice fast in the same band. Against a fixed band at every
+corner a 6-bit code has only a narrow window of tail current for both the LSB and the range
+(46 to 49.5 uA in band 0, 40 to 41.5 uA in band 1). The bench therefore takes the band
+that the logic's search would take at 533 MHz (the first band whose stage reaches T/8 with
+vctl at tap 44), which gives band 0 at typical and slow and band 1 at fast. The plan's
+bands (1, 0 and 2) come from the loop with the top's real phase loads, and the bench loads
+the phase as bench ``line`` does. Other rates have not been run. At 600 MHz the fast corner
+locks in band 0, where the table above puts the range near 42 ps at vmid and less toward
+vlo, and at 400 MHz the slow corner locks in a high band, where the step is larger than in
+the bench.
+
+Attempts, in order
+~~~~~~~~~~~~~~~~~~
+
+* **Reference from vtail.** A single small device on vtail strays with the corner: against
+  the 25 uA unit, 0.15/0.6 um gave 2.09, 1.68 and 2.83 uA at typical, slow and fast, and
+  0.15/0.5 um 2.27, 1.85 and 3.05 uA. Four quarter-unit devices in series gave 1.37, 1.34
+  and 1.47 uA, so the stack is kept. It puts 1 um2 of gate on vtail. Cells gated directly
+  by vtail would have needed about 15 um2 of gate on vtail for each DAC.
+* **Cascode headroom.** The first cascode bias (0.3/0.5 um diode) left the cascode sources
+  at 0.15 V at full current, and the full-scale current fell 5% below twice the code-0
+  current. A 0.15/0.5 um diode raises them, to 0.16, 0.23 and 0.28 V at fast, typical and
+  slow with the kept cell (hand decks, code +31). What is left is about 3%
+  compression at the two ends of the code, a smooth bend that keeps every step positive.
+* **Output capacitance.** The first cell gave 2.1 to 2.2 fF on out_p (hand decks, typical,
+  outputs driven in antiphase and alone), where a bare 1/0.13 um cascode gives 0.93 fF. The extra came from the junctions on the cascode's
+  source (switches scaled with their cells, about 10 um of drain), seen through the
+  cascode's output conductance. Switches of 0.15 to 1.2 um bring it to 1.46 fF (run
+  ``dd7_typical``). The switches of the larger cells drop 24 to 28 mV at slow and the unit
+  switch 4 mV (hand deck, code +31).
+* **Crossings from a balanced start.** The bench's clock starts at its mean, so that the DC
+  sweep sees both outputs at one voltage. Counting crossings from time 0 then failed at
+  slow and fast (runs ``dd2_slow`` and ``dd2_fast``), because a nonzero code moves the
+  first crossings. Every crossing is now found after the input's second rising edge.
+* **Range at typical.** With 1.5 times the reference in the cell diode the tail was about
+  34 uA at typical, and range_high was 39.3 ps at typical in band 0 (run ``dd3_typical``).
+  5/3 of the reference gives 44.7 ps (run ``dd7_typical``) and a largest step of 1.89 ps at
+  slow.
+* **Wake.** With the code at +31, en raised at 2 ns and the clock at rest, the split current
+  of the first cell settled to 1% of its final value 58 ns after en at typical, 77 ns at
+  slow and 42 ns at fast, while vtail took 6.4, 9.2 and 1.0 ns (hand decks ``wake_*``). The
+  cascode gate's 37.5 fF capacitor and then the cells' gates were charged by the 2.4 uA
+  branch alone, and the PMOS mirror's 8 um2 of gate slowed vbp. Without that capacitor, with
+  0.5 um PMOS fingers and with 0.15/1 um cell fingers (half the gate area), it settles in
+  24.6, 31.3 and 19.1 ns (hand decks ``wf_*``). Faster still needs more diode current or
+  smaller cells, and smaller cells match worse.
+
+Open points
+~~~~~~~~~~~
+
+* The DAC draws 41.9 uA at typical (34.6 at slow and 54.0 at fast), against about 35 uA in
+  the power table: the four DACs take about 0.20 mW instead of 0.17 mW. The range at typical
+  in band 0 needs a tail of about 36 uA, and the bias branches take 3.9 uA of the rest.
+* Each stage gets 2.5 ps slower at slow (hand deck, band 0, vmid), of the line's 35 ps for
+  all new loads.
+* Mismatch has not been run. The 0.15/1 um unit sits near threshold, so we estimate about
+  12 to 15% sigma of current a unit and about 0.5 LSB sigma of step error at the sign
+  transition. The detector's search takes the code it finds, so a step error costs at most
+  about one step of residual.
+* The wake figures are from hand decks with the outputs held balanced. The DAC's settling
+  is not in the model's wake deck.
+
+Duty code ramp dropped lock
+---------------------------
+
+Symptom: the logic bench's new case ``duty_ramp`` (stage 1's code written from -32 to +31
+while locked, one code a clk_ctrl cycle) lost lock for 89 clk_ctrl cycles on the typical set
+and on the slow set, and relocked after four windows. The fast set held lock. The phase
+error itself stayed within 8.9 ps (Icarus, typed-in sets with 1.25 ps a code, model figures,
+run in a scratch folder outside the tree).
+
+Cause: 63 codes move ph4 by about 79 ps in 63 cycles. The loop follows with a few ps of lag,
+so vctl moves by about 6.7 DAC LSB on the typical set (4.3 on the fast set). The lock
+reference follows drift by one LSB at the end of each 16-cycle window, about 4 LSB over the
+ramp, so the tracked code ends more than 3 LSB from it, which is the rule for a fast change.
+
+Fix: while a duty code moves and for 16 cycles after, the lock reference follows the tracked
+code at every tracker decision and a fast change does not end lock. A guard failure and a
+code held at an end of its range still do. Only one duty code moves at a time, so ph4 never
+moves by more than one code's shift a cycle, whatever the writes. With this the case passes
+on all three sets, and a copy of the logic without the following fails it again on the
+typical and slow sets (7 failed checks each). The model bench's duty step on the slow corner's fit
+(fitted to the schematic blocks and the steering DAC as it stood in its designer's work)
+shows the same: without the following, lock falls for 320 cycles at 533 and 600 MHz, and
+with it the step keeps lock at every rate at typical and slow.
+
+DAC bench with the comparator on its tap
+----------------------------------------
+
+Symptom: with the DAC's tap loaded by dll_comp, enabled with the DAC and clocked at 133 MHz
+through 1 kOhm on clk_ctrl's wire as in dll_top, instead of 20 fF, three own rows are missed
+(``signoff sim dac``, one run a corner, schematic figures):
+
+========================================  ========  ========  ========  ===================
+row                                       typical   slow      fast      with 20 fF (README)
+========================================  ========  ========  ========  ===================
+dac_settling (ns, at most 10)             9.35      13.9      6.61      6.36 / 8.36 / 5.89
+dac_tap_ripple (LSB, at most 0.5)         0.849     0.989     0.749     0.179 / 0.284 / 0.117
+dac_settle_at_vhi (ns, -40 C, 1.14 V)     14.2      27.98     8.42      9.02 at slow
+========================================  ========  ========  ========  ===================
+
+dac_settle_at_vhi is judged at slow only. The typical and fast entries are the same point run
+at those corners.
+
+Cause of the settling: hand copies of the slow run at -40 C and 1.14 V (vhi point, code 63
+from 0 V) gave 27.98 ns with the comparator clocked, 27.98 ns with its clock held low,
+21.2 ns with the comparator disabled, 9.85 ns with the comparator's vctl input held at a
+fixed 0.5 V and 8.97 ns with the 20 fF of the old bench. The comparator's input capacitance
+alone costs about 0.9 ns. Most of the loss comes from vctl's 0.5 V ramp during preset, which
+moves the comparator's common source node and couples through the tap-side pair into the tap.
+The follower's own input already lifts the tap from 511 to 588 mV during the ramp, and with
+the comparator it reaches 630 mV and is still about 12 mV above its final value 18 ns after preset rises. The node still
+couples with the comparator's tail off.
+
+Cause of the ripple: in a hand copy of the typical run the tap moved 0.27 LSB in the window
+with the clock held low (its slower settling under the comparator's input) and 0.85 LSB with
+the clock running. Each rising edge of clk_ctrl kicks the tap up by about 1.3 mV and each
+falling edge down by about 1.7 mV, and each kick decays within about 1 ns.
+
+Fix: none yet, so the three rows stand in ``signoff/pending``. Neither the DAC nor the
+comparator was changed. Ways that were not tried: keep vctl's ramp away from the comparator
+during preset (which needs preset in dll_comp and so a port in dll_top), a lower tap
+impedance, or a smaller tap-side pair with the offset budget checked again. dll_top has no
+wire estimate on the dac net, so the bench carries none either.
+
+CPU time (user) of ``signoff sim dac`` with the main run and the vhi point in one
+invocation: 426 s at typical, 378 s at slow and 323 s at fast. The unchanged bench took
+358 s at typical on this machine.
+
+Spacing sample stopped by ngspice at exit
+-----------------------------------------
+
+In the spacing bench's ten samples at typical with dll_top's line input load (``signoff sim
+spacing``, run ``spacing_typ``), sample 8 printed every figure (max_error_ps 7.527) and then
+ngspice stopped with "free(): invalid next size (fast)" and exit code -6, so phase_spacing
+read "not measured". Two hand reruns of the same deck in a copy of the run folder, one with
+``stdbuf -oL`` as signoff calls it, ended with exit code 0 and the same figures (173 and
+166 s of CPU). The crash happens in ngspice's clean-up after the control section and did not
+repeat, so nothing was changed. A whole sign-off run can meet it again, and the row then
+fails as it should. The other nine samples read 6.72 to 26.85 ps (samples 1 and 5 over
+15 ps), against 5.6 to 26.4 ps with 3.4 fF of wire in the CI run of 72a7658. The twelve runs
+(ten samples and the 47% and 53% runs) took 1,814 s of CPU.
+
+Final loads on the stage outputs
+--------------------------------
+
+The duty DACs, the detector switches and the line input's dummies went into ``dll_line``, and
+the line benches took the top's own phase loads. Figures are schematic, from ``signoff sim``
+and hand copies of its decks at slow, band 0, vctl at vlo, 400 MHz.
+
+* **The wake margin was never 35 ps.** The notes above put the late wake's need at 698 ps
+  against 663 ps of band 0 at vlo. That need came from an earlier fit whose shift was
+  135 ps. The new figure ``model.wake_margin_ps`` takes the shift that the model's wake
+  uses: on a copy of 21df15a the model bench at slow gave a 600 MHz lock in band 0 at code
+  24, a shift of 172.2 ps (130 ps of drift and about 21 mV of offsets at 2 ps/mV) and band 0
+  at vlo 662.5 ps in its own line deck, so the margin was about 0.6 ps before any new load.
+* **The benches' phase load was heavier than the top's.** The line and model decks loaded
+  each phase with one 8/0.2 µm pair at 200 µA on 1 kOhm (band 0 at vlo 662.9 ps in bench
+  ``line``). The top's own converters and the whole interpolator gave 637.2 ps, but the
+  interpolator's converter and buffer edges took the bench from 335 to 751 s of CPU on a
+  loaded machine. Copies of the sixteen interpolator inputs with every pair conducting gave
+  674.8 ps, because a conducting pair on 8 kOhm adds Miller load that an idle one does not.
+  The benches now carry the real converters and copies of the inputs at trim code 0
+  (``benches/phase_loads.sp``), which is what the top carries at that code.
+* **Cost of the DACs.** In the model's line deck at slow, band 0 at vlo is 658.4 ps with
+  the five DACs and 642.8 ps without them, 3.9 ps a stage, and 657.2 ps without the line
+  input's DAC alone. The DACs also raise the deck's CPU from 45 to 71 s, with 43 devices
+  each. The two switches add 0.87 fF to a stage output
+  (AC at slow, 0.92 V).
+* **Margin after the loads.** Bench ``model`` on the merged tree gives line_wake_margin
+  4.6 ps at slow, 150 ps at typical and 227 ps at fast, so the slow corner has about 1 fF a
+  phase left for the converters and interpolator pairs.
+* **d_cosim passes 32 bits a port.** With the duty codes and switch gates appended, the
+  loop wrapper's output port was 58 bits wide and the loop bench stopped at "the logic never
+  enabled the pump": bias_en stayed at 0 V although the same RTL raised it in Icarus alone.
+  The Icarus shim of d_cosim reads a port's value as one 32-bit word, and a hand deck with
+  a 40-bit port saw none of its bits. The wrapper now has two output ports, of 26 and 32
+  bits, which d_cosim concatenates in port order, each most significant bit first (hand deck
+  with two 4-bit ports).
+
+Comparator cut off from the tap during preset
+---------------------------------------------
+
+Symptom: the three DAC rows missed with the comparator on the tap (section "DAC bench with
+the comparator on its tap").
+
+Cause, from hand copies of the bench's settling, ripple and vhi runs with the comparator's
+nodes written out:
+
+* The pair's wells were tied to its common source pt, so the whole gate-to-well capacitance
+  of the 16 µm² tap-side device coupled pt onto the tap. At vhi (slow, -40 °C, 1.14 V) pt
+  rose 0.4 V while vctl ramped from 0 V, slewing on the 8 µA tail, and lifted the tap from
+  511 to 630 mV.
+* At each clk_ctrl edge the latch tail kicks the latch inputs by about 100 mV. The
+  0.13 µm cascodes pass about a tenth of that to cb, and pt moves about 2 mV. Both reach the
+  tap through the pair's gate.
+* After the ripple run's 32-code step the tap settles with a time constant of about 5 ns,
+  mostly the ladder and tree against the follower's input, the parked fo node and the
+  comparator's pair. At slow this drift, not the kicks, sets most of the window's movement.
+
+Attempts. Hand copies of the dac bench hold its circuit and run only the settling runs
+(from 0 V to code 63 and from vdd to code 0), the ripple run and the vhi run. They take the
+LSB from the ladder ends, within 1% of the bench's. Every figure is a schematic figure.
+
+===========================================  ==============  ==========  ==============  =============
+change                                       corner          settle up   settle down     ripple (LSB)
+                                                             (ns)        (ns)            / vhi (ns)
+===========================================  ==============  ==========  ==============  =============
+none (bench as committed)                    typical         9.35        8.45            0.849 / 27.98
+0.29 pF cap_cmim on the tap                  typical         12.5        8.67            1.30 / 27.98
+pair wells on vdd                            typical         10.06       6.45            0.551 / 25.8
+pair 16/0.25 µm (4 µm²)                      typical         8.05        6.21            0.692 / 20.3
+pair 16/0.25 µm, wells on vdd                typical         8.22        6.30            0.501 / 19.8
+tap cut off during preset                    typical         5.15        5.81            0.558 / 8.97
+cut off, wells on vdd                        typical, slow   4.96, 8.96  6.24, 7.65      0.386, 0.565
+cut off, pair 16/0.25 µm                     typical, slow   5.29, 8.62  6.23, 7.37      0.492, 0.543
+cut off, 16/0.25 µm, wells on vdd            typical         5.20        6.22            0.364 / 9.00
+same, slow and fast                          slow, fast      8.69, 4.73  7.41, 5.89      0.421, 0.327
+same, follower's fo parked on vctl           typical         7.86        8.69            0.332 / 21.6
+same, fo parked on vctl, slow and fast       slow, fast      10.4, 5.22  8.93, 6.57      0.345, 0.321
+===========================================  ==============  ==========  ==============  =============
+
+The vhi figure is always the slow, -40 °C, 1.14 V point. A cap on the tap filters the kicks
+but slows the tap's settling, which the ripple window then sees, and does nothing against
+the preset ramp. Parking fo on vctl instead of the tap takes fo's capacitance off the tap,
+but the follower then starts preset with its pair fully unbalanced and misses the settling
+rows. Each of the three kept changes alone leaves at least one row missed.
+
+Fix, in dll_comp:
+
+* A new port preset. A small transmission gate (1 µm NMOS, 2 µm PMOS) passes the tap to
+  the tap-side gate while preset is low, and a second one holds that gate on vctl while
+  preset is high. The tap then sees only about 2 fF of the comparator during preset, and
+  when preset falls the gate meets the tap within the follower's offset. The gate is about
+  25 kΩ at vhi at slow and cold, which also low-passes the clock kicks on their way out.
+* The pair is 16/0.25 µm (4 µm², W/L still 64) instead of 32/0.5 µm, with its wells on vdd.
+  At vhi, slow, -40 °C and 1.14 V the pair now takes 0.48 V and leaves the tail 0.135 V
+  (0.44 and 0.18 V before, hand operating point), with 97% of the tail current. At vlo the
+  pair keeps 0.21 V across it (0.13 V before).
+
+dll_top connects preset to the comparator, and dll_top and the dac bench carry an estimated
+20 µm (3.6 fF) of wire on the tap, with the DAC and comparator side by side.
+
+Runs on this tree (``signoff sim``, schematic figures):
+
+========================================  ==============  ============  ============
+row                                       typical         slow          fast
+========================================  ==============  ============  ============
+dac_settling (ns, at most 10)             6.23            8.65          5.89
+dac_tap_ripple (LSB, at most 0.5)         0.362           0.430         0.324
+dac_settle_at_vhi (ns, -40 C, 1.14 V)     5.65            9.01          5.79
+comp_decision (-)                         1               1             1
+comp decision time (ps)                   618             896           426
+comp_decision_at_vhi (-), time (ps)       1, 700          1, 954        1, 529
+comp_offset (mV), 10 samples              -2.51 to 2.05
+========================================  ==============  ============  ============
+
+The at-vhi rows are judged at slow only. The typical and fast entries are the same point run
+at those corners. The run folders were ``build/signoff/dll.sim.dac`` (typical),
+``build/signoff/tap_dac_slow`` and ``build/signoff/tap_dac_fast`` for the DAC, and
+``build/signoff/dll.sim.comp`` (typical, with the samples), ``build/signoff/tap_comp_slow``
+and ``build/signoff/tap_comp_fast`` for the comparator. The comparator's decision at vhi
+took 1,003 ps at slow before the change (hand copy of the comp bench's vhi run). The DAC's
+wake (26.9, 36.2 and 19.7 ns) and offsets (at most 1.77 mV) in the same runs stay within
+their budgets.
+
+CPU time (user) of ``signoff sim dac``, main run and vhi point: 424 s at typical (two runs
+at once), 325 s at slow and 342 s at fast (one at a time). ``signoff sim comp``: 371 s at
+typical with its 10 samples, 51 s at slow and 63 s at fast without samples. The hand runs
+took 35 to 130 s each.
+
+Not run: the loop bench and the model bench with the new comparator, the comparator's
+samples at slow and fast, and a bench that steps the code by one LSB a cycle in tracking.
+The model bench's follower deck still has no comparator or wire on the tap, which matches
+the tap during preset to within about 6 fF.

@@ -91,6 +91,31 @@ that corner's block benches in the same run.
 | duty_phase_error (ps), 47% / 53% | 6.66 / 12.1 | | | met |
 | duty_spacing (ps), 47% / 53% | 2.79 / 4.57 | | | met |
 
+Since that run the `dac` bench loads the DAC's tap with the clocked comparator, and the
+`rx`, `spacing` and `interp` benches carry dll_top's 22.5 fF of wire on line_p and line_n
+(3.4 fF before). The figures below are from one `signoff sim` run of each bench on this tree
+(schematic figures, not yet from `.ci/run`).
+
+| row | typical | slow | fast | state |
+|---|---|---|---|---|
+| dac_settling (ns) | 6.23 | 8.65 | 5.89 | met |
+| dac_tap_ripple (LSB) | 0.362 | 0.430 | 0.324 | met |
+| dac_settle_at_vhi (ns), -40 °C, 1.14 V |  | 9.01 |  | met |
+| comp_decision (-) | 1 | 1 | 1 | met |
+| comp_decision_at_vhi (-), -40 °C, 1.14 V |  | 1 |  | met |
+| comp_offset (mV), 10 samples | -2.51 to 2.05 |  |  | met |
+| rx_duty (%) / rx_wake (ns) | 0.168 / 10.5 |  |  | met |
+| interp_dnl (LSB) / interp_min_pulse (%) / interp_monotonic | 0.241 / 47.1 / 1 |  |  | met |
+| phase_spacing (ps), 10 samples | 6.72 to 26.85 (two over 15) |  |  | not met |
+| duty_spacing (ps), 47% / 53% | 2.16 / 6.01 |  |  | met |
+
+The comparator's pair coupled vctl's preset ramp and its own clock edges into the tap. The
+comparator is now cut off from the tap while preset is high, and its input pair is smaller
+with its wells on vdd, which meets the three DAC rows again ("Design failures", section
+"Comparator cut off from the tap during preset"). With the heavier line input the
+interpolator bench's search ends in band 1 at typical instead of band 0, and the bench took
+446 s of CPU there.
+
 The receiver's duty corrector senses the line input after the reference stage, so the
 complement phases no longer carry the receiver's own offset, and eight of the ten mismatch
 samples meet phase_spacing. Each stage still adds its own duty error. A duty servo beside
@@ -189,9 +214,9 @@ power row has no figure until the logic's own power on transistors is in it. The
 above that line still stand, and a row that no longer belongs on the pending list shows as met
 there. It also needs ngspice 45 (with its d_cosim code model and ivlng) and
 the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), GNU make and Python 3.
-`make test` takes pytest from the interpreter when it has it, and otherwise installs it into a
-private virtual environment under `build/venv` (on Debian, `python3-venv` must be present for
-that; `.ci/run` installs `python3`, `python3-pytest`, `python3-venv` and `make`).
+`make test` runs the tests with the system's interpreter (`/usr/bin/python3`) and Debian's
+`python3-pytest`, and stops with an error if pytest is missing, so it reaches no package
+registry. `.ci/run` installs `python3`, `python3-pytest` and `make` with apt.
 
 ## Layout of the repository
 
