@@ -3358,7 +3358,7 @@ argument), with tests for both cases. The loop at typical then gave static_phase
 Mismatch of the PFD path and the interpolator
 ---------------------------------------------
 
-The runs below are ``signoff sim`` runs of the benches in ``signoff/mismatch.toml`` and of the
+The runs below are ``signoff sim`` runs of the benches in ``benches/mismatch/mismatch.toml`` and of the
 spacing bench, ten fixed-seed samples each unless stated, schematic figures. The sizing
 figures (extra load, band 0 at vlo at slow, twin skew) are tabled in the notes at the end of
 ``doc/mismatch.rst``.

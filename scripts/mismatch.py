@@ -37,8 +37,8 @@ class Job:
 
 
 JOBS = [
-    Job("pfd", "signoff/mismatch.toml", "pfd_mismatch", "slow", "zero_charge_ps"),
-    Job("interp", "signoff/mismatch.toml", "interp_mismatch", "typical", "dnl_lsb"),
+    Job("pfd", "benches/mismatch/mismatch.toml", "pfd_mismatch", "slow", "zero_charge_ps"),
+    Job("interp", "benches/mismatch/mismatch.toml", "interp_mismatch", "typical", "dnl_lsb"),
     # duty=0.5 folds the duty row's runs into the nominal run
     Job("spacing_slow", "signoff/dll.toml", "spacing", "slow", "max_error_ps", ["--at", "duty=0.5"]),
     Job("spacing_fast", "signoff/dll.toml", "spacing", "fast", "max_error_ps", ["--at", "duty=0.5"]),

@@ -47,6 +47,12 @@ XMLP vss line_p vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76
 XMLN vss line_n vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.19p as=2.38p pd=7.76u ps=15.52u
 XCw_line_p line_p vss cap_cmim w=3.82u l=3.82u
 XCw_line_n line_n vss cap_cmim w=3.82u l=3.82u
+* duty DAC at zero correction and two detector switches held off, as dll_line carries them
+xduty0 vss vss vss vss vss vss vtail line_p line_n vdd vss dll_duty_dac
+XS0P line_p vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XS0N line_n vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XT0P line_p vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XT0N line_n vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xrefline line_p line_n vtail ref_line vdd vss dll_c2c
 XCw_ref_line ref_line vss cap_cmim w=1.5u l=1.5u
 * clock input devices of the guard's three samplers (sg13g2_dfrbpq_1)
@@ -67,6 +73,12 @@ Rp3 s3p ph3_p 1.33k
 Rn3 s3n ph3_n 1.33k
 XCw_ph3_p ph3_p vss cap_cmim w=3.82u l=3.82u
 XCw_ph3_n ph3_n vss cap_cmim w=3.82u l=3.82u
+* duty DAC at zero correction and two detector switches held off, as dll_line carries them
+xduty3 vss vss vss vss vss vss vtail ph3_p ph3_n vdd vss dll_duty_dac
+XS3P ph3_p vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XS3N ph3_n vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XT3P ph3_p vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XT3N ph3_n vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xconv3 ph3_p ph3_n vtail conv3 vdd vss dll_c2c
 Cconv3 conv3 vss 5f
 
@@ -74,6 +86,12 @@ Cconv3 conv3 vss 5f
 Xstage4 ph3_p ph3_n ifast islow vtail band0 band1 band2 ph4_p ph4_n vdd vss dll_stage
 XCw_ph4_p ph4_p vss cap_cmim w=3.82u l=3.82u
 XCw_ph4_n ph4_n vss cap_cmim w=3.82u l=3.82u
+* duty DAC at zero correction and two detector switches held off, as dll_line carries them
+xduty4 vss vss vss vss vss vss vtail ph4_p ph4_n vdd vss dll_duty_dac
+XS4P ph4_p vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XS4N ph4_n vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XT4P ph4_p vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XT4N ph4_n vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * dummy stage input of dll_line
 XMDP dum_n ph4_p dum_tail vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMDN dum_p ph4_n dum_tail vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
